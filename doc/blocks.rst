@@ -1,0 +1,49 @@
+Block ports
+===========
+
+Port order is the SPICE subcircuit order. Buses are flattened with the bit
+number appended (``A_R0`` .. ``A_R3``). Blocks on the switched rail take
+``VDDP``; the array, the controller and the always-on clamps sit on ``VDD``.
+
+============  =====================================================  ======
+Block         Ports                                                  Rail
+============  =====================================================  ======
+bitcell       BL BLB WL VDD VSS                                      VDD
+precharge     BL BLB PCH_B VDDP                                      VDDP
+write_driver  BL BLB D_R WEN BOOST_B VDDP VSS                        VDDP
+sense_amp     BL BLB SAE SLEEP Q_SA VDDP VDD VSS                     VDDP
+column        WL0..WL15 PCH_B D_R WEN BOOST_B SAE SLEEP Q_SA         both
+              VDDP VDD VSS
+predecoder    A_R0..A_R3 PA0..PA3 PB0..PB3 VDDP VSS                  VDDP
+row_driver    PA PB WLEN SLEEP WL VDDP VSS                           VDDP
+timing_chain  GCLK WE_R PCH_B WLEN SAE WEN VDDP VSS                  VDDP
+boost_delay   WLEN WEN BOOST_B VDDP VSS                              VDDP
+power_gate    HDR_B VDDP VDDP_OK VDD VSS                             VDD
+bogsel_ctrl   CLK CE WE A0..A3 D0..D15 PD Q_SA0..Q_SA15 VDDP_OK      VDD
+              Q0..Q15 READY GCLK A_R0..A_R3 D_R0..D_R15 WE_R
+              SLEEP HDR_B VDD VSS
+bogsel        CLK CE WE A0..A3 D0..D15 PD Q0..Q15 READY VDD VSS      both
+============  =====================================================  ======
+
+Signal meanings
+---------------
+
+=========  =====================================================================
+Signal     Meaning
+=========  =====================================================================
+PCH_B      low: bitlines precharged and equalized to VDDP
+WLEN       high: the decoded row's word line is on
+SAE        high: sense amplifier fires, isolation off, output latch loads
+WEN        high: the write driver pulls the side chosen by D_R down to VNEG
+BOOST_B    low: footer off and the Cboost plate pulled low (Tran-NBL)
+D_R        1 writes Q=1 (BL high, BLB pulled low)
+Q_SA       read data, BL side; 1 when the cell holds Q=1
+PA0..PA3   one-hot decode of A_R1..A_R0; row r uses PA(r mod 4)
+PB0..PB3   one-hot decode of A_R3..A_R2; row r uses PB(r div 4)
+SLEEP      high in power-down; word-line clamps on, Q_SA cleared
+HDR_B      high: header off (SLEEP and PD)
+VDDP_OK    high once VDDP is above about 85% of VDD
+=========  =====================================================================
+
+The bitcell stores ``Q`` on the ``BL`` side and ``QB`` on the ``BLB`` side, so
+inner nets probe as ``xcolumn.xcell3.Q``.
