@@ -2,18 +2,22 @@
 
 export TMPDIR := /tmp
 export TERM ?= dumb
+export PDK_ROOT ?= /opt/pdk
 
-PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CONFIG   := signoff/bogsel.toml
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-LEAVES   := $(basename $(notdir $(wildcard cells/*.sch)))
-NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+LEAVES     := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS   := $(LEAVES:%=build/netlist/%.spice)
 CTRL_SPICE := build/netlist/bogsel_ctrl.spice
+VECTORS    := $(wildcard benches/*.vec)
+STIMULI    := $(VECTORS:.vec=_stimulus.spice)
+GENERATED  := spice/bogsel.spice $(STIMULI)
 
-.PHONY: all netlists synth pattern test unit signoff clean
+.PHONY: all netlists generated synth pattern unit signoff test clean
 
-all: netlists synth pattern
+all: netlists synth generated pattern
 
 netlists: $(NETLISTS)
 
@@ -22,6 +26,44 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o build/netlist -N $*.spice $< >build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is missing its subcircuit"; exit 1; }
+
+include syn/ctrl.mk
+
+# Committed generated netlists and stimuli
+generated: $(GENERATED)
+
+spice/bogsel.spice: scripts/gen_macro.tcl
+	tclsh $< $@
+
+benches/%_stimulus.spice: benches/%.vec scripts/gen_stimulus.tcl scripts/vectors.tcl
+	tclsh scripts/gen_stimulus.tcl $< $@
+
+# Typical pattern run
+pattern: netlists synth generated
+	signoff sim $(firstword $(CONFIGS)) pattern --corner tt
+
+# Own tests of our scripts
+unit:
+	@failed=0; passed=0; \
+	for test in tests/test_*.tcl; do \
+	    echo "== $$test"; \
+	    tclsh $$test >build/unit.log 2>&1; status=$$?; cat build/unit.log; \
+	    line=$$(grep -E '^[0-9]+ passed, [0-9]+ failed$$' build/unit.log | tail -n 1); \
+	    if [ -z "$$line" ]; then echo "$$test printed no summary"; failed=$$((failed + 1)); continue; fi; \
+	    passed=$$((passed + $$(echo $$line | cut -d' ' -f1))); \
+	    failed=$$((failed + $$(echo $$line | cut -d' ' -f3))); \
+	    [ $$status -eq 0 ] || [ $$(echo $$line | cut -d' ' -f3) -gt 0 ] || failed=$$((failed + 1)); \
+	done; \
+	echo "unit: $$passed passed, $$failed failed"; \
+	[ $$failed -eq 0 ]
+
+signoff: netlists synth generated
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test: netlists synth generated
+	@mkdir -p build
+	$(MAKE) unit
+	$(MAKE) signoff
 
 clean:
 	rm -rf build

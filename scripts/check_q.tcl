@@ -1,0 +1,126 @@
+# Compares Q at the end of every read cycle with a memory model of the cycle table
+# usage: tclsh scripts/check_q.tcl VECTORS [WAVES]   (WAVES: time, v(clk), v(q0)..v(q15))
+# Prints bit_errors, reads and, where some Q bit changes, t_access_ns.
+
+source [file join [file dirname [info script]] vectors.tcl]
+
+if {$argc < 1 || $argc > 2} { vectors::fail "usage: check_q.tcl VECTORS \[WAVES\]" }
+set vector_path [lindex $argv 0]
+if {$argc == 2} {
+    set wave_path [lindex $argv 1]
+} elseif {[info exists env(SIGNOFF_DIR)]} {
+    set wave_path [file join $env(SIGNOFF_DIR) q_waves.txt]
+} else {
+    vectors::fail "no waveform file given and SIGNOFF_DIR is not set"
+}
+if {![info exists env(SIGNOFF_VDD)] || ![string is double -strict $env(SIGNOFF_VDD)]} {
+    vectors::fail "SIGNOFF_VDD is not set"
+}
+set threshold [expr {$env(SIGNOFF_VDD) / 2.0}]
+set table [vectors::read $vector_path]
+set period [dict get $table period]
+
+# Waveforms
+if {![file readable $wave_path]} { vectors::fail "no waveform file $wave_path" }
+set handle [open $wave_path r]
+set header [string tolower [regexp -all -inline {\S+} [gets $handle]]]
+set wanted [list time v(clk)]
+for {set bit 0} {$bit < 16} {incr bit} { lappend wanted v(q$bit) }
+set columns {}
+foreach name $wanted {
+    set index [lsearch -exact $header $name]
+    if {$index < 0} { vectors::fail "$wave_path has no column $name" }
+    lappend columns $index
+}
+set times {}
+set number 1
+while {[gets $handle line] >= 0} {
+    incr number
+    set fields [regexp -all -inline {\S+} $line]
+    if {[llength $fields] == 0} continue
+    if {[llength $fields] != [llength $header]} { vectors::fail "$wave_path:$number: wrong field count" }
+    set row {}
+    foreach index $columns {
+        set value [lindex $fields $index]
+        if {![string is double -strict $value]} { vectors::fail "$wave_path:$number: '$value' is no number" }
+        lappend row $value
+    }
+    set time [expr {[lindex $row 0] * 1e9}]
+    if {[llength $times] && $time < [lindex $times end]} { vectors::fail "$wave_path:$number: time goes back" }
+    lappend times $time
+    lappend clock [lindex $row 1]
+    for {set bit 0} {$bit < 16} {incr bit} { lappend q($bit) [lindex $row [expr {$bit + 2}]] }
+}
+close $handle
+if {[llength $times] < 2} { vectors::fail "$wave_path holds no waveform" }
+
+# Value of a sampled signal at a time, by linear interpolation
+proc sample {values time} {
+    global times
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        vectors::fail "no sample at [format %.3f $time] ns"
+    }
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} { set low $middle } else { set high $middle }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} { return $v1 }
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# First rising crossing after start, or last crossing either way before stop
+proc crossing {values start stop direction} {
+    global times threshold
+    set found ""
+    set previous ""
+    for {set i 0} {$i < [llength $times]} {incr i} {
+        set time [lindex $times $i]
+        if {$time < $start} { set previous $i; continue }
+        if {$time > $stop} break
+        if {$previous ne ""} {
+            set v0 [lindex $values $previous]
+            set v1 [lindex $values $i]
+            if {($v0 - $threshold) * ($v1 - $threshold) < 0 || ($v1 == $threshold && $v0 != $threshold)} {
+                set t0 [lindex $times $previous]
+                set at [expr {$t0 + ($threshold - $v0) * ($time - $t0) / ($v1 - $v0)}]
+                if {$direction eq "rise" && $v1 > $v0} { return $at }
+                if {$direction eq "last"} { set found $at }
+            }
+        }
+        set previous $i
+    }
+    return $found
+}
+
+# Reads
+set cycles [dict get $table cycles]
+set errors 0
+set reads 0
+set access ""
+foreach {index word} [vectors::expected $table] {
+    set rise [dict get [lindex $cycles $index] rise]
+    set strobe [expr {$rise + $period - 0.5}]
+    set edge [crossing $clock [expr {$rise - 1.0}] [expr {$rise + $period / 2.0}] rise]
+    if {$edge eq ""} { vectors::fail "no CLK edge found for cycle $index" }
+    incr reads
+    for {set bit 0} {$bit < 16} {incr bit} {
+        set want [expr {($word >> $bit) & 1}]
+        set got [expr {[sample $q($bit) $strobe] > $threshold}]
+        if {$got != $want} { incr errors; continue }
+        set before [expr {[sample $q($bit) $edge] > $threshold}]
+        if {$before == $want} continue
+        set settled [crossing $q($bit) $edge $strobe last]
+        set delay [expr {$settled - $edge}]
+        if {$access eq "" || $delay > $access} { set access $delay }
+    }
+}
+if {$reads == 0} { vectors::fail "$vector_path has no read" }
+puts "bit_errors = $errors"
+puts "reads = $reads"
+if {$access ne ""} { puts [format "t_access_ns = %.4f" $access] }

@@ -1,0 +1,137 @@
+# Cycle tables shared by the stimulus generator and the checkers
+
+namespace eval vectors {}
+
+proc vectors::fail {message} {
+    puts stderr "error: $message"
+    exit 1
+}
+
+# Returns a dict: period, edge, rsource, start, end, presets (address and
+# data pairs), marks (name and the rising edge after it, ns), cycles (dicts
+# of op pd ce we addr data rise pd_at inputs_at)
+proc vectors::read {path} {
+    if {![file readable $path]} { vectors::fail "no vector file $path" }
+    set handle [open $path r]
+    set text [::read $handle]
+    close $handle
+
+    set settings [dict create period "" edge 0.1 rsource 500 start ""]
+    set cycles {}
+    set presets {}
+    set marks {}
+    set pending_marks {}
+    set rise ""
+    set held 0.0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim [regsub {#.*} $line ""]]
+        if {$line eq ""} continue
+        set words [regexp -all -inline {\S+} $line]
+        set key [lindex $words 0]
+        switch -- $key {
+            period - edge - rsource - start {
+                if {[llength $words] != 2 || ![string is double -strict [lindex $words 1]]} {
+                    vectors::fail "$path:$number: bad $key line"
+                }
+                dict set settings $key [lindex $words 1]
+            }
+            stop {
+                if {[llength $words] != 2 || ![string is double -strict [lindex $words 1]]
+                        || [lindex $words 1] < 0} {
+                    vectors::fail "$path:$number: bad stop line"
+                }
+                set held [expr {$held + [lindex $words 1]}]
+            }
+            mark {
+                if {[llength $words] != 2 || ![regexp {^[a-z_]+$} [lindex $words 1]]} {
+                    vectors::fail "$path:$number: a mark has one lower-case name"
+                }
+                lappend pending_marks [lindex $words 1]
+            }
+            preset {
+                if {[llength $words] != 3 || ![regexp {^[0-9]+$} [lindex $words 1]]
+                        || [lindex $words 1] > 15
+                        || ![regexp {^[0-9a-fA-F]{4}$} [lindex $words 2]]} {
+                    vectors::fail "$path:$number: a preset has an address and four hex digits"
+                }
+                lappend presets [lindex $words 1] [expr {"0x[lindex $words 2]"}]
+            }
+            cycle {
+                if {[llength $words] ni {7 8}} {
+                    vectors::fail "$path:$number: a cycle has op pd ce we addr data and an optional PD time"
+                }
+                lassign [lrange $words 1 end] op pd ce we addr data pd_at
+                if {$op ni {W R -}} { vectors::fail "$path:$number: op must be W, R or -" }
+                foreach bit [list $pd $ce $we] {
+                    if {$bit ni {0 1}} { vectors::fail "$path:$number: pd, ce and we are 0 or 1" }
+                }
+                if {![regexp {^[0-9]+$} $addr] || $addr > 15} {
+                    vectors::fail "$path:$number: address must be 0 to 15"
+                }
+                if {![regexp {^[0-9a-fA-F]{4}$} $data]} {
+                    vectors::fail "$path:$number: data must be four hex digits"
+                }
+                if {$op eq "W" && !($ce && $we && !$pd)} {
+                    vectors::fail "$path:$number: a write needs ce=1 we=1 pd=0"
+                }
+                if {$op eq "R" && !($ce && !$we && !$pd)} {
+                    vectors::fail "$path:$number: a read needs ce=1 we=0 pd=0"
+                }
+                if {$pd_at ne "" && ![string is double -strict $pd_at]} {
+                    vectors::fail "$path:$number: bad PD time"
+                }
+                set period [dict get $settings period]
+                if {$period eq "" || $period <= 0} { vectors::fail "$path: period must come first" }
+                if {$rise eq ""} {
+                    set rise [dict get $settings start]
+                    if {$rise eq ""} { set rise [expr {$period / 2.0}] }
+                    set inputs_at 0.0
+                } else {
+                    set last [lindex $cycles end]
+                    set inputs_at [expr {[dict get $last rise] + $period / 2.0 + $held}]
+                    set rise [expr {[dict get $last rise] + $period + $held}]
+                }
+                set held 0.0
+                foreach name $pending_marks { dict set marks $name $rise }
+                set pending_marks {}
+                lappend cycles [dict create op $op pd $pd ce $ce we $we addr $addr \
+                    data [expr {"0x$data"}] rise $rise pd_at $pd_at inputs_at $inputs_at]
+            }
+            default { vectors::fail "$path:$number: unknown line '$key'" }
+        }
+    }
+    if {[llength $cycles] == 0} { vectors::fail "$path: no cycles" }
+    dict set settings cycles $cycles
+    dict set settings presets $presets
+    foreach name $pending_marks {
+        dict set marks $name [expr {[dict get [lindex $cycles end] rise] \
+            + [dict get $settings period] + $held}]
+    }
+    dict set settings marks $marks
+    dict set settings end [expr {[dict get [lindex $cycles end] rise] \
+        + [dict get $settings period] + $held}]
+    return $settings
+}
+
+# Expected Q after each read, from a plain memory model
+proc vectors::expected {table} {
+    array set memory [dict get $table presets]
+    set result {}
+    set index 0
+    foreach cycle [dict get $table cycles] {
+        set addr [dict get $cycle addr]
+        switch -- [dict get $cycle op] {
+            W { set memory($addr) [dict get $cycle data] }
+            R {
+                if {![info exists memory($addr)]} {
+                    vectors::fail "cycle $index reads word $addr, which no earlier cycle wrote"
+                }
+                lappend result $index $memory($addr)
+            }
+        }
+        incr index
+    }
+    return $result
+}

@@ -1,0 +1,101 @@
+source [file join [file dirname [info script]] testing.tcl]
+
+set env(SIGNOFF_VDD) 1.8
+
+# PD falls at each time in falls (rising 50 ns later); Q goes from 0 to the
+# word at fall + delay and back to 0 when PD rises again
+proc waves {path falls delays words {vddp 1.7}} {
+    set handle [open $path w]
+    set names "time v(pd)"
+    for {set bit 0} {$bit < 16} {incr bit} { append names " v(q$bit)" }
+    append names " v(xbogsel.vddp)"
+    puts $handle $names
+    for {set step 0} {$step <= 2000} {incr step} {
+        set t [expr {$step / 10.0}]
+        set pd 1.8
+        set word 0
+        foreach fall $falls delay $delays value $words {
+            if {$t >= $fall && $t < $fall + 50.0} {
+                set pd 0.0
+                if {$t >= $fall + $delay} { set word $value }
+            }
+        }
+        set line [format "%.4e %.4e" [expr {$t * 1e-9}] $pd]
+        for {set bit 0} {$bit < 16} {incr bit} {
+            append line [format " %.4e" [expr {(($word >> $bit) & 1) ? 1.8 : 0.0}]]
+        }
+        append line [format " %.4e" $vddp]
+        puts $handle $line
+    }
+    close $handle
+}
+
+set folder [scratch]
+
+test "worst wake-up, second event slower" {
+    waves $folder/a.txt {20.0 100.0} {12.0 17.0} {0xa5a5 0x5a5a}
+    lassign [run_script scripts/wake.tcl a5a5,5a5a $folder/a.txt] code output
+    expect {$code == 0} "exit $code: $output"
+    set wake [figure $output t_wake_ns]
+    expect {$wake ne "" && abs($wake - 17.0) < 0.1} "t_wake_ns $wake, want 17"
+    expect {[figure $output wake_errors] == 0} "errors in $output"
+    expect {abs([figure $output vddp_at_pd_v] - 1.7) < 0.01} "VDDP in $output"
+}
+
+test "worst wake-up, first event slower" {
+    waves $folder/b.txt {20.0 100.0} {19.0 8.0} {0xa5a5 0x5a5a}
+    lassign [run_script scripts/wake.tcl a5a5,5a5a $folder/b.txt] code output
+    set wake [figure $output t_wake_ns]
+    expect {$wake ne "" && abs($wake - 19.0) < 0.1} "t_wake_ns $wake, want 19"
+}
+
+test "a wrong word is an error and gives no wake-up time" {
+    waves $folder/c.txt {20.0 100.0} {12.0 17.0} {0xa5a5 0x5a5b}
+    lassign [run_script scripts/wake.tcl a5a5,5a5a $folder/c.txt] code output
+    expect {$code == 0} "exit $code: $output"
+    expect {[figure $output wake_errors] == 1} "errors in $output"
+    expect {[figure $output t_wake_ns] eq ""} "t_wake_ns printed in $output"
+}
+
+test "Q not isolated at PD falling is an error" {
+    waves $folder/d.txt {20.0 100.0} {0.0 17.0} {0xa5a5 0x5a5a}
+    lassign [run_script scripts/wake.tcl a5a5,5a5a $folder/d.txt] code output
+    expect {[figure $output wake_errors] == 1} "errors in $output"
+}
+
+test "a count of words unlike the PD edges fails" {
+    lassign [run_script scripts/wake.tcl a5a5 $folder/a.txt] code output
+    expect {$code != 0} "exit 0 with one word for two edges"
+}
+
+test "a skipped edge is not measured" {
+    waves $folder/e.txt {20.0 100.0} {30.0 17.0} {0x0000 0x5a5a}
+    lassign [run_script scripts/wake.tcl -,5a5a $folder/e.txt] code output
+    set wake [figure $output t_wake_ns]
+    expect {$wake ne "" && abs($wake - 17.0) < 0.1} "t_wake_ns $wake, want 17"
+}
+
+test "only skipped edges fails" {
+    lassign [run_script scripts/wake.tcl -,- $folder/a.txt] code output
+    expect {$code != 0} "exit 0 with nothing to measure"
+}
+
+test "a missing file fails" {
+    lassign [run_script scripts/wake.tcl a5a5,5a5a $folder/none.txt] code output
+    expect {$code != 0} "exit 0 on a missing file"
+}
+
+test "a garbled number fails" {
+    set handle [open $folder/a.txt r]; set text [read $handle]; close $handle
+    write_file $folder/garbled.txt [regsub {1\.7000e\+00} $text {1.7e+0y}]
+    lassign [run_script scripts/wake.tcl a5a5,5a5a $folder/garbled.txt] code output
+    expect {$code != 0} "exit 0 on a garbled file"
+}
+
+test "a garbled word fails" {
+    lassign [run_script scripts/wake.tcl a5a5,5z5a $folder/a.txt] code output
+    expect {$code != 0} "exit 0 on a garbled word"
+}
+
+file delete -force $folder
+exit [report]
