@@ -7,23 +7,23 @@
 .control
 set num_threads=1
 save v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11)
-+ v(Q12) v(Q13) v(Q14) v(Q15) v(xbogsel.SAE)
-save v(xbogsel.xcolumn0.BL) v(xbogsel.xcolumn0.BLB)
-save v(xbogsel.xcolumn1.BL) v(xbogsel.xcolumn1.BLB)
-save v(xbogsel.xcolumn2.BL) v(xbogsel.xcolumn2.BLB)
-save v(xbogsel.xcolumn3.BL) v(xbogsel.xcolumn3.BLB)
-save v(xbogsel.xcolumn4.BL) v(xbogsel.xcolumn4.BLB)
-save v(xbogsel.xcolumn5.BL) v(xbogsel.xcolumn5.BLB)
-save v(xbogsel.xcolumn6.BL) v(xbogsel.xcolumn6.BLB)
-save v(xbogsel.xcolumn7.BL) v(xbogsel.xcolumn7.BLB)
-save v(xbogsel.xcolumn8.BL) v(xbogsel.xcolumn8.BLB)
-save v(xbogsel.xcolumn9.BL) v(xbogsel.xcolumn9.BLB)
-save v(xbogsel.xcolumn10.BL) v(xbogsel.xcolumn10.BLB)
-save v(xbogsel.xcolumn11.BL) v(xbogsel.xcolumn11.BLB)
-save v(xbogsel.xcolumn12.BL) v(xbogsel.xcolumn12.BLB)
-save v(xbogsel.xcolumn13.BL) v(xbogsel.xcolumn13.BLB)
-save v(xbogsel.xcolumn14.BL) v(xbogsel.xcolumn14.BLB)
-save v(xbogsel.xcolumn15.BL) v(xbogsel.xcolumn15.BLB)
++ v(Q12) v(Q13) v(Q14) v(Q15) v(xbogsel.xcore.SAE)
+save v(xbogsel.xcore.xcolumn0.BL) v(xbogsel.xcore.xcolumn0.BLB)
+save v(xbogsel.xcore.xcolumn1.BL) v(xbogsel.xcore.xcolumn1.BLB)
+save v(xbogsel.xcore.xcolumn2.BL) v(xbogsel.xcore.xcolumn2.BLB)
+save v(xbogsel.xcore.xcolumn3.BL) v(xbogsel.xcore.xcolumn3.BLB)
+save v(xbogsel.xcore.xcolumn4.BL) v(xbogsel.xcore.xcolumn4.BLB)
+save v(xbogsel.xcore.xcolumn5.BL) v(xbogsel.xcore.xcolumn5.BLB)
+save v(xbogsel.xcore.xcolumn6.BL) v(xbogsel.xcore.xcolumn6.BLB)
+save v(xbogsel.xcore.xcolumn7.BL) v(xbogsel.xcore.xcolumn7.BLB)
+save v(xbogsel.xcore.xcolumn8.BL) v(xbogsel.xcore.xcolumn8.BLB)
+save v(xbogsel.xcore.xcolumn9.BL) v(xbogsel.xcore.xcolumn9.BLB)
+save v(xbogsel.xcore.xcolumn10.BL) v(xbogsel.xcore.xcolumn10.BLB)
+save v(xbogsel.xcore.xcolumn11.BL) v(xbogsel.xcore.xcolumn11.BLB)
+save v(xbogsel.xcore.xcolumn12.BL) v(xbogsel.xcore.xcolumn12.BLB)
+save v(xbogsel.xcore.xcolumn13.BL) v(xbogsel.xcore.xcolumn13.BLB)
+save v(xbogsel.xcore.xcolumn14.BL) v(xbogsel.xcore.xcolumn14.BLB)
+save v(xbogsel.xcore.xcolumn15.BL) v(xbogsel.xcore.xcolumn15.BLB)
 tran 50p $&t_stop
 
 set wr_singlescale
@@ -32,6 +32,6 @@ option numdgt=6
 wrdata q_waves.txt v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10)
 + v(Q11) v(Q12) v(Q13) v(Q14) v(Q15)
 
-wrdata split_waves.txt v(xbogsel.SAE) v(xbogsel.xcolumn0.BL) v(xbogsel.xcolumn0.BLB) v(xbogsel.xcolumn1.BL) v(xbogsel.xcolumn1.BLB) v(xbogsel.xcolumn2.BL) v(xbogsel.xcolumn2.BLB) v(xbogsel.xcolumn3.BL) v(xbogsel.xcolumn3.BLB) v(xbogsel.xcolumn4.BL) v(xbogsel.xcolumn4.BLB) v(xbogsel.xcolumn5.BL) v(xbogsel.xcolumn5.BLB) v(xbogsel.xcolumn6.BL) v(xbogsel.xcolumn6.BLB) v(xbogsel.xcolumn7.BL) v(xbogsel.xcolumn7.BLB) v(xbogsel.xcolumn8.BL) v(xbogsel.xcolumn8.BLB) v(xbogsel.xcolumn9.BL) v(xbogsel.xcolumn9.BLB) v(xbogsel.xcolumn10.BL) v(xbogsel.xcolumn10.BLB) v(xbogsel.xcolumn11.BL) v(xbogsel.xcolumn11.BLB) v(xbogsel.xcolumn12.BL) v(xbogsel.xcolumn12.BLB) v(xbogsel.xcolumn13.BL) v(xbogsel.xcolumn13.BLB) v(xbogsel.xcolumn14.BL) v(xbogsel.xcolumn14.BLB) v(xbogsel.xcolumn15.BL) v(xbogsel.xcolumn15.BLB)
+wrdata split_waves.txt v(xbogsel.xcore.SAE) v(xbogsel.xcore.xcolumn0.BL) v(xbogsel.xcore.xcolumn0.BLB) v(xbogsel.xcore.xcolumn1.BL) v(xbogsel.xcore.xcolumn1.BLB) v(xbogsel.xcore.xcolumn2.BL) v(xbogsel.xcore.xcolumn2.BLB) v(xbogsel.xcore.xcolumn3.BL) v(xbogsel.xcore.xcolumn3.BLB) v(xbogsel.xcore.xcolumn4.BL) v(xbogsel.xcore.xcolumn4.BLB) v(xbogsel.xcore.xcolumn5.BL) v(xbogsel.xcore.xcolumn5.BLB) v(xbogsel.xcore.xcolumn6.BL) v(xbogsel.xcore.xcolumn6.BLB) v(xbogsel.xcore.xcolumn7.BL) v(xbogsel.xcore.xcolumn7.BLB) v(xbogsel.xcore.xcolumn8.BL) v(xbogsel.xcore.xcolumn8.BLB) v(xbogsel.xcore.xcolumn9.BL) v(xbogsel.xcore.xcolumn9.BLB) v(xbogsel.xcore.xcolumn10.BL) v(xbogsel.xcore.xcolumn10.BLB) v(xbogsel.xcore.xcolumn11.BL) v(xbogsel.xcore.xcolumn11.BLB) v(xbogsel.xcore.xcolumn12.BL) v(xbogsel.xcore.xcolumn12.BLB) v(xbogsel.xcore.xcolumn13.BL) v(xbogsel.xcore.xcolumn13.BLB) v(xbogsel.xcore.xcolumn14.BL) v(xbogsel.xcore.xcolumn14.BLB) v(xbogsel.xcore.xcolumn15.BL) v(xbogsel.xcore.xcolumn15.BLB)
 .endc
 .end

@@ -79,8 +79,8 @@ foreach {addr data} [dict get $table presets] {
     set line ".ic"
     for {set bit 0} {$bit < 16} {incr bit} {
         set value [expr {($data >> $bit) & 1}]
-        append line " v(xbogsel.xcolumn$bit.xcell$addr.Q)=[expr {$value ? {{vdd}} : 0}]"
-        append line " v(xbogsel.xcolumn$bit.xcell$addr.QB)=[expr {$value ? 0 : {{vdd}}}]"
+        append line " v(xbogsel.xcore.xcolumn$bit.xcell$addr.Q)=[expr {$value ? {{vdd}} : 0}]"
+        append line " v(xbogsel.xcore.xcolumn$bit.xcell$addr.QB)=[expr {$value ? 0 : {{vdd}}}]"
         if {$bit % 4 == 3} { puts $output $line; set line ".ic" }
     }
 }

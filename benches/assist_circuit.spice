@@ -1,0 +1,125 @@
+* Tran-NBL write circuit shared by the assist and write benches
+.include ../spice/column.spice
+
+* One cell, precharge and write driver of each other column on WL0. The rest
+* of its bitline (15 cells, wire, sense input) is lumped to 25 fF, so that its
+* bitline matches the 27.6 fF that the full column shows over a full swing.
+.subckt load_column WL PCH_B D_R WEN BOOST_B VDDP VDD VSS
+xcell BL BLB WL VDD VSS bitcell
+xprecharge BL BLB PCH_B VDDP precharge
+xwrite_driver BL BLB D_R WEN BOOST_B VDDP VSS write_driver
+cbitline_bl BL VSS 25f
+cbitline_blb BLB VSS 25f
+.ends load_column
+
+* supplies
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source VDD 1
+vperiphery vddp_source 0 {vdd}
+rperiphery vddp_source VDDP 1
+
+* Write of D_R = 1 into row 0. WLEN is high from 1.55 ns to 3.05 ns at 50%.
+.param r_source=500 t_edge=100p
+vpch_b pch_b_source 0 pwl(0 0 1n 0 {1n+t_edge} {vdd} 3.4n {vdd} {3.4n+t_edge} 0)
+rpch_b pch_b_source PCH_B {r_source}
+vwen wen_source 0 pwl(0 0 1.1n 0 {1.1n+t_edge} {vdd} 3.3n {vdd} {3.3n+t_edge} 0)
+rwen wen_source WEN {r_source}
+vwlen wlen_source 0 pwl(0 0 1.5n 0 {1.5n+t_edge} {vdd} 3n {vdd} {3n+t_edge} 0)
+rwlen wlen_source WLEN {r_source}
+vdata data_source 0 {vdd}
+rdata data_source D_R {r_source}
+vsae sae_source 0 0
+rsae sae_source SAE {r_source}
+vsleep sleep_source 0 0
+rsleep sleep_source SLEEP {r_source}
+vpa_selected pa_selected_source 0 {vdd}
+rpa_selected pa_selected_source PA0 {r_source}
+vpb_selected pb_selected_source 0 {vdd}
+rpb_selected pb_selected_source PB0 {r_source}
+vpa_other pa_other_source 0 0
+rpa_other pa_other_source PA_OTHER {r_source}
+vpb_other pb_other_source 0 0
+rpb_other pb_other_source PB_OTHER {r_source}
+
+* row drivers, row r on PA(r mod 4) and PB(r div 4)
+xrow_driver0 PA0 PB0 WLEN SLEEP WL0 VDDP 0 row_driver
+xrow_driver1 PA_OTHER PB0 WLEN SLEEP WL1 VDDP 0 row_driver
+xrow_driver2 PA_OTHER PB0 WLEN SLEEP WL2 VDDP 0 row_driver
+xrow_driver3 PA_OTHER PB0 WLEN SLEEP WL3 VDDP 0 row_driver
+xrow_driver4 PA0 PB_OTHER WLEN SLEEP WL4 VDDP 0 row_driver
+xrow_driver5 PA_OTHER PB_OTHER WLEN SLEEP WL5 VDDP 0 row_driver
+xrow_driver6 PA_OTHER PB_OTHER WLEN SLEEP WL6 VDDP 0 row_driver
+xrow_driver7 PA_OTHER PB_OTHER WLEN SLEEP WL7 VDDP 0 row_driver
+xrow_driver8 PA0 PB_OTHER WLEN SLEEP WL8 VDDP 0 row_driver
+xrow_driver9 PA_OTHER PB_OTHER WLEN SLEEP WL9 VDDP 0 row_driver
+xrow_driver10 PA_OTHER PB_OTHER WLEN SLEEP WL10 VDDP 0 row_driver
+xrow_driver11 PA_OTHER PB_OTHER WLEN SLEEP WL11 VDDP 0 row_driver
+xrow_driver12 PA0 PB_OTHER WLEN SLEEP WL12 VDDP 0 row_driver
+xrow_driver13 PA_OTHER PB_OTHER WLEN SLEEP WL13 VDDP 0 row_driver
+xrow_driver14 PA_OTHER PB_OTHER WLEN SLEEP WL14 VDDP 0 row_driver
+xrow_driver15 PA_OTHER PB_OTHER WLEN SLEEP WL15 VDDP 0 row_driver
+
+xboost_delay WLEN WEN BOOST_B VDDP 0 boost_delay
+
+* the measured column and 15 load columns, so BOOST_B drives 16 write drivers
+xcolumn WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PCH_B D_R WEN BOOST_B SAE SLEEP Q_SA VDDP VDD 0 column
+xload1 WL0 PCH_B D_R WEN BOOST_B VDDP VDD 0 load_column
+xload2 WL0 PCH_B D_R WEN BOOST_B VDDP VDD 0 load_column
+xload3 WL0 PCH_B D_R WEN BOOST_B VDDP VDD 0 load_column
+xload4 WL0 PCH_B D_R WEN BOOST_B VDDP VDD 0 load_column
+xload5 WL0 PCH_B D_R WEN BOOST_B VDDP VDD 0 load_column
+xload6 WL0 PCH_B D_R WEN BOOST_B VDDP VDD 0 load_column
+xload7 WL0 PCH_B D_R WEN BOOST_B VDDP VDD 0 load_column
+xload8 WL0 PCH_B D_R WEN BOOST_B VDDP VDD 0 load_column
+xload9 WL0 PCH_B D_R WEN BOOST_B VDDP VDD 0 load_column
+xload10 WL0 PCH_B D_R WEN BOOST_B VDDP VDD 0 load_column
+xload11 WL0 PCH_B D_R WEN BOOST_B VDDP VDD 0 load_column
+xload12 WL0 PCH_B D_R WEN BOOST_B VDDP VDD 0 load_column
+xload13 WL0 PCH_B D_R WEN BOOST_B VDDP VDD 0 load_column
+xload14 WL0 PCH_B D_R WEN BOOST_B VDDP VDD 0 load_column
+xload15 WL0 PCH_B D_R WEN BOOST_B VDDP VDD 0 load_column
+
+* wire estimates, as in the macro
+cwire_wl0 WL0 0 8f
+cwire_wlen WLEN 0 12f
+cwire_pch_b PCH_B 0 12f
+cwire_wen WEN 0 12f
+cwire_boost_b BOOST_B 0 15f
+
+* Every cell on WL0 and in the measured column starts with Q = 0, the opposite
+* of the data. So the cells on the driven bitline BLB hold their high node
+* where the dip reaches them. The sense amplifier's output latch starts
+* cleared, because a DC solution can leave it at its metastable point.
+.ic v(xcolumn.xsense_amp.out)=0 v(xcolumn.xsense_amp.outb)={vdd}
+.ic v(xcolumn.xcell0.q)=0 v(xcolumn.xcell0.qb)={vdd}
+.ic v(xcolumn.xcell1.q)=0 v(xcolumn.xcell1.qb)={vdd}
+.ic v(xcolumn.xcell2.q)=0 v(xcolumn.xcell2.qb)={vdd}
+.ic v(xcolumn.xcell3.q)=0 v(xcolumn.xcell3.qb)={vdd}
+.ic v(xcolumn.xcell4.q)=0 v(xcolumn.xcell4.qb)={vdd}
+.ic v(xcolumn.xcell5.q)=0 v(xcolumn.xcell5.qb)={vdd}
+.ic v(xcolumn.xcell6.q)=0 v(xcolumn.xcell6.qb)={vdd}
+.ic v(xcolumn.xcell7.q)=0 v(xcolumn.xcell7.qb)={vdd}
+.ic v(xcolumn.xcell8.q)=0 v(xcolumn.xcell8.qb)={vdd}
+.ic v(xcolumn.xcell9.q)=0 v(xcolumn.xcell9.qb)={vdd}
+.ic v(xcolumn.xcell10.q)=0 v(xcolumn.xcell10.qb)={vdd}
+.ic v(xcolumn.xcell11.q)=0 v(xcolumn.xcell11.qb)={vdd}
+.ic v(xcolumn.xcell12.q)=0 v(xcolumn.xcell12.qb)={vdd}
+.ic v(xcolumn.xcell13.q)=0 v(xcolumn.xcell13.qb)={vdd}
+.ic v(xcolumn.xcell14.q)=0 v(xcolumn.xcell14.qb)={vdd}
+.ic v(xcolumn.xcell15.q)=0 v(xcolumn.xcell15.qb)={vdd}
+.ic v(xload1.xcell.q)=0 v(xload1.xcell.qb)={vdd}
+.ic v(xload2.xcell.q)=0 v(xload2.xcell.qb)={vdd}
+.ic v(xload3.xcell.q)=0 v(xload3.xcell.qb)={vdd}
+.ic v(xload4.xcell.q)=0 v(xload4.xcell.qb)={vdd}
+.ic v(xload5.xcell.q)=0 v(xload5.xcell.qb)={vdd}
+.ic v(xload6.xcell.q)=0 v(xload6.xcell.qb)={vdd}
+.ic v(xload7.xcell.q)=0 v(xload7.xcell.qb)={vdd}
+.ic v(xload8.xcell.q)=0 v(xload8.xcell.qb)={vdd}
+.ic v(xload9.xcell.q)=0 v(xload9.xcell.qb)={vdd}
+.ic v(xload10.xcell.q)=0 v(xload10.xcell.qb)={vdd}
+.ic v(xload11.xcell.q)=0 v(xload11.xcell.qb)={vdd}
+.ic v(xload12.xcell.q)=0 v(xload12.xcell.qb)={vdd}
+.ic v(xload13.xcell.q)=0 v(xload13.xcell.qb)={vdd}
+.ic v(xload14.xcell.q)=0 v(xload14.xcell.qb)={vdd}
+.ic v(xload15.xcell.q)=0 v(xload15.xcell.qb)={vdd}

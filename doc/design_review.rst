@@ -1,0 +1,125 @@
+Design review findings
+======================
+
+The plan was reviewed twice before design work, by reading the specification
+and the plan and working concrete cases by hand. Every finding below was taken
+into the design. No limit of the specification was eased. The last column
+names the bench or row of ``signoff/bogsel.toml`` that covers the case, or the
+pending item where the part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 30 20
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - Every write. With the footer gate and the Cboost plate on one line, the
+       footer conducts until the edge is within a threshold of VNEG, so only
+       the last 0.4 to 0.55 V couples and the dip is 30 to 55 mV.
+     - BOOST_B drives the footer directly and the plate through two local
+       inverters in each write driver, so the footer is off before the plate
+       falls.
+     - assist bench (``nbl_dip``) at every corner with BOOST_B loaded by 16
+       drivers; the planted footer fault is pending.
+   * - R2
+     - serious
+     - A write to word 3, then an idle cycle with CE low, WE high, A=9 and
+       D=5555. An enable registered on the clocking edge is still high for a
+       clock-to-Q and starts a write of word 9.
+     - The access decision is made before the edge and held in a
+       ``sky130_fd_sc_hd__dlclkp`` clock gate. A, D and WE load only on
+       accepted edges.
+     - pattern bench: idle cycles after a write and after a read with other A
+       and D on the bus and WE high, PD right after a write, every word read
+       back (``function_typical``, ``function``).
+   * - R3
+     - serious
+     - An SAE tap that leaves 40 mV of split at a skewed corner passes every
+       locked row, yet is 2.7 sigma of a 15 mV offset.
+     - The read bench prints the smallest split at SAE, and a 40-seed core
+       read at the corner of least split must read every bit.
+     - rows ``read_split`` and ``column_read``.
+   * - R4
+     - serious
+     - 100 MHz at ss, PD falling 2.4 ns after a rising edge. VDDP_OK misses
+       the falling-edge sample and Q is valid after 20.5 to 21.5 ns.
+     - VDDP_OK keeps its falling-edge sample. The budget is closed where VDDP
+       really sags, and the wake bench runs the worst phase.
+     - wake bench, PD falling 0.3 ns before a falling edge, 2.4 ns after a
+       rising edge and 0.5 ns before the first rising edge (``wake_up``).
+   * - R5
+     - serious
+     - Low MIM corner at 1.62 V with slow NMOS gives 64 to 86 mV of dip, and
+       the plan's corners never ran that pairing.
+     - fs_cold carries the low MIM and sf_hot the high one. Cboost is sized
+       from the estimated C_BL.
+     - ``nbl_dip`` at every corner, ``assisted_write`` with 40 seeds at
+       fs_cold.
+   * - R6
+     - serious
+     - The plan ran writes at the kit's sf section, which is fast NMOS with
+       slow PMOS, so it ran the easiest write and the easiest read stability.
+     - Corners fs_cold for writes and sf_hot for disturb, and read SNM at
+       1.62 V at every corner.
+     - the locked corners and ``read_snm``.
+   * - R7
+     - moderate
+     - The leakage bench under a 100 MHz clock draws about 70 uA in the
+       flip-flops, and VDDP is still near 1.9 V after 2 us.
+     - Clocks are gated in SLEEP, CLK is held low in the bench, and the
+       figure is taken only once the VDDP slope is under 1 mV/us.
+     - leakage bench (``pd_leakage``), which prints no current while VDDP
+       still moves.
+   * - R8
+     - moderate
+     - Power-on with PD high, then wake-up with a write first. The output
+       latch on VDDP powers up random and Q shows it once READY rises.
+     - SLEEP clears the output latch through an NMOS driven from VDD.
+     - wake bench (Q must be 0 at every PD falling edge); the reset test of
+       the logic bench is pending.
+   * - R9
+     - moderate
+     - The macro has about 20,000 equations, so an active 10 ns cycle costs
+       about 12 CPU seconds and CI is 155 to 170 CPU minutes.
+     - The tt pattern run is timed first, cells are preset with ``.ic`` and
+       CLK stops in power-down except near the PD edges.
+     - CPU times recorded in the README.
+   * - R10
+     - moderate
+     - At ss the clock buffer and register take 1.0 to 1.2 ns to A_R and the
+       isolation gate 0.3 to 0.45 ns, so CLK to Q is 3.2 to 3.9 ns.
+     - Budget from the Liberty tables and keep port buffers off A_R and Q.
+     - read bench (``access_time``); the 3 ns stretch row is printed only.
+   * - N1
+     - noted
+     - At 1.98 V with a 250 mV dip the selected access device and the driver
+       see up to 2.23 V for about 1 ns a write.
+     - Inherent to a negative bitline in the specification's window. The dip
+       is kept near the middle of the window.
+     - ``nbl_dip`` at sf_hot; the datasheet will state it.
+   * - S1
+     - serious
+     - ff, 85 C. PD is sampled high and the next falling edge samples
+       VDDP_OK high before VDDP sags. CLK then stops low, VDDP collapses, and
+       PD falls 0.5 ns before the first new rising edge. The stale sample lets
+       that edge end SLEEP and start an access on a collapsed rail.
+     - The VDDP_OK flip-flop is cleared asynchronously while HDR_B holds the
+       header off, so SLEEP holds until a falling edge after PD has fallen
+       finds VDDP good. The cold-corner wake-up grows to about 1.5 cycles plus
+       one access.
+     - wake bench, last event: 20 us with CLK stopped low, then PD falling
+       0.5 ns before the first rising edge (``wake_up``).
+   * - S2
+     - serious
+     - Writes with mismatch are proved with a 1.5 ns word-line pulse forced
+       by the bench. A chain that gives 1.2 ns at fs_cold or 1.3 ns at ss
+       meets every row, yet a weak cell then fails to write in the macro.
+     - The chain gives at least 1.5 ns at ss and at fs_cold, and the pattern
+       bench measures the macro's own write pulse on four word lines.
+     - row ``write_pulse`` (``pattern.wl_write_ns`` at least 1.5 ns at ss and
+       fs_cold).

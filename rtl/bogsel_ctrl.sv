@@ -1,0 +1,71 @@
+// Controller of the Bogsel macro, on VDD in sky130_fd_sc_hd cells.
+// Whether a CLK rising edge starts an access is decided while CLK is low and
+// held in a dlclkp clock gate, so idle edges reach neither the input registers
+// nor the timing chain. PD sampled high puts the macro to sleep and turns the
+// header off, and the first edge that finds PD low and VDDP_OK sampled high on
+// the previous falling edge wakes it.
+
+module bogsel_ctrl (
+    input  logic        CLK,
+    input  logic        CE,
+    input  logic        WE,
+    input  logic [3:0]  A,
+    input  logic [15:0] D,
+    input  logic        PD,
+    input  logic [15:0] Q_SA,
+    input  logic        VDDP_OK,
+    output logic [15:0] Q,
+    output logic        READY,
+    output logic        GCLK,
+    output logic [3:0]  A_R,
+    output logic [15:0] D_R,
+    output logic        WE_R,
+    output logic        SLEEP,
+    output logic        HDR_B
+);
+
+    logic vddp_ok_s;
+    logic enable;
+
+    // VDDP_OK is asynchronous, so it gets half a cycle to resolve here and
+    // never reaches the clock-gate enable directly. The clear while the header
+    // is off keeps a stopped clock from leaving it stale at 1.
+    always_ff @(negedge CLK or posedge HDR_B)
+        if (HDR_B)
+            vddp_ok_s <= 1'b0;
+        else
+            vddp_ok_s <= VDDP_OK;
+
+    // PD high for two edges is also the power-on reset
+    always_ff @(posedge CLK)
+        SLEEP <= PD | (SLEEP & ~vddp_ok_s);
+
+    assign READY = ~SLEEP;
+    assign HDR_B = SLEEP & PD;
+
+    // Clock gate
+    assign enable = CE & ~PD & (~SLEEP | vddp_ok_s);
+
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (
+        .CLK  (CLK),
+        .GATE (enable),
+        .GCLK (GCLK)
+    );
+
+    // Input registers, loaded on accepted edges only
+    always_ff @(posedge GCLK) begin
+        A_R  <= A;
+        D_R  <= D;
+        WE_R <= WE;
+    end
+
+    // Output isolation
+    for (genvar i = 0; i < 16; i++) begin : isolation
+        sky130_fd_sc_hd__lpflow_inputiso0p_1 gate (
+            .A     (Q_SA[i]),
+            .SLEEP (SLEEP),
+            .X     (Q[i])
+        );
+    end
+
+endmodule

@@ -1,0 +1,6 @@
+module undriven(A, Y, Z);
+  input A;
+  output Y;
+  output Z;
+  sky130_fd_sc_hd__inv_1 g1 (.A(A), .Y(Y));
+endmodule
