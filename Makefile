@@ -15,7 +15,7 @@ VECTORS    := $(wildcard benches/*.vec)
 STIMULI    := $(VECTORS:.vec=_stimulus.spice)
 GENERATED  := spice/bogsel.spice $(STIMULI)
 
-.PHONY: all netlists generated synth pattern unit signoff test clean
+.PHONY: all netlists generated schematics synth pattern unit signoff test clean
 
 all: netlists synth generated pattern
 
@@ -37,6 +37,11 @@ spice/bogsel.spice: scripts/gen_macro.tcl
 
 benches/%_stimulus.spice: benches/%.vec scripts/gen_stimulus.tcl scripts/vectors.tcl
 	tclsh scripts/gen_stimulus.tcl $< $@
+
+# Periphery schematics typed out by scripts/schematics (committed; run by hand)
+PERIPHERY := predecoder row_driver timing_chain boost_delay power_gate
+schematics:
+	for cell in $(PERIPHERY); do tclsh scripts/schematics/$$cell.tcl cells/$$cell.sch || exit 1; done
 
 # Typical pattern run
 pattern: netlists synth generated

@@ -1,0 +1,26 @@
+source [file join [file dirname [info script]] schgen.tcl]
+
+sch::begin
+sch::note {Row decode and word-line driver}
+sch::pins ipin {PA PB WLEN SLEEP}
+sch::pins opin {WL}
+sch::pins iopin {VDDP VSS}
+
+# decode with WLEN
+sch::pfet MPDA 1 0.15 WLB PA VDDP {parallel pull-up, not critical}
+sch::pfet MPDB 1 0.15 WLB PB VDDP ""
+sch::pfet MPDE 1 0.15 WLB WLEN VDDP ""
+sch::nfet MNDE 1.5 0.15 WLB WLEN DEC1 {WLEN arrives last, so it sits nearest the output}
+sch::nfet MNDB 1.5 0.15 DEC1 PB DEC2 {three in series, 1.5 um each}
+sch::nfet MNDA 1.5 0.15 DEC2 PA VSS ""
+sch::newrow
+
+# word-line driver
+sch::pfet MPW 3 0.15 WL WLB VDDP {32 access gates and 8 fF of wire}
+sch::nfet MNW 1.5 0.15 WL WLB VSS {fast word-line fall ends the pulse}
+sch::newrow
+
+# power-down clamp
+sch::nfet MNC 0.42 0.15 WL SLEEP VSS {gate on VDD, holds WL while VDDP is down}
+
+sch::write [lindex $argv 0]

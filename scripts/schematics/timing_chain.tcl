@@ -1,0 +1,81 @@
+source [file join [file dirname [info script]] schgen.tcl]
+
+# Tap segments of the delay line: name and the weak length of each inverter pair
+set segments {
+    T1 {0.6 0.6 0.3}
+    T2 {0.3}
+    T3 {0.6 0.25}
+    T4 {0.15}
+    T5 {0.6}
+    T6 {0.3}
+    T7 {0.35}
+}
+
+sch::begin
+sch::note {Access timing from GCLK rising}
+sch::pins ipin {GCLK WE_R}
+sch::pins opin {PCH_B WLEN SAE WEN}
+sch::pins iopin {VDDP VSS}
+
+# rising-edge pulse
+sch::inv MGD1 GCLK GCLK_D1 0.84 0.42 0.3 {sets the length of the set pulse} {}
+sch::inv MGD2 GCLK_D1 GCLK_D2 0.84 0.42 0.3 {same as MGD1} {}
+sch::inv MGD3 GCLK_D2 GCLK_DB 0.84 0.42 0.3 {same as MGD1} {}
+sch::nand MSP {GCLK GCLK_DB} SET_B 1 1 {drives one latch input} {}
+sch::newrow
+
+# access latch, set by GCLK rising and cleared from the line
+sch::nand MLA {SET_B HOLD} ACTIVE 2 1 {drives the line, the precharge buffer and the power-up capacitor} {}
+sch::nand MLH {ACTIVE RESET_B} HOLD 1 1 {latch feedback, light load} {}
+sch::aoi22 MRS READ T5 WE_R T7 RESET_B 2 1 {two in series each way, one gate load} {}
+sch::inv MRD WE_R READ 1 0.5 0.15 {three gate inputs} {}
+
+# The latch must come up cleared when VDDP returns, or it runs a stray access
+# while the rail ramps. Gate capacitance holds ACTIVE down and lifts HOLD with VDDP.
+sch::nfet MUA 2 1 VSS ACTIVE VSS {about 17 fF, holds ACTIVE low while VDDP ramps}
+sch::pfet MUH 2 1 VDDP HOLD VDDP {about 17 fF, lifts HOLD with VDDP}
+sch::newrow
+
+# Each pair is slow on the leading edge (weak NMOS, then weak PMOS) and fast on
+# the trailing edge, so the line clears in a fraction of its delay once ACTIVE falls.
+set node ACTIVE
+set pair 0
+foreach {tap lengths} $segments {
+    set count [llength $lengths]
+    set i 0
+    foreach weak $lengths {
+        incr i
+        incr pair
+        set out [expr {$i == $count ? $tap : "LINE$pair"}]
+        sch::pfet MC${pair}AP 1 0.15 LINE${pair}_B $node VDDP {strong, clears the line}
+        sch::nfet MC${pair}AN 0.42 $weak LINE${pair}_B $node VSS "L sets this pair's delay"
+        sch::pfet MC${pair}BP 0.84 $weak $out LINE${pair}_B VDDP "L sets this pair's delay"
+        sch::nfet MC${pair}BN 0.5 0.15 $out LINE${pair}_B VSS {strong, clears the line}
+        set node $out
+    }
+}
+sch::newrow
+
+# bitline precharge off for the whole access
+sch::inv MPC1 ACTIVE ACTIVE_B 2 1 0.15 {drives the output stage} {}
+sch::inv MPC2 ACTIVE_B PCH_B 8 4 0.15 {48 precharge gates and wire} {}
+sch::newrow
+
+# word-line enable, short for a read and long for a write
+sch::aoi22 MWE READ T4 WE_R T6 WL_KEEP 2 1 {selects the read or write end of WLEN} {}
+sch::nand MWN {T2 WL_KEEP} WLEN_B 2 2 {drives 12 um of output gate} {}
+sch::inv MWO WLEN_B WLEN 8 4 0.15 {16 row NAND3 gates, boost delay and wire} {}
+sch::newrow
+
+# sense enable for reads
+sch::inv MSI T5 T5_B 1 0.5 0.15 {one gate input} {}
+sch::nand MSN {T3 READ T5_B} SAE_B 3 3 {three in series, drives 18 um of output gate} {}
+sch::inv MSO SAE_B SAE 12 6 0.15 {16 sense amplifiers, about 80 um of gate} {}
+sch::newrow
+
+# write enable, up before WLEN and down before precharge
+sch::inv MEI T7 T7_B 1 0.5 0.15 {one gate input} {}
+sch::nand MEN {T1 WE_R T7_B} WEN_B 2 2 {drives 9 um of output gate} {}
+sch::inv MEO WEN_B WEN 6 3 0.15 {16 write drivers at 2 um of gate} {}
+
+sch::write [lindex $argv 0]
