@@ -1,0 +1,23 @@
+* Bogsel read static noise margin: one bitcell as two half-cells at read bias
+vsupply VDD 0 {vdd}
+
+* Bitlines and word line at the supply. One storage node of each instance is
+* held by the sweep, so the instance's other half-cell can be read off. The
+* right half-cell comes from xright and the left from xleft, each with its
+* own mismatch draw. The sweep runs past both rails, so the curves cross at
+* both stable points inside it.
+xright VDD VDD VDD VDD 0 bitcell
+xleft VDD VDD VDD VDD 0 bitcell
+vsweep xright.q 0 0
+vtie xleft.qb xright.q 0
+
+.control
+set num_threads=1
+dc vsweep -0.2 2.2 2m
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata snm_right.txt v(xright.qb)
+wrdata snm_left.txt v(xleft.q)
+.endc
+.end

@@ -1,0 +1,33 @@
+* Bogsel column: 16 bitcells, precharge, write driver and sense amplifier
+.subckt column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PCH_B D_R WEN BOOST_B SAE SLEEP Q_SA VDDP VDD VSS
+
+* array
+xcell0 BL BLB WL0 VDD VSS bitcell
+xcell1 BL BLB WL1 VDD VSS bitcell
+xcell2 BL BLB WL2 VDD VSS bitcell
+xcell3 BL BLB WL3 VDD VSS bitcell
+xcell4 BL BLB WL4 VDD VSS bitcell
+xcell5 BL BLB WL5 VDD VSS bitcell
+xcell6 BL BLB WL6 VDD VSS bitcell
+xcell7 BL BLB WL7 VDD VSS bitcell
+xcell8 BL BLB WL8 VDD VSS bitcell
+xcell9 BL BLB WL9 VDD VSS bitcell
+xcell10 BL BLB WL10 VDD VSS bitcell
+xcell11 BL BLB WL11 VDD VSS bitcell
+xcell12 BL BLB WL12 VDD VSS bitcell
+xcell13 BL BLB WL13 VDD VSS bitcell
+xcell14 BL BLB WL14 VDD VSS bitcell
+xcell15 BL BLB WL15 VDD VSS bitcell
+
+* periphery
+xprecharge BL BLB PCH_B VDDP precharge
+xwrite_driver BL BLB D_R WEN BOOST_B VDDP VSS write_driver
+xsense_amp BL BLB SAE SLEEP Q_SA VDDP VDD VSS sense_amp
+
+* Bitline wire, about 45 um of metal1 at 0.18 fF/um (sidewall to the neighbours
+* and fringe to the cells below), until the drawn column is extracted. With the
+* cells and the periphery each bitline comes to about 28 fF over a full swing.
+cwire_bl BL VSS 8f
+cwire_blb BLB VSS 8f
+.ends column
