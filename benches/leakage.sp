@@ -7,7 +7,7 @@
 .control
 set num_threads=1
 save i(vsupply) v(xbogsel.VDDP)
-tran 1n $&t_stop
+tran 1n $&t_stop 0 100n
 
 * VDDP must have settled: slope under 1 mV/us over the last 10 us
 let t_begin = t_stop - t_window

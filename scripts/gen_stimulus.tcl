@@ -84,4 +84,15 @@ foreach {addr data} [dict get $table presets] {
         if {$bit % 4 == 3} { puts $output $line; set line ".ic" }
     }
 }
+# Preset sense-amplifier output latches
+set sense [dict get $table sense]
+if {$sense ne ""} {
+    set line ".ic"
+    for {set bit 0} {$bit < 16} {incr bit} {
+        set value [expr {($sense >> $bit) & 1}]
+        append line " v(xbogsel.xcore.xcolumn$bit.xsense_amp.OUT)=[expr {$value ? {{vdd}} : 0}]"
+        append line " v(xbogsel.xcore.xcolumn$bit.xsense_amp.OUTB)=[expr {$value ? 0 : {{vdd}}}]"
+        if {$bit % 4 == 3} { puts $output $line; set line ".ic" }
+    }
+}
 close $output

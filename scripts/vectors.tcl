@@ -7,7 +7,8 @@ proc vectors::fail {message} {
     exit 1
 }
 
-# Returns a dict: period, edge, rsource, start, end, presets (address and
+# Returns a dict: period, edge, rsource, start, end, sense (preset of the
+# sense amplifiers' output latches, or ""), presets (address and
 # data pairs), marks (name and the rising edge after it, ns), cycles (dicts
 # of op pd ce we addr data rise pd_at inputs_at)
 proc vectors::read {path} {
@@ -16,7 +17,7 @@ proc vectors::read {path} {
     set text [::read $handle]
     close $handle
 
-    set settings [dict create period "" edge 0.1 rsource 500 start ""]
+    set settings [dict create period "" edge 0.1 rsource 500 start "" sense ""]
     set cycles {}
     set presets {}
     set marks {}
@@ -49,6 +50,12 @@ proc vectors::read {path} {
                     vectors::fail "$path:$number: a mark has one lower-case name"
                 }
                 lappend pending_marks [lindex $words 1]
+            }
+            sense {
+                if {[llength $words] != 2 || ![regexp {^[0-9a-fA-F]{4}$} [lindex $words 1]]} {
+                    vectors::fail "$path:$number: a sense line has four hex digits"
+                }
+                dict set settings sense [expr {"0x[lindex $words 1]"}]
             }
             preset {
                 if {[llength $words] != 3 || ![regexp {^[0-9]+$} [lindex $words 1]]

@@ -1,0 +1,69 @@
+Design notes
+============
+
+Each entry is a failure we met while building the first transistor version of
+Bogsel, with its cause and the fix that went into the design. All runs were on
+the schematics.
+
+Periphery
+---------
+
+Boost delay too long
+   Four inverters of L=0.5 um put BOOST_B 0.76 ns after the word line at tt,
+   most of a 1.5 ns write pulse. Two such inverters give 0.44 ns at tt and
+   0.63 ns at ss, still after the driven bitline has reached ground.
+
+WEN glitch during a read at fs_cold
+   The WEN tap fired before WE_R had settled after its register (about 1.0 ns
+   clock-to-Q there), so WEN reached 0.21 V during a read. Moving the WEN and
+   WLEN taps about 0.15 ns later at tt brought the glitch to 0.3 mV.
+
+Stray access at wake-up
+   The timing chain's NAND latch powered up set while VDDP ramped, at tt,
+   sf_hot and fs_cold, and ran a full access with WLEN and WEN at full rail.
+   Two small gate capacitors now hold the latch's ACTIVE node low and lift its
+   partner with VDDP, so the latch powers up cleared. Word lines stay below
+   40 mV during a 1 ns VDDP ramp.
+
+Header turn-on of 13 ns
+   A W=0.42 L=0.5 pull-down drove about 1 pF of header gate. A W=2 L=0.15
+   pull-down gives a 1.1 ns slew, which keeps the inrush droop on VDD under
+   30 mV with the 1 ohm supply.
+
+Rail-good detector slow and low
+   An L=6 NMOS discharged the sensing node slowly and the trip point sat at
+   62 to 78% of VDD. An lvt PMOS of 3/0.35 against an NMOS of 0.42/4, with a
+   wider hvt output stage, raises VDDP_OK 1.54 ns after HDR_B falls at ff,
+   with the trip at 66 to 85% of VDD.
+
+Detector current in power-down
+   A keeper on the sensing node fought the lvt PMOS while VDDP decayed and
+   drew up to 20 uA. With the keeper moved to the foot, beside the enable, and
+   L=8, the detector draws nothing once VDDP_OK has fallen.
+
+Standard PMOS leakage on VDD
+   pfet_01v8 leaks about 57 nA/um at ff, 1.98 V and 85 C (W=1 um), so two
+   always-off 1 um devices on VDD cost 115 nA in power-down. Every always-on
+   PMOS that is off in power-down is now pfet_01v8_hvt.
+
+Column
+------
+
+Sense-amplifier output latch at its midpoint
+   An operating point can leave the static output latch balanced, which draws
+   about 256 uA through the Q_SA buffer on VDD. The column benches preset the
+   latch with ``.ic``. In the macro the first PD edges assert SLEEP, which
+   clears it.
+
+Dip near the top of the window
+   A 1.2 um square Cboost gave 116 to 223 mV across the corners. A 1.15 um
+   square centres the window, with 109 mV at fs_cold and 212 mV at sf_hot.
+
+Controller
+----------
+
+Ports reordered by the SystemVerilog reader
+   ``read_slang`` sorted the module's ports, and the SPICE subcircuit takes its
+   port order from the gate netlist, so it no longer matched the macro
+   netlist. Synthesis reads the RTL with ``read_verilog -sv``, which keeps the
+   declared order.
