@@ -4,6 +4,9 @@
 .csparam t_stop=t_stop
 .csparam t_window=10e-6
 
+* long idle steps; see wake.sp
+.option trtol=1
+
 .control
 set num_threads=1
 save i(vsupply) v(xbogsel.VDDP)

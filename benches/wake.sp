@@ -3,6 +3,11 @@
 .include wake_stimulus.spice
 .csparam t_stop=t_stop
 
+* The clock stops for microseconds, so the time step may grow to 2 ns. A tight
+* truncation-error tolerance keeps the solver from stepping over the timing
+* chain's set pulse on the first edge after a stop.
+.option trtol=1
+
 .control
 set num_threads=1
 save v(PD) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11)

@@ -67,3 +67,23 @@ Ports reordered by the SystemVerilog reader
    port order from the gate netlist, so it no longer matched the macro
    netlist. Synthesis reads the RTL with ``read_verilog -sv``, which keeps the
    declared order.
+
+Benches
+-------
+
+First access after a stopped clock lost
+   In the wake bench at ss, the first read after 1 us of power-down returned
+   0 in two of four wake-ups. With a 2 ns maximum time step for the long
+   stops, ngspice stepped over the timing chain's set pulse, which lasts about
+   three inverter delays, on the first GCLK edge after a stop, so the chain
+   never started. A run of the same cycles with a 50 ps maximum step read the
+   word correctly. The wake and leakage benches now run with ``trtol=1``,
+   which keeps the long steps in idle time but resolves the set pulse. The
+   first write after power-on at ss was the same case.
+
+Time step against CPU time
+   The kit's MOSFETs make the macro about 20,000 equations. ngspice takes the
+   maximum time step from the print step, so a 1 ns step on a 100 us
+   leakage run forced 100,000 steps. The long benches give an explicit
+   maximum step, and KLU was four times slower than the default sparse solver
+   on the core read, so we keep the default.

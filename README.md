@@ -1,0 +1,130 @@
+# Bogsel
+
+Bogsel is a 256-bit (16 words by 16 bits) single-port 6T SRAM hard macro for
+the always-on domain of a SKY130 microcontroller. It keeps its data through
+power-down behind a PMOS header, wakes within a bounded time, and helps its
+writes with a transient negative bitline (Tran-NBL): once the write driver has
+pulled a bitline to ground, a MIM capacitor on the driver's common source is
+kicked low and takes the bitline 80 to 250 mV below ground for the rest of the
+word-line pulse. It runs from 1.62 to 1.98 V over -40 to 85 C on the kit's
+1.8 V devices, with no trim.
+
+## Block diagram
+
+```
+ CLK CE WE A[3:0] D[15:0] PD                          Q[15:0] READY
+  |   |  |    |      |     |                             ^      ^
+ +v---v--v----v------v-----v-----------------------------+------+---+
+ | bogsel_ctrl (sky130_fd_sc_hd on VDD): dlclkp clock gate, A/D/WE  |
+ | registers, SLEEP and wake state, READY, Q isolation              |
+ +--+---------+--------+---------+---------+-----------------^------+
+    | GCLK    | A_R    | D_R     | SLEEP   | HDR_B           | Q_SA, VDDP_OK
+ +--v------+ +v------+ |         |   +-----v------+          |
+ | timing  | | pre-  | |         |   | power_gate |--VDDP----+-> periphery
+ | chain,  | | decode| |         |   | header and |
+ | boost   | | row   | |         |   | rail-good  |
+ | delay   | | driver| |         |   +------------+
+ +--+------+ +--+----+ |         |
+    | PCH_B WLEN SAE WEN BOOST_B | WL[15:0]
+ +--v----------v-------v---------v---------------------------------+
+ | 16 columns: 16 bitcells on VDD, precharge, Tran-NBL write       |
+ | driver with Cboost, sense amplifier with output latch (VDDP)    |
+ +-----------------------------------------------------------------+
+```
+
+One word is one row, so there is no column multiplexer and a write never
+half-selects a cell. The array sits on VDD. The decoder, timing chain,
+precharge, write drivers and sense amplifiers sit on VDDP behind the header.
+The controller decides before each CLK rising edge whether the edge starts an
+access, so idle edges start nothing. Block ports are listed in
+`doc/blocks.rst`, and the review findings the design follows in
+`doc/design_review.rst`.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | in | rising edge starts an access, up to 100 MHz |
+| CE | in | access enable, sampled at CLK rising |
+| WE | in | 1 writes, 0 reads, sampled with CE |
+| A[3:0] | in | word address |
+| D[15:0] | in | write data |
+| PD | in | power-down request, sampled at CLK rising; held high for two CLK edges at power-on it is also the reset |
+| Q[15:0] | out | read data, held until the next read; 0 while asleep and after wake-up until the first read |
+| READY | out | high while the macro is awake |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+
+A request presented at the edge that ends power-down is served, so a user
+holds its request until READY is high. CLK should be held low in power-down.
+
+## Results
+
+Every figure below comes from the schematics (leaf netlists from xschem, the
+SPICE levels above them with estimated wire loads, and the controller as the
+kit's standard-cell transistors). Nothing is drawn or extracted yet. The tt
+column and the worst corner both come from one run of
+`signoff run signoff/bogsel.toml` on the commit that added this table; where a
+row names fewer corners, the tt column gives a single `signoff sim` run of the
+same bench at tt.
+
+| Row | Limit | tt | Worst over its corners | Status |
+|---|---|---|---|---|
+| function_typical, pattern bit errors | 0 bits | 0 | 0 (tt) | met |
+| function, pattern bit errors | 0 bits | 0 | 0 at all five corners | met |
+| access_time, CLK to valid Q | at most 5 ns | 2.53 ns | 3.99 ns (ss) | met on the schematic; extracted column pending |
+| access_time_stretch | at most 3 ns (stretch) | 2.53 ns | 3.99 ns (ss) | missed, gates nothing |
+| read_snm, 40 seeds at tt, 1.62 V | at least 120 mV | 338 mV | 338 mV | met |
+| read_snm_corners (own), 40 seeds a corner, 1.62 V | at least 120 mV | 338 mV | 263.7 mV (sf_hot) | met |
+| nbl_dip, Tran-NBL dip | 80 to 250 mV | 154.4 mV | 109.0 (fs_cold) to 212.3 mV (sf_hot) | met on the schematic; extracted column pending |
+| assisted_write, 40 seeds at ss and fs_cold | every sample written | written (one run) | 80 of 80 written | met |
+| write_disturb, 40 seeds at ff and sf_hot | 0 cells | 0 (one run) | 0 in 80 samples | met |
+| assisted_write_1v5, 40 seeds at 1.5 V | every sample written (stretch) | | 80 of 80 written | met |
+| wake_up, PD falling to first correct read | at most 20 ns | 13.1 ns | 17.2 ns (ff) | met |
+| pd_leakage, ff, 1.98 V, 85 C | at most 5 uA | | 1.56 uA (ff) | met |
+| average_power, 50 MHz, tt | at most 500 uW | 280.2 uW | 280.2 uW | met |
+| read_split (own), split at SAE | at least 100 mV | 1803 mV | 1630 mV (fs_cold) | met |
+| write_pulse (own), macro's write word-line pulse | at least 1.5 ns at ss and fs_cold | 1.33 ns | 1.63 ns (fs_cold), 2.05 ns (ss) | met |
+| column_read (own), 40 seeds at fs_cold | 0 bits | | 0 in 40 samples | met |
+| model_access | at most 15% | | | pending: model not built |
+| logic_bench, logic_reset | 0 | | | pending: logic bench not built |
+| flow_setup, flow_hold, flow_violations | slack at least 0, 0 violations | | | pending: flow not built |
+
+The bitline is fully discharged when SAE fires at every corner (the split at
+SAE is 1.6 to 2.0 V), so the sense amplifier sees no small-signal input yet.
+Moving SAE earlier would cut the access time and the read energy, and is left
+for the corner closing.
+
+## Building and testing
+
+`make` netlists the leaf schematics, synthesizes the controller, types out the
+generated netlists and stimuli, and runs the pattern bench at tt. `make test`
+builds everything, runs our own script tests (`make unit`) and then
+`signoff run` on each configuration in `signoff/`. CI calls `.ci/run`, which
+installs what it needs and runs `make test`.
+
+`signoff` is the project's sign-off tool and is needed to run the benches. Its
+last line is the verdict, and only `SIGNOFF PASS` means signed off.
+`SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`, the one list of unmet rows and parts not built yet.
+
+| Folder | Contents |
+|---|---|
+| cells/ | leaf schematics (xschem); the periphery ones are typed out by scripts/schematics |
+| spice/ | column (hand-written) and macro (generated by scripts/gen_macro.tcl) netlists |
+| rtl/, syn/ | controller SystemVerilog and its Yosys synthesis |
+| benches/ | ngspice decks; `*.vec` cycle tables and the stimuli generated from them |
+| scripts/ | generators and the measurement scripts that turn waveforms into figures |
+| tests/ | tests of those scripts, with their inputs in tests/cases/ |
+| signoff/ | configuration, a copy of the locked limits, and the pending list |
+
+## Run time
+
+The tt pattern run (16 writes, 16 reads, idle and power-down cycles, 435 ns)
+takes 12 CPU minutes. A whole `signoff run` took 269 CPU minutes and 35
+minutes on 8 cores, over the 30 minutes we aim at. The heaviest benches are
+the pattern and wake runs at five corners (about 65 and 80 CPU minutes), the
+core read with 40 seeds (about 35) and the read at five corners (about 35).
+
+The tools come with the machine image: ngspice 45, xschem, Yosys, Icarus
+Verilog and signoff. `.ci/run` installs Tcl and make from Debian where they
+are missing.
