@@ -49,6 +49,7 @@ pattern: netlists synth generated
 
 # Own tests of our scripts
 unit:
+	@mkdir -p build
 	@failed=0; passed=0; \
 	for test in tests/test_*.tcl; do \
 	    echo "== $$test"; \
