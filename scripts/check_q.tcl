@@ -6,53 +6,20 @@ source [file join [file dirname [info script]] vectors.tcl]
 
 if {$argc < 1 || $argc > 2} { vectors::fail "usage: check_q.tcl VECTORS \[WAVES\]" }
 set vector_path [lindex $argv 0]
-if {$argc == 2} {
-    set wave_path [lindex $argv 1]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set wave_path [file join $env(SIGNOFF_DIR) q_waves.txt]
-} else {
-    vectors::fail "no waveform file given and SIGNOFF_DIR is not set"
-}
-if {![info exists env(SIGNOFF_VDD)] || ![string is double -strict $env(SIGNOFF_VDD)]} {
-    vectors::fail "SIGNOFF_VDD is not set"
-}
-set threshold [expr {$env(SIGNOFF_VDD) / 2.0}]
+set wave_path [vectors::wave_path [lindex $argv 1] q_waves.txt]
+set threshold [vectors::threshold]
 set table [vectors::read $vector_path]
 set period [dict get $table period]
 
 # Waveforms
-if {![file readable $wave_path]} { vectors::fail "no waveform file $wave_path" }
-set handle [open $wave_path r]
-set header [string tolower [regexp -all -inline {\S+} [gets $handle]]]
-set wanted [list time v(clk)]
-for {set bit 0} {$bit < 16} {incr bit} { lappend wanted v(q$bit) }
-set columns {}
-foreach name $wanted {
-    set index [lsearch -exact $header $name]
-    if {$index < 0} { vectors::fail "$wave_path has no column $name" }
-    lappend columns $index
-}
+set names [list v(clk)]
+for {set bit 0} {$bit < 16} {incr bit} { lappend names v(q$bit) }
 set times {}
-set number 1
-while {[gets $handle line] >= 0} {
-    incr number
-    set fields [regexp -all -inline {\S+} $line]
-    if {[llength $fields] == 0} continue
-    if {[llength $fields] != [llength $header]} { vectors::fail "$wave_path:$number: wrong field count" }
-    set row {}
-    foreach index $columns {
-        set value [lindex $fields $index]
-        if {![string is double -strict $value]} { vectors::fail "$wave_path:$number: '$value' is no number" }
-        lappend row $value
-    }
-    set time [expr {[lindex $row 0] * 1e9}]
-    if {[llength $times] && $time < [lindex $times end]} { vectors::fail "$wave_path:$number: time goes back" }
-    lappend times $time
+foreach row [vectors::read_waves $wave_path $names] {
+    lappend times [lindex $row 0]
     lappend clock [lindex $row 1]
     for {set bit 0} {$bit < 16} {incr bit} { lappend q($bit) [lindex $row [expr {$bit + 2}]] }
 }
-close $handle
-if {[llength $times] < 2} { vectors::fail "$wave_path holds no waveform" }
 
 # Value of a sampled signal at a time, by linear interpolation
 proc sample {values time} {

@@ -74,25 +74,22 @@ foreach pin $pins {
     puts $output [pwl_line $pin [waveform [linsert $flat 0 0 [lindex $flat 1]]]]
 }
 
-# Preset cells
-foreach {addr data} [dict get $table presets] {
+# .ic lines that hold a word in a latch of every column, true node and its complement
+proc preset_lines {output instance true false word} {
     set line ".ic"
     for {set bit 0} {$bit < 16} {incr bit} {
-        set value [expr {($data >> $bit) & 1}]
-        append line " v(xbogsel.xcore.xcolumn$bit.xcell$addr.Q)=[expr {$value ? {{vdd}} : 0}]"
-        append line " v(xbogsel.xcore.xcolumn$bit.xcell$addr.QB)=[expr {$value ? 0 : {{vdd}}}]"
+        set value [expr {($word >> $bit) & 1}]
+        append line " v(xbogsel.xcore.xcolumn$bit.$instance.$true)=[expr {$value ? {{vdd}} : 0}]"
+        append line " v(xbogsel.xcore.xcolumn$bit.$instance.$false)=[expr {$value ? 0 : {{vdd}}}]"
         if {$bit % 4 == 3} { puts $output $line; set line ".ic" }
     }
 }
-# Preset sense-amplifier output latches
-set sense [dict get $table sense]
-if {$sense ne ""} {
-    set line ".ic"
-    for {set bit 0} {$bit < 16} {incr bit} {
-        set value [expr {($sense >> $bit) & 1}]
-        append line " v(xbogsel.xcore.xcolumn$bit.xsense_amp.OUT)=[expr {$value ? {{vdd}} : 0}]"
-        append line " v(xbogsel.xcore.xcolumn$bit.xsense_amp.OUTB)=[expr {$value ? 0 : {{vdd}}}]"
-        if {$bit % 4 == 3} { puts $output $line; set line ".ic" }
-    }
+
+# Preset cells and sense-amplifier output latches
+foreach {addr data} [dict get $table presets] {
+    preset_lines $output xcell$addr Q QB $data
+}
+if {[dict get $table sense] ne ""} {
+    preset_lines $output xsense_amp OUT OUTB [dict get $table sense]
 }
 close $output

@@ -142,3 +142,71 @@ proc vectors::expected {table} {
     }
     return $result
 }
+
+# Waveform files written by wrdata with wr_singlescale and wr_vecnames
+
+# The file named on the command line, or the bench's own in its run folder
+proc vectors::wave_path {argument default_name} {
+    global env
+    if {$argument ne ""} { return $argument }
+    if {[info exists env(SIGNOFF_DIR)]} { return [file join $env(SIGNOFF_DIR) $default_name] }
+    vectors::fail "no waveform file given and SIGNOFF_DIR is not set"
+}
+
+# Logic threshold, half the supply of the run
+proc vectors::threshold {} {
+    global env
+    if {![info exists env(SIGNOFF_VDD)] || ![string is double -strict $env(SIGNOFF_VDD)]} {
+        vectors::fail "SIGNOFF_VDD is not set"
+    }
+    return [expr {$env(SIGNOFF_VDD) / 2.0}]
+}
+
+proc vectors::wave_header {path} {
+    if {![file readable $path]} { vectors::fail "no waveform file $path" }
+    set handle [open $path r]
+    set header [string tolower [regexp -all -inline {\S+} [gets $handle]]]
+    close $handle
+    if {[lindex $header 0] ne "time"} { vectors::fail "$path does not start with a time column" }
+    return $header
+}
+
+# Rows of the named columns, time first and in ns. A name that starts with *
+# matches the one column that ends with the rest of it.
+proc vectors::read_waves {path names} {
+    set header [vectors::wave_header $path]
+    set columns {0}
+    foreach name $names {
+        if {[string index $name 0] eq "*"} {
+            set index [lsearch -glob $header $name]
+        } else {
+            set index [lsearch -exact $header $name]
+        }
+        if {$index < 0} { vectors::fail "$path has no column $name" }
+        lappend columns $index
+    }
+    set handle [open $path r]
+    gets $handle
+    set rows {}
+    set number 1
+    while {[gets $handle line] >= 0} {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} continue
+        if {[llength $fields] != [llength $header]} { vectors::fail "$path:$number: wrong field count" }
+        set row {}
+        foreach index $columns {
+            set value [lindex $fields $index]
+            if {![string is double -strict $value]} { vectors::fail "$path:$number: '$value' is no number" }
+            lappend row $value
+        }
+        lset row 0 [expr {[lindex $row 0] * 1e9}]
+        if {[llength $rows] && [lindex $row 0] < [lindex $rows end 0]} {
+            vectors::fail "$path:$number: time goes back"
+        }
+        lappend rows $row
+    }
+    close $handle
+    if {[llength $rows] < 2} { vectors::fail "$path holds no waveform" }
+    return $rows
+}

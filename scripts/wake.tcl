@@ -14,51 +14,13 @@ foreach word [split [lindex $argv 0] ,] {
     lappend words [expr {"0x$word"}]
 }
 if {[lsearch -not -exact $words -] < 0} { vectors::fail "no wake-up to measure" }
-if {$argc == 2} {
-    set wave_path [lindex $argv 1]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set wave_path [file join $env(SIGNOFF_DIR) wake_waves.txt]
-} else {
-    vectors::fail "no waveform file given and SIGNOFF_DIR is not set"
-}
-if {![info exists env(SIGNOFF_VDD)] || ![string is double -strict $env(SIGNOFF_VDD)]} {
-    vectors::fail "SIGNOFF_VDD is not set"
-}
-set threshold [expr {$env(SIGNOFF_VDD) / 2.0}]
-
-if {![file readable $wave_path]} { vectors::fail "no waveform file $wave_path" }
-set handle [open $wave_path r]
-set header [string tolower [regexp -all -inline {\S+} [gets $handle]]]
-set wanted [list time v(pd)]
-for {set bit 0} {$bit < 16} {incr bit} { lappend wanted v(q$bit) }
-set columns {}
-foreach name $wanted {
-    set index [lsearch -exact $header $name]
-    if {$index < 0} { vectors::fail "$wave_path has no column $name" }
-    lappend columns $index
-}
-set rail [lsearch -regexp $header {vddp\)$}]
-if {$rail < 0} { vectors::fail "$wave_path has no VDDP column" }
-lappend columns $rail
-
-set rows {}
-set number 1
-while {[gets $handle line] >= 0} {
-    incr number
-    set fields [regexp -all -inline {\S+} $line]
-    if {[llength $fields] == 0} continue
-    if {[llength $fields] != [llength $header]} { vectors::fail "$wave_path:$number: wrong field count" }
-    set row {}
-    foreach index $columns {
-        set value [lindex $fields $index]
-        if {![string is double -strict $value]} { vectors::fail "$wave_path:$number: '$value' is no number" }
-        lappend row $value
-    }
-    lset row 0 [expr {[lindex $row 0] * 1e9}]
-    lappend rows $row
-}
-close $handle
-if {[llength $rows] < 2} { vectors::fail "$wave_path holds no waveform" }
+set wave_path [vectors::wave_path [lindex $argv 1] wake_waves.txt]
+set threshold [vectors::threshold]
+set names [list v(pd)]
+for {set bit 0} {$bit < 16} {incr bit} { lappend names v(q$bit) }
+lappend names *vddp)
+set rows [vectors::read_waves $wave_path $names]
+set rail_column [expr {[llength $names]}]
 
 # Crossings of one column through the threshold: list of {time direction}
 proc crossings {column} {
@@ -126,7 +88,7 @@ foreach fall $falls word $words {
             if {$at > $fall && $at < $stop && $at > $valid} { set valid $at }
         }
     }
-    set rail [value_at [expr {[llength $columns] - 1}] $fall]
+    set rail [value_at $rail_column $fall]
     puts [format "event at %.3f ns: wake %.3f ns, VDDP %.3f V%s" $fall [expr {$valid - $fall}] $rail \
         [expr {$good ? "" : ", wrong or not isolated"}]]
     if {$lowest eq "" || $rail < $lowest} { set lowest $rail }
