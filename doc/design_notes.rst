@@ -2,8 +2,9 @@ Design notes
 ============
 
 Each entry is a failure we met while building the first transistor version of
-Bogsel, with its cause and the fix that went into the design. All runs were on
-the schematics.
+Bogsel, with its cause and the fix that went into the design. The figures come
+from development runs of single blocks on the schematics, in decks that are
+not kept in the repository, except where a bench is named.
 
 Periphery
 ---------

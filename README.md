@@ -62,10 +62,11 @@ holds its request until READY is high. CLK should be held low in power-down.
 Every figure below comes from the schematics (leaf netlists from xschem, the
 SPICE levels above them with estimated wire loads, and the controller as the
 kit's standard-cell transistors). Nothing is drawn or extracted yet. The tt
-column and the worst corner both come from one run of
-`signoff run signoff/bogsel.toml` on the commit that added this table; where a
-row names fewer corners, the tt column gives a single `signoff sim` run of the
-same bench at tt.
+column and the worst corner both come from the `signoff run
+signoff/bogsel.toml` of a CI run in a clean clone (`.ci/run`, 2147 s). Where a
+row names no tt corner, the tt column gives a single
+`signoff sim signoff/bogsel.toml BENCH --corner tt --samples 0` run of the
+same bench.
 
 | Row | Limit | tt | Worst over its corners | Status |
 |---|---|---|---|---|
@@ -76,15 +77,15 @@ same bench at tt.
 | read_snm, 40 seeds at tt, 1.62 V | at least 120 mV | 338 mV | 338 mV | met |
 | read_snm_corners (own), 40 seeds a corner, 1.62 V | at least 120 mV | 338 mV | 263.7 mV (sf_hot) | met |
 | nbl_dip, Tran-NBL dip | 80 to 250 mV | 154.4 mV | 109.0 (fs_cold) to 212.3 mV (sf_hot) | met on the schematic; extracted column pending |
-| assisted_write, 40 seeds at ss and fs_cold | every sample written | written (one run) | 80 of 80 written | met |
-| write_disturb, 40 seeds at ff and sf_hot | 0 cells | 0 (one run) | 0 in 80 samples | met |
-| assisted_write_1v5, 40 seeds at 1.5 V | every sample written (stretch) | | 80 of 80 written | met |
-| wake_up, PD falling to first correct read | at most 20 ns | 13.1 ns | 17.2 ns (ff) | met |
-| pd_leakage, ff, 1.98 V, 85 C | at most 5 uA | | 1.56 uA (ff) | met |
+| assisted_write, 40 seeds at ss and fs_cold | every sample written | written | 80 of 80 written | met |
+| write_disturb, 40 seeds at ff and sf_hot | 0 cells | 0 | 0 in 80 samples | met |
+| assisted_write_1v5, 40 seeds at 1.5 V | every sample written (stretch) | written | 80 of 80 written | met |
+| wake_up, PD falling to first correct read | at most 20 ns | 13.0 ns | 17.2 ns (ff) | met |
+| pd_leakage, ff, 1.98 V, 85 C | at most 5 uA | no figure: VDDP still falls 2.5 mV/us after 100 us (2.8 uA at 1.47 V) | 1.56 uA (ff) | met |
 | average_power, 50 MHz, tt | at most 500 uW | 280.2 uW | 280.2 uW | met |
 | read_split (own), split at SAE | at least 100 mV | 1803 mV | 1630 mV (fs_cold) | met |
 | write_pulse (own), macro's write word-line pulse | at least 1.5 ns at ss and fs_cold | 1.33 ns | 1.63 ns (fs_cold), 2.05 ns (ss) | met |
-| column_read (own), 40 seeds at fs_cold | 0 bits | | 0 in 40 samples | met |
+| column_read (own), 40 seeds at fs_cold | 0 bits | 0 | 0 in 40 samples | met |
 | model_access | at most 15% | | | pending: model not built |
 | logic_bench, logic_reset | 0 | | | pending: logic bench not built |
 | flow_setup, flow_hold, flow_violations | slack at least 0, 0 violations | | | pending: flow not built |
@@ -120,10 +121,11 @@ last line is the verdict, and only `SIGNOFF PASS` means signed off.
 ## Run time
 
 The tt pattern run (16 writes, 16 reads, idle and power-down cycles, 435 ns)
-takes 12 CPU minutes. A whole `signoff run` took 269 CPU minutes and 35
-minutes on 8 cores, over the 30 minutes we aim at. The heaviest benches are
-the pattern and wake runs at five corners (about 65 and 80 CPU minutes), the
-core read with 40 seeds (about 35) and the read at five corners (about 35).
+takes 12 CPU minutes. The CI run of `.ci/run` in a clean clone took 2147 s
+(36 minutes) on 8 cores, over the 30 minutes we aim at. Its sign-off run spent
+about 280 CPU minutes: wake at five corners 84, pattern at five corners 65,
+core read with 40 seeds 48, read at five corners 35, write with 240 samples
+34, power 10, and the rest under 3.
 
 The tools come with the machine image: ngspice 45, xschem, Yosys, Icarus
 Verilog and signoff. `.ci/run` installs Tcl and make from Debian where they
