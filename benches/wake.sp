@@ -3,7 +3,7 @@
 .include wake_stimulus.spice
 .csparam t_stop=t_stop
 
-* The clock stops for microseconds, so the time step may grow to 2 ns. A tight
+* The clock stops for microseconds, so the time step may grow to 10 ns. A tight
 * truncation-error tolerance keeps the solver from stepping over the timing
 * chain's set pulse on the first edge after a stop.
 .option trtol=1
@@ -12,7 +12,7 @@
 set num_threads=1
 save v(PD) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11)
 + v(Q12) v(Q13) v(Q14) v(Q15) v(xbogsel.VDDP)
-tran 50p $&t_stop 0 2n
+tran 50p $&t_stop 0 10n
 
 set wr_singlescale
 set wr_vecnames
