@@ -32,10 +32,26 @@ if {[lindex $first 3] - [lindex $first 2] < $half} {
 
 set written [expr {[lindex $last 2] - [lindex $last 3] > $half}]
 set flipped 0
+set weakest ""
 for {set cell 1} {$cell < 16} {incr cell} {
     set q [lindex $last [expr {2 + 2 * $cell}]]
     set qb [lindex $last [expr {3 + 2 * $cell}]]
     if {$qb - $q < $half} { incr flipped }
+    if {$weakest eq "" || $qb - $q < $weakest} { set weakest [expr {$qb - $q}] }
 }
 puts "written = $written"
 puts "flipped = $flipped"
+
+# Analog figures behind the counts, so that mismatch shows between samples:
+# when the selected cell crosses over, and the least split any held cell had
+set flip_time ""
+set least ""
+foreach row $rows {
+    if {$flip_time eq "" && [lindex $row 2] > [lindex $row 3]} { set flip_time [lindex $row 0] }
+    for {set cell 1} {$cell < 16} {incr cell} {
+        set split [expr {[lindex $row [expr {3 + 2 * $cell}]] - [lindex $row [expr {2 + 2 * $cell}]]}]
+        if {$least eq "" || $split < $least} { set least $split }
+    }
+}
+if {$flip_time ne ""} { puts [format "flip_ns = %.4f" $flip_time] }
+puts [format "held_split_v = %.6f" $least]

@@ -29,6 +29,8 @@ test "a clean write" {
     expect {$code == 0} "exit $code: $output"
     expect {[figure $output written] == 1} "written in $output"
     expect {[figure $output flipped] == 0} "flipped in $output"
+    expect {abs([figure $output flip_ns] - 2.0) < 0.001} "flip time in $output"
+    expect {abs([figure $output held_split_v] - 1.62) < 0.001} "held split in $output"
 }
 
 test "a write that never happens" {
@@ -41,6 +43,7 @@ test "two disturbed cells count as two" {
     waves $folder/c.txt 2.0 {4 11}
     lassign [run_script scripts/write_cells.tcl 1.4 $folder/c.txt] code output
     expect {[figure $output flipped] == 2} "flipped in $output"
+    expect {abs([figure $output held_split_v] + 1.62) < 0.001} "held split in $output"
 }
 
 test "a selected cell that starts at Q=1 fails" {

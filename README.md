@@ -121,11 +121,13 @@ last line is the verdict, and only `SIGNOFF PASS` means signed off.
 ## Run time
 
 The tt pattern run (16 writes, 16 reads, idle and power-down cycles, 435 ns)
-takes 12 CPU minutes. The CI run of `.ci/run` in a clean clone took 2147 s
-(36 minutes) on 8 cores, over the 30 minutes we aim at. Its sign-off run spent
-about 280 CPU minutes: wake at five corners 84, pattern at five corners 65,
-core read with 40 seeds 48, read at five corners 35, write with 240 samples
-34, power 10, and the rest under 3.
+takes 12 CPU minutes. A CI run of `.ci/run` in a clean clone took 2147 s
+(36 minutes) on 8 cores, with about 280 CPU minutes of benches: wake at five
+corners 84, pattern at five corners 65, core read with 40 seeds 48, read at
+five corners 35, write with 240 samples 34, power 10, and the rest under 3.
+With a 10 ns maximum step in the wake bench's clock stops (45 CPU minutes for
+its five corners) the sign-off step of the next CI run took 1790 s, so a whole
+CI run is about 31 minutes, still just over the 30 minutes we aim at.
 
 The tools come with the machine image: ngspice 45, xschem, Yosys, Icarus
 Verilog and signoff. `.ci/run` installs Tcl and make from Debian where they
