@@ -5,7 +5,7 @@
 * of its bitline (15 cells, wire, sense input) is lumped to 25 fF, so that its
 * bitline matches the 27.6 fF that the full column shows over a full swing.
 .subckt load_column WL PCH_B D_R WEN BOOST_B VDDP VDD VSS
-xcell BL BLB WL VDD VSS bitcell
+xcell BL BLB WL VDD VSS Q QB bitcell
 xprecharge BL BLB PCH_B VDDP precharge
 xwrite_driver BL BLB D_R WEN BOOST_B VDDP VSS write_driver
 cbitline_bl BL VSS 25f
@@ -91,35 +91,35 @@ cwire_boost_b BOOST_B 0 15f
 * of the data. So the cells on the driven bitline BLB hold their high node
 * where the dip reaches them. The sense amplifier's output latch starts
 * cleared, because a DC solution can leave it at its metastable point.
-.ic v(xcolumn.xsense_amp.out)=0 v(xcolumn.xsense_amp.outb)={vdd}
-.ic v(xcolumn.xcell0.q)=0 v(xcolumn.xcell0.qb)={vdd}
-.ic v(xcolumn.xcell1.q)=0 v(xcolumn.xcell1.qb)={vdd}
-.ic v(xcolumn.xcell2.q)=0 v(xcolumn.xcell2.qb)={vdd}
-.ic v(xcolumn.xcell3.q)=0 v(xcolumn.xcell3.qb)={vdd}
-.ic v(xcolumn.xcell4.q)=0 v(xcolumn.xcell4.qb)={vdd}
-.ic v(xcolumn.xcell5.q)=0 v(xcolumn.xcell5.qb)={vdd}
-.ic v(xcolumn.xcell6.q)=0 v(xcolumn.xcell6.qb)={vdd}
-.ic v(xcolumn.xcell7.q)=0 v(xcolumn.xcell7.qb)={vdd}
-.ic v(xcolumn.xcell8.q)=0 v(xcolumn.xcell8.qb)={vdd}
-.ic v(xcolumn.xcell9.q)=0 v(xcolumn.xcell9.qb)={vdd}
-.ic v(xcolumn.xcell10.q)=0 v(xcolumn.xcell10.qb)={vdd}
-.ic v(xcolumn.xcell11.q)=0 v(xcolumn.xcell11.qb)={vdd}
-.ic v(xcolumn.xcell12.q)=0 v(xcolumn.xcell12.qb)={vdd}
-.ic v(xcolumn.xcell13.q)=0 v(xcolumn.xcell13.qb)={vdd}
-.ic v(xcolumn.xcell14.q)=0 v(xcolumn.xcell14.qb)={vdd}
-.ic v(xcolumn.xcell15.q)=0 v(xcolumn.xcell15.qb)={vdd}
-.ic v(xload1.xcell.q)=0 v(xload1.xcell.qb)={vdd}
-.ic v(xload2.xcell.q)=0 v(xload2.xcell.qb)={vdd}
-.ic v(xload3.xcell.q)=0 v(xload3.xcell.qb)={vdd}
-.ic v(xload4.xcell.q)=0 v(xload4.xcell.qb)={vdd}
-.ic v(xload5.xcell.q)=0 v(xload5.xcell.qb)={vdd}
-.ic v(xload6.xcell.q)=0 v(xload6.xcell.qb)={vdd}
-.ic v(xload7.xcell.q)=0 v(xload7.xcell.qb)={vdd}
-.ic v(xload8.xcell.q)=0 v(xload8.xcell.qb)={vdd}
-.ic v(xload9.xcell.q)=0 v(xload9.xcell.qb)={vdd}
-.ic v(xload10.xcell.q)=0 v(xload10.xcell.qb)={vdd}
-.ic v(xload11.xcell.q)=0 v(xload11.xcell.qb)={vdd}
-.ic v(xload12.xcell.q)=0 v(xload12.xcell.qb)={vdd}
-.ic v(xload13.xcell.q)=0 v(xload13.xcell.qb)={vdd}
-.ic v(xload14.xcell.q)=0 v(xload14.xcell.qb)={vdd}
-.ic v(xload15.xcell.q)=0 v(xload15.xcell.qb)={vdd}
+.ic v(xcolumn.sa_out)=0 v(xcolumn.sa_outb)={vdd}
+.ic v(xcolumn.q0)=0 v(xcolumn.qb0)={vdd}
+.ic v(xcolumn.q1)=0 v(xcolumn.qb1)={vdd}
+.ic v(xcolumn.q2)=0 v(xcolumn.qb2)={vdd}
+.ic v(xcolumn.q3)=0 v(xcolumn.qb3)={vdd}
+.ic v(xcolumn.q4)=0 v(xcolumn.qb4)={vdd}
+.ic v(xcolumn.q5)=0 v(xcolumn.qb5)={vdd}
+.ic v(xcolumn.q6)=0 v(xcolumn.qb6)={vdd}
+.ic v(xcolumn.q7)=0 v(xcolumn.qb7)={vdd}
+.ic v(xcolumn.q8)=0 v(xcolumn.qb8)={vdd}
+.ic v(xcolumn.q9)=0 v(xcolumn.qb9)={vdd}
+.ic v(xcolumn.q10)=0 v(xcolumn.qb10)={vdd}
+.ic v(xcolumn.q11)=0 v(xcolumn.qb11)={vdd}
+.ic v(xcolumn.q12)=0 v(xcolumn.qb12)={vdd}
+.ic v(xcolumn.q13)=0 v(xcolumn.qb13)={vdd}
+.ic v(xcolumn.q14)=0 v(xcolumn.qb14)={vdd}
+.ic v(xcolumn.q15)=0 v(xcolumn.qb15)={vdd}
+.ic v(xload1.q)=0 v(xload1.qb)={vdd}
+.ic v(xload2.q)=0 v(xload2.qb)={vdd}
+.ic v(xload3.q)=0 v(xload3.qb)={vdd}
+.ic v(xload4.q)=0 v(xload4.qb)={vdd}
+.ic v(xload5.q)=0 v(xload5.qb)={vdd}
+.ic v(xload6.q)=0 v(xload6.qb)={vdd}
+.ic v(xload7.q)=0 v(xload7.qb)={vdd}
+.ic v(xload8.q)=0 v(xload8.qb)={vdd}
+.ic v(xload9.q)=0 v(xload9.qb)={vdd}
+.ic v(xload10.q)=0 v(xload10.qb)={vdd}
+.ic v(xload11.q)=0 v(xload11.qb)={vdd}
+.ic v(xload12.q)=0 v(xload12.qb)={vdd}
+.ic v(xload13.q)=0 v(xload13.qb)={vdd}
+.ic v(xload14.q)=0 v(xload14.qb)={vdd}
+.ic v(xload15.q)=0 v(xload15.qb)={vdd}

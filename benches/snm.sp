@@ -6,10 +6,10 @@ vsupply VDD 0 {vdd}
 * right half-cell comes from xright and the left from xleft, each with its
 * own mismatch draw. The sweep runs past both rails, so the curves cross at
 * both stable points inside it.
-xright VDD VDD VDD VDD 0 bitcell
-xleft VDD VDD VDD VDD 0 bitcell
-vsweep xright.q 0 0
-vtie xleft.qb xright.q 0
+xright VDD VDD VDD VDD 0 right_q right_qb bitcell
+xleft VDD VDD VDD VDD 0 left_q left_qb bitcell
+vsweep right_q 0 0
+vtie left_qb right_q 0
 
 .control
 set num_threads=1
@@ -17,7 +17,7 @@ dc vsweep -0.2 2.2 2m
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata snm_right.txt v(xright.qb)
-wrdata snm_left.txt v(xleft.q)
+wrdata snm_right.txt v(right_qb)
+wrdata snm_left.txt v(left_q)
 .endc
 .end

@@ -3,14 +3,14 @@
 
 .control
 set num_threads=1
-save v(VDD) v(xcolumn.xcell0.q) v(xcolumn.xcell0.qb) v(xcolumn.xcell1.q) v(xcolumn.xcell1.qb)
-+ v(xcolumn.xcell2.q) v(xcolumn.xcell2.qb) v(xcolumn.xcell3.q) v(xcolumn.xcell3.qb)
-+ v(xcolumn.xcell4.q) v(xcolumn.xcell4.qb) v(xcolumn.xcell5.q) v(xcolumn.xcell5.qb)
-+ v(xcolumn.xcell6.q) v(xcolumn.xcell6.qb) v(xcolumn.xcell7.q) v(xcolumn.xcell7.qb)
-+ v(xcolumn.xcell8.q) v(xcolumn.xcell8.qb) v(xcolumn.xcell9.q) v(xcolumn.xcell9.qb)
-+ v(xcolumn.xcell10.q) v(xcolumn.xcell10.qb) v(xcolumn.xcell11.q) v(xcolumn.xcell11.qb)
-+ v(xcolumn.xcell12.q) v(xcolumn.xcell12.qb) v(xcolumn.xcell13.q) v(xcolumn.xcell13.qb)
-+ v(xcolumn.xcell14.q) v(xcolumn.xcell14.qb) v(xcolumn.xcell15.q) v(xcolumn.xcell15.qb)
+save v(VDD) v(xcolumn.q0) v(xcolumn.qb0) v(xcolumn.q1) v(xcolumn.qb1)
++ v(xcolumn.q2) v(xcolumn.qb2) v(xcolumn.q3) v(xcolumn.qb3)
++ v(xcolumn.q4) v(xcolumn.qb4) v(xcolumn.q5) v(xcolumn.qb5)
++ v(xcolumn.q6) v(xcolumn.qb6) v(xcolumn.q7) v(xcolumn.qb7)
++ v(xcolumn.q8) v(xcolumn.qb8) v(xcolumn.q9) v(xcolumn.qb9)
++ v(xcolumn.q10) v(xcolumn.qb10) v(xcolumn.q11) v(xcolumn.qb11)
++ v(xcolumn.q12) v(xcolumn.qb12) v(xcolumn.q13) v(xcolumn.qb13)
++ v(xcolumn.q14) v(xcolumn.qb14) v(xcolumn.q15) v(xcolumn.qb15)
 tran 5p 4.5n
 
 * The word line falls at about 3.2 ns, so 4.5 ns leaves over a nanosecond for
@@ -19,6 +19,6 @@ tran 5p 4.5n
 set wr_singlescale
 set wr_vecnames
 option numdgt=6
-wrdata write_cells.txt v(VDD) v(xcolumn.xcell0.q) v(xcolumn.xcell0.qb) v(xcolumn.xcell1.q) v(xcolumn.xcell1.qb) v(xcolumn.xcell2.q) v(xcolumn.xcell2.qb) v(xcolumn.xcell3.q) v(xcolumn.xcell3.qb) v(xcolumn.xcell4.q) v(xcolumn.xcell4.qb) v(xcolumn.xcell5.q) v(xcolumn.xcell5.qb) v(xcolumn.xcell6.q) v(xcolumn.xcell6.qb) v(xcolumn.xcell7.q) v(xcolumn.xcell7.qb) v(xcolumn.xcell8.q) v(xcolumn.xcell8.qb) v(xcolumn.xcell9.q) v(xcolumn.xcell9.qb) v(xcolumn.xcell10.q) v(xcolumn.xcell10.qb) v(xcolumn.xcell11.q) v(xcolumn.xcell11.qb) v(xcolumn.xcell12.q) v(xcolumn.xcell12.qb) v(xcolumn.xcell13.q) v(xcolumn.xcell13.qb) v(xcolumn.xcell14.q) v(xcolumn.xcell14.qb) v(xcolumn.xcell15.q) v(xcolumn.xcell15.qb)
+wrdata write_cells.txt v(VDD) v(xcolumn.q0) v(xcolumn.qb0) v(xcolumn.q1) v(xcolumn.qb1) v(xcolumn.q2) v(xcolumn.qb2) v(xcolumn.q3) v(xcolumn.qb3) v(xcolumn.q4) v(xcolumn.qb4) v(xcolumn.q5) v(xcolumn.qb5) v(xcolumn.q6) v(xcolumn.qb6) v(xcolumn.q7) v(xcolumn.qb7) v(xcolumn.q8) v(xcolumn.qb8) v(xcolumn.q9) v(xcolumn.qb9) v(xcolumn.q10) v(xcolumn.qb10) v(xcolumn.q11) v(xcolumn.qb11) v(xcolumn.q12) v(xcolumn.qb12) v(xcolumn.q13) v(xcolumn.qb13) v(xcolumn.q14) v(xcolumn.qb14) v(xcolumn.q15) v(xcolumn.qb15)
 .endc
 .end

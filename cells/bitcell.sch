@@ -10,6 +10,9 @@ C {iopin.sym} -300 -170 0 0 {name=p2 lab=BLB}
 C {ipin.sym} -300 -140 0 0 {name=p3 lab=WL}
 C {iopin.sym} -300 -110 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -300 -80 0 0 {name=p5 lab=VSS}
+C {iopin.sym} -300 -50 0 0 {name=p6 lab=Q}
+C {iopin.sym} -300 -20 0 0 {name=p7 lab=QB}
+T {storage nodes as pins, so probes and presets name them at the column} -280 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MPL W=0.42 L=0.15 nf=1 mult=1
 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

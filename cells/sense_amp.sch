@@ -13,6 +13,8 @@ C {opin.sym} -400 -280 0 0 {name=p5 lab=Q_SA}
 C {iopin.sym} -400 -250 0 0 {name=p6 lab=VDDP}
 C {iopin.sym} -400 -220 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -400 -190 0 0 {name=p8 lab=VSS}
+C {iopin.sym} -400 -160 0 0 {name=p9 lab=OUT}
+C {iopin.sym} -400 -130 0 0 {name=p10 lab=OUTB}
 T {isolation, on while SAE is low} -40 -440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -350 0 0 {name=MISO W=1 L=0.15 nf=1 mult=1
 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'"

@@ -45,5 +45,8 @@ HDR_B      high: header off (SLEEP and PD)
 VDDP_OK    high once VDDP is above about 85% of VDD
 =========  =====================================================================
 
-The bitcell stores ``Q`` on the ``BL`` side and ``QB`` on the ``BLB`` side, so
-inner nets probe as ``xcolumn.xcell3.Q``.
+The bitcell stores ``Q`` on the ``BL`` side and ``QB`` on the ``BLB`` side. Its
+storage nodes are pins, so the column names them ``Q0`` to ``Q15`` and ``QB0`` to
+``QB15``, and the sense amplifier's latch nodes ``SA_OUT`` and ``SA_OUTB``. These
+names are the same in the schematic and in the extracted column, so benches probe
+and preset them as ``xbogsel.xcore.xcolumn3.Q15``.

@@ -75,21 +75,21 @@ foreach pin $pins {
 }
 
 # .ic lines that hold a word in a latch of every column, true node and its complement
-proc preset_lines {output instance true false word} {
+proc preset_lines {output true false word} {
     set line ".ic"
     for {set bit 0} {$bit < 16} {incr bit} {
         set value [expr {($word >> $bit) & 1}]
-        append line " v(xbogsel.xcore.xcolumn$bit.$instance.$true)=[expr {$value ? {{vdd}} : 0}]"
-        append line " v(xbogsel.xcore.xcolumn$bit.$instance.$false)=[expr {$value ? 0 : {{vdd}}}]"
+        append line " v(xbogsel.xcore.xcolumn$bit.$true)=[expr {$value ? {{vdd}} : 0}]"
+        append line " v(xbogsel.xcore.xcolumn$bit.$false)=[expr {$value ? 0 : {{vdd}}}]"
         if {$bit % 4 == 3} { puts $output $line; set line ".ic" }
     }
 }
 
 # Preset cells and sense-amplifier output latches
 foreach {addr data} [dict get $table presets] {
-    preset_lines $output xcell$addr Q QB $data
+    preset_lines $output Q$addr QB$addr $data
 }
 if {[dict get $table sense] ne ""} {
-    preset_lines $output xsense_amp OUT OUTB [dict get $table sense]
+    preset_lines $output SA_OUT SA_OUTB [dict get $table sense]
 }
 close $output

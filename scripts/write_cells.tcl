@@ -14,7 +14,7 @@ set wave_path [vectors::wave_path [lindex $argv 1] write_cells.txt]
 
 set names [list v(vdd)]
 for {set cell 0} {$cell < 16} {incr cell} {
-    lappend names v(xcolumn.xcell$cell.q) v(xcolumn.xcell$cell.qb)
+    lappend names v(xcolumn.q$cell) v(xcolumn.qb$cell)
 }
 set rows [vectors::read_waves $wave_path $names]
 set first ""

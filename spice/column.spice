@@ -3,27 +3,27 @@
 + PCH_B D_R WEN BOOST_B SAE SLEEP Q_SA VDDP VDD VSS
 
 * array
-xcell0 BL BLB WL0 VDD VSS bitcell
-xcell1 BL BLB WL1 VDD VSS bitcell
-xcell2 BL BLB WL2 VDD VSS bitcell
-xcell3 BL BLB WL3 VDD VSS bitcell
-xcell4 BL BLB WL4 VDD VSS bitcell
-xcell5 BL BLB WL5 VDD VSS bitcell
-xcell6 BL BLB WL6 VDD VSS bitcell
-xcell7 BL BLB WL7 VDD VSS bitcell
-xcell8 BL BLB WL8 VDD VSS bitcell
-xcell9 BL BLB WL9 VDD VSS bitcell
-xcell10 BL BLB WL10 VDD VSS bitcell
-xcell11 BL BLB WL11 VDD VSS bitcell
-xcell12 BL BLB WL12 VDD VSS bitcell
-xcell13 BL BLB WL13 VDD VSS bitcell
-xcell14 BL BLB WL14 VDD VSS bitcell
-xcell15 BL BLB WL15 VDD VSS bitcell
+xcell0 BL BLB WL0 VDD VSS Q0 QB0 bitcell
+xcell1 BL BLB WL1 VDD VSS Q1 QB1 bitcell
+xcell2 BL BLB WL2 VDD VSS Q2 QB2 bitcell
+xcell3 BL BLB WL3 VDD VSS Q3 QB3 bitcell
+xcell4 BL BLB WL4 VDD VSS Q4 QB4 bitcell
+xcell5 BL BLB WL5 VDD VSS Q5 QB5 bitcell
+xcell6 BL BLB WL6 VDD VSS Q6 QB6 bitcell
+xcell7 BL BLB WL7 VDD VSS Q7 QB7 bitcell
+xcell8 BL BLB WL8 VDD VSS Q8 QB8 bitcell
+xcell9 BL BLB WL9 VDD VSS Q9 QB9 bitcell
+xcell10 BL BLB WL10 VDD VSS Q10 QB10 bitcell
+xcell11 BL BLB WL11 VDD VSS Q11 QB11 bitcell
+xcell12 BL BLB WL12 VDD VSS Q12 QB12 bitcell
+xcell13 BL BLB WL13 VDD VSS Q13 QB13 bitcell
+xcell14 BL BLB WL14 VDD VSS Q14 QB14 bitcell
+xcell15 BL BLB WL15 VDD VSS Q15 QB15 bitcell
 
 * periphery
 xprecharge BL BLB PCH_B VDDP precharge
 xwrite_driver BL BLB D_R WEN BOOST_B VDDP VSS write_driver
-xsense_amp BL BLB SAE SLEEP Q_SA VDDP VDD VSS sense_amp
+xsense_amp BL BLB SAE SLEEP Q_SA VDDP VDD VSS SA_OUT SA_OUTB sense_amp
 
 * Bitline wire, about 45 um of metal1 at 0.18 fF/um (sidewall to the neighbours
 * and fringe to the cells below), until the drawn column is extracted. With the

@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] testing.tcl]
 proc waves {path written_at lost {start_q 0.0}} {
     set handle [open $path w]
     set names "time v(vdd)"
-    for {set cell 0} {$cell < 16} {incr cell} { append names " v(xcolumn.xcell$cell.q) v(xcolumn.xcell$cell.qb)" }
+    for {set cell 0} {$cell < 16} {incr cell} { append names " v(xcolumn.q$cell) v(xcolumn.qb$cell)" }
     puts $handle $names
     for {set step 0} {$step <= 45} {incr step} {
         set t [expr {$step / 10.0}]
@@ -71,7 +71,7 @@ test "a garbled number fails" {
 
 test "a missing cell column fails" {
     set handle [open $folder/a.txt r]; set text [read $handle]; close $handle
-    write_file $folder/column.txt [regsub {v\(xcolumn.xcell9.qb\)} $text {v(xcolumn.xcell9.x)}]
+    write_file $folder/column.txt [regsub {v\(xcolumn.qb9\)} $text {v(xcolumn.x9)}]
     lassign [run_script scripts/write_cells.tcl 1.4 $folder/column.txt] code output
     expect {$code != 0} "exit 0 without a column"
 }
