@@ -15,7 +15,7 @@ VECTORS    := $(wildcard benches/*.vec)
 STIMULI    := $(VECTORS:.vec=_stimulus.spice)
 GENERATED  := spice/bogsel.spice $(STIMULI)
 
-.PHONY: all netlists generated schematics synth pattern unit signoff test clean
+.PHONY: all netlists generated schematics synth pattern unit signoff test clean crossings
 
 all: netlists synth generated pattern
 
@@ -70,6 +70,20 @@ test: netlists synth generated
 	@mkdir -p build
 	$(MAKE) unit
 	$(MAKE) signoff
+
+# Crossings of the ranges, outside CI: each block's shortest bench once at each
+# crossing corner, nominal devices. Run with -j to use several cores.
+CROSSING_CORNERS := ss_hot ff_low_hot ff_cold_high ss_passive_low ff_passive_high
+CROSSING_BENCHES := snm assist write read wake leakage
+CROSSING_LOGS    := $(foreach corner,$(CROSSING_CORNERS),$(CROSSING_BENCHES:%=build/crossings/$(corner)/%.log))
+
+crossings: netlists synth generated $(CROSSING_LOGS)
+	@grep -H -E '^(row |failed:)' $(CROSSING_LOGS)
+
+build/crossings/%.log: crossings/bogsel_crossings.toml
+	@mkdir -p $(dir $@)
+	signoff sim $< $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) --samples 0 \
+	    --out build/crossings/$*.run >$@ 2>&1 || echo "failed: $*" >>$@
 
 clean:
 	rm -rf build
