@@ -24,10 +24,4 @@ xcell15 BL BLB WL15 VDD VSS Q15 QB15 bitcell
 xprecharge BL BLB PCH_B VDDP precharge
 xwrite_driver BL BLB D_R WEN BOOST_B VDDP VSS write_driver
 xsense_amp BL BLB SAE SLEEP Q_SA VDDP VDD VSS SA_OUT SA_OUTB sense_amp
-
-* Bitline wire, about 45 um of metal1 at 0.18 fF/um (sidewall to the neighbours
-* and fringe to the cells below), until the drawn column is extracted. With the
-* cells and the periphery each bitline comes to about 28 fF over a full swing.
-cwire_bl BL VSS 8f
-cwire_blb BLB VSS 8f
 .ends column
