@@ -1,14 +1,13 @@
 # Bogsel column layout: 16 bitcells, precharge, write driver and sense amplifier
 
-# Device order in each leaf, left to right. Sizes come from the leaf netlists,
-# so a retuned device needs no change here. ptap and ntap:PORT are well taps,
-# and a trailing /m draws the device mirrored (drain left).
-set order(bitcell) {ptap MAL MNL ntap:VDD MPL MPR/m MNR/m MAR/m}
-set order(precharge) {ntap:VDDP MPBL MPEQ MPBLB/m}
+# Device order in each periphery leaf, left to right. Sizes come from the leaf
+# netlists, so a retuned device needs no change here. ptap and ntap:PORT are
+# well taps, and a trailing /m draws the device mirrored (drain left).
+set order(precharge) {MPBL/m MPEQ MPBLB/m ntap:VDDP}
 set order(write_driver) {
-    ptap ntap:VDDP MDP MDN MSP1 MSP2 MSN1 MSN2 MSP3 MSN3 MNBL MNFOOT
-    MNBLB/m MSBN3/m MSBP3/m MSBN2/m MSBN1/m MSBP2/m MSBP1/m
-    ptap ntap:VDDP MB1P MB1N MB2P MB2N CBOOST
+    ptap MNBL/m MNFOOT MNBLB CBOOST MB2N/m MB2P/m MB1N MB1P
+    ntap:VDDP MDP MDN MSP1 MSP2 MSN1 MSN2 MSP3 MSN3
+    ptap ntap:VDDP MSBN3/m MSBP3/m MSBN2/m MSBN1/m MSBP2/m MSBP1/m
 }
 set order(sense_amp) {
     ptap ntap:VDDP MISO MLP MLN MTAIL MLNB/m MLPB/m MISOB/m ntap:VDDP ptap
@@ -17,25 +16,24 @@ set order(sense_amp) {
     ptap MQ1N MQ2N ntap:VDD MQ1P MQ2P
 }
 
-# Blocks from the bottom up
+# Periphery blocks from the bottom up; the 16 bitcells sit above them
 set stack {xsense_amp xwrite_driver xprecharge}
-for {set row 0} {$row < 16} {incr row} {lappend stack xcell$row}
 
-# Vertical supply and bitline straps on metal3. BLB sits just right of the
-# bitcell, so its x is set once the cells are placed.
-set spine_x(VSS) -3.6
-set spine_x(VDD) -2.6
-set spine_x(VDDP) -1.6
+# Vertical straps on metal3. BL and BLB run straight over the bitcells'
+# bitline contacts, with the periphery to their right. The supplies keep
+# 3 um from them, because a neighbouring strap 0.8 um away added about 4 fF
+# to each bitline.
 set spine_x(BL) -0.7
-set spine_width(VSS) 0.6
-set spine_width(VDD) 0.6
+set spine_x(VSS) -3.7
+set spine_x(VDDP) -4.7
+set spine_width(BL) 0.34
+set spine_width(BLB) 0.34
+set spine_width(VSS) 0.4
+set spine_width(VDD) 0.4
 set spine_width(VDDP) 0.6
-set spine_width(BL) 0.4
-set spine_width(BLB) 0.4
 
 # Column nets labelled besides the ports
 set named_nets {BL BLB SA_OUT SA_OUTB}
-for {set row 0} {$row < 16} {incr row} {lappend named_nets Q$row QB$row}
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
@@ -181,19 +179,19 @@ proc items_of {instance} {
 
 # Place items left to right: every metal1 column has its own x, diffusions
 # in one row keep 0.27 apart, and n-wells on different supplies 1.27 apart.
-proc place {items} {
-    set cursor 0.0
-    set last_column -10.0
-    set last_right(n) -10.0
-    set last_right(p) -10.0
+proc place {items left} {
+    set last_column [expr {$left - 0.45}]
+    set last_right(n) [expr {$left - 0.415}]
+    set last_right(p) [expr {$left - 0.415}]
     set last_body ""
     set placed {}
     foreach item $items {
         set row [dict get $item row]
         if {[dict get $item kind] eq "mim"} {
-            set x [expr {$last_column + 1.0}]
+            set x [expr {$last_column + 0.6}]
             dict set item x $x
             lappend placed $item
+            set last_column [lindex [mim_taps $item] 1]
             continue
         }
         set span [lindex [dict get $item offsets] end]
@@ -237,12 +235,13 @@ proc assign_tracks {spans} {
     return [list $result [llength $track_end]]
 }
 
-# MIM geometry: capm at (mx, my), bottom plate strap left, top plate island right
+# MIM geometry: top plate island on the left, next to the pull-downs, then
+# capm at mx and the bottom plate strapped down on its right
 proc mim_taps {item} {
-    set mx [expr {[dict get $item x] + 0.64}]
+    set island [dict get $item x]
+    set mx [expr {$island + 0.6 + 1.34 + 0.05}]
     set side [dict get $item width]
-    set island [expr {$mx + $side + 1.34 + 0.05}]
-    return [list $mx [expr {$mx - 0.44}] [expr {$island + 0.3}]]
+    return [list $mx [expr {$mx + $side + 0.44}] [expr {$island + 0.3}]]
 }
 
 proc via1_at {x y} {
@@ -421,7 +420,7 @@ proc draw_mim {item my top_track bottom_track} {
     lassign [mim_taps $item] mx plate_x top_x
     set side [dict get $item width]
     set length [dict get $item length]
-    rect metal3 [expr {$mx - 0.64}] [expr {$my - 0.14}] [expr {$mx + $side + 0.14}] [expr {$my + $length + 0.14}]
+    rect metal3 [expr {$mx - 0.14}] [expr {$my - 0.14}] [expr {$mx + $side + 0.64}] [expr {$my + $length + 0.14}]
     rect mimcap $mx $my [expr {$mx + $side}] [expr {$my + $length}]
     rect mimcc [expr {$mx + 0.08}] [expr {$my + 0.08}] [expr {$mx + $side - 0.08}] [expr {$my + $length - 0.08}]
     rect metal4 [expr {$mx + 0.03}] [expr {$my + 0.03}] [expr {$mx + $side - 0.03}] [expr {$my + $length - 0.03}]
@@ -430,10 +429,204 @@ proc draw_mim {item my top_track bottom_track} {
     via2_at $plate_x $bottom_track
 
     set middle [expr {$my + $length / 2.0}]
-    rect metal4 [expr {$mx + $side - 0.1}] [expr {$middle - 0.3}] [expr {$top_x + 0.3}] [expr {$middle + 0.3}]
+    rect metal4 [expr {$top_x - 0.3}] [expr {$middle - 0.3}] [expr {$mx + 0.1}] [expr {$middle + 0.3}]
     rect via3 [expr {$top_x - 0.16}] [expr {$middle - 0.16}] [expr {$top_x + 0.16}] [expr {$middle + 0.16}]
     rect metal3 [expr {$top_x - 0.3}] [expr {min($middle - 0.3, $top_track - 0.2)}] [expr {$top_x + 0.3}] [expr {max($middle + 0.3, $top_track + 0.2)}]
     via2_at $top_x $top_track
+}
+
+# Bitcell, drawn by hand for a short bitline. One n-diffusion strip holds
+# BL, access, Q, pull-down, VSS, pull-down, QB, access, BLB; the p strip
+# above it shares the two gate lines. Q crosses to its gate in li and QB in
+# metal1, so the two never meet. Odd rows are mirrored so that word-line
+# rows face each other and the n-wells of a pair merge.
+proc bitcell_geometry {} {
+    global devices
+    foreach {name pair} {access {MAL MAR} pull_down {MNL MNR} pull_up {MPL MPR}} {
+        lassign $devices(bitcell,[lindex $pair 0]) model nodes width length
+        lassign $devices(bitcell,[lindex $pair 1]) - - other_width other_length
+        if {$width != $other_width || $length != $other_length} {
+            error "bitcell [lindex $pair 0] and [lindex $pair 1] differ; the drawn cell is symmetric"
+        }
+        set w($name) $width
+        set l($name) $length
+    }
+    set cell [dict create]
+    foreach name {access pull_down pull_up} {
+        dict set cell w_$name $w($name)
+        dict set cell l_$name $l($name)
+    }
+    set wl_x [expr {max(0.30, 0.14 + $l(access) / 2.0)}]
+    set step_x [expr {$wl_x + $l(access) / 2.0 + 0.25}]
+    set q_x [expr {$step_x + 0.125}]
+    set gate_x [expr {$q_x + max(0.45, 0.14 + max($l(pull_down), $l(pull_up)) / 2.0)}]
+    set vss_x [expr {$gate_x + max(0.25, 0.14 + max($l(pull_down), $l(pull_up)) / 2.0)}]
+    set n_bottom 0.65
+    set q_wire_y [expr {$n_bottom + $w(pull_down) + 0.275}]
+    set qb_wire_y [expr {$q_wire_y + 0.45}]
+    set p_bottom [expr {$qb_wire_y + 0.32}]
+    set rail_y [expr {max($n_bottom + $w(pull_down) - 0.17, $n_bottom + $w(access) / 2.0 + 0.45)}]
+    if {$rail_y + 0.17 > $n_bottom + $w(pull_down)} {
+        error "bitcell pull-down of W=$w(pull_down) is too narrow for the VSS via"
+    }
+    dict set cell wl_x $wl_x
+    dict set cell step_x $step_x
+    dict set cell q_x $q_x
+    dict set cell gate_x $gate_x
+    dict set cell vss_x $vss_x
+    dict set cell blb_x [expr {2 * $vss_x}]
+    dict set cell n_bottom $n_bottom
+    dict set cell q_wire_y $q_wire_y
+    dict set cell qb_wire_y $qb_wire_y
+    dict set cell p_bottom $p_bottom
+    dict set cell rail_y $rail_y
+    dict set cell height [expr {$p_bottom + $w(pull_up) + 0.24}]
+    return $cell
+}
+
+# Paint in cell coordinates: x from the BL contact, y up from the word-line
+# edge, or down from the top for a mirrored row
+proc local {layer x1 y1 x2 y2} {
+    global origin_x origin_y cell_height flip
+    if {$flip} {
+        set y1 [expr {$cell_height - $y1}]
+        set y2 [expr {$cell_height - $y2}]
+    }
+    rect $layer [expr {$origin_x + min($x1, $x2)}] [expr {$origin_y + min($y1, $y2)}] \
+        [expr {$origin_x + max($x1, $x2)}] [expr {$origin_y + max($y1, $y2)}]
+}
+
+proc local_tag {layer x1 y1 x2 y2 text} {
+    global origin_x origin_y cell_height flip
+    if {$flip} {
+        set y1 [expr {$cell_height - $y1}]
+        set y2 [expr {$cell_height - $y2}]
+    }
+    tag $layer [expr {$origin_x + min($x1, $x2)}] [expr {$origin_y + min($y1, $y2)}] \
+        [expr {$origin_x + max($x1, $x2)}] [expr {$origin_y + max($y1, $y2)}] $text
+}
+
+proc local_y {y} {
+    global origin_y cell_height flip
+    if {$flip} {set y [expr {$cell_height - $y}]}
+    return [expr {$origin_y + $y}]
+}
+
+# Contact column with li, and mcon where metal1 lands on it
+proc local_contact {type x bottom top {metal 0}} {
+    local $type [expr {$x - 0.085}] $bottom [expr {$x + 0.085}] $top
+    if {$metal} {local mcon [expr {$x - 0.085}] $bottom [expr {$x + 0.085}] $top}
+    local locali [expr {$x - 0.085}] [expr {$bottom - 0.08}] [expr {$x + 0.085}] [expr {$top + 0.08}]
+}
+
+proc local_poly_contact {x y} {
+    local poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    local locali [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    local pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+proc local_via {x y} {
+    local metal1 [expr {$x - 0.145}] [expr {$y - 0.21}] [expr {$x + 0.145}] [expr {$y + 0.21}]
+    local via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc draw_bitcell {cell instance x0 y0 mirrored} {
+    global origin_x origin_y cell_height flip nets_of cell_of ports spine_x spine_reach
+    set origin_x $x0
+    set origin_y $y0
+    set cell_height [dict get $cell height]
+    set flip $mirrored
+    dict with cell {}
+    foreach formal $ports($cell_of($instance)) actual $nets_of($instance) {
+        set net($formal) $actual
+    }
+    set qb_x [expr {$blb_x - $q_x}]
+    set gate_right [expr {$blb_x - $gate_x}]
+    set wl_right [expr {$blb_x - $wl_x}]
+    set n_access_top [expr {$n_bottom + $w_access}]
+    set n_top [expr {$n_bottom + $w_pull_down}]
+    set p_top [expr {$p_bottom + $w_pull_up}]
+
+    # n strip: access width at the ends, pull-down width in the middle
+    local ndiff -0.145 $n_bottom [expr {$blb_x + 0.145}] $n_access_top
+    local ndiff $step_x $n_bottom [expr {$blb_x - $step_x}] $n_top
+    local_contact ndc 0 [expr {$n_bottom + 0.06}] [expr {$n_access_top - 0.06}] 1
+    local_contact ndc $blb_x [expr {$n_bottom + 0.06}] [expr {$n_access_top - 0.06}] 1
+    foreach x [list $q_x $vss_x $qb_x] metal {0 1 0} {
+        local_contact ndc $x [expr {$n_bottom + 0.06}] [expr {$n_top - 0.06}] $metal
+    }
+
+    # p strip and n-well tap
+    local pdiff [expr {$q_x - 0.145}] $p_bottom [expr {$qb_x + 0.145}] $p_top
+    foreach x [list $q_x $vss_x $qb_x] metal {0 1 0} {
+        local_contact pdc $x [expr {$p_bottom + 0.06}] [expr {$p_top - 0.06}] $metal
+    }
+    set tap_x [expr {$qb_x + 0.145 + 0.27 + 0.215}]
+    local nsd [expr {$tap_x - 0.215}] $p_bottom [expr {$tap_x + 0.215}] $p_top
+    local_contact nsc $tap_x [expr {$p_bottom + 0.06}] [expr {$p_top - 0.06}] 1
+    local nwell [expr {$q_x - 0.145 - 0.18}] [expr {$p_bottom - 0.18}] [expr {$tap_x + 0.215 + 0.18}] $cell_height
+
+    # gate lines
+    foreach x [list $gate_x $gate_right] {
+        local poly [expr {$x - $l_pull_down / 2.0}] [expr {$n_bottom - 0.13}] [expr {$x + $l_pull_down / 2.0}] $p_bottom
+        local poly [expr {$x - $l_pull_up / 2.0}] [expr {$p_bottom - 0.1}] [expr {$x + $l_pull_up / 2.0}] [expr {$p_top + 0.13}]
+    }
+
+    # word line: two access gates joined in metal1 below the strip
+    foreach x [list $wl_x $wl_right] {
+        local poly [expr {$x - $l_access / 2.0}] 0.28 [expr {$x + $l_access / 2.0}] [expr {$n_access_top + 0.13}]
+        local_poly_contact $x 0.28
+        local mcon [expr {$x - 0.085}] 0.195 [expr {$x + 0.085}] 0.365
+    }
+    local metal1 [expr {$wl_x - 0.145}] 0.165 [expr {$wl_right + 0.145}] 0.395
+    local_tag metal1 [expr {$wl_x - 0.145}] 0.165 [expr {$wl_x + 0.145}] 0.395 $net(WL)
+
+    # Q in li to the right gate line, QB in metal1 to the left one
+    local locali [expr {$q_x - 0.085}] [expr {$n_bottom - 0.02}] [expr {$q_x + 0.085}] [expr {$p_top + 0.02}]
+    local locali [expr {$qb_x - 0.085}] [expr {$n_bottom - 0.02}] [expr {$qb_x + 0.085}] [expr {$p_top + 0.02}]
+    local locali [expr {$q_x - 0.085}] [expr {$q_wire_y - 0.085}] [expr {$gate_right + 0.085}] [expr {$q_wire_y + 0.085}]
+    local_poly_contact $gate_right $q_wire_y
+    local_poly_contact $gate_x $qb_wire_y
+    local mcon [expr {$gate_x - 0.085}] [expr {$qb_wire_y - 0.085}] [expr {$gate_x + 0.085}] [expr {$qb_wire_y + 0.085}]
+    local mcon [expr {$qb_x - 0.085}] [expr {$qb_wire_y - 0.085}] [expr {$qb_x + 0.085}] [expr {$qb_wire_y + 0.085}]
+    local metal1 [expr {$gate_x - 0.145}] [expr {$qb_wire_y - 0.145}] [expr {$qb_x + 0.145}] [expr {$qb_wire_y + 0.145}]
+    local_tag metal1 [expr {$qb_x - 0.145}] [expr {$qb_wire_y - 0.145}] [expr {$qb_x + 0.145}] [expr {$qb_wire_y + 0.145}] $net(QB)
+    local mcon [expr {$q_x - 0.085}] [expr {$q_wire_y - 0.085}] [expr {$q_x + 0.085}] [expr {$q_wire_y + 0.085}]
+    local metal1 [expr {$q_x - 0.145}] [expr {$q_wire_y - 0.16}] [expr {$q_x + 0.145}] [expr {$q_wire_y + 0.16}]
+    local_tag metal1 [expr {$q_x - 0.145}] [expr {$q_wire_y - 0.16}] [expr {$q_x + 0.145}] [expr {$q_wire_y + 0.16}] $net(Q)
+
+    # bitlines up to their straps
+    set bitline_y [expr {$n_bottom + $w_access / 2.0}]
+    foreach x [list 0 $blb_x] name {BL BLB} {
+        local metal1 [expr {$x - 0.145}] [expr {$bitline_y - 0.19}] [expr {$x + 0.145}] [expr {$bitline_y + 0.19}]
+        local via1 [expr {$x - 0.13}] [expr {$bitline_y - 0.13}] [expr {$x + 0.13}] [expr {$bitline_y + 0.13}]
+        local metal2 [expr {$x - 0.2}] [expr {$bitline_y - 0.16}] [expr {$x + 0.2}] [expr {$bitline_y + 0.16}]
+        local via2 [expr {$x - 0.14}] [expr {$bitline_y - 0.14}] [expr {$x + 0.14}] [expr {$bitline_y + 0.14}]
+        lappend spine_reach($net($name)) [local_y $bitline_y]
+    }
+
+    # VSS: pull-down sources and a substrate tap on a metal2 rail to the left
+    local metal1 [expr {$vss_x - 0.13}] $n_bottom [expr {$vss_x + 0.13}] $n_top
+    local via1 [expr {$vss_x - 0.13}] [expr {$rail_y - 0.13}] [expr {$vss_x + 0.13}] [expr {$rail_y + 0.13}]
+    set ptap_x -0.6
+    local psd [expr {$ptap_x - 0.145}] [expr {$rail_y - 0.32}] [expr {$ptap_x + 0.145}] [expr {$rail_y + 0.32}]
+    local psc [expr {$ptap_x - 0.085}] [expr {$rail_y - 0.085}] [expr {$ptap_x + 0.085}] [expr {$rail_y + 0.085}]
+    local mcon [expr {$ptap_x - 0.085}] [expr {$rail_y - 0.085}] [expr {$ptap_x + 0.085}] [expr {$rail_y + 0.085}]
+    local locali [expr {$ptap_x - 0.085}] [expr {$rail_y - 0.165}] [expr {$ptap_x + 0.085}] [expr {$rail_y + 0.165}]
+    local_via $ptap_x $rail_y
+    set rail_left [expr {$spine_x($net(VSS)) - $origin_x}]
+    local metal2 [expr {$rail_left - 0.2}] [expr {$rail_y - 0.15}] [expr {$vss_x + 0.2}] [expr {$rail_y + 0.15}]
+    local via2 [expr {$rail_left - 0.14}] [expr {$rail_y - 0.14}] [expr {$rail_left + 0.14}] [expr {$rail_y + 0.14}]
+    lappend spine_reach($net(VSS)) [local_y $rail_y]
+
+    # VDD: pull-up sources and the n-well tap on a metal2 rail to the right
+    set supply_y [expr {$p_bottom + $w_pull_up / 2.0}]
+    local_via $vss_x $supply_y
+    local_via $tap_x $supply_y
+    set rail_right [expr {$spine_x($net(VDD)) - $origin_x}]
+    local metal2 [expr {$vss_x - 0.2}] [expr {$supply_y - 0.15}] [expr {$rail_right + 0.2}] [expr {$supply_y + 0.15}]
+    local via2 [expr {$rail_right - 0.14}] [expr {$supply_y - 0.14}] [expr {$rail_right + 0.14}] [expr {$supply_y + 0.14}]
+    lappend spine_reach($net(VDD)) [local_y $supply_y]
 }
 
 # Build
@@ -443,18 +636,22 @@ load column -silent
 select top cell
 erase
 
+set cell [bitcell_geometry]
+set spine_x(BLB) [snap [expr {$spine_x(BL) + [dict get $cell blb_x]}]]
+set spine_x(VDD) [snap [expr {$spine_x(BLB) + 3.0}]]
 foreach instance $stack {
-    set placed($instance) [place [items_of $instance]]
+    set placed($instance) [place [items_of $instance] [expr {$spine_x(BLB) + 0.7}]]
 }
-set cell_right 0.0
-foreach item $placed(xcell0) {
-    set cell_right [expr {max($cell_right, [dict get $item x] + [lindex [dict get $item offsets] end] + 0.145)}]
-}
-set spine_x(BLB) [snap [expr {$cell_right + 0.7}]]
 
 set y 0.0
 foreach instance $stack {
     set y [draw_block $instance $y]
+}
+set y [expr {$y + 0.3}]
+puts "column: bitcells from y = $y, [dict get $cell height] um each: $cell"
+for {set row 0} {$row < 16} {incr row} {
+    draw_bitcell $cell xcell$row $spine_x(BL) $y [expr {$row % 2}]
+    set y [expr {$y + [dict get $cell height]}]
 }
 
 # straps and their labels
@@ -483,7 +680,7 @@ drc catchup
 set errors 0
 foreach {why boxes} [drc listall why] {
     incr errors [llength $boxes]
-    puts "  $why: [llength $boxes] at [lindex $boxes 0]"
+    puts "  $why: [llength $boxes] at [lmap v [lindex $boxes 0] {expr {$v * 0.005}}]"
 }
 puts "column: DRC errors $errors"
 
