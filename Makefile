@@ -87,10 +87,10 @@ unit:
 	echo "unit: $$passed passed, $$failed failed"; \
 	[ $$failed -eq 0 ]
 
-signoff: netlists synth generated
+signoff: netlists synth generated layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: netlists synth generated
+test: netlists synth generated layout
 	@mkdir -p build
 	$(MAKE) unit
 	$(MAKE) signoff

@@ -89,3 +89,33 @@ Time step against CPU time
    maximum step (10 ns in the wake bench, which halved its CPU time and left
    every wake-up figure unchanged to 1 ps at all five corners), and KLU was four times slower than the default sparse solver
    on the core read, so we keep the default.
+
+Layout
+------
+
+Bitline wire of the first drawn column
+   The first column drew the bitcell like the periphery, as an nMOS row and a
+   pMOS row with a track channel between them. The cell was 5.9 um tall, the
+   bitline straps ran 105 um, and the supply straps ran 0.4 to 0.8 um beside
+   them, so each bitline carried 28 fF of wiring against the 8 fF estimate.
+   The extracted column read and wrote at every corner, but its dip fell to
+   61 mV at fs_cold. A hand-drawn cell 3.0 um tall, with the supply straps
+   3 um from the bitline straps, brought the wiring to 16 to 17 fF.
+
+Plate line across the write driver
+   With the boost capacitor placed next to the pull-downs and its plate driver
+   left at the far end of the write driver, the PLATE track ran about 25 um
+   and the dip at fs_cold fell from 69 to 63 mV, since the plate edge slowed.
+   The pull-downs, the capacitor and the plate inverters now sit side by side,
+   which keeps VNEG at 4.3 fF and PLATE at 3 fF.
+
+Dip of the extracted column below 80 mV at fs_cold
+   On the extracted column the assist bench gives 71.2 mV at fs_cold and
+   81.5 mV at ff, against 131.9 mV at fs_cold on the schematic without wire
+   estimates. The cause is the bitline and VNEG capacitance that the drawn
+   column adds (16 to 17 fF of wiring on each bitline, 4.3 fF on VNEG, and
+   larger junctions). The dip goes roughly as Cboost over the total. With
+   the write driver's MIM set to 1.3 um square in a scratch netlist, the
+   column drawn and extracted from it gave 86.6 mV at fs_cold, 101.8 mV at ff
+   and 162.1 mV at sf_hot in the same bench. That change to the write driver
+   is not made yet.

@@ -461,9 +461,9 @@ proc bitcell_geometry {} {
     set q_x [expr {$step_x + 0.125}]
     set gate_x [expr {$q_x + max(0.45, 0.14 + max($l(pull_down), $l(pull_up)) / 2.0)}]
     set vss_x [expr {$gate_x + max(0.25, 0.14 + max($l(pull_down), $l(pull_up)) / 2.0)}]
-    set n_bottom 0.65
+    set n_bottom 0.56
     set q_wire_y [expr {$n_bottom + $w(pull_down) + 0.275}]
-    set qb_wire_y [expr {$q_wire_y + 0.45}]
+    set qb_wire_y [expr {max($q_wire_y + 0.35, $n_bottom + $w(pull_down) + 0.285)}]
     set p_bottom [expr {$qb_wire_y + 0.32}]
     set rail_y [expr {max($n_bottom + $w(pull_down) - 0.17, $n_bottom + $w(access) / 2.0 + 0.45)}]
     if {$rail_y + 0.17 > $n_bottom + $w(pull_down)} {
@@ -591,9 +591,10 @@ proc draw_bitcell {cell instance x0 y0 mirrored} {
     local mcon [expr {$qb_x - 0.085}] [expr {$qb_wire_y - 0.085}] [expr {$qb_x + 0.085}] [expr {$qb_wire_y + 0.085}]
     local metal1 [expr {$gate_x - 0.145}] [expr {$qb_wire_y - 0.145}] [expr {$qb_x + 0.145}] [expr {$qb_wire_y + 0.145}]
     local_tag metal1 [expr {$qb_x - 0.145}] [expr {$qb_wire_y - 0.145}] [expr {$qb_x + 0.145}] [expr {$qb_wire_y + 0.145}] $net(QB)
-    local mcon [expr {$q_x - 0.085}] [expr {$q_wire_y - 0.085}] [expr {$q_x + 0.085}] [expr {$q_wire_y + 0.085}]
-    local metal1 [expr {$q_x - 0.145}] [expr {$q_wire_y - 0.16}] [expr {$q_x + 0.145}] [expr {$q_wire_y + 0.16}]
-    local_tag metal1 [expr {$q_x - 0.145}] [expr {$q_wire_y - 0.16}] [expr {$q_x + 0.145}] [expr {$q_wire_y + 0.16}] $net(Q)
+    set q_label_y [expr {$n_bottom + $w_pull_down / 2.0}]
+    local mcon [expr {$q_x - 0.085}] [expr {$q_label_y - 0.085}] [expr {$q_x + 0.085}] [expr {$q_label_y + 0.085}]
+    local metal1 [expr {$q_x - 0.145}] [expr {$q_label_y - 0.16}] [expr {$q_x + 0.145}] [expr {$q_label_y + 0.16}]
+    local_tag metal1 [expr {$q_x - 0.145}] [expr {$q_label_y - 0.16}] [expr {$q_x + 0.145}] [expr {$q_label_y + 0.16}] $net(Q)
 
     # bitlines up to their straps
     set bitline_y [expr {$n_bottom + $w_access / 2.0}]
