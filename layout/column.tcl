@@ -20,9 +20,9 @@ set order(sense_amp) {
 set stack {xsense_amp xwrite_driver xprecharge}
 
 # Vertical straps on metal3. BL and BLB run straight over the bitcells'
-# bitline contacts, with the periphery to their right. The supplies keep
-# 3 um from them, because a neighbouring strap 0.8 um away added about 4 fF
-# to each bitline.
+# bitline contacts, with the periphery to their right. The supply straps keep
+# 3 um from them, because Magic's sidewall coupling still counts at a few um
+# and every fF on the driven bitline costs Tran-NBL dip.
 set spine_x(BL) -0.7
 set spine_x(VSS) -3.7
 set spine_x(VDDP) -4.7
@@ -414,8 +414,8 @@ proc draw_stub {x from track_y} {
     via1_at $x $track_y
 }
 
-# Boost capacitor: metal3 bottom plate strapped down to its track on the left,
-# top plate through metal4 to a metal3 island 1.34 um away (capm.11)
+# Boost capacitor: metal3 bottom plate strapped down to its track on the
+# right, top plate through metal4 to a metal3 island 1.34 um away (capm.11)
 proc draw_mim {item my top_track bottom_track} {
     lassign [mim_taps $item] mx plate_x top_x
     set side [dict get $item width]
@@ -463,7 +463,7 @@ proc bitcell_geometry {} {
     set vss_x [expr {$gate_x + max(0.25, 0.14 + max($l(pull_down), $l(pull_up)) / 2.0)}]
     set n_bottom 0.56
     set q_wire_y [expr {$n_bottom + $w(pull_down) + 0.275}]
-    set qb_wire_y [expr {max($q_wire_y + 0.35, $n_bottom + $w(pull_down) + 0.285)}]
+    set qb_wire_y [expr {$q_wire_y + 0.35}]
     set p_bottom [expr {$qb_wire_y + 0.32}]
     set rail_y [expr {max($n_bottom + $w(pull_down) - 0.17, $n_bottom + $w(access) / 2.0 + 0.45)}]
     if {$rail_y + 0.17 > $n_bottom + $w(pull_down)} {
@@ -649,7 +649,6 @@ foreach instance $stack {
     set y [draw_block $instance $y]
 }
 set y [expr {$y + 0.3}]
-puts "column: bitcells from y = $y, [dict get $cell height] um each: $cell"
 for {set row 0} {$row < 16} {incr row} {
     draw_bitcell $cell xcell$row $spine_x(BL) $y [expr {$row % 2}]
     set y [expr {$y + [dict get $cell height]}]
