@@ -167,8 +167,9 @@ C {lab_pin.sym} 820 170 0 0 {name=l81 lab=PLATE}
 C {lab_pin.sym} 780 200 0 0 {name=l82 lab=PLATE_N}
 C {lab_pin.sym} 820 230 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 820 200 0 1 {name=l84 lab=VSS}
-T {Cboost, top plate on VNEG. A 1.15 um square gives a dip of 109 mV at fs_cold
-and 212 mV at sf_hot on a bitline of about 28 fF.} 940 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 150 0 0 {name=CBOOST W=1.15 L=1.15 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {Cboost, top plate on VNEG. On the extracted column a 1.58 um square puts
+the dip about 38 mV inside the 80 to 250 mV window at both ends (118 mV at
+fs_cold, 211 mV at sf_hot).} 940 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 150 0 0 {name=CBOOST W=1.58 L=1.58 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 980 120 0 0 {name=l85 lab=VNEG}
 C {lab_pin.sym} 980 180 0 0 {name=l86 lab=PLATE}

@@ -110,12 +110,23 @@ Plate line across the write driver
    which keeps VNEG at 4.3 fF and PLATE at 3 fF.
 
 Dip of the extracted column below 80 mV at fs_cold
-   On the extracted column the assist bench gives 71.2 mV at fs_cold and
-   81.5 mV at ff, against 131.9 mV at fs_cold on the schematic without wire
-   estimates. The cause is the bitline and VNEG capacitance that the drawn
-   column adds (16 to 17 fF of wiring on each bitline, 4.3 fF on VNEG, and
-   larger junctions). The dip goes roughly as Cboost over the total. With
-   the write driver's MIM set to 1.3 um square in a scratch netlist, the
-   column drawn and extracted from it gave 86.6 mV at fs_cold, 101.8 mV at ff
-   and 162.1 mV at sf_hot in the same bench. That change to the write driver
-   is not made yet.
+   With the 1.15 um Cboost, the assist bench on the extracted column gave
+   71.2 mV at fs_cold and 81.5 mV at ff, against 131.9 mV at fs_cold on the
+   schematic without wire estimates. The drawn column adds 16 to 17 fF of
+   wiring on each bitline, 4.3 fF on VNEG and larger junctions, and the dip
+   goes roughly as Cboost over the total. Cboost is now a 1.58 um square,
+   which gives 118 mV at fs_cold and 211 mV at sf_hot on the extracted
+   column, about 38 mV inside the window at both ends. We centred it in mV
+   rather than in ratio. A 1.45 um square, near the ratio centre, gave 103
+   and 188 mV, which leaves only 23 mV at fs_cold, the corner with the low
+   MIM and the slowest write. Resizing the plate driver or the footer did not
+   narrow the spread between the two corners, so both keep their sizes. With
+   a 1.5 um Cboost, a 3 um plate driver made the write driver 1.5 um taller
+   and lowered the dip by 2 to 5 mV, and a 2 um footer raised it by 1 to 2 mV
+   at both corners.
+
+Unequal sense latch loads
+   With the set inverter at the far end of the sense amplifier, the SLB track
+   ran about 8 um further than the SL one, and the latch nodes carried 9.9 and
+   9.1 fF. The set inverter now sits next to the reset path, which brings SLB
+   to 9.2 fF.

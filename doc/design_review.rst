@@ -57,7 +57,7 @@ pending item where the part is not built yet.
      - Low MIM corner at 1.62 V with slow NMOS gives 64 to 86 mV of dip, and
        the plan's corners never ran that pairing.
      - fs_cold carries the low MIM and sf_hot the high one. Cboost is sized
-       from the estimated C_BL.
+       on the extracted column.
      - ``nbl_dip`` at every corner, ``assisted_write`` with 40 seeds at
        fs_cold.
    * - R6

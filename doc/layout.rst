@@ -51,8 +51,16 @@ Sense amplifier matching
 The isolation pair, the latch pMOS pair and the latch nMOS pair are placed
 mirrored about the tail device (``MISO MLP MLN MTAIL MLNB MLPB MISOB``), and
 each device right of the tail is drawn with source and drain swapped. The
-reset and set paths follow to the right, mirrored about their own centre.
-The two latch nodes come to 9.1 fF (SL) and 9.9 fF (SLB) of wiring.
+reset and set paths follow to the right (``MRSTP MRSTN MRST1 MRST2 MSETN
+MSETP MSET2 MSET1``). The set inverter's gates end the SLB track, so it is
+placed next to the reset path and not at the far end, where it left SLB at
+9.9 fF against 9.1 fF on SL. The latch nodes now come to 9.1 fF (SL) and
+9.2 fF (SLB) of wiring. SL shares the channel with the BLB track and takes
+1.1 fF of it, against 0.2 fF from BL.
+
+The output latch is not balanced: SA_OUT carries 8.0 fF and SA_OUTB 4.9 fF.
+It is set and reset by full-swing pulses after the decision, so the
+difference only shifts its delay.
 
 Integration
 -----------
@@ -87,31 +95,40 @@ Figure                          Value
 ==============================  ===========
 BL wiring                       16.1 fF
 BLB wiring                      17.4 fF
-VNEG wiring                     4.3 fF
-all wiring (column.wiring_fF)   192.4 fF
+VNEG wiring                     4.4 fF
+PLATE wiring                    3.4 fF
+all wiring (column.wiring_fF)   193.1 fF
 area (column.area_um2)          3254 um2
 ==============================  ===========
 
 The dip below comes from ``benches/assist.sp`` run on the extracted column
 with ``signoff sim``, and from the schematic column, which no longer carries
-the 8 fF wire estimates.
+the 8 fF wire estimates. Cboost is a 1.58 um square, sized on the extracted
+column (see the design notes).
 
 =========  ==============  ==================
 Corner     Extracted (mV)  Schematic (mV)
 =========  ==============  ==================
-tt         101.1
-ss         100.6
-ff         81.5
-fs_cold    71.2            131.9
-sf_hot     136.9           254.3
+tt         161.1           281.3
+ss         156.2           269.6
+ff         143.3           279.3
+fs_cold    117.9           207.8
+sf_hot     211.3           359.0
 =========  ==============  ==================
 
-At fs_cold the extracted dip misses the specification's 80 mV, and ff is
-within 1.5 mV of it. See the design notes for the cause and the fix.
+The extracted dip sits 37.9 mV above the lower limit at fs_cold and 38.7 mV
+below the upper one at sf_hot. Without its wiring the column would exceed
+250 mV, so the ``nbl_dip`` row of ``signoff/bogsel.toml`` fails at four
+corners while it still simulates the schematic column. It must move to the
+extracted column, as ``signoff/column.toml`` already does for its own row.
+
+The write bench (``benches/write.sp``) on the extracted column writes the
+selected cell and flips no other cell at fs_cold, ff and sf_hot, one nominal
+run each.
 
 The row of ``signoff/column.toml`` runs ``benches/column_alone.sp``: the
 column alone writes a 1 into row 15 with the boost, reads row 15 back and
 then reads row 0, which holds 0. ``bit_errors`` counts a failed write or a
-wrong read and must be 0. The bench also prints the dip (72.2 to 138.4 mV
-over the corners) and the split at SAE 0.25 ns after the word line (518 mV at
-fs_cold, 1095 mV at ff).
+wrong read and must be 0. The bench also prints the dip (119.0 to 212.7 mV
+over the corners) and the split at SAE 0.25 ns after the word line (521 mV at
+fs_cold, 1102 mV at ff).

@@ -9,9 +9,11 @@ set order(write_driver) {
     ntap:VDDP MDP MDN MSP1 MSP2 MSN1 MSN2 MSP3 MSN3
     ptap ntap:VDDP MSBN3/m MSBP3/m MSBN2/m MSBN1/m MSBP2/m MSBP1/m
 }
+# The set inverter (MSETN, MSETP) sits between the reset and set pull-downs
+# rather than at the far end, so that the SLB track is as long as the SL one.
 set order(sense_amp) {
     ptap ntap:VDDP MISO MLP MLN MTAIL MLNB/m MLPB/m MISOB/m ntap:VDDP ptap
-    MRSTP MRSTN MRST1 MRST2 MSET2/m MSET1/m MSETN/m MSETP/m
+    MRSTP MRSTN MRST1 MRST2 MSETN/m MSETP/m MSET2/m MSET1/m
     ptap ntap:VDDP MOP MON MONB/m MOPB/m MCLR
     ptap MQ1N MQ2N ntap:VDD MQ1P MQ2P
 }

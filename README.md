@@ -104,14 +104,14 @@ for the corner closing.
 deck and Magic's full rules, an LVS match, and one row on the extracted
 column (`benches/column_alone.sp`, an assisted write and two reads, 0 bit
 errors at all five corners). `doc/layout.rst` describes the layout and gives
-its extracted figures. On the extracted column the dip is 71.2 mV at
-fs_cold, below the 80 mV limit, as `doc/design_notes.rst` explains.
+its extracted figures. With Cboost sized on the extracted column, the dip
+there is 117.9 mV at fs_cold and 211.3 mV at sf_hot.
 
 | Figure | Value |
 |---|---|
 | size | 45.8 um by 71.1 um |
 | BL, BLB wiring | 16.1 fF, 17.4 fF |
-| all wiring (column.wiring_fF) | 192.4 fF |
+| all wiring (column.wiring_fF) | 193.1 fF |
 
 ## Building and testing
 
