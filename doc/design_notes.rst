@@ -89,3 +89,44 @@ Time step against CPU time
    maximum step (10 ns in the wake bench, which halved its CPU time and left
    every wake-up figure unchanged to 1 ps at all five corners), and KLU was four times slower than the default sparse solver
    on the core read, so we keep the default.
+
+Layout
+------
+
+Bitline wire of the first drawn column
+   The first column drew the bitcell like the periphery, as an nMOS row and a
+   pMOS row with a track channel between them. The cell was 5.9 um tall, the
+   bitline straps ran 105 um, and the supply straps ran 0.4 to 0.8 um beside
+   them, so each bitline carried 28 fF of wiring against the 8 fF estimate.
+   The extracted column read and wrote at every corner, but its dip fell to
+   61 mV at fs_cold. A hand-drawn cell 3.0 um tall, with the supply straps
+   3 um from the bitline straps, brought the wiring to 16 to 17 fF.
+
+Plate line across the write driver
+   With the boost capacitor placed next to the pull-downs and its plate driver
+   left at the far end of the write driver, the PLATE track ran about 25 um
+   and the dip at fs_cold fell from 69 to 63 mV, since the plate edge slowed.
+   The pull-downs, the capacitor and the plate inverters now sit side by side,
+   which keeps VNEG at 4.3 fF and PLATE at 3 fF.
+
+Dip of the extracted column below 80 mV at fs_cold
+   With the 1.15 um Cboost, the assist bench on the extracted column gave
+   71.2 mV at fs_cold and 81.5 mV at ff, against 131.9 mV at fs_cold on the
+   schematic without wire estimates. The drawn column adds 16 to 17 fF of
+   wiring on each bitline, 4.3 fF on VNEG and larger junctions, and the dip
+   goes roughly as Cboost over the total. Cboost is now a 1.58 um square,
+   which gives 118 mV at fs_cold and 211 mV at sf_hot on the extracted
+   column, about 38 mV inside the window at both ends. We centred it in mV
+   rather than in ratio. A 1.45 um square, near the ratio centre, gave 103
+   and 188 mV, which leaves only 23 mV at fs_cold, the corner with the low
+   MIM and the slowest write. Resizing the plate driver or the footer did not
+   narrow the spread between the two corners, so both keep their sizes. With
+   a 1.5 um Cboost, a 3 um plate driver made the write driver 1.5 um taller
+   and lowered the dip by 2 to 5 mV, and a 2 um footer raised it by 1 to 2 mV
+   at both corners.
+
+Unequal sense latch loads
+   With the set inverter at the far end of the sense amplifier, the SLB track
+   ran about 8 um further than the SL one, and the latch nodes carried 9.9 and
+   9.1 fF. The set inverter now sits next to the reset path, which brings SLB
+   to 9.2 fF.
