@@ -1,5 +1,8 @@
 * Tran-NBL write circuit shared by the assist and write benches
 .include ../spice/column.spice
+.include ../build/netlist/bitcell.spice
+.include ../build/netlist/precharge.spice
+.include ../build/netlist/write_driver.spice
 
 * One cell, precharge and write driver of each other column on WL0. The rest
 * of its bitline (15 cells, wire, sense input) is lumped to 25 fF, so that its

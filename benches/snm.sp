@@ -1,4 +1,5 @@
 * Bogsel read static noise margin: one bitcell as two half-cells at read bias
+.include ../build/netlist/bitcell.spice
 vsupply VDD 0 {vdd}
 
 * Bitlines and word line at the supply. One storage node of each instance is
