@@ -1,6 +1,8 @@
 # Compares Q at the end of every read cycle with a memory model of the cycle table
 # usage: tclsh scripts/check_q.tcl VECTORS [WAVES]   (WAVES: time, v(clk), v(q0)..v(q15))
-# Prints bit_errors, reads and, where some Q bit changes, t_access_ns.
+# Prints bit_errors, reads and, where some Q bit changes and no bit is wrong
+# at its strobe, t_access_ns. A bit that misses the strobe leaves the access
+# time unmeasured, so the access row fails with the error count.
 
 source [file join [file dirname [info script]] vectors.tcl]
 
@@ -90,4 +92,4 @@ foreach {index word} [vectors::expected $table] {
 if {$reads == 0} { vectors::fail "$vector_path has no read" }
 puts "bit_errors = $errors"
 puts "reads = $reads"
-if {$access ne ""} { puts [format "t_access_ns = %.4f" $access] }
+if {$access ne "" && $errors == 0} { puts [format "t_access_ns = %.4f" $access] }

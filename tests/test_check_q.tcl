@@ -3,8 +3,9 @@ source [file join [file dirname [info script]] testing.tcl]
 set vectors [file join $root tests cases q_basic.vec]
 set env(SIGNOFF_VDD) 1.8
 
-# Synthetic Q: word a5a5 from t1 on and ffff from t2 on, bits in stuck held at 0
-proc waves {path t1 t2 {stuck {}} {stop 40.0}} {
+# Synthetic Q: word a5a5 from t1 on and ffff from t2 on, bits in stuck held at
+# 0, and bits named in late (bit and time) reaching a5a5 at their own time
+proc waves {path t1 t2 {stuck {}} {stop 40.0} {late {}}} {
     set handle [open $path w]
     set names "time v(clk)"
     for {set bit 0} {$bit < 16} {incr bit} { append names " v(q$bit)" }
@@ -16,7 +17,8 @@ proc waves {path t1 t2 {stuck {}} {stop 40.0}} {
         if {$t < 5.0} { set clock 0.0 }
         set line [format "%.4e %.4e" [expr {$t * 1e-9}] $clock]
         for {set bit 0} {$bit < 16} {incr bit} {
-            set word [expr {$t >= $t2 ? 0xffff : ($t >= $t1 ? 0xa5a5 : 0)}]
+            set first [expr {[dict exists $late $bit] ? [dict get $late $bit] : $t1}]
+            set word [expr {$t >= $t2 ? 0xffff : ($t >= $first ? 0xa5a5 : 0)}]
             set value [expr {(($word >> $bit) & 1) ? 1.8 : 0.0}]
             if {$bit in $stuck} { set value 0.0 }
             append line [format " %.4e" $value]
@@ -60,6 +62,23 @@ test "a late word counts as errors" {
     waves $folder/late.txt 17.0 35.0
     lassign [run_script scripts/check_q.tcl $vectors $folder/late.txt] code output
     expect {[figure $output bit_errors] == 8} "bit_errors in $output"
+    expect {[figure $output t_access_ns] eq ""} "t_access_ns printed in $output"
+}
+
+test "one bit after the strobe gives an error and no access time" {
+    waves $folder/one_late.txt 17.0 27.0 {} 40.0 {0 24.8}
+    lassign [run_script scripts/check_q.tcl $vectors $folder/one_late.txt] code output
+    expect {$code == 0} "exit $code: $output"
+    expect {[figure $output bit_errors] == 1} "bit_errors in $output"
+    expect {[figure $output t_access_ns] eq ""} "t_access_ns printed in $output"
+}
+
+test "one bit just before the strobe sets the access time" {
+    waves $folder/one_slow.txt 17.0 27.0 {} 40.0 {0 24.2}
+    lassign [run_script scripts/check_q.tcl $vectors $folder/one_slow.txt] code output
+    expect {[figure $output bit_errors] == 0} "bit_errors in $output"
+    set access [figure $output t_access_ns]
+    expect {$access ne "" && abs($access - 9.2) < 0.05} "t_access_ns $access, want 9.2"
 }
 
 test "a missing waveform file fails" {
