@@ -2,9 +2,6 @@
 .include harness.spice
 .include power_stimulus.spice
 .csparam t_stop=t_stop
-.csparam t_from=t_from
-.csparam t_to=t_to
-.csparam vdd_level={vdd}
 
 .control
 set num_threads=1
@@ -12,14 +9,11 @@ save i(vsupply) v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q
 + v(Q11) v(Q12) v(Q13) v(Q14) v(Q15)
 tran 50p $&t_stop
 
-meas tran i_average avg i(vsupply) from=$&t_from to=$&t_to
-let power = -i_average * vdd_level * 1e6
-echo "p_avg_uw = $&power"
-
 set wr_singlescale
 set wr_vecnames
 option numdgt=6
 wrdata q_waves.txt v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10)
 + v(Q11) v(Q12) v(Q13) v(Q14) v(Q15)
+wrdata supply.txt i(vsupply)
 .endc
 .end

@@ -153,13 +153,18 @@ proc vectors::wave_path {argument default_name} {
     vectors::fail "no waveform file given and SIGNOFF_DIR is not set"
 }
 
-# Logic threshold, half the supply of the run
-proc vectors::threshold {} {
+# Supply of the run, V
+proc vectors::supply {} {
     global env
     if {![info exists env(SIGNOFF_VDD)] || ![string is double -strict $env(SIGNOFF_VDD)]} {
         vectors::fail "SIGNOFF_VDD is not set"
     }
-    return [expr {$env(SIGNOFF_VDD) / 2.0}]
+    return $env(SIGNOFF_VDD)
+}
+
+# Logic threshold, half the supply of the run
+proc vectors::threshold {} {
+    return [expr {[vectors::supply] / 2.0}]
 }
 
 proc vectors::wave_header {path} {
@@ -209,4 +214,65 @@ proc vectors::read_waves {path names} {
     close $handle
     if {[llength $rows] < 2} { vectors::fail "$path holds no waveform" }
     return $rows
+}
+
+# Crossings of one column of rows through a level: a list of {time rise|fall}
+proc vectors::crossings {rows column level} {
+    set result {}
+    set previous [lindex $rows 0]
+    foreach row [lrange $rows 1 end] {
+        set v0 [lindex $previous $column]
+        set v1 [lindex $row $column]
+        if {($v0 < $level) != ($v1 < $level)} {
+            set t0 [lindex $previous 0]
+            set at [expr {$t0 + ($level - $v0) * ([lindex $row 0] - $t0) / ($v1 - $v0)}]
+            lappend result [list $at [expr {$v1 > $v0 ? "rise" : "fall"}]]
+        }
+        set previous $row
+    }
+    return $result
+}
+
+# Mean of one column of rows from one time to another (ns), trapezoidal, as
+# ngspice's meas avg takes it
+proc vectors::average {rows column from to} {
+    if {$to <= $from} { vectors::fail "empty window from $from to $to ns" }
+    if {$from < [lindex $rows 0 0] || $to > [lindex $rows end 0]} {
+        vectors::fail "the window from $from to $to ns is not inside the run"
+    }
+    set area 0.0
+    set previous [lindex $rows 0]
+    foreach row [lrange $rows 1 end] {
+        set t0 [lindex $previous 0]
+        set t1 [lindex $row 0]
+        set previous_value [lindex $previous $column]
+        set value [lindex $row $column]
+        set previous $row
+        if {$t1 <= $from || $t0 >= $to || $t1 == $t0} continue
+        set slope [expr {($value - $previous_value) / ($t1 - $t0)}]
+        set start [expr {max($t0, $from)}]
+        set stop [expr {min($t1, $to)}]
+        set at_start [expr {$previous_value + $slope * ($start - $t0)}]
+        set at_stop [expr {$previous_value + $slope * ($stop - $t0)}]
+        set area [expr {$area + 0.5 * ($at_start + $at_stop) * ($stop - $start)}]
+    }
+    return [expr {$area / ($to - $from)}]
+}
+
+# Value of one column of rows at a time (ns), by linear interpolation
+proc vectors::value_at {rows column time} {
+    if {$time < [lindex $rows 0 0] || $time > [lindex $rows end 0]} {
+        vectors::fail "no sample at [format %.3f $time] ns"
+    }
+    set previous [lindex $rows 0]
+    foreach row $rows {
+        if {[lindex $row 0] >= $time} {
+            set t0 [lindex $previous 0]
+            set t1 [lindex $row 0]
+            if {$t1 == $t0} { return [lindex $row $column] }
+            set v0 [lindex $previous $column]
+            return [expr {$v0 + ([lindex $row $column] - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+        set previous $row
+    }
 }
