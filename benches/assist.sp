@@ -1,18 +1,23 @@
-* Bogsel Tran-NBL assist: lowest level of the driven bitline in one write
+* Bogsel Tran-NBL assist: lowest level of the driven bitline, writes of data 1 and 0
 .include assist_circuit.spice
+xboost_delay WLEN WEN BOOST_B VDDP 0 boost_delay
 
 .control
 set num_threads=1
-save v(xcolumn.BLB)
-tran 5p 4n
+set wr_singlescale
+set wr_vecnames
+option numdgt=6
 
-* BLB is the driven side for D_R = 1
-meas tran blb_lowest min v(xcolumn.BLB) from=1.5n to=4n
-if blb_lowest < 0
-  let nbl_dip_mv = -1000 * blb_lowest
-  echo "nbl_dip_mv = $&nbl_dip_mv"
-else
-  echo "Error: the driven bitline never went below ground"
-end
+* data 1, BLB driven
+save v(xcolumn.BL) v(xcolumn.BLB)
+tran 5p 4n
+wrdata assist_one.txt v(xcolumn.BL) v(xcolumn.BLB)
+
+* data 0, BL driven
+alterparam data=0
+reset
+save v(xcolumn.BL) v(xcolumn.BLB)
+tran 5p 4n
+wrdata assist_zero.txt v(xcolumn.BL) v(xcolumn.BLB)
 .endc
 .end

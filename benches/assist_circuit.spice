@@ -18,15 +18,15 @@ rsupply vdd_source VDD 1
 vperiphery vddp_source 0 {vdd}
 rperiphery vddp_source VDDP 1
 
-* Write of D_R = 1 into row 0. WLEN is high from 1.55 ns to 3.05 ns at 50%.
-.param r_source=500 t_edge=100p
+* Write of D_R = data into row 0. WLEN is high for t_pulse from 1.55 ns at 50%.
+.param r_source=500 t_edge=100p data=1 t_pulse=1.5n
 vpch_b pch_b_source 0 pwl(0 0 1n 0 {1n+t_edge} {vdd} 3.4n {vdd} {3.4n+t_edge} 0)
 rpch_b pch_b_source PCH_B {r_source}
 vwen wen_source 0 pwl(0 0 1.1n 0 {1.1n+t_edge} {vdd} 3.3n {vdd} {3.3n+t_edge} 0)
 rwen wen_source WEN {r_source}
-vwlen wlen_source 0 pwl(0 0 1.5n 0 {1.5n+t_edge} {vdd} 3n {vdd} {3n+t_edge} 0)
+vwlen wlen_source 0 pwl(0 0 1.5n 0 {1.5n+t_edge} {vdd} {1.5n+t_pulse} {vdd} {1.5n+t_pulse+t_edge} 0)
 rwlen wlen_source WLEN {r_source}
-vdata data_source 0 {vdd}
+vdata data_source 0 {vdd*data}
 rdata data_source D_R {r_source}
 vsae sae_source 0 0
 rsae sae_source SAE {r_source}
@@ -59,8 +59,8 @@ xrow_driver13 PA_OTHER PB_OTHER WLEN SLEEP WL13 VDDP 0 row_driver
 xrow_driver14 PA_OTHER PB_OTHER WLEN SLEEP WL14 VDDP 0 row_driver
 xrow_driver15 PA_OTHER PB_OTHER WLEN SLEEP WL15 VDDP 0 row_driver
 
-xboost_delay WLEN WEN BOOST_B VDDP 0 boost_delay
-
+* BOOST_B comes from the deck: the boost delay, or a level that holds the
+* Cboost plate high for a write without assist
 * the measured column and 15 load columns, so BOOST_B drives 16 write drivers
 xcolumn WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + PCH_B D_R WEN BOOST_B SAE SLEEP Q_SA VDDP VDD 0 column
@@ -87,39 +87,40 @@ cwire_pch_b PCH_B 0 12f
 cwire_wen WEN 0 12f
 cwire_boost_b BOOST_B 0 15f
 
-* Every cell on WL0 and in the measured column starts with Q = 0, the opposite
-* of the data. So the cells on the driven bitline BLB hold their high node
-* where the dip reaches them. The sense amplifier's output latch starts
-* cleared, because a DC solution can leave it at its metastable point.
+* Every cell on WL0 and in the measured column starts with the complement of
+* the data. So the cells on the driven bitline (BLB for data 1, BL for data 0)
+* hold their high node where the dip reaches them. The sense amplifier's
+* output latch starts cleared, because a DC solution can leave it at its
+* metastable point.
 .ic v(xcolumn.sa_out)=0 v(xcolumn.sa_outb)={vdd}
-.ic v(xcolumn.q0)=0 v(xcolumn.qb0)={vdd}
-.ic v(xcolumn.q1)=0 v(xcolumn.qb1)={vdd}
-.ic v(xcolumn.q2)=0 v(xcolumn.qb2)={vdd}
-.ic v(xcolumn.q3)=0 v(xcolumn.qb3)={vdd}
-.ic v(xcolumn.q4)=0 v(xcolumn.qb4)={vdd}
-.ic v(xcolumn.q5)=0 v(xcolumn.qb5)={vdd}
-.ic v(xcolumn.q6)=0 v(xcolumn.qb6)={vdd}
-.ic v(xcolumn.q7)=0 v(xcolumn.qb7)={vdd}
-.ic v(xcolumn.q8)=0 v(xcolumn.qb8)={vdd}
-.ic v(xcolumn.q9)=0 v(xcolumn.qb9)={vdd}
-.ic v(xcolumn.q10)=0 v(xcolumn.qb10)={vdd}
-.ic v(xcolumn.q11)=0 v(xcolumn.qb11)={vdd}
-.ic v(xcolumn.q12)=0 v(xcolumn.qb12)={vdd}
-.ic v(xcolumn.q13)=0 v(xcolumn.qb13)={vdd}
-.ic v(xcolumn.q14)=0 v(xcolumn.qb14)={vdd}
-.ic v(xcolumn.q15)=0 v(xcolumn.qb15)={vdd}
-.ic v(xload1.q)=0 v(xload1.qb)={vdd}
-.ic v(xload2.q)=0 v(xload2.qb)={vdd}
-.ic v(xload3.q)=0 v(xload3.qb)={vdd}
-.ic v(xload4.q)=0 v(xload4.qb)={vdd}
-.ic v(xload5.q)=0 v(xload5.qb)={vdd}
-.ic v(xload6.q)=0 v(xload6.qb)={vdd}
-.ic v(xload7.q)=0 v(xload7.qb)={vdd}
-.ic v(xload8.q)=0 v(xload8.qb)={vdd}
-.ic v(xload9.q)=0 v(xload9.qb)={vdd}
-.ic v(xload10.q)=0 v(xload10.qb)={vdd}
-.ic v(xload11.q)=0 v(xload11.qb)={vdd}
-.ic v(xload12.q)=0 v(xload12.qb)={vdd}
-.ic v(xload13.q)=0 v(xload13.qb)={vdd}
-.ic v(xload14.q)=0 v(xload14.qb)={vdd}
-.ic v(xload15.q)=0 v(xload15.qb)={vdd}
+.ic v(xcolumn.q0)={vdd*(1-data)} v(xcolumn.qb0)={vdd*data}
+.ic v(xcolumn.q1)={vdd*(1-data)} v(xcolumn.qb1)={vdd*data}
+.ic v(xcolumn.q2)={vdd*(1-data)} v(xcolumn.qb2)={vdd*data}
+.ic v(xcolumn.q3)={vdd*(1-data)} v(xcolumn.qb3)={vdd*data}
+.ic v(xcolumn.q4)={vdd*(1-data)} v(xcolumn.qb4)={vdd*data}
+.ic v(xcolumn.q5)={vdd*(1-data)} v(xcolumn.qb5)={vdd*data}
+.ic v(xcolumn.q6)={vdd*(1-data)} v(xcolumn.qb6)={vdd*data}
+.ic v(xcolumn.q7)={vdd*(1-data)} v(xcolumn.qb7)={vdd*data}
+.ic v(xcolumn.q8)={vdd*(1-data)} v(xcolumn.qb8)={vdd*data}
+.ic v(xcolumn.q9)={vdd*(1-data)} v(xcolumn.qb9)={vdd*data}
+.ic v(xcolumn.q10)={vdd*(1-data)} v(xcolumn.qb10)={vdd*data}
+.ic v(xcolumn.q11)={vdd*(1-data)} v(xcolumn.qb11)={vdd*data}
+.ic v(xcolumn.q12)={vdd*(1-data)} v(xcolumn.qb12)={vdd*data}
+.ic v(xcolumn.q13)={vdd*(1-data)} v(xcolumn.qb13)={vdd*data}
+.ic v(xcolumn.q14)={vdd*(1-data)} v(xcolumn.qb14)={vdd*data}
+.ic v(xcolumn.q15)={vdd*(1-data)} v(xcolumn.qb15)={vdd*data}
+.ic v(xload1.q)={vdd*(1-data)} v(xload1.qb)={vdd*data}
+.ic v(xload2.q)={vdd*(1-data)} v(xload2.qb)={vdd*data}
+.ic v(xload3.q)={vdd*(1-data)} v(xload3.qb)={vdd*data}
+.ic v(xload4.q)={vdd*(1-data)} v(xload4.qb)={vdd*data}
+.ic v(xload5.q)={vdd*(1-data)} v(xload5.qb)={vdd*data}
+.ic v(xload6.q)={vdd*(1-data)} v(xload6.qb)={vdd*data}
+.ic v(xload7.q)={vdd*(1-data)} v(xload7.qb)={vdd*data}
+.ic v(xload8.q)={vdd*(1-data)} v(xload8.qb)={vdd*data}
+.ic v(xload9.q)={vdd*(1-data)} v(xload9.qb)={vdd*data}
+.ic v(xload10.q)={vdd*(1-data)} v(xload10.qb)={vdd*data}
+.ic v(xload11.q)={vdd*(1-data)} v(xload11.qb)={vdd*data}
+.ic v(xload12.q)={vdd*(1-data)} v(xload12.qb)={vdd*data}
+.ic v(xload13.q)={vdd*(1-data)} v(xload13.qb)={vdd*data}
+.ic v(xload14.q)={vdd*(1-data)} v(xload14.qb)={vdd*data}
+.ic v(xload15.q)={vdd*(1-data)} v(xload15.qb)={vdd*data}

@@ -1,24 +1,6 @@
 * Bogsel assisted write: 1.5 ns word-line pulse, selected cell and disturb on the driven bitline
 .include assist_circuit.spice
+xboost_delay WLEN WEN BOOST_B VDDP 0 boost_delay
 
-.control
-set num_threads=1
-save v(VDD) v(xcolumn.q0) v(xcolumn.qb0) v(xcolumn.q1) v(xcolumn.qb1)
-+ v(xcolumn.q2) v(xcolumn.qb2) v(xcolumn.q3) v(xcolumn.qb3)
-+ v(xcolumn.q4) v(xcolumn.qb4) v(xcolumn.q5) v(xcolumn.qb5)
-+ v(xcolumn.q6) v(xcolumn.qb6) v(xcolumn.q7) v(xcolumn.qb7)
-+ v(xcolumn.q8) v(xcolumn.qb8) v(xcolumn.q9) v(xcolumn.qb9)
-+ v(xcolumn.q10) v(xcolumn.qb10) v(xcolumn.q11) v(xcolumn.qb11)
-+ v(xcolumn.q12) v(xcolumn.qb12) v(xcolumn.q13) v(xcolumn.qb13)
-+ v(xcolumn.q14) v(xcolumn.qb14) v(xcolumn.q15) v(xcolumn.qb15)
-tran 5p 4.5n
-
-* The word line falls at about 3.2 ns, so 4.5 ns leaves over a nanosecond for
-* the cells to settle. The selected cell's start is sampled at 1.4 ns, before
-* the word line rises; scripts/write_cells.tcl decides written and flipped.
-set wr_singlescale
-set wr_vecnames
-option numdgt=6
-wrdata write_cells.txt v(VDD) v(xcolumn.q0) v(xcolumn.qb0) v(xcolumn.q1) v(xcolumn.qb1) v(xcolumn.q2) v(xcolumn.qb2) v(xcolumn.q3) v(xcolumn.qb3) v(xcolumn.q4) v(xcolumn.qb4) v(xcolumn.q5) v(xcolumn.qb5) v(xcolumn.q6) v(xcolumn.qb6) v(xcolumn.q7) v(xcolumn.qb7) v(xcolumn.q8) v(xcolumn.qb8) v(xcolumn.q9) v(xcolumn.qb9) v(xcolumn.q10) v(xcolumn.qb10) v(xcolumn.q11) v(xcolumn.qb11) v(xcolumn.q12) v(xcolumn.qb12) v(xcolumn.q13) v(xcolumn.qb13) v(xcolumn.q14) v(xcolumn.qb14) v(xcolumn.q15) v(xcolumn.qb15)
-.endc
+.include write_steps.spice
 .end

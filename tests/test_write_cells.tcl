@@ -1,19 +1,22 @@
 source [file join [file dirname [info script]] testing.tcl]
 
-# Cell 0 goes from Q=0 to Q=1 at written_at; the cells in lost lose their
-# data at 3 ns; the supply is 1.62 V
-proc waves {path written_at lost {start_q 0.0}} {
+# A write of data (1 or 0) at 1.62 V: cell 0 goes from the complement to the
+# data at written_at, the other cells hold the complement, and the cells in
+# lost take the data at 3 ns
+proc waves {path data written_at lost {start_right 0}} {
     set handle [open $path w]
     set names "time v(vdd)"
     for {set cell 0} {$cell < 16} {incr cell} { append names " v(xcolumn.q$cell) v(xcolumn.qb$cell)" }
     puts $handle $names
+    set high [expr {$data ? 1.62 : 0.0}]
+    set low [expr {1.62 - $high}]
     for {set step 0} {$step <= 45} {incr step} {
         set t [expr {$step / 10.0}]
         set line [format "%.4e 1.62" [expr {$t * 1e-9}]]
-        set q [expr {$t >= $written_at ? 1.62 : $start_q}]
+        set q [expr {$t >= $written_at || $start_right ? $high : $low}]
         append line [format " %.4e %.4e" $q [expr {1.62 - $q}]]
         for {set cell 1} {$cell < 16} {incr cell} {
-            set q [expr {$cell in $lost && $t >= 3.0 ? 1.62 : 0.0}]
+            set q [expr {$cell in $lost && $t >= 3.0 ? $high : $low}]
             append line [format " %.4e %.4e" $q [expr {1.62 - $q}]]
         }
         puts $handle $line
@@ -21,58 +24,99 @@ proc waves {path written_at lost {start_q 0.0}} {
     close $handle
 }
 
+proc near {output name value} {
+    set got [figure $output $name]
+    expect {$got ne "" && abs($got - $value) < 0.001} "$name is '$got', want $value"
+}
+
 set folder [scratch]
+waves $folder/one.txt 1 2.0 {}
+waves $folder/zero.txt 0 2.0 {}
 
-test "a clean write" {
-    waves $folder/a.txt 2.0 {}
-    lassign [run_script scripts/write_cells.tcl 1.4 $folder/a.txt] code output
+test "clean writes of both data" {
+    lassign [run_script scripts/write_cells.tcl 1.4 $folder/one.txt $folder/zero.txt] code output
     expect {$code == 0} "exit $code: $output"
-    expect {[figure $output written] == 1} "written in $output"
-    expect {[figure $output flipped] == 0} "flipped in $output"
-    expect {abs([figure $output flip_ns] - 2.0) < 0.001} "flip time in $output"
-    expect {abs([figure $output held_split_v] - 1.62) < 0.001} "held split in $output"
+    foreach name {written written_one written_zero} { near $output $name 1 }
+    foreach name {flipped flipped_one flipped_zero} { near $output $name 0 }
+    foreach name {flip_ns flip_one_ns flip_zero_ns} { near $output $name 2.0 }
+    foreach name {held_split_v held_split_one_v held_split_zero_v} { near $output $name 1.62 }
 }
 
-test "a write that never happens" {
-    waves $folder/b.txt 9.0 {}
-    lassign [run_script scripts/write_cells.tcl 1.4 $folder/b.txt] code output
-    expect {[figure $output written] == 0} "written in $output"
+test "a failed write of data 0 is not written" {
+    waves $folder/zero_failed.txt 0 9.0 {}
+    lassign [run_script scripts/write_cells.tcl 1.4 $folder/one.txt $folder/zero_failed.txt] code output
+    near $output written_one 1
+    near $output written_zero 0
+    near $output written 0
+    expect {[figure $output flip_ns] eq ""} "flip_ns printed in $output"
 }
 
-test "two disturbed cells count as two" {
-    waves $folder/c.txt 2.0 {4 11}
-    lassign [run_script scripts/write_cells.tcl 1.4 $folder/c.txt] code output
-    expect {[figure $output flipped] == 2} "flipped in $output"
-    expect {abs([figure $output held_split_v] + 1.62) < 0.001} "held split in $output"
+test "a failed write of data 1 is not written" {
+    waves $folder/one_failed.txt 1 9.0 {}
+    lassign [run_script scripts/write_cells.tcl 1.4 $folder/one_failed.txt $folder/zero.txt] code output
+    near $output written_one 0
+    near $output written_zero 1
+    near $output written 0
 }
 
-test "a selected cell that starts at Q=1 fails" {
-    waves $folder/d.txt 2.0 {} 1.62
-    lassign [run_script scripts/write_cells.tcl 1.4 $folder/d.txt] code output
+test "flipped and flip time take the worse polarity, data 1 worse" {
+    waves $folder/one_slow.txt 1 2.5 {4 11}
+    lassign [run_script scripts/write_cells.tcl 1.4 $folder/one_slow.txt $folder/zero.txt] code output
+    near $output flipped_one 2
+    near $output flipped 2
+    near $output flip_ns 2.5
+    near $output held_split_v -1.62
+    near $output held_split_zero_v 1.62
+}
+
+test "flipped and flip time take the worse polarity, data 0 worse" {
+    waves $folder/zero_slow.txt 0 2.5 {7}
+    lassign [run_script scripts/write_cells.tcl 1.4 $folder/one.txt $folder/zero_slow.txt] code output
+    near $output flipped_zero 1
+    near $output flipped_one 0
+    near $output flipped 1
+    near $output flip_ns 2.5
+    near $output flip_one_ns 2.0
+    near $output held_split_v -1.62
+}
+
+test "a selected cell that already holds the data fails" {
+    waves $folder/zero_right.txt 0 2.0 {} 1
+    lassign [run_script scripts/write_cells.tcl 1.4 $folder/one.txt $folder/zero_right.txt] code output
     expect {$code != 0} "exit 0 with the wrong start"
 }
 
+test "swapped files fail" {
+    lassign [run_script scripts/write_cells.tcl 1.4 $folder/zero.txt $folder/one.txt] code output
+    expect {$code != 0} "exit 0 with the polarities swapped"
+}
+
 test "a start time after the run fails" {
-    lassign [run_script scripts/write_cells.tcl 9.0 $folder/a.txt] code output
+    lassign [run_script scripts/write_cells.tcl 9.0 $folder/one.txt $folder/zero.txt] code output
     expect {$code != 0} "exit 0 with no sample at the start time"
 }
 
+test "one file only fails" {
+    lassign [run_script scripts/write_cells.tcl 1.4 $folder/one.txt] code output
+    expect {$code != 0} "exit 0 with one file"
+}
+
 test "a missing file fails" {
-    lassign [run_script scripts/write_cells.tcl 1.4 $folder/none.txt] code output
+    lassign [run_script scripts/write_cells.tcl 1.4 $folder/one.txt $folder/none.txt] code output
     expect {$code != 0} "exit 0 on a missing file"
 }
 
 test "a garbled number fails" {
-    set handle [open $folder/a.txt r]; set text [read $handle]; close $handle
+    set handle [open $folder/zero.txt r]; set text [read $handle]; close $handle
     write_file $folder/garbled.txt [regsub {1\.6200e\+00} $text {1.62e+0q}]
-    lassign [run_script scripts/write_cells.tcl 1.4 $folder/garbled.txt] code output
+    lassign [run_script scripts/write_cells.tcl 1.4 $folder/one.txt $folder/garbled.txt] code output
     expect {$code != 0} "exit 0 on a garbled file"
 }
 
 test "a missing cell column fails" {
-    set handle [open $folder/a.txt r]; set text [read $handle]; close $handle
+    set handle [open $folder/one.txt r]; set text [read $handle]; close $handle
     write_file $folder/column.txt [regsub {v\(xcolumn.qb9\)} $text {v(xcolumn.x9)}]
-    lassign [run_script scripts/write_cells.tcl 1.4 $folder/column.txt] code output
+    lassign [run_script scripts/write_cells.tcl 1.4 $folder/column.txt $folder/zero.txt] code output
     expect {$code != 0} "exit 0 without a column"
 }
 

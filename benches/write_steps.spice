@@ -1,0 +1,32 @@
+* Write steps shared by the write benches: data 1, then data 0
+.control
+set num_threads=1
+set cells = ( v(VDD) v(xcolumn.q0) v(xcolumn.qb0) v(xcolumn.q1) v(xcolumn.qb1)
++ v(xcolumn.q2) v(xcolumn.qb2) v(xcolumn.q3) v(xcolumn.qb3)
++ v(xcolumn.q4) v(xcolumn.qb4) v(xcolumn.q5) v(xcolumn.qb5)
++ v(xcolumn.q6) v(xcolumn.qb6) v(xcolumn.q7) v(xcolumn.qb7)
++ v(xcolumn.q8) v(xcolumn.qb8) v(xcolumn.q9) v(xcolumn.qb9)
++ v(xcolumn.q10) v(xcolumn.qb10) v(xcolumn.q11) v(xcolumn.qb11)
++ v(xcolumn.q12) v(xcolumn.qb12) v(xcolumn.q13) v(xcolumn.qb13)
++ v(xcolumn.q14) v(xcolumn.qb14) v(xcolumn.q15) v(xcolumn.qb15) )
+save $cells
+set wr_singlescale
+set wr_vecnames
+option numdgt=6
+
+* The word line falls at about 3.2 ns, so 4.5 ns leaves over a nanosecond for
+* the cells to settle. At tt a 10 ps step gave the same counts as 5 ps and a
+* flip time 2.5 ps later, at two thirds of the CPU time. scripts/write_cells.tcl
+* decides written and flipped.
+
+* data 1, BLB driven
+tran 10p 4.5n
+wrdata write_one.txt $cells
+
+* data 0, BL driven, every cell preset to Q = 1
+alterparam data=0
+reset
+save $cells
+tran 10p 4.5n
+wrdata write_zero.txt $cells
+.endc
