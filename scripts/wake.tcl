@@ -2,7 +2,10 @@
 # usage: tclsh scripts/wake.tcl WORDS [WAVES]
 #   WORDS: the word each wake-up must read, in hex, one for each PD falling edge, comma
 #   separated; "-" skips an edge (the power-on reset, for example)
-#   WAVES: time, v(pd), v(q0)..v(q15) and v(...vddp)
+#   WAVES: time, v(pd), v(q0)..v(q15), v(...vddp), v(clk) and v(ready)
+# READY is judged as a user sees it, at CLK rising edges. It must be low at PD
+# falling, low at every edge before the one that serves the first correct
+# read, and high from the edge after that one until PD rises again.
 
 source [file join [file dirname [info script]] vectors.tcl]
 
@@ -18,42 +21,25 @@ set wave_path [vectors::wave_path [lindex $argv 1] wake_waves.txt]
 set threshold [vectors::threshold]
 set names [list v(pd)]
 for {set bit 0} {$bit < 16} {incr bit} { lappend names v(q$bit) }
-lappend names *vddp)
+lappend names *vddp) v(clk) v(ready)
 set rows [vectors::read_waves $wave_path $names]
-set rail_column [expr {[llength $names]}]
+set rail_column 18
+set clock_column 19
+set ready_column 20
 
-# Crossings of one column through the threshold: list of {time direction}
 proc crossings {column} {
     global rows threshold
-    set result {}
-    set previous [lindex $rows 0]
-    foreach row [lrange $rows 1 end] {
-        set v0 [lindex $previous $column]
-        set v1 [lindex $row $column]
-        if {($v0 < $threshold) != ($v1 < $threshold)} {
-            set t0 [lindex $previous 0]
-            set at [expr {$t0 + ($threshold - $v0) * ([lindex $row 0] - $t0) / ($v1 - $v0)}]
-            lappend result [list $at [expr {$v1 > $v0 ? "rise" : "fall"}]]
-        }
-        set previous $row
-    }
-    return $result
+    return [vectors::crossings $rows $column $threshold]
 }
 
 proc value_at {column time} {
     global rows
-    set previous [lindex $rows 0]
-    foreach row $rows {
-        if {[lindex $row 0] >= $time} {
-            set t0 [lindex $previous 0]
-            set t1 [lindex $row 0]
-            if {$t1 == $t0} { return [lindex $row $column] }
-            set v0 [lindex $previous $column]
-            return [expr {$v0 + ([lindex $row $column] - $v0) * ($time - $t0) / ($t1 - $t0)}]
-        }
-        set previous $row
-    }
-    vectors::fail "no sample at [format %.3f $time] ns"
+    return [vectors::value_at $rows $column $time]
+}
+
+proc ready_at {time} {
+    global ready_column threshold
+    return [expr {[value_at $ready_column $time] >= $threshold}]
 }
 
 # Wake-up events: from each PD fall to the next PD rise or the end
@@ -68,12 +54,21 @@ if {[llength $falls] != [llength $words]} {
 }
 set end [lindex $rows end 0]
 for {set bit 0} {$bit < 16} {incr bit} { set edges($bit) [crossings [expr {$bit + 2}]] }
+set clock_edges {}
+foreach crossing [crossings $clock_column] {
+    if {[lindex $crossing 1] eq "rise"} { lappend clock_edges [lindex $crossing 0] }
+}
 
 set errors 0
+set ready_errors 0
 set worst ""
 set lowest ""
 foreach fall $falls word $words {
-    if {$word eq "-"} continue
+    set asleep [expr {![ready_at $fall]}]
+    if {$word eq "-"} {
+        if {!$asleep} { incr ready_errors }
+        continue
+    }
     set stop $end
     foreach rise $rises { if {$rise > $fall} { set stop $rise; break } }
     set valid $fall
@@ -88,14 +83,31 @@ foreach fall $falls word $words {
             if {$at > $fall && $at < $stop && $at > $valid} { set valid $at }
         }
     }
+
+    # READY at the edges of this wake-up
+    set serving ""
+    set after {}
+    foreach edge $clock_edges {
+        if {$edge <= $fall || $edge >= $stop} continue
+        if {$edge < $valid} { set serving $edge } else { lappend after $edge }
+    }
+    set ready_good [expr {$asleep && $serving ne "" && [llength $after] > 0}]
+    foreach edge $clock_edges {
+        if {$edge <= $fall || $edge >= $stop} continue
+        if {$serving ne "" && $edge < $serving && [ready_at $edge]} { set ready_good 0 }
+        if {$edge > $valid && ![ready_at $edge]} { set ready_good 0 }
+    }
+    if {!$ready_good} { incr ready_errors }
+
     set rail [value_at $rail_column $fall]
-    puts [format "event at %.3f ns: wake %.3f ns, VDDP %.3f V%s" $fall [expr {$valid - $fall}] $rail \
-        [expr {$good ? "" : ", wrong or not isolated"}]]
+    puts [format "event at %.3f ns: wake %.3f ns, VDDP %.3f V%s%s" $fall [expr {$valid - $fall}] $rail \
+        [expr {$good ? "" : ", wrong or not isolated"}] [expr {$ready_good ? "" : ", READY wrong"}]]
     if {$lowest eq "" || $rail < $lowest} { set lowest $rail }
     if {!$good} { incr errors; continue }
     set wake [expr {$valid - $fall}]
     if {$worst eq "" || $wake > $worst} { set worst $wake }
 }
 puts "wake_errors = $errors"
+puts "ready_errors = $ready_errors"
 puts [format "vddp_at_pd_v = %.4f" $lowest]
 if {$errors == 0} { puts [format "t_wake_ns = %.4f" $worst] }
