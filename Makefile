@@ -15,7 +15,7 @@ VECTORS    := $(wildcard benches/*.vec)
 STIMULI    := $(VECTORS:.vec=_stimulus.spice)
 GENERATED  := spice/bogsel.spice $(STIMULI)
 
-.PHONY: all netlists generated schematics synth pattern unit signoff test clean
+.PHONY: all netlists generated schematics synth pattern unit signoff test assist-margin clean
 
 all: netlists synth generated pattern
 
@@ -70,6 +70,28 @@ test: netlists synth generated
 	@mkdir -p build
 	$(MAKE) unit
 	$(MAKE) signoff
+
+# Write margin with and without Tran-NBL: 40 samples at fs_cold for each
+# supply and WLEN pulse (outside CI, about 65 CPU minutes)
+MARGIN_CONFIG   := benches/margin/assist_margin.toml
+MARGIN_SUPPLIES := 1.62 1.5
+MARGIN_PULSES   := 1.5 0.2 0.15 0.1
+MARGIN_JOBS     ?= 2
+assist-margin: netlists
+	@mkdir -p build/margin
+	@rm -f build/margin/summary.txt
+	@for bench in assisted unassisted; do \
+	    for vdd in $(MARGIN_SUPPLIES); do \
+	        for pulse in $(MARGIN_PULSES); do \
+	            out=build/margin/$$bench-$$vdd-$$pulse; \
+	            signoff sim -j $(MARGIN_JOBS) $(MARGIN_CONFIG) $$bench --corner fs_cold --samples 40 \
+	                --at vdd=$$vdd --at t_pulse=$${pulse}e-9 --out $$out >$$out.log 2>&1 \
+	                || { echo "$$bench $$vdd V $$pulse ns: signoff sim failed, see $$out.log"; exit 1; }; \
+	            figures=$$(tclsh scripts/write_margin.tcl $$out) || exit 1; \
+	            echo "$$bench $$vdd V $$pulse ns:" $$figures | tee -a build/margin/summary.txt; \
+	        done; \
+	    done; \
+	done
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 # Tran-NBL dip of the driven bitline in the writes of data 1 (BLB) and data 0 (BL)
 # usage: tclsh scripts/nbl_dip.tcl LOW_MV HIGH_MV [ONE_WAVES ZERO_WAVES]
-#   LOW_MV, HIGH_MV: the window of the dip; nbl_dip_mv is the side nearer an edge of it
+#   LOW_MV, HIGH_MV: the window of the dip. nbl_dip_mv is the side nearer an edge of it.
 #   ONE_WAVES, ZERO_WAVES: time, v(xcolumn.bl), v(xcolumn.blb)
 
 source [file join [file dirname [info script]] vectors.tcl]
