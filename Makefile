@@ -72,7 +72,9 @@ test: netlists synth generated
 	$(MAKE) signoff
 
 # Write margin with and without Tran-NBL: 40 samples at fs_cold for each
-# supply and WLEN pulse (outside CI, about 65 CPU minutes)
+# supply and WLEN pulse (outside CI, about 90 CPU minutes). signoff exits
+# non-zero on every case where a sample misses its write, so the sample
+# count in write_margin.tcl is what catches a crashed run.
 MARGIN_CONFIG   := benches/margin/assist_margin.toml
 MARGIN_SUPPLIES := 1.62 1.5
 MARGIN_PULSES   := 1.5 0.2 0.15 0.1
@@ -85,9 +87,8 @@ assist-margin: netlists
 	        for pulse in $(MARGIN_PULSES); do \
 	            out=build/margin/$$bench-$$vdd-$$pulse; \
 	            signoff sim -j $(MARGIN_JOBS) $(MARGIN_CONFIG) $$bench --corner fs_cold --samples 40 \
-	                --at vdd=$$vdd --at t_pulse=$${pulse}e-9 --out $$out >$$out.log 2>&1 \
-	                || { echo "$$bench $$vdd V $$pulse ns: signoff sim failed, see $$out.log"; exit 1; }; \
-	            figures=$$(tclsh scripts/write_margin.tcl $$out) || exit 1; \
+	                --at vdd=$$vdd --at t_pulse=$${pulse}e-9 --out $$out >$$out.log 2>&1; \
+	            figures=$$(tclsh scripts/write_margin.tcl $$out 40) || exit 1; \
 	            echo "$$bench $$vdd V $$pulse ns:" $$figures | tee -a build/margin/summary.txt; \
 	        done; \
 	    done; \

@@ -1,14 +1,20 @@
 # Sums up the mismatch samples of one write run: how many wrote, and the slowest flip
-# usage: tclsh scripts/write_margin.tcl FOLDER
+# usage: tclsh scripts/write_margin.tcl FOLDER SAMPLES
 #   FOLDER: the --out folder of one `signoff sim` run of a write bench. Every
 #   spec/BENCH/*/post.log under it is one sample, with the figures of write_cells.tcl.
+#   SAMPLES: how many samples the run must hold
 
 source [file join [file dirname [info script]] vectors.tcl]
 
-if {$argc != 1} { vectors::fail "usage: write_margin.tcl FOLDER" }
-set folder [lindex $argv 0]
+if {$argc != 2} { vectors::fail "usage: write_margin.tcl FOLDER SAMPLES" }
+lassign $argv folder expected
+if {![regexp {^[0-9]+$} $expected] || $expected == 0} { vectors::fail "bad sample count '$expected'" }
+
+# A sample whose run crashed leaves no post.log, so the count must match
 set logs [lsort [glob -nocomplain -directory $folder -- spec/*/*/post.log]]
-if {[llength $logs] == 0} { vectors::fail "no post.log under $folder/spec" }
+if {[llength $logs] != $expected} {
+    vectors::fail "[llength $logs] samples under $folder/spec, not $expected"
+}
 
 set samples 0
 set written 0

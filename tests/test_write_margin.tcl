@@ -29,7 +29,7 @@ set folder [scratch]
 
 test "slowest flip of each polarity, first sample slowest for data 1" {
     run_folder $folder/a {{1 1 1.95 1.82} {1 1 1.80 1.90} {1 1 1.84 1.85}}
-    lassign [run_script scripts/write_margin.tcl $folder/a] code output
+    lassign [run_script scripts/write_margin.tcl $folder/a 3] code output
     expect {$code == 0} "exit $code: $output"
     near $output samples 3
     near $output written_samples 3
@@ -40,7 +40,7 @@ test "slowest flip of each polarity, first sample slowest for data 1" {
 
 test "slowest flip of each polarity, last sample slowest for data 0" {
     run_folder $folder/b {{1 1 1.80 1.82} {1 1 1.84 1.85} {1 1 1.83 2.05}}
-    lassign [run_script scripts/write_margin.tcl $folder/b] code output
+    lassign [run_script scripts/write_margin.tcl $folder/b 3] code output
     near $output flip_one_slowest_ns 1.84
     near $output flip_zero_slowest_ns 2.05
     near $output flip_slowest_ns 2.05
@@ -48,7 +48,7 @@ test "slowest flip of each polarity, last sample slowest for data 0" {
 
 test "a sample that misses one polarity is not written" {
     run_folder $folder/c {{1 1 1.80 1.82} {1 0 1.84 ""} {1 1 1.83 1.86}}
-    lassign [run_script scripts/write_margin.tcl $folder/c] code output
+    lassign [run_script scripts/write_margin.tcl $folder/c 3] code output
     near $output samples 3
     near $output written_samples 2
     near $output flip_zero_slowest_ns 1.86
@@ -56,19 +56,24 @@ test "a sample that misses one polarity is not written" {
 
 test "an empty folder fails" {
     file mkdir $folder/empty
-    lassign [run_script scripts/write_margin.tcl $folder/empty] code output
+    lassign [run_script scripts/write_margin.tcl $folder/empty 3] code output
     expect {$code != 0} "exit 0 with no samples"
+}
+
+test "a missing sample fails" {
+    lassign [run_script scripts/write_margin.tcl $folder/a 4] code output
+    expect {$code != 0} "exit 0 with three samples of four"
 }
 
 test "a log without its counts fails" {
     run_folder $folder/d {{1 1 1.80 1.82} {"" 1 1.84 1.85}}
-    lassign [run_script scripts/write_margin.tcl $folder/d] code output
+    lassign [run_script scripts/write_margin.tcl $folder/d 2] code output
     expect {$code != 0} "exit 0 with a count missing"
 }
 
 test "a garbled flip time fails" {
     run_folder $folder/e {{1 1 1.80 1.8x2}}
-    lassign [run_script scripts/write_margin.tcl $folder/e] code output
+    lassign [run_script scripts/write_margin.tcl $folder/e 1] code output
     expect {$code != 0} "exit 0 on a garbled flip time"
 }
 
