@@ -72,7 +72,7 @@ test: netlists synth generated
 	$(MAKE) signoff
 
 # Write margin with and without Tran-NBL: 40 samples at fs_cold for each
-# supply and WLEN pulse (outside CI, about 90 CPU minutes). signoff exits
+# supply and WLEN pulse (outside CI, about 125 CPU minutes). signoff exits
 # non-zero on every case where a sample misses its write, so the sample
 # count in write_margin.tcl is what catches a crashed run.
 MARGIN_CONFIG   := benches/margin/assist_margin.toml

@@ -123,3 +123,56 @@ pending item where the part is not built yet.
        bench measures the macro's own write pulse on four word lines.
      - row ``write_pulse`` (``pattern.wl_write_ns`` at least 1.5 ns at ss and
        fs_cold).
+   * - B1
+     - serious
+     - One Q bit settles 9.8 ns after CLK and fifteen at 2.0 ns. The late bit
+       is wrong at the strobe, so it counts as one bit error, but its delay
+       is skipped and the read bench printed t_access_ns = 2.0, which no row
+       on bit errors caught.
+     - ``scripts/check_q.tcl`` prints no access time when any bit is wrong at
+       its strobe, so ``access_time`` fails with a missing figure. The read
+       and power benches' bit errors get rows of their own.
+     - rows ``read_bits`` and ``power_bits``; the test "one bit after the
+       strobe gives an error and no access time" in
+       ``tests/test_check_q.tcl``.
+   * - B2
+     - serious
+     - With no preset every cell settles at Q = 0 from the operating point,
+       so the pattern and wake benches wrote only 0 to 1, and the write and
+       assist benches drove only BLB (data 1). A write driver whose BL-side
+       pull-down is open passed every row.
+     - The pattern and wake benches preset each written word to its
+       complement, so every write flips every bit of its word and each
+       column is written both ways and read back. The write and assist
+       benches run data 1 and then data 0 (BL driven, cells preset to
+       Q = 1) in one run, and print each polarity's figures beside the
+       worse of the two under the names the rows read.
+     - ``function``, ``wake_up``, ``nbl_dip``, ``assisted_write`` and
+       ``write_disturb``; ``tests/test_bench_vectors.tcl`` checks the
+       presets of both tables, ``tests/test_write_cells.tcl`` and
+       ``tests/test_nbl_dip.tcl`` the choice of the worse polarity in both
+       orders.
+   * - B3
+     - serious
+     - No bench saved READY, so an inverted, stuck or early READY passed
+       every row.
+     - The wake bench saves READY and CLK. ``scripts/wake.tcl`` samples READY
+       at each CLK rising edge. It must be low at PD falling and at every
+       edge before the one that serves the first correct read, and high from
+       the edge after that one until PD rises.
+     - row ``wake_ready`` (``wake.ready_errors``); the inverted, early, late
+       and stuck cases in ``tests/test_wake.tcl``.
+   * - C1
+     - moderate
+     - The write bench with the Cboost plate held high still wrote in all 40
+       samples at fs_cold and 1.5 V, so ``assisted_write`` passes with or
+       without Tran-NBL and no figure shows what the assist buys.
+     - The margin run writes the 40 samples with and without the boost at
+       fs_cold, 1.62 V and 1.5 V, over four WLEN pulses, and reports how many
+       wrote and the slowest flip. The shortest pulse that writes every sample
+       is the same with and without the boost (0.15 ns at 1.62 V, 0.2 ns at
+       1.5 V), because BOOST_B falls about 0.3 ns after the cell has flipped.
+       Moving the boost earlier is a timing change and stays pending
+       (``assist_margin``).
+     - ``make assist-margin`` (outside CI), results in
+       ``doc/assist_margin.rst``.

@@ -76,7 +76,7 @@ same bench.
 | access_time_stretch | at most 3 ns (stretch) | 2.53 ns | 3.99 ns (ss) | missed, gates nothing |
 | read_snm, 40 seeds at tt, 1.62 V | at least 120 mV | 338 mV | 338 mV | met |
 | read_snm_corners (own), 40 seeds a corner, 1.62 V | at least 120 mV | 338 mV | 263.7 mV (sf_hot) | met |
-| nbl_dip, Tran-NBL dip | 80 to 250 mV | 154.4 mV | 109.0 (fs_cold) to 212.3 mV (sf_hot) | met on the schematic; extracted column pending |
+| nbl_dip, Tran-NBL dip, worse of BL and BLB | 80 to 250 mV | 154.4 mV | 109.0 (fs_cold) to 212.3 mV (sf_hot) | met on the schematic; extracted column pending |
 | assisted_write, 40 seeds at ss and fs_cold | every sample written | written | 80 of 80 written | met |
 | write_disturb, 40 seeds at ff and sf_hot | 0 cells | 0 | 0 in 80 samples | met |
 | assisted_write_1v5, 40 seeds at 1.5 V | every sample written (stretch) | written | 80 of 80 written | met |
@@ -84,11 +84,20 @@ same bench.
 | pd_leakage, ff, 1.98 V, 85 C | at most 5 uA | no figure: VDDP still falls 2.5 mV/us after 100 us (2.8 uA at 1.47 V) | 1.56 uA (ff) | met |
 | average_power, 50 MHz, tt | at most 500 uW | 280.2 uW | 280.2 uW | met |
 | read_split (own), split at SAE | at least 100 mV | 1803 mV | 1630 mV (fs_cold) | met |
+| read_bits (own), read bench bit errors | 0 bits | 0 | | met at tt; other corners not run since the row was added |
+| power_bits (own), power bench bit errors, tt | 0 bits | 0 | 0 (tt) | met |
+| wake_ready (own), READY errors over the wake-ups | 0 wake-ups | 0 | | met at tt; other corners not run since the row was added |
 | write_pulse (own), macro's write word-line pulse | at least 1.5 ns at ss and fs_cold | 1.33 ns | 1.63 ns (fs_cold), 2.05 ns (ss) | met |
 | column_read (own), 40 seeds at fs_cold | 0 bits | 0 | 0 in 40 samples | met |
 | model_access | at most 15% | | | pending: model not built |
 | logic_bench, logic_reset | 0 | | | pending: logic bench not built |
 | flow_setup, flow_hold, flow_violations | slack at least 0, 0 violations | | | pending: flow not built |
+
+The worst-corner column comes from the CI run before the benches wrote every
+bit both ways, drove both bitlines in the write and assist benches and checked
+READY. Since then only the tt runs of the pattern, wake, power, leakage, read,
+write and assist benches, and leakage at ff (1.55 uA), have been repeated, and
+they gave the tt figures above.
 
 The bitline is fully discharged when SAE fires at every corner (the split at
 SAE is 1.6 to 2.0 V), so the sense amplifier sees no small-signal input yet.
@@ -102,6 +111,11 @@ generated netlists and stimuli, and runs the pattern bench at tt. `make test`
 builds everything, runs our own script tests (`make unit`) and then
 `signoff run` on each configuration in `signoff/`. CI calls `.ci/run`, which
 installs what it needs and runs `make test`.
+
+`make assist-margin` runs outside CI. It writes the 40 mismatch samples at
+fs_cold with and without the Tran-NBL boost, over two supplies and four
+word-line pulses, and prints one summary line for each case into
+`build/margin/summary.txt`. Its results are in `doc/assist_margin.rst`.
 
 `signoff` is the project's sign-off tool and is needed to run the benches. Its
 last line is the verdict, and only `SIGNOFF PASS` means signed off.
@@ -121,13 +135,32 @@ last line is the verdict, and only `SIGNOFF PASS` means signed off.
 ## Run time
 
 The tt pattern run (16 writes, 16 reads, idle and power-down cycles, 435 ns)
-takes 12 CPU minutes. A CI run of `.ci/run` in a clean clone took 2147 s
+takes about 13 CPU minutes. A CI run of `.ci/run` in a clean clone took 2147 s
 (36 minutes) on 8 cores, with about 280 CPU minutes of benches: wake at five
 corners 84, pattern at five corners 65, core read with 40 seeds 48, read at
 five corners 35, write with 240 samples 34, power 10, and the rest under 3.
 With a 10 ns maximum step in the wake bench's clock stops (45 CPU minutes for
 its five corners) the sign-off step of the next CI run took 1790 s, so a whole
 CI run is about 31 minutes, still just over the 30 minutes we aim at.
+
+After the benches were changed to write every bit both ways, check READY and
+take their figures from scripts, single `signoff sim ... --corner tt
+--samples 0` runs took these CPU seconds (user time of signoff and ngspice
+together):
+
+| Bench | CPU s at tt | Before the change |
+|---|---|---|
+| pattern | 806 | about 720 (12 CPU minutes) |
+| wake | 505 | not timed at tt |
+| power | 571 | not timed at tt |
+| leakage | 138 (141 at ff) | not timed at tt |
+| read (deck unchanged) | 331 | not timed at tt |
+| write, one sample, data 1 and data 0 | 8.6 | 6.6, data 1 only |
+| assist, data 1 and data 0 | 11.2 | 6.0, data 1 only |
+
+The write bench's second write costs little because its time step went from
+5 ps to 10 ps. Its 240 samples stay near 34 CPU minutes. The benches together
+are still well over the 150 CPU minutes that CI allows, as they were before.
 
 The tools come with the machine image: ngspice 45, xschem, Yosys, Icarus
 Verilog and signoff. `.ci/run` installs Tcl and make from Debian where they
