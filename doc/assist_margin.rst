@@ -36,10 +36,10 @@ command line, two at a time.
 Results
 -------
 
-A sample counts as written when both its writes took. The flip time is
-when the selected cell's nodes cross in the slowest sample, from the start of the run (WLEN
-crosses half the supply at 1.55 ns), and is given only where every sample
-wrote.
+A sample counts as written when both its writes took. The flip time is when
+the selected cell's nodes cross in the slowest sample, counted from the start
+of the run (WLEN crosses half the supply at 1.55 ns). It is given only where
+every sample wrote.
 
 =======  ==========  ====================  ====================
 Supply   WLEN pulse  With boost            Without boost
