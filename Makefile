@@ -15,7 +15,7 @@ VECTORS    := $(wildcard benches/*.vec)
 STIMULI    := $(VECTORS:.vec=_stimulus.spice)
 GENERATED  := spice/bogsel.spice $(STIMULI)
 
-.PHONY: all netlists generated schematics synth layout plots pattern unit signoff test clean crossings
+.PHONY: all netlists generated schematics synth layout plots pattern unit signoff test clean crossings assist-margin
 
 all: netlists synth generated layout pattern
 
@@ -108,6 +108,29 @@ build/crossings/%.log: crossings/bogsel_crossings.toml
 	@mkdir -p $(dir $@)
 	signoff sim $< $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) --samples 0 \
 	    --out build/crossings/$*.run >$@ 2>&1 || echo "failed: $*" >>$@
+
+# Write margin with and without Tran-NBL: 40 samples at fs_cold for each
+# supply and WLEN pulse (outside CI, about 125 CPU minutes). signoff exits
+# non-zero on every case where a sample misses its write, so the sample
+# count in write_margin.tcl is what catches a crashed run.
+MARGIN_CONFIG   := benches/margin/assist_margin.toml
+MARGIN_SUPPLIES := 1.62 1.5
+MARGIN_PULSES   := 1.5 0.2 0.15 0.1
+MARGIN_JOBS     ?= 2
+assist-margin: netlists
+	@mkdir -p build/margin
+	@rm -f build/margin/summary.txt
+	@for bench in assisted unassisted; do \
+	    for vdd in $(MARGIN_SUPPLIES); do \
+	        for pulse in $(MARGIN_PULSES); do \
+	            out=build/margin/$$bench-$$vdd-$$pulse; \
+	            signoff sim -j $(MARGIN_JOBS) $(MARGIN_CONFIG) $$bench --corner fs_cold --samples 40 \
+	                --at vdd=$$vdd --at t_pulse=$${pulse}e-9 --out $$out >$$out.log 2>&1; \
+	            figures=$$(tclsh scripts/write_margin.tcl $$out 40) || exit 1; \
+	            echo "$$bench $$vdd V $$pulse ns:" $$figures | tee -a build/margin/summary.txt; \
+	        done; \
+	    done; \
+	done
 
 clean:
 	rm -rf build
