@@ -9,7 +9,10 @@
 .control
 set num_threads=1
 save i(vsupply) v(xbogsel.VDDP)
-tran 1n $&t_stop 0 100n
+* uic: start from the presets, not a DC solution. The solve with every cell held
+* costs about 30 s of CPU a run; latches that are not preset come up in the
+* power-on reset.
+tran 1n $&t_stop 0 100n uic
 
 set wr_singlescale
 set wr_vecnames

@@ -25,7 +25,7 @@ pending item where the part is not built yet.
        inverters in each write driver, so the footer is off before the plate
        falls.
      - assist bench (``nbl_dip``) at every corner with BOOST_B loaded by 16
-       drivers; the planted footer fault is pending.
+       drivers. The planted footer fault is a listed miss (see X2).
    * - R2
      - serious
      - A write to word 3, then an idle cycle with CE low, WE high, A=9 and
@@ -176,3 +176,31 @@ pending item where the part is not built yet.
        (``assist_margin``).
      - ``make assist-margin`` (outside CI), results in
        ``doc/assist_margin.rst``.
+   * - X1
+     - serious
+     - The drawn column at fs_cold. Its bitlines carry 16 to 17 fF of wire and
+       VNEG 4.4 fF, against the 8 fF that the schematic estimated, and the
+       1.15 um Cboost then gives a 71 mV dip, below the 80 mV limit (ff is
+       81.5 mV).
+     - Cboost is 1.58 um square, sized on the extracted column, so the dip
+       is 118 mV at fs_cold and 211 mV at sf_hot, 38 mV inside the window at
+       both ends.
+     - ``nbl_dip`` at every corner on the extracted column; the planted fault
+       ``write_driver_small_cboost`` (Cboost left at 1.15 um) must fail it.
+   * - X2
+     - moderate
+     - The planted R1 slip (footer gate back on the plate node) keeps LVS
+       matched and lowers the extracted dip only to 110 mV at fs_cold and
+       153 mV at sf_hot, so no row catches it. The local plate inverters pull
+       the plate down fast enough that the footer is nearly off before the
+       plate has moved far.
+     - None in the design. The patch stays in ``tests/faults`` as a listed
+       miss on ``signoff/pending``.
+     - ``fault_footer_on_plate`` on ``signoff/pending``.
+   * - X3
+     - minor
+     - At ss and tt VDDP sits about 20 mV above VDD after the header turns
+       off (1.644 V at ss with VDD at 1.62 V), from the header gate's
+       coupling.
+     - None. It decays with the periphery's leakage and stresses nothing.
+     - the wake bench prints ``vddp_at_pd_v``.
