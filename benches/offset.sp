@@ -1,0 +1,73 @@
+* Bogsel sense-amplifier offset: bitline split at which the decision turns
+.param split=0
+.param rsource=500
+
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source VDD 1
+rperiphery VDD VDDP 1
+
+xsense_amp BL BLB SAE SLEEP Q_SA VDDP VDD 0 SA_OUT SA_OUTB sense_amp
+
+* bitline load
+* The column's 28 fF bitline (16 cells, precharge, write driver and wire) less
+* the amplifier's own isolation drain. Both lines float from the preset split,
+* so kickback through the isolation devices lands on a realistic load.
+cbl BL 0 27f
+cblb BLB 0 27f
+.ic v(BL)={vdd - max(-split, 0) / 1000} v(BLB)={vdd - max(split, 0) / 1000}
+
+* sense enable
+* An inv_1 is about one sixteenth of the timing chain's SAE driver (12/6 um for
+* 16 amplifiers), so the edge follows the corner as in the macro.
+vsae_source SAE_IN_SOURCE 0 pwl(0 {vdd} 0.8n {vdd} 0.9n 0)
+rsae SAE_IN_SOURCE SAE_IN {rsource}
+xsae_driver SAE_IN 0 0 VDDP VDDP SAE sky130_fd_sc_hd__inv_1
+cwire_sae SAE 0 0.75f
+
+* output latch cleared first, as after a power-down
+vsleep_source SLEEP_SOURCE 0 pwl(0 {vdd} 0.3n {vdd} 0.4n 0)
+rsleep SLEEP_SOURCE SLEEP {rsource}
+
+* Q_SA drives its isolation cell in the controller
+cwire_q_sa Q_SA 0 3f
+xiso Q_SA 0 0 0 VDD VDD Q sky130_fd_sc_hd__lpflow_inputiso0p_1
+
+.csparam vdd_level={vdd}
+
+.control
+set num_threads=1
+echo "split_mv q_sa_v" > offset_trials.txt
+
+* bisection over the split, BL minus BLB
+* The ends are tried first, then seven halvings leave a 1 mV bracket. A sample
+* whose offset lies outside the ends leaves only one decision in the trials, and
+* scripts/offset.tcl fails it.
+let low = -64
+let high = 64
+let trial = 0
+while trial < 9
+  if trial = 0
+    let split_mv = low
+  else
+    if trial = 1
+      let split_mv = high
+    else
+      let split_mv = (low + high) / 2
+    end
+  end
+  alterparam split = $&split_mv
+  reset
+  tran 10p 4n
+  let q_end = v(Q_SA)[length(v(Q_SA)) - 1]
+  echo "$&split_mv $&q_end" >> offset_trials.txt
+  if trial > 1
+    if q_end > vdd_level / 2
+      let high = split_mv
+    else
+      let low = split_mv
+    end
+  end
+  let trial = trial + 1
+end
+.endc
+.end
