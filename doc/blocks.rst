@@ -50,3 +50,25 @@ storage nodes are pins, so the column names them ``Q0`` to ``Q15`` and ``QB0`` t
 ``QB15``, and the sense amplifier's latch nodes ``SA_OUT`` and ``SA_OUTB``. These
 names are the same in the schematic and in the extracted column, so benches probe
 and preset them as ``xbogsel.xcore.xcolumn3.Q15``.
+
+Timing chain taps
+-----------------
+
+The timing chain is one delay line of inverter pairs started by GCLK. Each tap
+is one pair or more after the last, and the gates behind the taps choose the
+read or the write events with READ and WRITE, both made from WE_R inside the
+chain. The read taps come first, so a read is done before a write has started
+its word line. ``doc/read_path.rst`` gives the read times at ss and tt.
+
+===  ==========================================================  =========
+Tap  Event                                                       Access
+===  ==========================================================  =========
+T1   WLEN rises, about 0.15 ns after the predecoder has settled  read
+T2   SAE rises                                                   read
+T3   WLEN falls                                                  read
+T4   WEN rises                                                   write
+T5   WLEN rises                                                  write
+T6   SAE falls, the chain resets and PCH_B returns               read
+T7   WLEN falls                                                  write
+T8   WEN falls, the chain resets and PCH_B returns               write
+===  ==========================================================  =========

@@ -47,6 +47,23 @@ Standard PMOS leakage on VDD
    always-off 1 um devices on VDD cost 115 nA in power-down. Every always-on
    PMOS that is off in power-down is now pfet_01v8_hvt.
 
+Write after a read opened its row early
+   The first short read tap gated T1 with READ three gates before WLEN. At ss
+   WE_R, loaded by 16 um of gate on its dfxtp_1, crossed 50% 1.34 ns after
+   CLK and READ 1.52 ns after CLK, while T1 rose at 1.26 ns. In a write after
+   a read the written row's word line rose for 0.36 ns before its own pulse,
+   with the precharge already off, so one bitline of the written cell was
+   partly discharged before WEN. WE_R now drives a single 4/2 inverter (READ),
+   a second inverter makes WRITE for the other gates, READ enters the gate
+   before the WLEN driver, and T1 sits about 0.1 ns after READ. READ settles
+   1.29 ns after CLK at ss, and no early word line is left at any corner.
+
+Write word line short at fs_cold
+   The extra gate in the write's WLEN path and the earlier taps left the write
+   word line at 1.39 ns at fs_cold, under the 1.5 ns that the assisted write
+   is proved with. A fourth 0.6 um pair before T7 gives 1.87 ns at fs_cold and
+   2.29 ns at ss.
+
 Column
 ------
 
@@ -71,6 +88,13 @@ Ports reordered by the SystemVerilog reader
 
 Benches
 -------
+
+Sense amplifier unresolved in the offset bench
+   With Q_SA sampled 1.1 ns after SAE, 28 of 40 mismatch samples at ss ended
+   a bisection step with Q_SA near mid-rail, because a split within 1 mV of
+   the offset regenerates slowly at 1.62 V and -40 C. The bench now samples
+   Q_SA 3.1 ns after SAE, and ``scripts/offset.tcl`` fails any trial that has
+   not reached a logic level.
 
 First access after a stopped clock lost
    In the wake bench at ss, the first read after 1 us of power-down returned

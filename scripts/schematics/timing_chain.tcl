@@ -2,13 +2,14 @@ source [file join [file dirname [info script]] schgen.tcl]
 
 # Tap segments of the delay line: name and the weak length of each inverter pair
 set segments {
-    T1 {0.6 0.6 0.3}
-    T2 {0.3}
-    T3 {0.6 0.25}
+    T1 {0.33}
+    T2 {0.15}
+    T3 {0.15}
     T4 {0.15}
-    T5 {0.6}
-    T6 {0.3}
-    T7 {0.35}
+    T5 {0.15}
+    T6 {0.15}
+    T7 {0.6 0.6 0.6 0.6}
+    T8 {0.35}
 }
 
 sch::begin
@@ -27,8 +28,12 @@ sch::newrow
 # access latch, set by GCLK rising and cleared from the line
 sch::nand MLA {SET_B HOLD} ACTIVE 2 1 {drives the line, the precharge buffer and the power-up capacitor} {}
 sch::nand MLH {ACTIVE RESET_B} HOLD 1 1 {latch feedback, light load} {}
-sch::aoi22 MRS READ T5 WE_R T7 RESET_B 2 1 {two in series each way, one gate load} {}
-sch::inv MRD WE_R READ 1 0.5 0.15 {three gate inputs} {}
+sch::aoi22 MRS READ T6 WRITE T8 RESET_B 2 1 {two in series each way, one gate load} {}
+
+# access kind
+# WE_R drives one inverter only, so that its register gives READ a sharp edge.
+sch::inv MRD WE_R READ 4 2 0.15 {four gate inputs, 22 um} {}
+sch::inv MWI READ WRITE 2 1 0.15 {three gate inputs, 17 um} {}
 
 # The latch must come up cleared when VDDP returns, or it runs a stray access
 # while the rail ramps. Gate capacitance holds ACTIVE down and lifts HOLD with VDDP.
@@ -61,21 +66,26 @@ sch::inv MPC1 ACTIVE ACTIVE_B 2 1 0.15 {drives the output stage} {}
 sch::inv MPC2 ACTIVE_B PCH_B 8 4 0.15 {48 precharge gates and wire} {}
 sch::newrow
 
-# word-line enable, short for a read and long for a write
-sch::aoi22 MWE READ T4 WE_R T6 WL_KEEP 2 1 {selects the read or write end of WLEN} {}
-sch::nand MWN {T2 WL_KEEP} WLEN_B 2 2 {drives 12 um of output gate} {}
-sch::inv MWO WLEN_B WLEN 8 4 0.15 {16 row NAND3 gates, boost delay and wire} {}
+# word-line enable, T1 to T3 for a read and T5 to T7 for a write
+# T1 must follow READ by a margin, or a write after a read opens its row early.
+# READ enters the last gate but one, so that T1 can be placed as late as READ
+# needs while WLEN still rises right after the decoder has settled.
+sch::inv MWRI T3 T3_B 1 0.5 0.15 {one gate input} {}
+sch::inv MWWI T7 T7_B 1 0.5 0.15 {one gate input} {}
+sch::nand MWR {T1 READ T3_B} WLEN_READ_B 4 6 {three in series, drives 16 um of output gate} {}
+sch::nand MWW {T5 WRITE T7_B} WLEN_WRITE_B 4 6 {same as MWR} {}
+sch::nand MWO {WLEN_READ_B WLEN_WRITE_B} WLEN 8 8 {16 row NAND3 gates, boost delay and wire} {}
 sch::newrow
 
 # sense enable for reads
-sch::inv MSI T5 T5_B 1 0.5 0.15 {one gate input} {}
-sch::nand MSN {T3 READ T5_B} SAE_B 3 3 {three in series, drives 18 um of output gate} {}
+sch::inv MSI T6 T6_B 1 0.5 0.15 {one gate input} {}
+sch::nand MSN {T2 READ T6_B} SAE_B 3 3 {three in series, drives 18 um of output gate} {}
 sch::inv MSO SAE_B SAE 12 6 0.15 {16 sense amplifiers, about 80 um of gate} {}
 sch::newrow
 
 # write enable, up before WLEN and down before precharge
-sch::inv MEI T7 T7_B 1 0.5 0.15 {one gate input} {}
-sch::nand MEN {T1 WE_R T7_B} WEN_B 2 2 {drives 9 um of output gate} {}
+sch::inv MEI T8 T8_B 1 0.5 0.15 {one gate input} {}
+sch::nand MEN {T4 WRITE T8_B} WEN_B 2 2 {drives 9 um of output gate} {}
 sch::inv MEO WEN_B WEN 6 3 0.15 {16 write drivers at 2 um of gate} {}
 
 sch::write [lindex $argv 0]
