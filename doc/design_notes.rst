@@ -48,15 +48,16 @@ Standard PMOS leakage on VDD
    PMOS that is off in power-down is now pfet_01v8_hvt.
 
 Write after a read opened its row early
-   The first short read tap gated T1 with READ three gates before WLEN. At ss
-   WE_R, loaded by 16 um of gate on its dfxtp_1, crossed 50% 1.34 ns after
-   CLK and READ 1.52 ns after CLK, while T1 rose at 1.26 ns. In a write after
-   a read the written row's word line rose for 0.36 ns before its own pulse,
-   with the precharge already off, so one bitline of the written cell was
-   partly discharged before WEN. WE_R now drives a single 4/2 inverter (READ),
-   a second inverter makes WRITE for the other gates, READ enters the gate
-   before the WLEN driver, and T1 sits about 0.1 ns after READ. READ settles
-   1.29 ns after CLK at ss, and no early word line is left at any corner.
+   The first short read tap gated T1 with READ three gates before WLEN, and
+   T1 rose 1.26 ns after CLK at ss. WE_R, loaded by 16 um of gate on its
+   dfxtp_1, crossed 50% only about 1.31 ns after CLK, and READ later still.
+   In a write after a read the written row's word line rose for 0.36 ns before
+   its own pulse, with the precharge already off, so one bitline of the
+   written cell was partly discharged before WEN. WE_R now drives a single
+   4/2 inverter (READ), a second inverter makes WRITE for the other gates,
+   READ enters the gate before the WLEN driver, and T1 sits about 0.1 ns
+   after READ. READ settles 1.29 ns after CLK at ss, against 1.52 ns with all
+   the gates on WE_R, and no early word line is left at any corner.
 
 Write word line short at fs_cold
    The extra gate in the write's WLEN path and the earlier taps left the write

@@ -4,17 +4,21 @@ Read path
 A read starts at the CLK rising edge. The clock gate passes it as GCLK, the
 address registers load A_R, and the predecoder and the row NAND3 select one
 word line. The timing chain raises WLEN for a read at its tap T1, which is
-placed just after the decoder has settled, so the word line comes up about
-0.15 ns after the last predecoder output. The 16 cells of the row pull one
-line of each bitline pair down, and T2 fires SAE while the split is still a
-few hundred millivolts. T3 then ends the word line, so the bitlines stop
-discharging soon after SAE, and T6 ends SAE once the output latch has loaded.
-Q_SA leaves the sense amplifier on VDD and reaches Q through the controller's
-isolation cell.
+placed so that WLEN rises 0.12 to 0.16 ns after the last predecoder output.
+The 16 cells of the row pull one line of each bitline pair down, and T2 fires
+SAE while the split is still a few hundred millivolts. T3 then ends the word
+line and T6 ends SAE once the output latch has loaded. Q_SA leaves the sense
+amplifier on VDD and reaches Q through the controller's isolation cell.
+
+Note that the word line falls only 0.3 ns (tt) to 0.5 ns (ss) after SAE,
+while a cell discharges its bitline in about 0.25 ns, so the bitline on the
+cell's 0 side still swings almost fully on a read. Ending the read word line
+from T2 would save part of that energy.
 
 Writes keep their own taps. WEN rises at T4, the write word line runs from T5
-to T7, and BOOST_B follows WLEN through the boost delay as before. The write
-word line is 1.87 ns at fs_cold and 2.29 ns at ss.
+to T7, and BOOST_B follows WLEN through the boost delay as before. The
+pattern bench gives a write word line (``wl_write_ns``) of 1.87 ns at fs_cold
+and 2.29 ns at ss.
 
 Timing
 ------
@@ -119,7 +123,7 @@ schematics with estimated wire loads.
    * - ff
      - 0.084
      - 0.115
-     - FF_MIN
+     - 293
    * - fs_cold
      - 0.107
      - 0.155
@@ -127,7 +131,7 @@ schematics with estimated wire loads.
    * - sf_hot
      - 0.129
      - 0.163
-     - SF_MIN
+     - 310
 
 The least margin is at ff. Note that the kit's standard-cell netlists carry no
 junction areas, so the registers simulate somewhat fast and the real margins

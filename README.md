@@ -72,28 +72,35 @@ same bench.
 |---|---|---|---|---|
 | function_typical, pattern bit errors | 0 bits | 0 | 0 (tt) | met |
 | function, pattern bit errors | 0 bits | 0 | 0 at all five corners | met |
-| access_time, CLK to valid Q | at most 5 ns | 2.53 ns | 3.99 ns (ss) | met on the schematic; extracted column pending |
-| access_time_stretch | at most 3 ns (stretch) | 2.53 ns | 3.99 ns (ss) | missed, gates nothing |
+| access_time, CLK to valid Q | at most 5 ns | 1.57 ns | 2.60 ns (ss) | met on the schematic; extracted column pending |
+| access_time_stretch | at most 3 ns (stretch) | 1.57 ns | 2.60 ns (ss) | met on the schematic, gates nothing |
 | read_snm, 40 seeds at tt, 1.62 V | at least 120 mV | 338 mV | 338 mV | met |
 | read_snm_corners (own), 40 seeds a corner, 1.62 V | at least 120 mV | 338 mV | 263.7 mV (sf_hot) | met |
 | nbl_dip, Tran-NBL dip | 80 to 250 mV | 154.4 mV | 109.0 (fs_cold) to 212.3 mV (sf_hot) | met on the schematic; extracted column pending |
 | assisted_write, 40 seeds at ss and fs_cold | every sample written | written | 80 of 80 written | met |
 | write_disturb, 40 seeds at ff and sf_hot | 0 cells | 0 | 0 in 80 samples | met |
 | assisted_write_1v5, 40 seeds at 1.5 V | every sample written (stretch) | written | 80 of 80 written | met |
-| wake_up, PD falling to first correct read | at most 20 ns | 13.0 ns | 17.2 ns (ff) | met |
+| wake_up, PD falling to first correct read | at most 20 ns | 13.0 ns | 16.5 ns (ff) | met |
 | pd_leakage, ff, 1.98 V, 85 C | at most 5 uA | no figure: VDDP still falls 2.5 mV/us after 100 us (2.8 uA at 1.47 V) | 1.56 uA (ff) | met |
-| average_power, 50 MHz, tt | at most 500 uW | 280.2 uW | 280.2 uW | met |
-| read_split (own), split at SAE | at least 100 mV | 1803 mV | 1630 mV (fs_cold) | met |
-| write_pulse (own), macro's write word-line pulse | at least 1.5 ns at ss and fs_cold | 1.33 ns | 1.63 ns (fs_cold), 2.05 ns (ss) | met |
+| average_power, 50 MHz, tt | at most 500 uW | 294.8 uW | 294.8 uW | met |
+| read_split (own), split at SAE | at least 100 mV | 292 mV | 292 mV (tt) | met |
+| sense_offset (own), 40 seeds a corner | sigma at most 15 mV | 9.61 mV | 9.61 mV (tt) | met |
+| write_pulse (own), macro's write word-line pulse | at least 1.5 ns at ss and fs_cold | 1.53 ns | 1.87 ns (fs_cold), 2.29 ns (ss) | met |
 | column_read (own), 40 seeds at fs_cold | 0 bits | 0 | 0 in 40 samples | met |
 | model_access | at most 15% | | | pending: model not built |
 | logic_bench, logic_reset | 0 | | | pending: logic bench not built |
 | flow_setup, flow_hold, flow_violations | slack at least 0, 0 violations | | | pending: flow not built |
 
-The bitline is fully discharged when SAE fires at every corner (the split at
-SAE is 1.6 to 2.0 V), so the sense amplifier sees no small-signal input yet.
-Moving SAE earlier would cut the access time and the read energy, and is left
-for the corner closing.
+The read rows above (access_time, read_split, sense_offset), write_pulse,
+average_power, column_read and the function rows were rerun after the read
+timing was shortened, as single `signoff sim signoff/bogsel.toml BENCH
+--corner X` runs of each bench at each of its corners. wake_up was rerun at
+ff only (its tt figure is from before), and the other rows still come from
+the CI run before the change. SAE now fires at a split of 290 to
+450 mV, against an offset sigma of at most 9.6 mV, and `doc/read_path.rst`
+gives the read path at ss and tt. The word line still stays on for 0.3 ns
+(tt) to 0.5 ns (ss) after SAE, and the cell discharges its bitline in about
+0.25 ns, so the bitline still swings fully on a read.
 
 ## Building and testing
 
