@@ -68,6 +68,17 @@ Write word line short at fs_cold
 Column
 ------
 
+Column read wrong in one mismatch sample at fs_cold (open)
+   With the short read, sample 8 of the column_read bench at fs_cold read two
+   bits wrong (columns 5 and 14), while samples 1 to 7 and 9 read right. In
+   column 5 the split was only about 80 mV when SAE crossed 50%, and the
+   latch went the wrong way. The whole-macro read bench shows 427 mV at
+   fs_cold, with SAE 0.12 ns after the word line, against about 0.05 ns in
+   this sample. A longer SAE window (T6 of 0.6 um) gave the same two errors.
+   Each sample also takes about 5 CPU minutes, against 53 CPU seconds for the
+   first version. The cause of the shorter gap is not found yet, so the
+   column_read row is missed.
+
 Sense-amplifier output latch at its midpoint
    An operating point can leave the static output latch balanced, which draws
    about 256 uA through the Q_SA buffer on VDD. The column benches preset the

@@ -86,7 +86,7 @@ same bench.
 | read_split (own), split at SAE | at least 100 mV | 292 mV | 292 mV (tt) | met |
 | sense_offset (own), 40 seeds a corner | sigma at most 15 mV | 9.61 mV | 9.61 mV (tt) | met |
 | write_pulse (own), macro's write word-line pulse | at least 1.5 ns at ss and fs_cold | 1.53 ns | 1.87 ns (fs_cold), 2.29 ns (ss) | met |
-| column_read (own), 40 seeds at fs_cold | 0 bits | 0 | 0 in 40 samples | met |
+| column_read (own), 40 seeds at fs_cold | 0 bits | 0 | 2 bits in sample 8; samples 1 to 7 and 9 read right, the run was stopped there | missed after the read change |
 | model_access | at most 15% | | | pending: model not built |
 | logic_bench, logic_reset | 0 | | | pending: logic bench not built |
 | flow_setup, flow_hold, flow_violations | slack at least 0, 0 violations | | | pending: flow not built |
@@ -135,6 +135,11 @@ five corners 35, write with 240 samples 34, power 10, and the rest under 3.
 With a 10 ns maximum step in the wake bench's clock stops (45 CPU minutes for
 its five corners) the sign-off step of the next CI run took 1790 s, so a whole
 CI run is about 31 minutes, still just over the 30 minutes we aim at.
+
+The offset bench adds about 5.5 CPU minutes for its 40 samples at five
+corners (73 CPU seconds at tt). After the read change, single runs took
+784 CPU seconds for pattern and 323 for read at tt, and 38 CPU minutes for
+read at five corners.
 
 The tools come with the machine image: ngspice 45, xschem, Yosys, Icarus
 Verilog and signoff. `.ci/run` installs Tcl and make from Debian where they
