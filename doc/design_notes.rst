@@ -71,13 +71,18 @@ Column
 Column read wrong in one mismatch sample at fs_cold (open)
    With the short read, sample 8 of the column_read bench at fs_cold read two
    bits wrong (columns 5 and 14), while samples 1 to 7 and 9 read right. In
-   column 5 the split was only about 80 mV when SAE crossed 50%, and the
-   latch went the wrong way. The whole-macro read bench shows 427 mV at
-   fs_cold, with SAE 0.12 ns after the word line, against about 0.05 ns in
-   this sample. A longer SAE window (T6 of 0.6 um) gave the same two errors.
-   Each sample also takes about 5 CPU minutes, against 53 CPU seconds for the
-   first version. The cause of the shorter gap is not found yet, so the
-   column_read row is missed.
+   that sample SAE crossed 50% about 80 ps earlier than without mismatch, with
+   the word line at the same time, so SAE followed the word line by 0.05 ns
+   instead of 0.125 ns. The split in column 5 was then only about 80 mV, and
+   its latch went the wrong way. Without mismatch the same bench splits
+   450 mV at SAE, close to the 427 mV of the whole-macro read bench. The
+   timing chain is shared by all 16 columns, so its own mismatch (the short
+   T1 to T2 pair and the SAE gates use near-minimum devices) moves SAE for
+   every column at once. A longer SAE window (T6 of 0.6 um) gave the same two
+   errors. The fix still to be made is an SAE delay whose devices are large
+   enough that its mismatch is small against the 0.125 ns gap, or a larger
+   nominal gap. Note also that with T6 of 0.15 um a sample takes about
+   5 CPU minutes against about 1 minute with T6 of 0.6 um.
 
 Sense-amplifier output latch at its midpoint
    An operating point can leave the static output latch balanced, which draws
