@@ -47,8 +47,42 @@ Standard PMOS leakage on VDD
    always-off 1 um devices on VDD cost 115 nA in power-down. Every always-on
    PMOS that is off in power-down is now pfet_01v8_hvt.
 
+Write after a read opened its row early
+   The first short read tap gated T1 with READ three gates before WLEN, and
+   T1 rose 1.26 ns after CLK at ss. WE_R, loaded by 16 um of gate on its
+   dfxtp_1, crossed 50% only about 1.31 ns after CLK, and READ later still.
+   In a write after a read the written row's word line rose for 0.36 ns before
+   its own pulse, with the precharge already off, so one bitline of the
+   written cell was partly discharged before WEN. WE_R now drives a single
+   4/2 inverter (READ), a second inverter makes WRITE for the other gates,
+   READ enters the gate before the WLEN driver, and T1 sits about 0.1 ns
+   after READ. READ settles 1.29 ns after CLK at ss, against 1.52 ns with all
+   the gates on WE_R, and no early word line is left at any corner.
+
+Write word line short at fs_cold
+   The extra gate in the write's WLEN path and the earlier taps left the write
+   word line at 1.39 ns at fs_cold, under the 1.5 ns that the assisted write
+   is proved with. A fourth 0.6 um pair before T7 gives 1.87 ns at fs_cold and
+   2.29 ns at ss.
+
 Column
 ------
+
+Column read wrong in one mismatch sample at fs_cold (open)
+   With the short read, sample 8 of the column_read bench at fs_cold read two
+   bits wrong (columns 5 and 14), while samples 1 to 7 and 9 read right. In
+   that sample SAE crossed 50% about 80 ps earlier than without mismatch, with
+   the word line at the same time, so SAE followed the word line by 0.05 ns
+   instead of 0.125 ns. The split in column 5 was then only about 80 mV, and
+   its latch went the wrong way. Without mismatch the same bench splits
+   450 mV at SAE, close to the 427 mV of the whole-macro read bench. The
+   timing chain is shared by all 16 columns, so its own mismatch (the short
+   T1 to T2 pair and the SAE gates use near-minimum devices) moves SAE for
+   every column at once. A longer SAE window (T6 of 0.6 um) gave the same two
+   errors. The fix still to be made is an SAE delay whose devices are large
+   enough that its mismatch is small against the 0.125 ns gap, or a larger
+   nominal gap. Note also that with T6 of 0.15 um a sample takes about
+   5 CPU minutes against about 1 minute with T6 of 0.6 um.
 
 Sense-amplifier output latch at its midpoint
    An operating point can leave the static output latch balanced, which draws
@@ -71,6 +105,13 @@ Ports reordered by the SystemVerilog reader
 
 Benches
 -------
+
+Sense amplifier unresolved in the offset bench
+   With Q_SA sampled 1.1 ns after SAE, 28 of 40 mismatch samples at ss ended
+   a bisection step with Q_SA near mid-rail, because a split within 1 mV of
+   the offset regenerates slowly at 1.62 V and -40 C. The bench now samples
+   Q_SA 3.1 ns after SAE, and ``scripts/offset.tcl`` fails any trial that has
+   not reached a logic level.
 
 First access after a stopped clock lost
    In the wake bench at ss, the first read after 1 us of power-down returned
