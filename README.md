@@ -164,7 +164,6 @@ With a 10 ns maximum step in the wake bench's clock stops (45 CPU minutes for
 its five corners) the sign-off step of the next CI run took 1790 s, so a whole
 CI run is about 31 minutes, still just over the 30 minutes we aim at.
 
-<<<<<<< HEAD
 `signoff run signoff/column.toml` takes under a minute on one core: DRC,
 LVS, the column bench at five corners and the planted BLB via fault.
 
@@ -186,12 +185,10 @@ together):
 The write bench's second write costs little because its time step went from
 5 ps to 10 ps. Its 240 samples stay near 34 CPU minutes. The benches together
 are still well over the 150 CPU minutes that CI allows, as they were before.
-=======
 The offset bench adds about 5.5 CPU minutes for its 40 samples at five
 corners (73 CPU seconds at tt). After the read change, single runs took
 784 CPU seconds for pattern and 323 for read at tt, and 38 CPU minutes for
 read at five corners.
->>>>>>> read
 
 The tools come with the machine image: ngspice 45, xschem, Yosys, Icarus
 Verilog, Magic, KLayout and signoff. `.ci/run` installs Tcl and make from Debian where they
