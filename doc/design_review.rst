@@ -2,8 +2,10 @@ Design review findings
 ======================
 
 The plan was reviewed twice before design work, by reading the specification
-and the plan and working concrete cases by hand. Every finding below was taken
-into the design. No limit of the specification was eased. The last column
+and the plan and working concrete cases by hand (rows R, N and S). The first
+transistor version was then reviewed from a clean-clone CI run, its netlists,
+benches and waveforms (rows B, C and P), and the drawn column added rows X.
+No limit of the specification was eased. The last column
 names the bench or row of ``signoff/bogsel.toml`` that covers the case, or the
 pending item where the part is not built yet.
 
@@ -204,3 +206,17 @@ pending item where the part is not built yet.
        coupling.
      - None. It decays with the periphery's leakage and stresses nothing.
      - the wake bench prints ``vddp_at_pd_v``.
+   * - P1
+     - serious
+     - ss, read of row 15 after row 0. The word line rose 2.75 ns after CLK
+       behind four long-channel inverter pairs, and SAE fired with the split
+       at 1.66 V, after the bitline had fully discharged, so the access time
+       was 3.99 ns.
+     - The read word line opens at T1, right after the decoder has settled,
+       and SAE fires at T2, at a split set from the sense amplifier's
+       measured offset (sigma under 10 mV at every corner). T2 is one long
+       pair (L of 0.5 um), so that mismatch in the chain cannot pull SAE up
+       to the word line.
+     - ``access_time`` and ``read_split`` at every corner on the extracted
+       column, ``sense_offset`` (40 seeds a corner), ``column_read`` (40
+       seeds); the path breakdown is in ``doc/read_path.rst``.
