@@ -1,21 +1,26 @@
 # Bogsel column layout: 16 bitcells, precharge, write driver and sense amplifier
 
-# Device order in each periphery leaf, left to right. Sizes come from the leaf
-# netlists, so a retuned device needs no change here. ptap and ntap:PORT are
-# well taps, and a trailing /m draws the device mirrored (drain left).
-set order(precharge) {MPBL/m MPEQ MPBLB/m ntap:VDDP}
+# Device order in each periphery leaf, left to right. The n row and the p row
+# are placed apart, and each takes its own devices from the list in turn.
+# Sizes come from the leaf netlists, so a retuned device needs no change here.
+# ptap and ntap:PORT are well taps, a trailing /m draws the device mirrored
+# (drain left), and to:ROW:X starts that row's next device at least X um from
+# the block's left edge. Neighbours in a row that meet on the same net share
+# their diffusion column.
+set order(precharge) {MPBL MPEQ MPBLB/m ntap:VDDP}
+# The MIM is metal3 and metal4 only, so it sits over the rows, just right of
+# the VDD strap, where its VNEG and PLATE taps are short.
 set order(write_driver) {
-    ptap MNBL/m MNFOOT MNBLB CBOOST MB2N/m MB2P/m MB1N MB1P
-    ntap:VDDP MDP MDN MSP1 MSP2 MSN1 MSN2 MSP3 MSN3
-    ptap ntap:VDDP MSBN3/m MSBP3/m MSBN2/m MSBN1/m MSBP2/m MSBP1/m
+    ptap MNBL/m MNBLB MNFOOT/m MB1N MB2N/m MDN
+    MSN3/m MSN2 MSN1 MSBN1/m MSBN2/m MSBN3 ptap
+    ntap:VDDP to:p:3.82 MB1P MB2P/m MDP MSP3/m MSP2 MSP1/m to:p:10.9 MSBP1 MSBP2/m MSBP3
+    to:mim:2.8 CBOOST
 }
-# The set inverter (MSETN, MSETP) sits between the reset and set pull-downs
-# rather than at the far end, so that the SLB track is as long as the SL one.
 set order(sense_amp) {
-    ptap ntap:VDDP MISO MLP MLN MTAIL MLNB/m MLPB/m MISOB/m ntap:VDDP ptap
-    MRSTP MRSTN MRST1 MRST2 MSETN/m MSETP/m MSET2/m MSET1/m
-    ptap ntap:VDDP MOP MON MONB/m MOPB/m MCLR
-    ptap MQ1N MQ2N ntap:VDD MQ1P MQ2P
+    ptap MRSTN/m MRST2 MRST1 MTAIL MLN/m MLNB MSET1/m MSET2/m MSETN ptap
+    MON/m MONB MCLR ptap MQ1N/m MQ2N
+    ntap:VDDP MRSTP/m to:p:4.38 MISO MLP/m MLPB MISOB/m to:p:9.44 MSETP
+    to:p:11.46 MOP/m MOPB ntap:VDDP ntap:VDD MQ1P/m MQ2P
 }
 
 # Periphery blocks from the bottom up; the 16 bitcells sit above them
@@ -141,6 +146,10 @@ proc items_of {instance} {
     }
     set items {}
     foreach entry $order($cell) {
+        if {[string match to:* $entry]} {
+            lappend items [dict create kind mark row [lindex [split $entry :] 1] at [lindex [split $entry :] 2]]
+            continue
+        }
         set mirrored [string match */m $entry]
         set name [lindex [split $entry /] 0]
         if {$name eq "ptap"} {
@@ -179,62 +188,113 @@ proc items_of {instance} {
     return $items
 }
 
-# Place items left to right: every metal1 column has its own x, diffusions
-# in one row keep 0.27 apart, and n-wells on different supplies 1.27 apart.
+# Place the n row and the p row left to right, each on its own. Every metal1
+# column in a row has its own x, unless two neighbouring devices share a
+# diffusion column on the same net. Diffusions in a row keep 0.27 apart and
+# n-wells on different supplies 1.27 apart. The MIM goes right of both rows
+# unless the order places it.
 proc place {items left} {
-    set last_column [expr {$left - 0.45}]
-    set last_right(n) [expr {$left - 0.415}]
-    set last_right(p) [expr {$left - 0.415}]
+    foreach row {n p} {
+        set last_column($row) [expr {$left - 0.45}]
+        set last_right($row) [expr {$left - 0.415}]
+        set previous($row) {}
+    }
     set last_body ""
     set placed {}
+    set mims {}
     foreach item $items {
+        set kind [dict get $item kind]
+        if {$kind eq "mim"} {
+            lappend mims $item
+            continue
+        }
         set row [dict get $item row]
-        if {[dict get $item kind] eq "mim"} {
-            set x [expr {$last_column + 0.6}]
-            dict set item x $x
-            lappend placed $item
-            set last_column [lindex [mim_taps $item] 1]
+        if {$kind eq "mark" && $row eq "mim"} {
+            set mim_at [expr {$left + [dict get $item at]}]
+            continue
+        }
+        if {$kind eq "mark"} {
+            set last_column($row) [expr {max($last_column($row), $left + [dict get $item at] - 0.45)}]
+            set previous($row) {}
             continue
         }
         set span [lindex [dict get $item offsets] end]
-        set x [expr {$last_column + 0.45}]
-        set x [expr {max($x, $last_right($row) + 0.27 + 0.145)}]
-        if {$row eq "p" && $last_body ne "" && [dict get $item body] ne $last_body} {
-            set x [expr {max($x, $last_right(p) + 0.36 + 1.27 + 0.145)}]
+        set before $previous($row)
+        if {$kind eq "fet" && $before ne "" && [dict get $before kind] eq "fet"
+                && [lindex [dict get $before nets] end] eq [lindex [dict get $item nets] 0]
+                && [dict get $before body] eq [dict get $item body]
+                && [dict get $before x] + [lindex [dict get $before offsets] end] >= $last_column($row) - 0.001} {
+            set x [expr {[dict get $before x] + [lindex [dict get $before offsets] end]}]
+        } else {
+            set x [expr {$last_column($row) + 0.45}]
+            set x [expr {max($x, $last_right($row) + 0.27 + 0.145)}]
+            if {$row eq "p" && $last_body ne "" && [dict get $item body] ne $last_body} {
+                set x [expr {max($x, $last_right(p) + 0.36 + 1.27 + 0.145)}]
+            }
         }
         set x [snap $x]
         dict set item x $x
-        set last_column [expr {$x + $span}]
+        set last_column($row) [expr {$x + $span}]
         set last_right($row) [expr {$x + $span + 0.145}]
         if {$row eq "p"} {set last_body [dict get $item body]}
+        set previous($row) $item
         lappend placed $item
+    }
+    set last [expr {max($last_column(n), $last_column(p)) + 0.6}]
+    if {[info exists mim_at]} {set last $mim_at}
+    foreach item $mims {
+        dict set item x $last
+        lappend placed $item
+        set last [lindex [mim_taps $item] 1]
     }
     return $placed
 }
 
-# Left-edge channel assignment of one track per net interval
-proc assign_tracks {spans} {
-    set sorted [lsort -real -index 1 $spans]
-    set track_end {}
+# Left-edge channel assignment, one track per net, bottom track first. A net
+# whose p-row column sits over an n-row column of another net must take a
+# higher track than that net, or their metal1 columns would meet.
+proc assign_tracks {spans below} {
+    set waiting [lsort -real -index 1 $spans]
+    set done {}
     set result {}
-    foreach span $sorted {
-        lassign $span net left right
-        set chosen -1
-        for {set t 0} {$t < [llength $track_end]} {incr t} {
-            if {$left > [lindex $track_end $t] + 0.2} {
-                set chosen $t
-                break
+    set track 0
+    while {[llength $waiting] > 0} {
+        set end -1e9
+        set left_over {}
+        set taken {}
+        foreach span $waiting {
+            lassign $span net left right
+            set ready [expr {$left > $end + 0.2}]
+            if {$ready && [dict exists $below $net]} {
+                foreach lower [dict get $below $net] {
+                    if {[lsearch -exact $done $lower] < 0} {set ready 0}
+                }
+            }
+            if {$ready} {
+                dict set result $net $track
+                lappend taken $net
+                set end $right
+            } else {
+                lappend left_over $span
             }
         }
-        if {$chosen < 0} {
-            lappend track_end $right
-            set chosen [expr {[llength $track_end] - 1}]
-        } else {
-            lset track_end $chosen $right
+        if {[llength $taken] == 0} {
+            set stuck [lmap span $left_over {lindex $span 0}]
+            set pairs {}
+            foreach net $stuck {
+                if {[dict exists $below $net]} {
+                    foreach lower [lsort -unique [dict get $below $net]] {
+                        if {[lsearch -exact $stuck $lower] >= 0} {lappend pairs "$lower<$net"}
+                    }
+                }
+            }
+            error "no channel order: $pairs"
         }
-        dict set result $net $chosen
+        lappend done {*}$taken
+        set waiting $left_over
+        incr track
     }
-    return [list $result [llength $track_end]]
+    return [list $result $track]
 }
 
 # MIM geometry: top plate island on the left, next to the pull-downs, then
@@ -278,6 +338,19 @@ proc draw_block {instance y0} {
         } else {
             foreach net [dict get $item nets] offset [dict get $item offsets] {
                 lappend columns($net) [expr {[dict get $item x] + $offset}]
+                lappend stubs($row) [list $net [expr {[dict get $item x] + $offset}]]
+            }
+        }
+    }
+
+    # channel order from n and p columns closer than metal1 allows
+    set below [dict create]
+    foreach upper [expr {[info exists stubs(p)] ? $stubs(p) : {}}] {
+        lassign $upper upper_net upper_x
+        foreach lower [expr {[info exists stubs(n)] ? $stubs(n) : {}}] {
+            lassign $lower lower_net lower_x
+            if {$upper_net ne $lower_net && abs($upper_x - $lower_x) < 0.405} {
+                dict lappend below $upper_net $lower_net
             }
         }
     }
@@ -287,11 +360,11 @@ proc draw_block {instance y0} {
         set xs [lsort -real $xs]
         lappend spans [list $net [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}]]
     }
-    lassign [assign_tracks $spans] track_of tracks
+    lassign [assign_tracks $spans $below] track_of tracks
 
     set n_top [expr {$y0 + 0.34 + $height(n)}]
     set first_track [expr {$n_top + 0.75}]
-    set pitch 0.46
+    set pitch 0.5
     set last_track [expr {$first_track + ($tracks - 1) * $pitch}]
     set p_bottom [expr {$last_track + 0.75}]
     set top [expr {$p_bottom + $height(p) + 0.18}]
