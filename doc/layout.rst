@@ -7,8 +7,9 @@ the Tran-NBL write driver with its boost capacitor and the sense amplifier.
 batch and writes ``build/layout/column.gds`` and ``column.mag`` in about two
 seconds. The script reads every device's W and L from the leaf netlists in
 ``build/netlist/`` and the instances from ``spice/column.spice``, so a
-retuned device only needs ``make netlists layout``. Only the left-to-right
-order of each periphery leaf is typed in, in the tables at the top.
+retuned device only needs ``make netlists layout``. Only the order of each
+periphery leaf is typed in, in the tables at the top, with a few offsets
+(``to:p:X``) that line a pMOS up over the nMOS that shares its nets.
 
 .. image:: column_layout.png
 
@@ -16,14 +17,42 @@ Floorplan
 ---------
 
 From the bottom up come the sense amplifier, the write driver, the precharge
-and bitcells 0 to 15. The column is 45.8 um wide and 71.1 um tall.
+and bitcells 0 to 15. The column is 17.9 um wide and 83.7 um tall, and the
+periphery itself is about 10 um wide. When every leaf was one row of
+interleaved devices the column was 45.8 um by 71.1 um.
 
-Each periphery leaf is one row of nMOS and one row of pMOS with a channel of
-metal2 tracks between them. Every source, gate and drain has its own metal1
-column down (or up) to the track of its net, and tracks are packed by the
-left-edge rule. The pMOS sit in one n-well per supply, so the sense
-amplifier's output inverters on VDD have their own well 1.27 um from the
-VDDP one.
+Each leaf is drawn as one or two groups stacked on top of each other, and
+each group is one row of nMOS and one row of pMOS with a channel of metal2
+tracks between them. The two rows are placed independently over the same x
+range. The order puts a pMOS over the nMOS that shares its gate and drain (an
+inverter, the latch halves), so those nets run straight across the channel.
+Neighbours in a row that meet on the same net share one diffusion column, so
+for example the reset path, the output latch and the set path of the sense
+amplifier are one n strip of 15 columns.
+
+============  ===================================  ==================================
+Leaf          Lower group                          Upper group
+============  ===================================  ==================================
+sense amp     set, reset and output latches, Q_SA  latch, isolation, tail, inverters
+write driver  SEL and SELB gates, D_R inverter     bitline devices, boost, Cboost
+precharge     all three devices                    none
+============  ===================================  ==================================
+
+Every source, gate and drain has its own metal1 column to the track of its
+net, on a 0.5 um track pitch. Where a p column sits within 0.405 um of an n
+column of another net, the p net must take the higher track, or the two
+metal1 columns would meet. Tracks are packed by the left-edge rule under that
+order. If the order has a cycle, the script stops and names the nets, and the
+fix is a different device order or offset. Two columns of the same net that
+nearly line up get a short metal1 bridge on their track.
+
+A net used in both groups of a leaf (RESET, SET, SAE, SEL, SELB) is joined by
+a vertical metal3 strap near the mean x of its columns, at least 0.7 um from
+the next strap. The straps keep clear of the supply and bitline straps and of
+Cboost. Cboost is metal3 and metal4 only, so it sits over the write driver's
+upper rows just right of the VDD strap, where the VNEG and PLATE tracks reach
+it in about 2 um. The pMOS sit in one n-well per supply, so the Q_SA buffer
+on VDD has its own well 1.27 um from the VDDP one.
 
 BL and BLB are metal3 straps straight over the bitcells' bitline contacts,
 2.9 um apart, and the periphery lies to the right of both. The VSS strap
@@ -48,19 +77,19 @@ substrate and well tap.
 Sense amplifier matching
 ------------------------
 
-The isolation pair, the latch pMOS pair and the latch nMOS pair are placed
-mirrored about the tail device (``MISO MLP MLN MTAIL MLNB MLPB MISOB``), and
-each device right of the tail is drawn with source and drain swapped. The
-reset and set paths follow to the right (``MRSTP MRSTN MRST1 MRST2 MSETN
-MSETP MSET2 MSET1``). The set inverter's gates end the SLB track, so it is
-placed next to the reset path and not at the far end, where it left SLB at
-9.9 fF against 9.1 fF on SL. The latch nodes now come to 9.1 fF (SL) and
-9.2 fF (SLB) of wiring. SL shares the channel with the BLB track and takes
-1.1 fF of it, against 0.2 fF from BL.
+The latch is one n strip (``MLN`` mirrored, ``MLNB``) with TAIL in its
+middle, under two p strips that mirror each other about the gap between BL
+and BLB: ``MRSTP MLP MISO`` on the left and ``MISOB MLPB MSETP`` on the
+right. So SL and SLB each see one isolation device, one latch pMOS, one
+latch nMOS and one inverter gate of the same shape. ``MRSTN`` and ``MTAIL``
+share a diffusion to the left of the latch and ``MSETN`` sits to its right.
+SL and SLB carry 6.7 fF and 6.4 fF of wiring. The 0.3 fF difference comes
+mostly from the RESET strap, which runs over an SL column.
 
-The output latch is not balanced: SA_OUT carries 8.0 fF and SA_OUTB 4.9 fF.
-It is set and reset by full-swing pulses after the decision, so the
-difference only shifts its delay.
+SA_OUT carries 5.7 fF and SA_OUTB 2.9 fF, because SA_OUT also drives the
+Q_SA buffer and the sleep clamp. The output latch is set and reset by
+full-swing pulses after the decision, so the difference only shifts its
+delay.
 
 Integration
 -----------
@@ -93,13 +122,37 @@ gate.
 ==============================  ===========
 Figure                          Value
 ==============================  ===========
-BL wiring                       16.1 fF
-BLB wiring                      17.4 fF
-VNEG wiring                     4.4 fF
-PLATE wiring                    3.4 fF
-all wiring (column.wiring_fF)   193.1 fF
-area (column.area_um2)          3254 um2
+BL wiring                       15.8 fF
+BLB wiring                      16.1 fF
+VNEG wiring                     3.8 fF
+PLATE wiring                    3.0 fF
+all wiring (column.wiring_fF)   148.2 fF
+area (column.area_um2)          1503 um2
 ==============================  ===========
+
+The periphery nets, with the wiring of the earlier one-row layout for
+comparison (fF to every other net):
+
+=========  =======  =======
+Net        One row  Groups
+=========  =======  =======
+SL         9.1      6.7
+SLB        9.2      6.4
+SA_OUT     8.0      5.7
+SA_OUTB    4.9      2.9
+TAIL       4.8      2.6
+SAE        8.6      7.0
+SEL        8.1      4.3
+SELB       7.5      5.3
+SEL_N      4.9      4.6
+SELB_N     5.3      4.8
+VNEG       4.4      3.8
+PLATE_N    4.3      3.0
+D_R        7.5      3.3
+D_RB       4.7      3.2
+WEN        6.9      3.9
+BOOST_B    5.3      2.2
+=========  =======  =======
 
 The dip below comes from ``benches/assist.sp`` run on the extracted column
 with ``signoff sim``, and from the schematic column, which no longer carries
@@ -109,15 +162,16 @@ column (see the design notes).
 =========  ==============  ==================
 Corner     Extracted (mV)  Schematic (mV)
 =========  ==============  ==================
-tt         161.1           281.3
-ss         156.2           269.6
-ff         143.3           279.3
-fs_cold    117.9           207.8
-sf_hot     211.3           359.0
+tt         172.0           281.3
+ss         161.5           269.6
+ff         155.5           279.3
+fs_cold    124.1           207.8
+sf_hot     224.5           359.0
 =========  ==============  ==================
 
-The extracted dip sits 37.9 mV above the lower limit at fs_cold and 38.7 mV
-below the upper one at sf_hot. Without its wiring the column would exceed
+The extracted dip sits 44.1 mV above the lower limit at fs_cold and 25.5 mV
+below the upper one at sf_hot. The shorter periphery wiring took about 1 fF
+off each bitline and off VNEG, which raised the dip by 4 to 13 mV. Without its wiring the column would exceed
 250 mV, so the ``nbl_dip`` row of ``signoff/bogsel.toml`` fails at four
 corners while it still simulates the schematic column. It must move to the
 extracted column, as ``signoff/column.toml`` already does for its own row.
@@ -129,6 +183,6 @@ run each.
 The row of ``signoff/column.toml`` runs ``benches/column_alone.sp``: the
 column alone writes a 1 into row 15 with the boost, reads row 15 back and
 then reads row 0, which holds 0. ``bit_errors`` counts a failed write or a
-wrong read and must be 0. The bench also prints the dip (119.0 to 212.7 mV
-over the corners) and the split at SAE 0.25 ns after the word line (521 mV at
-fs_cold, 1102 mV at ff).
+wrong read and must be 0. The bench also prints the dip (126.5 to 225.3 mV
+over the corners) and the split at SAE 0.25 ns after the word line (588 mV at
+fs_cold, 1224 mV at ff).

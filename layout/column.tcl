@@ -1,26 +1,32 @@
 # Bogsel column layout: 16 bitcells, precharge, write driver and sense amplifier
 
-# Device order in each periphery leaf, left to right. The n row and the p row
-# are placed apart, and each takes its own devices from the list in turn.
-# Sizes come from the leaf netlists, so a retuned device needs no change here.
+# Device order in each periphery leaf, left to right, in groups from the
+# bottom up separated by |. Each group is an n row and a p row over the same
+# x range, and each row takes its own devices from the list in turn. Sizes
+# come from the leaf netlists, so a retuned device needs no change here.
 # ptap and ntap:PORT are well taps, a trailing /m draws the device mirrored
 # (drain left), and to:ROW:X starts that row's next device at least X um from
 # the block's left edge. Neighbours in a row that meet on the same net share
 # their diffusion column.
 set order(precharge) {MPBL MPEQ MPBLB/m ntap:VDDP}
+
 # The MIM is metal3 and metal4 only, so it sits over the rows, just right of
 # the VDD strap, where its VNEG and PLATE taps are short.
 set order(write_driver) {
-    ptap MNBL/m MNBLB MNFOOT/m MB1N MB2N/m MDN
-    MSN3/m MSN2 MSN1 MSBN1/m MSBN2/m MSBN3 ptap
-    ntap:VDDP to:p:3.82 MB1P MB2P/m MDP MSP3/m MSP2 MSP1/m to:p:10.9 MSBP1 MSBP2/m MSBP3
+    ptap MSN3/m MSBN3 MSN1/m MSN2/m to:n:5.28 MDN MSBN1/m MSBN2/m ptap
+    ntap:VDDP MSP3/m MSBP3 MSP1/m MSP2 MDP MSBP1/m MSBP2
+    |
+    ptap MNBL/m MNBLB MNFOOT/m MB1N MB2N/m
+    ntap:VDDP to:p:3.82 MB1P MB2P/m
     to:mim:2.8 CBOOST
 }
+
 set order(sense_amp) {
-    ptap MRSTN/m MRST2 MRST1 MTAIL MLN/m MLNB MSET1/m MSET2/m MSETN ptap
-    MON/m MONB MCLR ptap MQ1N/m MQ2N
-    ntap:VDDP MRSTP/m to:p:4.38 MISO MLP/m MLPB MISOB/m to:p:9.44 MSETP
-    to:p:11.46 MOP/m MOPB ntap:VDDP ntap:VDD MQ1P/m MQ2P
+    ptap MQ2N/m MQ1N MCLR/m MRST2 MRST1 MON/m MONB MSET1/m MSET2/m ptap
+    ntap:VDD MQ2P/m MQ1P ntap:VDDP to:p:5.62 MOP/m MOPB
+    |
+    MRSTN/m MTAIL MLN/m MLNB MSETN ptap
+    MRSTP/m MLP MISO/m MISOB MLPB/m MSETP ntap:VDDP
 }
 
 # Periphery blocks from the bottom up; the 16 bitcells sit above them
@@ -146,6 +152,10 @@ proc items_of {instance} {
     }
     set items {}
     foreach entry $order($cell) {
+        if {$entry eq "|"} {
+            lappend items [dict create kind break row none]
+            continue
+        }
         if {[string match to:* $entry]} {
             lappend items [dict create kind mark row [lindex [split $entry :] 1] at [lindex [split $entry :] 2]]
             continue
@@ -314,11 +324,11 @@ proc via2_at {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-# Draw one block with its bottom at y0; return its top
-proc draw_block {instance y0} {
-    global placed spine_x spine_reach named_nets column_ports
+# Draw one group of a block with its bottom at y0; return its top
+proc draw_block {instance group y0} {
+    global placed spine_x spine_reach strap_x strap_reach named_nets column_ports
 
-    set items $placed($instance)
+    set items $placed($instance,$group)
     set height(n) 0.0
     set height(p) 0.0
     set spans {}
@@ -345,18 +355,23 @@ proc draw_block {instance y0} {
 
     # channel order from n and p columns closer than metal1 allows
     set below [dict create]
+    set bridges {}
     foreach upper [expr {[info exists stubs(p)] ? $stubs(p) : {}}] {
         lassign $upper upper_net upper_x
         foreach lower [expr {[info exists stubs(n)] ? $stubs(n) : {}}] {
             lassign $lower lower_net lower_x
-            if {$upper_net ne $lower_net && abs($upper_x - $lower_x) < 0.405} {
+            if {abs($upper_x - $lower_x) >= 0.405} continue
+            if {$upper_net ne $lower_net} {
                 dict lappend below $upper_net $lower_net
+            } elseif {abs($upper_x - $lower_x) > 0.001} {
+                lappend bridges [list $upper_net [expr {min($upper_x, $lower_x)}] [expr {max($upper_x, $lower_x)}]]
             }
         }
     }
     foreach net [array names columns] {
         set xs $columns($net)
         if {[info exists spine_x($net)]} {lappend xs $spine_x($net)}
+        if {[info exists strap_x($instance,$net)]} {lappend xs $strap_x($instance,$net)}
         set xs [lsort -real $xs]
         lappend spans [list $net [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}]]
     }
@@ -373,10 +388,21 @@ proc draw_block {instance y0} {
         set y($net) [expr {$first_track + [dict get $track_of $net] * $pitch}]
     }
 
+    # Two columns of one net that nearly line up meet on their track, so a
+    # metal1 bridge there fills the gap that would break the spacing rule.
+    foreach bridge $bridges {
+        lassign $bridge net left right
+        rect metal1 [expr {$left - 0.13}] [expr {$y($net) - 0.17}] [expr {$right + 0.13}] [expr {$y($net) + 0.17}]
+    }
+
     # tracks
     foreach span $spans {
         lassign $span net left right
         rect metal2 $left [expr {$y($net) - 0.15}] $right [expr {$y($net) + 0.15}]
+        if {[info exists strap_x($instance,$net)]} {
+            via2_at $strap_x($instance,$net) $y($net)
+            lappend strap_reach($instance,$net) $y($net)
+        }
         if {[info exists spine_x($net)]} {
             via2_at $spine_x($net) $y($net)
             lappend spine_reach($net) $y($net)
@@ -705,6 +731,57 @@ proc draw_bitcell {cell instance x0 y0 mirrored} {
     lappend spine_reach($net(VDD)) [local_y $supply_y]
 }
 
+# Metal3 straps join the groups of one block. Each strap goes near the mean
+# of its net's columns, 0.7 um from other straps and clear of the supply and
+# bitline straps and of the MIM, which share metal3.
+proc place_straps {instance count} {
+    global placed spine_x strap_x
+    set blocked {}
+    foreach net [array names spine_x] {
+        lappend blocked [list [expr {$spine_x($net) - 0.75}] [expr {$spine_x($net) + 0.75}]]
+    }
+    set candidates {}
+    for {set group 0} {$group < $count} {incr group} {
+        foreach item $placed($instance,$group) {
+            if {[dict get $item kind] eq "mim"} {
+                lassign [mim_taps $item] mx plate_x top_x
+                lappend blocked [list [expr {[dict get $item x] - 0.5}] [expr {$mx + [dict get $item width] + 1.55}]]
+                foreach net [dict get $item nets] {lappend xs($net) $mx}
+                foreach net [dict get $item nets] {lappend groups_of($net) $group}
+                continue
+            }
+            foreach net [dict get $item nets] offset [dict get $item offsets] {
+                lappend xs($net) [expr {[dict get $item x] + $offset}]
+                lappend groups_of($net) $group
+            }
+        }
+    }
+    foreach net [array names groups_of] {
+        if {[info exists spine_x($net)] || [llength [lsort -unique $groups_of($net)]] < 2} continue
+        set sum 0.0
+        foreach x $xs($net) {set sum [expr {$sum + $x}]}
+        lappend candidates [list $net [expr {$sum / [llength $xs($net)]}]]
+    }
+    set taken {}
+    foreach candidate [lsort -real -index 1 $candidates] {
+        lassign $candidate net wanted
+        for {set step 0} {$step < 400} {incr step} {
+            set x [snap [expr {$wanted + (($step % 2) ? 1 : -1) * ($step / 2) * 0.05}]]
+            set free 1
+            foreach range $blocked {
+                if {$x > [lindex $range 0] && $x < [lindex $range 1]} {set free 0}
+            }
+            foreach other $taken {
+                if {abs($x - $other) < 0.7} {set free 0}
+            }
+            if {$free} break
+        }
+        if {!$free} {error "$instance: no room for the $net strap"}
+        set strap_x($instance,$net) $x
+        lappend taken $x
+    }
+}
+
 # Build
 
 drc off
@@ -715,13 +792,32 @@ erase
 set cell [bitcell_geometry]
 set spine_x(BLB) [snap [expr {$spine_x(BL) + [dict get $cell blb_x]}]]
 set spine_x(VDD) [snap [expr {$spine_x(BLB) + 3.0}]]
+set left [expr {$spine_x(BLB) + 0.7}]
 foreach instance $stack {
-    set placed($instance) [place [items_of $instance] [expr {$spine_x(BLB) + 0.7}]]
+    set groups($instance) 0
+    set items {}
+    foreach item [concat [items_of $instance] [list [dict create kind break]]] {
+        if {[dict get $item kind] ne "break"} {
+            lappend items $item
+            continue
+        }
+        set placed($instance,$groups($instance)) [place $items $left]
+        incr groups($instance)
+        set items {}
+    }
+    place_straps $instance $groups($instance)
 }
 
 set y 0.0
 foreach instance $stack {
-    set y [draw_block $instance $y]
+    for {set group 0} {$group < $groups($instance)} {incr group} {
+        set y [draw_block $instance $group $y]
+    }
+}
+foreach key [array names strap_reach] {
+    set ys [lsort -real $strap_reach($key)]
+    set x $strap_x($key)
+    rect metal3 [expr {$x - 0.17}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.17}] [expr {[lindex $ys end] + 0.2}]
 }
 set y [expr {$y + 0.3}]
 for {set row 0} {$row < 16} {incr row} {

@@ -114,13 +114,13 @@ deck and Magic's full rules, an LVS match, and one row on the extracted
 column (`benches/column_alone.sp`, an assisted write and two reads, 0 bit
 errors at all five corners). `doc/layout.rst` describes the layout and gives
 its extracted figures. With Cboost sized on the extracted column, the dip
-there is 117.9 mV at fs_cold and 211.3 mV at sf_hot.
+there is 124.1 mV at fs_cold and 224.5 mV at sf_hot.
 
 | Figure | Value |
 |---|---|
-| size | 45.8 um by 71.1 um |
-| BL, BLB wiring | 16.1 fF, 17.4 fF |
-| all wiring (column.wiring_fF) | 193.1 fF |
+| size | 17.9 um by 83.7 um |
+| BL, BLB wiring | 15.8 fF, 16.1 fF |
+| all wiring (column.wiring_fF) | 148.2 fF |
 
 ## Building and testing
 
