@@ -6,8 +6,8 @@
 # come from the leaf netlists, so a retuned device needs no change here.
 # ptap and ntap:PORT are well taps, a trailing /m draws the device mirrored
 # (drain left), and to:ROW:X starts that row's next device at least X um from
-# the block's left edge. Neighbours in a row that meet on the same net share
-# their diffusion column.
+# the block's left edge (to:mim:X places the MIM there). Neighbours in a row
+# that meet on the same net share their diffusion column.
 set order(precharge) {MPBL MPEQ MPBLB/m ntap:VDDP}
 
 # The MIM is metal3 and metal4 only, so it sits over the rows, just right of
@@ -232,8 +232,7 @@ proc place {items left} {
         set before $previous($row)
         if {$kind eq "fet" && $before ne "" && [dict get $before kind] eq "fet"
                 && [lindex [dict get $before nets] end] eq [lindex [dict get $item nets] 0]
-                && [dict get $before body] eq [dict get $item body]
-                && [dict get $before x] + [lindex [dict get $before offsets] end] >= $last_column($row) - 0.001} {
+                && [dict get $before body] eq [dict get $item body]} {
             set x [expr {[dict get $before x] + [lindex [dict get $before offsets] end]}]
         } else {
             set x [expr {$last_column($row) + 0.45}]
