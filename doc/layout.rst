@@ -30,13 +30,13 @@ Neighbours in a row that meet on the same net share one diffusion column, so
 for example the reset path, the output latch and the set path of the sense
 amplifier are one n strip of 15 columns.
 
-============  ===================================  ==================================
-Leaf          Lower group                          Upper group
-============  ===================================  ==================================
-sense amp     set, reset and output latches, Q_SA  latch, isolation, tail, inverters
-write driver  SEL and SELB gates, D_R inverter     bitline devices, boost, Cboost
-precharge     all three devices                    none
-============  ===================================  ==================================
+============  ==============================================  =======================================
+Leaf          Lower group                                     Upper group
+============  ==============================================  =======================================
+sense amp     set and reset paths, output latch, Q_SA buffer  latch, isolation pair, tail, inverters
+write driver  SEL and SELB gates, D_R inverter                bitline pull-downs, foot, boost, Cboost
+precharge     all three devices
+============  ==============================================  =======================================
 
 Every source, gate and drain has its own metal1 column to the track of its
 net, on a 0.5 um track pitch. Where a p column sits within 0.405 um of an n
@@ -83,8 +83,9 @@ and BLB: ``MRSTP MLP MISO`` on the left and ``MISOB MLPB MSETP`` on the
 right. So SL and SLB each see one isolation device, one latch pMOS, one
 latch nMOS and one inverter gate of the same shape. ``MRSTN`` and ``MTAIL``
 share a diffusion to the left of the latch and ``MSETN`` sits to its right.
-SL and SLB carry 6.7 fF and 6.4 fF of wiring. The 0.3 fF difference comes
-mostly from the RESET strap, which runs over an SL column.
+SL and SLB carry 6.7 fF and 6.4 fF of wiring. Most of the difference is
+TAIL, which couples 0.9 fF into SL and 0.5 fF into SLB, because ``MTAIL``
+sits on the SL side.
 
 SA_OUT carries 5.7 fF and SA_OUTB 2.9 fF, because SA_OUT also drives the
 Q_SA buffer and the sleep clamp. The output latch is set and reset by
