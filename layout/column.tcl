@@ -1,21 +1,32 @@
 # Bogsel column layout: 16 bitcells, precharge, write driver and sense amplifier
 
-# Device order in each periphery leaf, left to right. Sizes come from the leaf
-# netlists, so a retuned device needs no change here. ptap and ntap:PORT are
-# well taps, and a trailing /m draws the device mirrored (drain left).
-set order(precharge) {MPBL/m MPEQ MPBLB/m ntap:VDDP}
+# Device order in each periphery leaf, left to right, in groups from the
+# bottom up separated by |. Each group is an n row and a p row over the same
+# x range, and each row takes its own devices from the list in turn. Sizes
+# come from the leaf netlists, so a retuned device needs no change here.
+# ptap and ntap:PORT are well taps, a trailing /m draws the device mirrored
+# (drain left), and to:ROW:X starts that row's next device at least X um from
+# the block's left edge (to:mim:X places the MIM there). Neighbours in a row
+# that meet on the same net share their diffusion column.
+set order(precharge) {MPBL MPEQ MPBLB/m ntap:VDDP}
+
+# The MIM is metal3 and metal4 only, so it sits over the rows, just right of
+# the VDD strap, where its VNEG and PLATE taps are short.
 set order(write_driver) {
-    ptap MNBL/m MNFOOT MNBLB CBOOST MB2N/m MB2P/m MB1N MB1P
-    ntap:VDDP MDP MDN MSP1 MSP2 MSN1 MSN2 MSP3 MSN3
-    ptap ntap:VDDP MSBN3/m MSBP3/m MSBN2/m MSBN1/m MSBP2/m MSBP1/m
+    ptap MSN3/m MSBN3 MSN1/m MSN2/m to:n:5.28 MDN MSBN1/m MSBN2/m ptap
+    ntap:VDDP MSP3/m MSBP3 MSP1/m MSP2 MDP MSBP1/m MSBP2
+    |
+    ptap MNBL/m MNBLB MNFOOT/m MB1N MB2N/m
+    ntap:VDDP to:p:3.82 MB1P MB2P/m
+    to:mim:2.8 CBOOST
 }
-# The set inverter (MSETN, MSETP) sits between the reset and set pull-downs
-# rather than at the far end, so that the SLB track is as long as the SL one.
+
 set order(sense_amp) {
-    ptap ntap:VDDP MISO MLP MLN MTAIL MLNB/m MLPB/m MISOB/m ntap:VDDP ptap
-    MRSTP MRSTN MRST1 MRST2 MSETN/m MSETP/m MSET2/m MSET1/m
-    ptap ntap:VDDP MOP MON MONB/m MOPB/m MCLR
-    ptap MQ1N MQ2N ntap:VDD MQ1P MQ2P
+    ptap MQ2N/m MQ1N MCLR/m MRST2 MRST1 MON/m MONB MSET1/m MSET2/m ptap
+    ntap:VDD MQ2P/m MQ1P ntap:VDDP to:p:5.62 MOP/m MOPB
+    |
+    MRSTN/m MTAIL MLN/m MLNB MSETN ptap
+    MRSTP/m MLP MISO/m MISOB MLPB/m MSETP ntap:VDDP
 }
 
 # Periphery blocks from the bottom up; the 16 bitcells sit above them
@@ -141,6 +152,14 @@ proc items_of {instance} {
     }
     set items {}
     foreach entry $order($cell) {
+        if {$entry eq "|"} {
+            lappend items [dict create kind break row none]
+            continue
+        }
+        if {[string match to:* $entry]} {
+            lappend items [dict create kind mark row [lindex [split $entry :] 1] at [lindex [split $entry :] 2]]
+            continue
+        }
         set mirrored [string match */m $entry]
         set name [lindex [split $entry /] 0]
         if {$name eq "ptap"} {
@@ -179,62 +198,112 @@ proc items_of {instance} {
     return $items
 }
 
-# Place items left to right: every metal1 column has its own x, diffusions
-# in one row keep 0.27 apart, and n-wells on different supplies 1.27 apart.
+# Place the n row and the p row left to right, each on its own. Every metal1
+# column in a row has its own x, unless two neighbouring devices share a
+# diffusion column on the same net. Diffusions in a row keep 0.27 apart and
+# n-wells on different supplies 1.27 apart. The MIM goes right of both rows
+# unless the order places it.
 proc place {items left} {
-    set last_column [expr {$left - 0.45}]
-    set last_right(n) [expr {$left - 0.415}]
-    set last_right(p) [expr {$left - 0.415}]
+    foreach row {n p} {
+        set last_column($row) [expr {$left - 0.45}]
+        set last_right($row) [expr {$left - 0.415}]
+        set previous($row) {}
+    }
     set last_body ""
     set placed {}
+    set mims {}
     foreach item $items {
+        set kind [dict get $item kind]
+        if {$kind eq "mim"} {
+            lappend mims $item
+            continue
+        }
         set row [dict get $item row]
-        if {[dict get $item kind] eq "mim"} {
-            set x [expr {$last_column + 0.6}]
-            dict set item x $x
-            lappend placed $item
-            set last_column [lindex [mim_taps $item] 1]
+        if {$kind eq "mark" && $row eq "mim"} {
+            set mim_at [expr {$left + [dict get $item at]}]
+            continue
+        }
+        if {$kind eq "mark"} {
+            set last_column($row) [expr {max($last_column($row), $left + [dict get $item at] - 0.45)}]
+            set previous($row) {}
             continue
         }
         set span [lindex [dict get $item offsets] end]
-        set x [expr {$last_column + 0.45}]
-        set x [expr {max($x, $last_right($row) + 0.27 + 0.145)}]
-        if {$row eq "p" && $last_body ne "" && [dict get $item body] ne $last_body} {
-            set x [expr {max($x, $last_right(p) + 0.36 + 1.27 + 0.145)}]
+        set before $previous($row)
+        if {$kind eq "fet" && $before ne "" && [dict get $before kind] eq "fet"
+                && [lindex [dict get $before nets] end] eq [lindex [dict get $item nets] 0]
+                && [dict get $before body] eq [dict get $item body]} {
+            set x [expr {[dict get $before x] + [lindex [dict get $before offsets] end]}]
+        } else {
+            set x [expr {$last_column($row) + 0.45}]
+            set x [expr {max($x, $last_right($row) + 0.27 + 0.145)}]
+            if {$row eq "p" && $last_body ne "" && [dict get $item body] ne $last_body} {
+                set x [expr {max($x, $last_right(p) + 0.36 + 1.27 + 0.145)}]
+            }
         }
         set x [snap $x]
         dict set item x $x
-        set last_column [expr {$x + $span}]
+        set last_column($row) [expr {$x + $span}]
         set last_right($row) [expr {$x + $span + 0.145}]
         if {$row eq "p"} {set last_body [dict get $item body]}
+        set previous($row) $item
         lappend placed $item
+    }
+    set last [expr {max($last_column(n), $last_column(p)) + 0.6}]
+    if {[info exists mim_at]} {set last $mim_at}
+    foreach item $mims {
+        dict set item x $last
+        lappend placed $item
+        set last [lindex [mim_taps $item] 1]
     }
     return $placed
 }
 
-# Left-edge channel assignment of one track per net interval
-proc assign_tracks {spans} {
-    set sorted [lsort -real -index 1 $spans]
-    set track_end {}
+# Left-edge channel assignment, one track per net, bottom track first. A net
+# whose p-row column sits over an n-row column of another net must take a
+# higher track than that net, or their metal1 columns would meet.
+proc assign_tracks {spans below} {
+    set waiting [lsort -real -index 1 $spans]
+    set done {}
     set result {}
-    foreach span $sorted {
-        lassign $span net left right
-        set chosen -1
-        for {set t 0} {$t < [llength $track_end]} {incr t} {
-            if {$left > [lindex $track_end $t] + 0.2} {
-                set chosen $t
-                break
+    set track 0
+    while {[llength $waiting] > 0} {
+        set end -1e9
+        set left_over {}
+        set taken {}
+        foreach span $waiting {
+            lassign $span net left right
+            set ready [expr {$left > $end + 0.2}]
+            if {$ready && [dict exists $below $net]} {
+                foreach lower [dict get $below $net] {
+                    if {[lsearch -exact $done $lower] < 0} {set ready 0}
+                }
+            }
+            if {$ready} {
+                dict set result $net $track
+                lappend taken $net
+                set end $right
+            } else {
+                lappend left_over $span
             }
         }
-        if {$chosen < 0} {
-            lappend track_end $right
-            set chosen [expr {[llength $track_end] - 1}]
-        } else {
-            lset track_end $chosen $right
+        if {[llength $taken] == 0} {
+            set stuck [lmap span $left_over {lindex $span 0}]
+            set pairs {}
+            foreach net $stuck {
+                if {[dict exists $below $net]} {
+                    foreach lower [lsort -unique [dict get $below $net]] {
+                        if {[lsearch -exact $stuck $lower] >= 0} {lappend pairs "$lower<$net"}
+                    }
+                }
+            }
+            error "no channel order: $pairs"
         }
-        dict set result $net $chosen
+        lappend done {*}$taken
+        set waiting $left_over
+        incr track
     }
-    return [list $result [llength $track_end]]
+    return [list $result $track]
 }
 
 # MIM geometry: top plate island on the left, next to the pull-downs, then
@@ -254,11 +323,11 @@ proc via2_at {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-# Draw one block with its bottom at y0; return its top
-proc draw_block {instance y0} {
-    global placed spine_x spine_reach named_nets column_ports
+# Draw one group of a block with its bottom at y0; return its top
+proc draw_block {instance group y0} {
+    global placed spine_x spine_reach strap_x strap_reach named_nets column_ports
 
-    set items $placed($instance)
+    set items $placed($instance,$group)
     set height(n) 0.0
     set height(p) 0.0
     set spans {}
@@ -278,20 +347,38 @@ proc draw_block {instance y0} {
         } else {
             foreach net [dict get $item nets] offset [dict get $item offsets] {
                 lappend columns($net) [expr {[dict get $item x] + $offset}]
+                lappend stubs($row) [list $net [expr {[dict get $item x] + $offset}]]
+            }
+        }
+    }
+
+    # channel order from n and p columns closer than metal1 allows
+    set below [dict create]
+    set bridges {}
+    foreach upper [expr {[info exists stubs(p)] ? $stubs(p) : {}}] {
+        lassign $upper upper_net upper_x
+        foreach lower [expr {[info exists stubs(n)] ? $stubs(n) : {}}] {
+            lassign $lower lower_net lower_x
+            if {abs($upper_x - $lower_x) >= 0.405} continue
+            if {$upper_net ne $lower_net} {
+                dict lappend below $upper_net $lower_net
+            } elseif {abs($upper_x - $lower_x) > 0.001} {
+                lappend bridges [list $upper_net [expr {min($upper_x, $lower_x)}] [expr {max($upper_x, $lower_x)}]]
             }
         }
     }
     foreach net [array names columns] {
         set xs $columns($net)
         if {[info exists spine_x($net)]} {lappend xs $spine_x($net)}
+        if {[info exists strap_x($instance,$net)]} {lappend xs $strap_x($instance,$net)}
         set xs [lsort -real $xs]
         lappend spans [list $net [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}]]
     }
-    lassign [assign_tracks $spans] track_of tracks
+    lassign [assign_tracks $spans $below] track_of tracks
 
     set n_top [expr {$y0 + 0.34 + $height(n)}]
     set first_track [expr {$n_top + 0.75}]
-    set pitch 0.46
+    set pitch 0.5
     set last_track [expr {$first_track + ($tracks - 1) * $pitch}]
     set p_bottom [expr {$last_track + 0.75}]
     set top [expr {$p_bottom + $height(p) + 0.18}]
@@ -300,10 +387,21 @@ proc draw_block {instance y0} {
         set y($net) [expr {$first_track + [dict get $track_of $net] * $pitch}]
     }
 
+    # Two columns of one net that nearly line up meet on their track, so a
+    # metal1 bridge there fills the gap that would break the spacing rule.
+    foreach bridge $bridges {
+        lassign $bridge net left right
+        rect metal1 [expr {$left - 0.13}] [expr {$y($net) - 0.17}] [expr {$right + 0.13}] [expr {$y($net) + 0.17}]
+    }
+
     # tracks
     foreach span $spans {
         lassign $span net left right
         rect metal2 $left [expr {$y($net) - 0.15}] $right [expr {$y($net) + 0.15}]
+        if {[info exists strap_x($instance,$net)]} {
+            via2_at $strap_x($instance,$net) $y($net)
+            lappend strap_reach($instance,$net) $y($net)
+        }
         if {[info exists spine_x($net)]} {
             via2_at $spine_x($net) $y($net)
             lappend spine_reach($net) $y($net)
@@ -632,6 +730,57 @@ proc draw_bitcell {cell instance x0 y0 mirrored} {
     lappend spine_reach($net(VDD)) [local_y $supply_y]
 }
 
+# Metal3 straps join the groups of one block. Each strap goes near the mean
+# of its net's columns, 0.7 um from other straps and clear of the supply and
+# bitline straps and of the MIM, which share metal3.
+proc place_straps {instance count} {
+    global placed spine_x strap_x
+    set blocked {}
+    foreach net [array names spine_x] {
+        lappend blocked [list [expr {$spine_x($net) - 0.75}] [expr {$spine_x($net) + 0.75}]]
+    }
+    set candidates {}
+    for {set group 0} {$group < $count} {incr group} {
+        foreach item $placed($instance,$group) {
+            if {[dict get $item kind] eq "mim"} {
+                lassign [mim_taps $item] mx plate_x top_x
+                lappend blocked [list [expr {[dict get $item x] - 0.5}] [expr {$mx + [dict get $item width] + 1.55}]]
+                foreach net [dict get $item nets] {lappend xs($net) $mx}
+                foreach net [dict get $item nets] {lappend groups_of($net) $group}
+                continue
+            }
+            foreach net [dict get $item nets] offset [dict get $item offsets] {
+                lappend xs($net) [expr {[dict get $item x] + $offset}]
+                lappend groups_of($net) $group
+            }
+        }
+    }
+    foreach net [array names groups_of] {
+        if {[info exists spine_x($net)] || [llength [lsort -unique $groups_of($net)]] < 2} continue
+        set sum 0.0
+        foreach x $xs($net) {set sum [expr {$sum + $x}]}
+        lappend candidates [list $net [expr {$sum / [llength $xs($net)]}]]
+    }
+    set taken {}
+    foreach candidate [lsort -real -index 1 $candidates] {
+        lassign $candidate net wanted
+        for {set step 0} {$step < 400} {incr step} {
+            set x [snap [expr {$wanted + (($step % 2) ? 1 : -1) * ($step / 2) * 0.05}]]
+            set free 1
+            foreach range $blocked {
+                if {$x > [lindex $range 0] && $x < [lindex $range 1]} {set free 0}
+            }
+            foreach other $taken {
+                if {abs($x - $other) < 0.7} {set free 0}
+            }
+            if {$free} break
+        }
+        if {!$free} {error "$instance: no room for the $net strap"}
+        set strap_x($instance,$net) $x
+        lappend taken $x
+    }
+}
+
 # Build
 
 drc off
@@ -642,13 +791,32 @@ erase
 set cell [bitcell_geometry]
 set spine_x(BLB) [snap [expr {$spine_x(BL) + [dict get $cell blb_x]}]]
 set spine_x(VDD) [snap [expr {$spine_x(BLB) + 3.0}]]
+set left [expr {$spine_x(BLB) + 0.7}]
 foreach instance $stack {
-    set placed($instance) [place [items_of $instance] [expr {$spine_x(BLB) + 0.7}]]
+    set groups($instance) 0
+    set items {}
+    foreach item [concat [items_of $instance] [list [dict create kind break]]] {
+        if {[dict get $item kind] ne "break"} {
+            lappend items $item
+            continue
+        }
+        set placed($instance,$groups($instance)) [place $items $left]
+        incr groups($instance)
+        set items {}
+    }
+    place_straps $instance $groups($instance)
 }
 
 set y 0.0
 foreach instance $stack {
-    set y [draw_block $instance $y]
+    for {set group 0} {$group < $groups($instance)} {incr group} {
+        set y [draw_block $instance $group $y]
+    }
+}
+foreach key [array names strap_reach] {
+    set ys [lsort -real $strap_reach($key)]
+    set x $strap_x($key)
+    rect metal3 [expr {$x - 0.17}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.17}] [expr {[lindex $ys end] + 0.2}]
 }
 set y [expr {$y + 0.3}]
 for {set row 0} {$row < 16} {incr row} {
