@@ -215,7 +215,7 @@ pending item where the part is not built yet.
      - The read word line opens at T1, right after the decoder has settled,
        and SAE fires at T2, at a split set from the sense amplifier's
        measured offset (sigma under 10 mV at every corner). T2 is one long
-       pair (L of 0.5 um), so that mismatch in the chain cannot pull SAE up
+       pair (L of 0.3 um), so that mismatch in the chain cannot pull SAE up
        to the word line.
      - ``access_time`` and ``read_split`` at every corner on the extracted
        column, ``sense_offset`` (40 seeds a corner), ``column_read`` (40

@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] schgen.tcl]
 # Tap segments of the delay line: name and the weak length of each inverter pair
 set segments {
     T1 {0.33}
-    T2 {0.5}
+    T2 {0.3}
     T3 {0.15}
     T4 {0.15}
     T5 {0.15}
