@@ -138,3 +138,65 @@ junction areas, so the registers simulate somewhat fast and the real margins
 are smaller than these. The drawn column adds bitline capacitance, which
 lowers the split at SAE at every corner, so these margins and the split are
 checked again on the extracted column.
+
+On the extracted column
+-----------------------
+
+With the drawn column (17.9 um wide after the periphery was compacted) and T2
+at L = 0.3 um, single ``signoff sim signoff/bogsel.toml read --corner X
+--samples 0`` runs of the read bench gave these times after CLK (ns), from
+the extracted column with the rest of the macro on its schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - ss
+     - fs_cold
+     - tt
+   * - GCLK
+     - 0.567
+     - 0.390
+     - 0.361
+   * - A_R
+     - 1.244
+     - 0.860
+     - 0.699
+   * - WL
+     - 1.856
+     - 1.380
+     - 1.141
+   * - SAE
+     - 2.250
+     - 1.687
+     - 1.384
+   * - Q_SA
+     - 3.432
+     - 2.541
+     - 2.074
+   * - Q
+     - 3.589
+     - 2.670
+     - 2.169
+   * - t_access_ns (slowest bit)
+     - 3.592
+     - 2.678
+     - 2.177
+   * - smallest split at SAE (mV)
+     - 408
+     - 653
+     - 792
+
+The access time meets the 5 ns limit at every corner run, but the 3 ns
+stretch is missed at ss. The time from SAE to Q_SA grew from 0.47 ns on the
+schematic to 1.18 ns at ss. A run of the column alone at ss
+(``benches/column_alone.sp`` with every node saved, extracted against
+schematic column) shows where: the latch itself resolves within 35 ps of the
+schematic, but SET rises 170 ps later, OUTB falls 260 ps later and OUT rises
+500 ps later. The output latch is set through minimum devices (0.42 um
+pull-ups, 0.84 um stacked pull-downs), and the drawn column puts 3.5 fF on
+SET and 5.7 fF on SA_OUT that the schematic did not have. Wider set
+inverters, output-latch pull-ups and stacks are the next step toward the
+stretch row. The word line now stays on 0.2 to 0.4 ns after SAE, so the
+bitline swing is smaller than before but still several hundred millivolts
+past the split that the offset needs.
