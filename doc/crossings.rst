@@ -1,0 +1,123 @@
+Crossings of the ranges
+=======================
+
+The five sign-off corners pair each process corner with one end of the supply
+and temperature ranges. ``make crossings`` runs each block's shortest bench
+once, with nominal devices, at the pairings that those corners leave out. The
+corners are defined in ``crossings/bogsel_crossings.toml``, which adds them to
+``signoff/bogsel.toml``, and each run is a ``signoff sim`` whose log lands in
+``build/crossings/CORNER/BENCH.log``. These runs are kept out of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply, temperature
+     - MIM and resistors
+   * - ss_hot
+     - ss
+     - 1.62 V, 85 C
+     - high
+   * - ff_low_hot
+     - ff
+     - 1.62 V, 85 C
+     - low
+   * - ff_cold_high
+     - ff
+     - 1.98 V, -40 C
+     - low
+   * - ss_passive_low
+     - ss
+     - 1.62 V, -40 C
+     - low (against the transistors)
+   * - ff_passive_high
+     - ff
+     - 1.98 V, 85 C
+     - high (against the transistors)
+
+Results
+-------
+
+Every figure below is from the extracted column with the rest of the macro on
+its schematics. The snm, assist, write and leakage runs were made on the first
+drawn column (45.8 um wide, before the periphery was compacted) and the
+earlier T2 tap, and the read and wake runs on the final column and timing
+chain. The snm and assist benches do not depend on either change, and the
+write and leakage benches only through the column's wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - ss_hot
+     - ff_low_hot
+     - ff_cold_high
+     - ss_passive_low
+     - ff_passive_high
+   * - snm, read_snm_mv
+     - 404.8
+     - 350.9
+     - 440.6
+     - 418.7
+     - 395.5
+   * - assist, nbl_dip_mv (80 to 250)
+     - 166.5
+     - 123.8
+     - 153.0
+     - 110.3
+     - 205.9
+   * - write, written / flipped (both polarities)
+     - 1 / 0
+     - 1 / 0
+     - 1 / 0
+     - 1 / 0
+     - 1 / 0
+   * - leakage, i_pd_ua (at most 5)
+     - no figure
+     - 1.01
+     - no figure
+     - 0.006
+     - 1.56
+   * - read, t_access_ns (at most 5)
+     - 3.24
+     - 2.28
+     - not run
+     - not run
+     - not run
+   * - read, split_mv at SAE (at least 100)
+     - 572
+     - 794
+     - not run
+     - not run
+     - not run
+   * - wake, t_wake_ns (at most 20)
+     - 13.7
+     - 17.6
+     - not run
+     - not run
+     - not run
+   * - wake, READY errors
+     - 0
+     - 0
+     - not run
+     - not run
+     - not run
+
+Every figure that was measured meets its row. The 3 ns stretch access time is
+missed at ss_hot (3.24 ns), as it is at ss.
+
+Misses and runs not made
+------------------------
+
+The leakage bench prints no current where VDDP is still falling after 100 us
+of power-down. At ss_hot it falls 4.0 mV/us (at 1.05 V) and at ff_cold_high
+1.0 mV/us (at 1.89 V), because the header leaks little when cold or slow. The
+leakage row is judged at ff and 85 C, where VDDP settles, so this is not a
+failure of the row, but the bench gives no leakage figure at these two
+crossings.
+
+The read and wake runs at ff_cold_high, ss_passive_low and ff_passive_high
+were not made. They were started beside a CI run, the machine ran short of
+memory (a whole-macro ngspice run takes about 2.5 GB), and the runs were
+stopped with nothing printed. They stay to be run.
