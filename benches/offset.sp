@@ -1,4 +1,5 @@
 * Bogsel sense-amplifier offset: bitline split at which the decision turns
+.include ../build/netlist/sense_amp.spice
 .param split=0
 .param rsource=500
 
