@@ -171,3 +171,36 @@ Unequal sense latch loads
    ran about 8 um further than the SL one, and the latch nodes carried 9.9 and
    9.1 fF. The set inverter now sits next to the reset path, which brings SLB
    to 9.2 fF.
+
+Slow output latch on the drawn column
+   The first drawn column spread each periphery leaf over 45.8 um, and the
+   macro's access time at tt went from 1.57 ns on the schematic to 3.10 ns,
+   with the average power up from 280 to 439 uW. Compacting the periphery to
+   a 17.9 um column cut the internal wiring (SL and SLB from 9.1 to 6.7 fF,
+   SA_OUT from 8.0 to 5.7 fF). With T2 moved to a 0.3 um pair the access is
+   now 2.18 ns at tt and 3.59 ns at ss. The rest of the gap to the schematic
+   sits in the output latch: in the column alone at ss, SET rises 170 ps and
+   OUT 500 ps later than on the schematic, because minimum devices drive the
+   wire that the layout adds. Wider set inverters and output-latch devices
+   are still to be tried.
+
+SAE under chain mismatch
+   With T2 as one minimum pair, SAE followed the word line by 0.125 ns at
+   fs_cold, and in one of 40 samples the chain's mismatch brought it to
+   0.05 ns, where two columns read wrong at 80 mV of split. T2 is now one
+   pair with 0.3 um long weak devices, which moves SAE 0.24 to 0.39 ns after
+   the word line on the extracted column. The core read then gave 0 wrong
+   bits in 40 samples at ss and in the 8 samples tried at fs_cold.
+
+Offset bench without its leaf
+   When the drawn column replaced its four leaves in the cell list, the
+   offset bench, which instantiates the sense amplifier alone, lost the
+   subcircuit and every sample stopped with an unknown subckt. It now
+   includes the sense amplifier's netlist itself, as the snm and assist
+   benches include the bitcell, precharge and write driver.
+
+Runs killed for memory
+   A whole-macro ngspice run holds about 2.5 GB. Crossing runs started beside
+   a CI run pushed the machine past its 24 GB, and the kernel killed three of
+   the CI's pattern runs and four crossing runs. Long runs must not share the
+   machine with CI.

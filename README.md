@@ -59,53 +59,56 @@ holds its request until READY is high. CLK should be held low in power-down.
 
 ## Results
 
-Every figure below comes from the schematics (leaf netlists from xschem, the
-SPICE levels above them with estimated wire loads, and the controller as the
-kit's standard-cell transistors). The column is now drawn and extracted (see
-Column layout below), but the macro's benches still simulate its schematic,
-which has lost its 8 fF bitline wire estimates. The tt
-column and the worst corner both come from the `signoff run
-signoff/bogsel.toml` of a CI run in a clean clone (`.ci/run`, 2147 s). Where a
-row names no tt corner, the tt column gives a single
-`signoff sim signoff/bogsel.toml BENCH --corner tt --samples 0` run of the
-same bench.
+The figures below come from the `signoff run signoff/bogsel.toml` step of one
+`.ci/run` in a clean clone of commit be62979 (started 18:18 UTC on
+2026-12-24), read from that run's bench logs. The column is drawn and
+extracted (capacitance only) and stands in every bench that uses the macro or
+its column. The decoder, timing chain, power gate and controller are
+schematics (the controller as the kit's standard-cell transistors), and the
+snm and offset benches simulate the bitcell and the sense amplifier
+schematics alone. That run was spoiled by the machine running out of memory
+while other simulations ran beside it: the pattern bench at ss, fs_cold and
+sf_hot was killed, so the run ended with a failure, and those three corners
+have no figure here. The offset bench failed at every sample in that run,
+because it did not include the sense amplifier's netlist once the drawn
+column had taken the leaf off the list. With that mended, separate `signoff
+sim signoff/bogsel.toml offset --corner X --samples 40` runs gave a sigma of
+9.26 (ss) to 9.61 mV (tt) at the five corners. The two circuit faults of
+`signoff/bogsel.toml` were caught in that run, and `signoff run
+signoff/column.toml` ended SIGNOFF PASS in a separate run on the final
+commit.
 
-| Row | Limit | tt | Worst over its corners | Status |
-|---|---|---|---|---|
-| function_typical, pattern bit errors | 0 bits | 0 | 0 (tt) | met |
-| function, pattern bit errors | 0 bits | 0 | 0 at all five corners | met |
-| access_time, CLK to valid Q | at most 5 ns | 1.57 ns | 2.60 ns (ss) | met on the schematic; extracted column pending |
-| access_time_stretch | at most 3 ns (stretch) | 1.57 ns | 2.60 ns (ss) | met on the schematic, gates nothing |
-| read_snm, 40 seeds at tt, 1.62 V | at least 120 mV | 338 mV | 338 mV | met |
-| read_snm_corners (own), 40 seeds a corner, 1.62 V | at least 120 mV | 338 mV | 263.7 mV (sf_hot) | met |
-| nbl_dip, Tran-NBL dip, worse of BL and BLB | 80 to 250 mV | 154.4 mV | 109.0 (fs_cold) to 212.3 mV (sf_hot) | met on the schematic; extracted column pending |
-| assisted_write, 40 seeds at ss and fs_cold | every sample written | written | 80 of 80 written | met |
-| write_disturb, 40 seeds at ff and sf_hot | 0 cells | 0 | 0 in 80 samples | met |
-| assisted_write_1v5, 40 seeds at 1.5 V | every sample written (stretch) | written | 80 of 80 written | met |
-| wake_up, PD falling to first correct read | at most 20 ns | 13.0 ns | 16.5 ns (ff) | met |
-| pd_leakage, ff, 1.98 V, 85 C | at most 5 uA | no figure: VDDP still falls 2.5 mV/us after 100 us (2.8 uA at 1.47 V) | 1.56 uA (ff) | met |
-| average_power, 50 MHz, tt | at most 500 uW | 294.8 uW | 294.8 uW | met |
-| read_split (own), split at SAE | at least 100 mV | 292 mV | 292 mV (tt) | met |
-| sense_offset (own), 40 seeds a corner | sigma at most 15 mV | 9.61 mV | 9.61 mV (tt) | met |
-| write_pulse (own), macro's write word-line pulse | at least 1.5 ns at ss and fs_cold | 1.53 ns | 1.87 ns (fs_cold), 2.29 ns (ss) | met |
-| column_read (own), 40 seeds at fs_cold | 0 bits | 0 | 2 bits in sample 8; samples 1 to 7 and 9 read right, the run was stopped there | missed after the read change |
-| read_bits (own), read bench bit errors | 0 bits | 0 | | met at tt; other corners not run since the row was added |
-| power_bits (own), power bench bit errors, tt | 0 bits | 0 | 0 (tt) | met |
-| wake_ready (own), READY errors over the wake-ups | 0 wake-ups | 0 | | met at tt; other corners not run since the row was added |
-| model_access | at most 15% | | | pending: model not built |
-| logic_bench, logic_reset | 0 | | | pending: logic bench not built |
-| flow_setup, flow_hold, flow_violations | slack at least 0, 0 violations | | | pending: flow not built |
+| Row | Limit | tt | Worst over its corners | Netlist | Status |
+|---|---|---|---|---|---|
+| function_typical, pattern bit errors | 0 bits | 0 | 0 (tt) | extracted column | met |
+| function, pattern bit errors | 0 bits | 0 | 0 at tt and ff; ss, fs_cold and sf_hot killed | extracted column | not shown at three corners |
+| access_time, CLK to valid Q | at most 5 ns | 2.18 ns | 3.59 ns (ss) | extracted column | met |
+| access_time_stretch | at most 3 ns (stretch) | 2.18 ns | 3.59 ns (ss) | extracted column | missed, gates nothing |
+| read_snm, 40 seeds a corner, 1.62 V | at least 120 mV | 338 mV | 263.7 mV (sf_hot) | bitcell schematic | met |
+| nbl_dip, worse of BL and BLB | 80 to 250 mV | 172.0 mV | 124.1 (fs_cold) to 224.5 mV (sf_hot) | extracted column | met |
+| assisted_write, 40 seeds at ss and fs_cold | every sample written | | 80 of 80 written | extracted column | met |
+| write_disturb, 40 seeds at ff and sf_hot | 0 cells | | 0 in 80 samples | extracted column | met |
+| assisted_write_1v5, 40 seeds at 1.5 V | every sample written (stretch) | | 80 of 80 written | extracted column | met |
+| wake_up, PD falling to first correct read | at most 20 ns | 12.7 ns | 17.0 ns (ff) | extracted column | met |
+| pd_leakage, ff, 1.98 V, 85 C | at most 5 uA | | 1.56 uA (ff) | extracted column | met |
+| average_power, 50 MHz, tt | at most 500 uW | 412.7 uW | 412.7 uW | extracted column | met |
+| read_split (own), smallest split at SAE | at least 100 mV | 792 mV | 408 mV (ss) | extracted column | met |
+| read_bits (own), read bench bit errors | 0 bits | 0 | 0 at every corner | extracted column | met |
+| sense_offset (own), 40 seeds a corner | sigma at most 15 mV | 9.61 mV | 9.61 mV (tt) | sense amplifier schematic | met in separate runs (see below) |
+| write_pulse (own), macro's write word-line pulse | at least 1.5 ns at ss and fs_cold | 1.95 ns | ss and fs_cold killed | extracted column | not shown |
+| power_bits (own), power bench bit errors | 0 bits | 0 | 0 (tt) | extracted column | met |
+| wake_ready (own), READY errors | 0 wake-ups | 0 | 0 at every corner | extracted column | met |
+| column_read (own), 40 seeds at ss | 0 bits | | 0 in 40 samples | extracted column | met |
+| model_access | at most 15% | | | | pending: model not built |
+| logic_bench, logic_reset | 0 | | | | pending: logic bench not built |
+| flow_setup, flow_hold, flow_violations | slack at least 0, 0 violations | | | | pending: flow not built |
 
-The read rows above (access_time, read_split, sense_offset), write_pulse,
-average_power, column_read and the function rows were rerun after the read
-timing was shortened, as single `signoff sim signoff/bogsel.toml BENCH
---corner X` runs of each bench at each of its corners. wake_up was rerun at
-ff only (its tt figure is from before), and the other rows still come from
-the CI run before the change. SAE now fires at a split of 290 to
-450 mV, against an offset sigma of at most 9.6 mV, and `doc/read_path.rst`
-gives the read path at ss and tt. The word line still stays on for 0.3 ns
-(tt) to 0.5 ns (ss) after SAE, and the cell discharges its bitline in about
-0.25 ns, so the bitline still swings fully on a read.
+The read path on the extracted column, with the time of each stage after
+CLK, is in `doc/read_path.rst`. The 3 ns stretch access time is missed at ss
+because the sense amplifier's output latch is slow on the drawn column, as
+that page explains. The assist's benefit measured without it is in
+`doc/assist_margin.rst`, and the crossings of the supply, temperature and
+passive ranges in `doc/crossings.rst`.
 
 ## Column layout
 
@@ -155,40 +158,30 @@ last line is the verdict, and only `SIGNOFF PASS` means signed off.
 
 ## Run time
 
-The tt pattern run (16 writes, 16 reads, idle and power-down cycles, 435 ns)
-takes about 13 CPU minutes. A CI run of `.ci/run` in a clean clone took 2147 s
-(36 minutes) on 8 cores, with about 280 CPU minutes of benches: wake at five
-corners 84, pattern at five corners 65, core read with 40 seeds 48, read at
-five corners 35, write with 240 samples 34, power 10, and the rest under 3.
-With a 10 ns maximum step in the wake bench's clock stops (45 CPU minutes for
-its five corners) the sign-off step of the next CI run took 1790 s, so a whole
-CI run is about 31 minutes, still just over the 30 minutes we aim at.
+The benches are well over the 150 CPU minutes that CI allows, and this stays
+on `signoff/pending` (`ci_budget`). The drawn column made every whole-macro
+run slower than the schematic by about a third. Single `signoff sim ...
+--samples 0` runs on the first drawn column, each alone on a core, took these
+CPU seconds (user time of signoff and ngspice together):
 
-`signoff run signoff/column.toml` takes under a minute on one core: DRC,
-LVS, the column bench at five corners and the planted BLB via fault.
+| Bench | Corners or samples in CI | CPU s of one run | CPU minutes in CI, about |
+|---|---|---|---|
+| pattern (38 cycles at 100 MHz) | 5 corners | 1068 (tt) | 90 |
+| wake (four wake-ups, 23 us) | 5 corners | 908 (tt) | 75 |
+| power (50 MHz) | tt | 905 (tt) | 15 |
+| read | 5 corners | 330 to 500 | 35 |
+| leakage (100 us) | ff | 208 (ff) | 3.5 |
+| column_read | 40 samples at ss | 37 a sample | 25 |
+| write, data 1 and data 0 | 240 samples | 8.6 a sample (schematic column) | 35 |
+| offset | 40 samples at 5 corners | 1.8 a sample | 5.5 |
+| assist, snm | 5 corners, 200 snm samples | under 12 | 3 |
 
-After the benches were changed to write every bit both ways, check READY and
-take their figures from scripts, single `signoff sim ... --corner tt
---samples 0` runs took these CPU seconds (user time of signoff and ngspice
-together):
-
-| Bench | CPU s at tt | Before the change |
-|---|---|---|
-| pattern | 806 | about 720 (12 CPU minutes) |
-| wake | 505 | not timed at tt |
-| power | 571 | not timed at tt |
-| leakage | 138 (141 at ff) | not timed at tt |
-| read (deck unchanged) | 331 | not timed at tt |
-| write, one sample, data 1 and data 0 | 8.6 | 6.6, data 1 only |
-| assist, data 1 and data 0 | 11.2 | 6.0, data 1 only |
-
-The write bench's second write costs little because its time step went from
-5 ps to 10 ps. Its 240 samples stay near 34 CPU minutes. The benches together
-are still well over the 150 CPU minutes that CI allows, as they were before.
-The offset bench adds about 5.5 CPU minutes for its 40 samples at five
-corners (73 CPU seconds at tt). After the read change, single runs took
-784 CPU seconds for pattern and 323 for read at tt, and 38 CPU minutes for
-read at five corners.
+Every whole-macro deck starts from its presets with `uic` rather than a DC
+solve with 512 held nodes, which cost about 30 CPU seconds a run and made
+the core read 50 s a sample instead of 17 s. With 8 ngspice runs side by side
+a whole-macro run takes about 2.5 GB, so a CI machine needs about 21 GB free.
+`signoff run signoff/column.toml` takes under a minute: DRC, LVS, the column
+bench at five corners and the planted BLB via fault.
 
 The tools come with the machine image: ngspice 45, xschem, Yosys, Icarus
 Verilog, Magic, KLayout and signoff. `.ci/run` installs Tcl and make from Debian where they
