@@ -68,8 +68,10 @@ schematics (the controller as the kit's standard-cell transistors), and the
 snm and offset benches simulate the bitcell and the sense amplifier
 schematics alone. That run was spoiled by the machine running out of memory
 while other simulations ran beside it: the pattern bench at ss, fs_cold and
-sf_hot was killed, so the run ended with a failure, and those three corners
-have no figure here. The offset bench failed at every sample in that run,
+sf_hot was killed, so the run ended with a failure. Those three corners were run again on their
+own with `signoff sim signoff/bogsel.toml pattern --corner X --samples 0`,
+which gave 0 bit errors and write pulses of 2.90 ns (ss), 2.38 ns (fs_cold)
+and 1.74 ns (sf_hot). The offset bench failed at every sample in that run,
 because it did not include the sense amplifier's netlist once the drawn
 column had taken the leaf off the list. With that mended, separate `signoff
 sim signoff/bogsel.toml offset --corner X --samples 40` runs gave a sigma of
@@ -81,7 +83,7 @@ commit.
 | Row | Limit | tt | Worst over its corners | Netlist | Status |
 |---|---|---|---|---|---|
 | function_typical, pattern bit errors | 0 bits | 0 | 0 (tt) | extracted column | met |
-| function, pattern bit errors | 0 bits | 0 | 0 at tt and ff; ss, fs_cold and sf_hot killed | extracted column | not shown at three corners |
+| function, pattern bit errors | 0 bits | 0 | 0 at every corner (ss, fs_cold and sf_hot in separate runs) | extracted column | met |
 | access_time, CLK to valid Q | at most 5 ns | 2.18 ns | 3.59 ns (ss) | extracted column | met |
 | access_time_stretch | at most 3 ns (stretch) | 2.18 ns | 3.59 ns (ss) | extracted column | missed, gates nothing |
 | read_snm, 40 seeds a corner, 1.62 V | at least 120 mV | 338 mV | 263.7 mV (sf_hot) | bitcell schematic | met |
@@ -95,7 +97,7 @@ commit.
 | read_split (own), smallest split at SAE | at least 100 mV | 792 mV | 408 mV (ss) | extracted column | met |
 | read_bits (own), read bench bit errors | 0 bits | 0 | 0 at every corner | extracted column | met |
 | sense_offset (own), 40 seeds a corner | sigma at most 15 mV | 9.61 mV | 9.61 mV (tt) | sense amplifier schematic | met in separate runs (see below) |
-| write_pulse (own), macro's write word-line pulse | at least 1.5 ns at ss and fs_cold | 1.95 ns | ss and fs_cold killed | extracted column | not shown |
+| write_pulse (own), macro's write word-line pulse | at least 1.5 ns at ss and fs_cold | 1.95 ns | 2.38 ns (fs_cold), 2.90 ns (ss), in separate runs | extracted column | met |
 | power_bits (own), power bench bit errors | 0 bits | 0 | 0 (tt) | extracted column | met |
 | wake_ready (own), READY errors | 0 wake-ups | 0 | 0 at every corner | extracted column | met |
 | column_read (own), 40 seeds at ss | 0 bits | | 0 in 40 samples | extracted column | met |
