@@ -10,8 +10,9 @@ rperiphery VDD VDDP 1
 xsense_amp BL BLB SAE SLEEP Q_SA VDDP VDD 0 SA_OUT SA_OUTB sense_amp
 
 * bitline load
-* The column's 28 fF bitline (16 cells, precharge, write driver and wire) less
-* the amplifier's own isolation drain. Both lines float from the preset split,
+* The schematic column's 28 fF bitline (16 cells, precharge, write driver and
+* wire) less the amplifier's own isolation drain. It has not been checked
+* against the extracted column's bitline. Both lines float from the preset split,
 * so kickback through the isolation devices lands on a realistic load.
 cbl BL 0 27f
 cblb BLB 0 27f

@@ -1,6 +1,8 @@
 source [file join [file dirname [info script]] schgen.tcl]
 
 # Tap segments of the delay line: name and the weak length of each inverter pair
+# T2 has 0.3 um weak devices so that mismatch in the chain cannot pull SAE
+# onto the word line (one minimum pair let one sample in 40 fire 0.05 ns after WL).
 set segments {
     T1 {0.33}
     T2 {0.3}
