@@ -2,7 +2,6 @@
 .include harness.spice
 .include read_stimulus.spice
 .csparam t_stop=t_stop
-.csparam vdd_level={vdd}
 
 .control
 set num_threads=1
@@ -25,7 +24,9 @@ save v(xbogsel.xcore.xcolumn12.BL) v(xbogsel.xcore.xcolumn12.BLB)
 save v(xbogsel.xcore.xcolumn13.BL) v(xbogsel.xcore.xcolumn13.BLB)
 save v(xbogsel.xcore.xcolumn14.BL) v(xbogsel.xcore.xcolumn14.BLB)
 save v(xbogsel.xcore.xcolumn15.BL) v(xbogsel.xcore.xcolumn15.BLB)
-tran 50p $&t_stop
+* uic: start from the presets, not a DC solution; the four reset cycles
+* settle the periphery before the first read
+tran 50p $&t_stop uic
 
 set wr_singlescale
 set wr_vecnames
@@ -35,30 +36,8 @@ wrdata q_waves.txt v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) 
 
 wrdata split_waves.txt v(xbogsel.xcore.SAE) v(xbogsel.xcore.xcolumn0.BL) v(xbogsel.xcore.xcolumn0.BLB) v(xbogsel.xcore.xcolumn1.BL) v(xbogsel.xcore.xcolumn1.BLB) v(xbogsel.xcore.xcolumn2.BL) v(xbogsel.xcore.xcolumn2.BLB) v(xbogsel.xcore.xcolumn3.BL) v(xbogsel.xcore.xcolumn3.BLB) v(xbogsel.xcore.xcolumn4.BL) v(xbogsel.xcore.xcolumn4.BLB) v(xbogsel.xcore.xcolumn5.BL) v(xbogsel.xcore.xcolumn5.BLB) v(xbogsel.xcore.xcolumn6.BL) v(xbogsel.xcore.xcolumn6.BLB) v(xbogsel.xcore.xcolumn7.BL) v(xbogsel.xcore.xcolumn7.BLB) v(xbogsel.xcore.xcolumn8.BL) v(xbogsel.xcore.xcolumn8.BLB) v(xbogsel.xcore.xcolumn9.BL) v(xbogsel.xcore.xcolumn9.BLB) v(xbogsel.xcore.xcolumn10.BL) v(xbogsel.xcore.xcolumn10.BLB) v(xbogsel.xcore.xcolumn11.BL) v(xbogsel.xcore.xcolumn11.BLB) v(xbogsel.xcore.xcolumn12.BL) v(xbogsel.xcore.xcolumn12.BLB) v(xbogsel.xcore.xcolumn13.BL) v(xbogsel.xcore.xcolumn13.BLB) v(xbogsel.xcore.xcolumn14.BL) v(xbogsel.xcore.xcolumn14.BLB) v(xbogsel.xcore.xcolumn15.BL) v(xbogsel.xcore.xcolumn15.BLB)
 
-* read path of row 15 after row 0 (CLK at 55 ns), bit 0 rising
-let half = vdd_level / 2
-meas tran path_clk when v(CLK)=$&half rise=1 td=54n
-meas tran path_gclk when v(xbogsel.GCLK)=$&half rise=1 td=54n
-meas tran path_a_r when v(xbogsel.A_R3)=$&half rise=1 td=54n
-meas tran path_wl when v(xbogsel.xcore.WL15)=$&half rise=1 td=54n
-meas tran path_sae when v(xbogsel.xcore.SAE)=$&half rise=1 td=54n
-meas tran path_q_sa when v(xbogsel.Q_SA0)=$&half rise=1 td=54n
-meas tran path_q when v(Q0)=$&half rise=1 td=54n
-meas tran path_bl find v(xbogsel.xcore.xcolumn0.BL) at=path_sae
-meas tran path_blb find v(xbogsel.xcore.xcolumn0.BLB) at=path_sae
-let gclk_ns = (path_gclk - path_clk) * 1e9
-let a_r_ns = (path_a_r - path_clk) * 1e9
-let wl_ns = (path_wl - path_clk) * 1e9
-let sae_ns = (path_sae - path_clk) * 1e9
-let q_sa_ns = (path_q_sa - path_clk) * 1e9
-let q_ns = (path_q - path_clk) * 1e9
-let split_sae_mv = abs(path_bl - path_blb) * 1000
-echo "path_gclk_ns = $&gclk_ns"
-echo "path_a_r_ns = $&a_r_ns"
-echo "path_wl_ns = $&wl_ns"
-echo "path_sae_ns = $&sae_ns"
-echo "path_q_sa_ns = $&q_sa_ns"
-echo "path_q_ns = $&q_ns"
-echo "path_split_mv = $&split_sae_mv"
+* read path of row 15 after row 0 (CLK at 55 ns), bit 0 rising, for scripts/path.tcl
+wrdata path_waves.txt v(CLK) v(xbogsel.GCLK) v(xbogsel.A_R3) v(xbogsel.xcore.WL15) v(xbogsel.xcore.SAE)
++ v(xbogsel.Q_SA0) v(Q0) v(xbogsel.xcore.xcolumn0.BL) v(xbogsel.xcore.xcolumn0.BLB)
 .endc
 .end
