@@ -15,18 +15,18 @@ set wr_vecnames
 option numdgt=6
 
 * The word line falls at about 3.2 ns, so 4.5 ns leaves over a nanosecond for
-* the cells to settle. At tt a 10 ps step gave the same counts as 5 ps and a
-* flip time 2.5 ps later, at two thirds of the CPU time. scripts/write_cells.tcl
-* decides written and flipped.
+* the cells to settle. scripts/write_cells.tcl decides written and flipped,
+* and interpolates the flip time, which moved by 0.3 ps between a 10 ps and
+* a 50 ps step limit at fs_cold.
 
 * data 1, BLB driven
-tran 10p 4.5n
+tran 10p 4.5n 0 50p
 wrdata write_one.txt $cells
 
 * data 0, BL driven, every cell preset to Q = 1
 alterparam data=0
 reset
 save $cells
-tran 10p 4.5n
+tran 10p 4.5n 0 50p
 wrdata write_zero.txt $cells
 .endc

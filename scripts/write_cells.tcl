@@ -51,8 +51,20 @@ proc write_figures {path data start} {
     # Analog figures behind the counts, so that mismatch shows between samples
     set flip_time ""
     set least ""
+    set previous ""
     foreach row $rows {
-        if {$flip_time eq "" && [cell_split $row 0 $sign] > 0} { set flip_time [lindex $row 0] }
+        set split [cell_split $row 0 $sign]
+        if {$flip_time eq "" && $split > 0} {
+            set flip_time [lindex $row 0]
+
+            # zero crossing between the two samples
+            if {$previous ne ""} {
+                set t0 [lindex $previous 0]
+                set before [cell_split $previous 0 $sign]
+                set flip_time [expr {$t0 + (0.0 - $before) * ($flip_time - $t0) / ($split - $before)}]
+            }
+        }
+        set previous $row
         for {set cell 1} {$cell < 16} {incr cell} {
             set held [expr {-[cell_split $row $cell $sign]}]
             if {$least eq "" || $held < $least} { set least $held }

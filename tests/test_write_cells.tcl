@@ -1,9 +1,9 @@
 source [file join [file dirname [info script]] testing.tcl]
 
 # A write of data (1 or 0) at 1.62 V: cell 0 goes from the complement to the
-# data at written_at, the other cells hold the complement, and the cells in
+# data, its nodes crossing at written_at, the other cells hold the complement, and the cells in
 # lost take the data at 3 ns
-proc waves {path data written_at lost {start_right 0}} {
+proc waves {path data written_at lost {start_right 0} {level 0.81}} {
     set handle [open $path w]
     set names "time v(vdd)"
     for {set cell 0} {$cell < 16} {incr cell} { append names " v(xcolumn.q$cell) v(xcolumn.qb$cell)" }
@@ -14,6 +14,11 @@ proc waves {path data written_at lost {start_right 0}} {
         set t [expr {$step / 10.0}]
         set line [format "%.4e 1.62" [expr {$t * 1e-9}]]
         set q [expr {$t >= $written_at || $start_right ? $high : $low}]
+        # Q at written_at is level (data 1) or its complement (data 0), so
+        # with the default level the nodes cross at written_at
+        if {abs($t - $written_at) < 1e-6 && !$start_right} {
+            set q [expr {$data ? $level : 1.62 - $level}]
+        }
         append line [format " %.4e %.4e" $q [expr {1.62 - $q}]]
         for {set cell 1} {$cell < 16} {incr cell} {
             set q [expr {$cell in $lost && $t >= 3.0 ? $high : $low}]
@@ -118,6 +123,17 @@ test "a missing cell column fails" {
     write_file $folder/column.txt [regsub {v\(xcolumn.qb9\)} $text {v(xcolumn.x9)}]
     lassign [run_script scripts/write_cells.tcl 1.4 $folder/column.txt $folder/zero.txt] code output
     expect {$code != 0} "exit 0 without a column"
+}
+
+test "flip time between samples is interpolated" {
+    # data 1: split -0.81 V at 2.0 ns and +1.62 V at 2.1 ns, crossing at 2.0333
+    # data 0: split 0 at 2.0 ns
+    waves $folder/one_partial.txt 1 2.0 {} 0 0.405
+    lassign [run_script scripts/write_cells.tcl 1.0 $folder/one_partial.txt $folder/zero.txt] code output
+    expect {$code == 0} "exit $code: $output"
+    near $output flip_one_ns 2.0333
+    near $output flip_zero_ns 2.0
+    near $output flip_ns 2.0333
 }
 
 file delete -force $folder
