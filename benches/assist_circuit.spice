@@ -1,4 +1,5 @@
 * Tran-NBL write circuit shared by the assist and write benches
+.option klu
 .include ../spice/column.spice
 .include ../build/netlist/bitcell.spice
 .include ../build/netlist/precharge.spice

@@ -2,6 +2,7 @@
 .include ../spice/column.spice
 .include ../spice/bogsel.spice
 .include column_read_stimulus.spice
+.option klu
 .csparam t_stop=t_stop
 
 * The pins drive the core directly: CLK is GCLK, A and D are A_R and D_R,

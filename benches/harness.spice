@@ -1,4 +1,8 @@
 * Whole-macro harness: supply through 1 ohm, the macro, and one inverter on each output
+
+* KLU solves the macro about twice as fast as the default sparse solver, with
+* the same waveforms
+.option klu
 .include ../build/netlist/bogsel_ctrl.spice
 .include ../spice/column.spice
 .include ../spice/bogsel.spice

@@ -3,7 +3,8 @@
 .include leakage_stimulus.spice
 .csparam t_stop=t_stop
 
-* long idle steps; see wake.sp
+* Steps of up to 100 ns while VDDP decays. A tight truncation-error tolerance
+* keeps the decay smooth enough for the slope that decides when it has settled.
 .option trtol=1
 
 .control

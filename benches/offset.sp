@@ -1,5 +1,6 @@
 * Bogsel sense-amplifier offset: bitline split at which the decision turns
 .include ../build/netlist/sense_amp.spice
+.option klu
 .param split=0
 .param rsource=500
 

@@ -9,8 +9,9 @@ save i(vsupply) v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q
 + v(Q11) v(Q12) v(Q13) v(Q14) v(Q15)
 * uic: start from the presets, not a DC solution. The solve with every cell held
 * costs about 30 s of CPU a run; latches that are not preset come up in the
-* power-on reset.
-tran 50p $&t_stop uic
+* power-on reset. The step may grow to 0.1 ns between edges. At 0.5 ns the
+* solver stepped over accesses and reads returned the word before.
+tran 50p $&t_stop 0 0.1n uic
 
 set wr_singlescale
 set wr_vecnames

@@ -3,10 +3,7 @@
 .include wake_stimulus.spice
 .csparam t_stop=t_stop
 
-* The clock stops for microseconds, so the time step may grow to 10 ns. A tight
-* truncation-error tolerance keeps the solver from stepping over the timing
-* chain's set pulse on the first edge after a stop.
-.option trtol=1
+* The clock stops for microseconds, so the time step may grow to 50 ns
 
 .control
 set num_threads=1
@@ -15,7 +12,7 @@ save v(PD) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(
 * uic: start from the presets, not a DC solution. The solve with every cell held
 * costs about 30 s of CPU a run; latches that are not preset come up in the
 * power-on reset.
-tran 50p $&t_stop 0 10n uic
+tran 50p $&t_stop 0 50n uic
 
 set wr_singlescale
 set wr_vecnames

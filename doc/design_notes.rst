@@ -119,17 +119,48 @@ First access after a stopped clock lost
    stops, ngspice stepped over the timing chain's set pulse, which lasts about
    three inverter delays, on the first GCLK edge after a stop, so the chain
    never started. A run of the same cycles with a 50 ps maximum step read the
-   word correctly. The wake and leakage benches now run with ``trtol=1``,
+   word correctly. The wake and leakage benches then ran with ``trtol=1``,
    which keeps the long steps in idle time but resolves the set pulse. The
-   first write after power-on at ss was the same case.
+   first write after power-on at ss was the same case. The pattern bench
+   showed it again with a 0.5 ns step limit (below).
 
 Time step against CPU time
    The kit's MOSFETs make the macro about 20,000 equations. ngspice takes the
    maximum time step from the print step, so a 1 ns step on a 100 us
-   leakage run forced 100,000 steps. The long benches give an explicit
-   maximum step (10 ns in the wake bench, which halved its CPU time and left
-   every wake-up figure unchanged to 1 ps at all five corners), and KLU was four times slower than the default sparse solver
-   on the core read, so we keep the default.
+   leakage run forced 100,000 steps, and the 50 ps print step of the pattern
+   bench held it to 50 ps through every idle half-cycle. Runs of copies of
+   the CI decks on the drawn column, four to eight side by side, gave these
+   CPU seconds:
+
+   ============================================  ======  ===========================
+   Run                                           CPU s   Result
+   ============================================  ======  ===========================
+   pattern, sparse, 50 ps limit (CI deck)        1068    0 errors, 3.6456 ns at ss
+                                                 at tt
+   pattern ss, sparse, 0.5 ns limit              791     35 bit errors
+   pattern ss, KLU, 0.5 ns limit                 425     27 bit errors
+   pattern ss, sparse, 0.2 ns limit              816     0 errors, 3.8125 ns
+   pattern ss, KLU, 50 ps limit                  604     0 errors, 3.6456 ns
+   pattern ss, KLU, 0.1 ns limit                 450     0 errors, 3.6680 ns
+   wake tt, sparse, trtol 1, 10 ns (CI deck)     908     12.666 ns
+   wake tt, sparse, trtol 7, 10 ns               593     12.724 ns
+   wake tt, sparse, trtol 1, 50 ns               710     12.666 ns
+   wake tt, sparse, trtol 7, 50 ns               452     12.724 ns
+   wake tt, KLU, trtol 1, 10 ns                  489     12.666 ns
+   wake tt, KLU, trtol 7, 50 ns                  233     12.724 ns
+   wake ss, KLU, trtol 7, 50 ns                  204     14.184 ns (14.087 in CI)
+   core read ss sample, sparse                   35      0 errors, 2.7499 ns
+   core read ss sample, KLU                      20      0 errors, 2.7499 ns
+   ============================================  ======  ===========================
+
+   With a 0.5 ns limit some reads returned the word before, because the
+   solver stepped over an access. An earlier comparison had KLU four times
+   slower on the core read, when that bench still began with a DC solve. From
+   the start values (``uic``) KLU gives the same waveforms at about twice the
+   speed. The benches now use KLU, the pattern and power benches a 0.1 ns
+   limit, and the wake bench 50 ns with the default ``trtol``, which read
+   every wake-up at ss. About 14 s of each core-read sample is spent reading
+   the models with mismatch, before the first time step.
 
 Layout
 ------
