@@ -14,6 +14,20 @@ Boost delay too long
    most of a 1.5 ns write pulse. Two such inverters give 0.44 ns at tt and
    0.63 ns at ss, still after the driven bitline has reached ground.
 
+Boost after the cell has flipped
+   At fs_cold the selected cell flipped about 0.15 ns after WL0 rose, and
+   BOOST_B fell 0.27 to 0.35 ns after that, so the dip only deepened writes
+   that were already done and the assist bought no write margin. Taking
+   BOOST_B from WLEN through a single NAND2 (6/16 um) put it 0.07 ns before
+   WL0 and wrote 12 of 40 samples at 1.5 V with a 0.15 ns pulse on the
+   schematic, against 3 as built. On the extracted column the footers then
+   turned off 0.22 ns before the plates fell, while the cell was still
+   pulling its bitline up. The bitline floated to 0.1 V above ground, the
+   dip fell to 21.5 mV at fs_cold and the write got 25 ps slower. We kept the
+   boost delay as built. An earlier boost needs a write driver whose plate
+   follows its footer within a few tens of picoseconds, and the runs are in
+   Write margin of the Tran-NBL assist, section Earlier boost.
+
 WEN glitch during a read at fs_cold
    The WEN tap fired before WE_R had settled after its register (about 1.0 ns
    clock-to-Q there), so WEN reached 0.21 V during a read. Moving the WEN and
