@@ -61,6 +61,12 @@ The shortest WLEN pulse that writes every sample is 0.15 ns at 1.62 V and
 1.5 V and 0.15 ns the run without the boost wrote one sample more. So, as
 timed now, the assist buys no write margin at fs_cold.
 
+We ran both benches again at 1.5 V with 0.15 and 0.1 ns and at 1.62 V with
+0.1 ns, with the netlists of the boost delay as built and the same command
+line, and got the same counts. The slowest flips at 1.5 V and 0.15 ns were
+1.875 ns with the boost and 1.885 ns without it, among the samples that
+wrote.
+
 Where the boost arrives
 -----------------------
 
@@ -104,7 +110,7 @@ judges against 80 to 250 mV.
 ===================================  =============  ===========  ========  ==============
 Boost delay                          BOOST_B falls  PLATE falls  Q rises   Dip, extracted
 ===================================  =============  ===========  ========  ==============
-As built, two L=0.5 inverters        2.11 ns        not saved    1.83 ns   124.1 mV
+As built, two L=0.5 inverters        2.11 ns        2.24 ns      1.83 ns   124.1 mV
 Two L=0.15 inverters, then as built  1.87 ns        2.00 ns      1.83 ns   109.9 mV
 NAND2 and the two output inverters   1.77 ns        1.91 ns      1.84 ns   53.2 mV
 One NAND2 (6 um PMOS, 16 um NMOS)    1.64 ns        1.76 ns      1.82 ns   21.5 mV
