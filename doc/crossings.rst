@@ -82,30 +82,30 @@ write and leakage benches only through the column's wiring.
    * - read, t_access_ns (at most 5)
      - 3.24
      - 2.28
-     - not run
-     - not run
-     - not run
+     - 1.57
+     - 3.60
+     - 1.66
    * - read, split_mv at SAE (at least 100)
      - 572
      - 794
-     - not run
-     - not run
-     - not run
+     - 1081
+     - 817
+     - 923
    * - wake, t_wake_ns (at most 20)
      - 13.7
      - 17.6
-     - not run
-     - not run
-     - not run
+     - 12.1
+     - 14.2
+     - 17.0
    * - wake, READY errors
      - 0
      - 0
-     - not run
-     - not run
-     - not run
+     - 0
+     - 0
+     - 0
 
 Every figure that was measured meets its row. The 3 ns stretch access time is
-missed at ss_hot (3.24 ns), as it is at ss.
+missed at ss_hot (3.24 ns) and ss_passive_low (3.60 ns), as it is at ss.
 
 Misses and runs not made
 ------------------------
@@ -118,6 +118,7 @@ failure of the row, but the bench gives no leakage figure at these two
 crossings.
 
 The read and wake runs at ff_cold_high, ss_passive_low and ff_passive_high
-were not made. They were started beside a CI run, the machine ran short of
-memory (a whole-macro ngspice run takes about 2.5 GB), and the runs were
-stopped with nothing printed. They stay to be run.
+were made later than the others, with the benches' KLU solver and step
+limits of the final CI decks (the read from a DC solution, as at ss_hot and
+ff_low_hot). The first attempt was started beside a CI run, the machine ran
+short of memory, and those runs were stopped with nothing printed.

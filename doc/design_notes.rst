@@ -138,6 +138,19 @@ First access after a stopped clock lost
    first write after power-on at ss was the same case. The pattern bench
    showed it again with a 0.5 ns step limit (below).
 
+Least split taken from a stray sense enable
+   The read bench started from a DC solution with PD high. At ss that
+   solution left the periphery partly powered, and SAE rose once at 9.6 ns,
+   during the reset cycles, with the bitlines about 400 mV apart.
+   ``scripts/split.tcl`` takes every SAE edge, so read_split gave 408 mV at
+   ss, and the core read with mismatch was placed at ss as the corner of
+   least split. The reads proper split 817 mV at ss. The read bench now
+   starts from its presets (``uic``) like the other whole-macro benches, and
+   fs_cold (654 mV) is the corner of least split, where column_read now runs.
+   No read was in progress during the stray pulse and no bit was wrong. We
+   have not looked at whether a macro left in power-down at ss can pulse SAE
+   in the same way.
+
 Time step against CPU time
    The kit's MOSFETs make the macro about 20,000 equations. ngspice takes the
    maximum time step from the print step, so a 1 ns step on a 100 us

@@ -183,9 +183,17 @@ the extracted column with the rest of the macro on its schematics.
      - 2.678
      - 2.177
    * - smallest split at SAE (mV)
-     - 408
+     - 817
      - 653
      - 792
+
+The split at ss was first given as 408 mV. That figure came from a stray
+SAE pulse at 9.6 ns, during the reset cycles with PD high, in a run that
+started from a DC solution. The read bench now starts from its presets like
+the other whole-macro benches, and its ss run gave 817 mV (reads proper,
+``signoff sim signoff/bogsel.toml read --corner ss``, times within 5 ps of the
+table). So fs_cold, not ss, is the corner of least split, and the core read
+with mismatch runs there.
 
 The access time meets the 5 ns limit at every corner run, but the 3 ns
 stretch is missed at ss. The time from SAE to Q_SA grew from 0.47 ns on the

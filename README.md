@@ -160,30 +160,33 @@ last line is the verdict, and only `SIGNOFF PASS` means signed off.
 
 ## Run time
 
-The benches are well over the 150 CPU minutes that CI allows, and this stays
-on `signoff/pending` (`ci_budget`). The drawn column made every whole-macro
-run slower than the schematic by about a third. Single `signoff sim ...
---samples 0` runs on the first drawn column, each alone on a core, took these
-CPU seconds (user time of signoff and ngspice together):
+Single `signoff sim` runs of the CI decks at one corner, made six to eight
+side by side on the 8-core machine, took these CPU seconds (user and system
+time of signoff and ngspice together). The last column scales them to the
+runs that CI makes.
 
-| Bench | Corners or samples in CI | CPU s of one run | CPU minutes in CI, about |
+| Bench | Runs in CI | CPU s of one run | CPU minutes in CI, about |
 |---|---|---|---|
-| pattern (38 cycles at 100 MHz) | 5 corners | 1068 (tt) | 90 |
-| wake (four wake-ups, 23 us) | 5 corners | 908 (tt) | 75 |
-| power (50 MHz) | tt | 905 (tt) | 15 |
-| read | 5 corners | 330 to 500 | 35 |
-| leakage (100 us) | ff | 208 (ff) | 3.5 |
-| column_read | 40 samples at ss | 37 a sample | 25 |
-| write, data 1 and data 0 | 240 samples | 8.6 a sample (schematic column) | 35 |
-| offset | 40 samples at 5 corners | 1.8 a sample | 5.5 |
-| assist, snm | 5 corners, 200 snm samples | under 12 | 3 |
+| pattern (38 cycles at 100 MHz) | 5 corners | 468 (tt) | 39 |
+| write, data 1 and data 0 | 240 (40 samples at six corner and supply pairs) | 7.8 a sample (fs_cold) | 31 |
+| wake (four wake-ups, 23 us) | 5 corners | 247 (tt) | 21 |
+| read | 5 corners | 215 to 227 | 18 |
+| column_read | 40 samples at fs_cold | 22 a sample | 15 |
+| power (50 MHz) | tt | 351 (tt) | 6 |
+| offset | 40 samples at 5 corners | 1.6 a sample | 5.5 |
+| leakage (100 us) | ff | 138 (ff) | 2.5 |
+| assist, snm | 5 corners, 40 snm samples a corner | 14 and 21 (tt) | 3 |
+| faults (snm and assist again) | | | 3 |
 
-Every whole-macro deck starts from its presets with `uic` rather than a DC
-solve with 512 held nodes, which cost about 30 CPU seconds a run and made
-the core read 50 s a sample instead of 17 s. With 8 ngspice runs side by side
-a whole-macro run takes about 2.5 GB, so a CI machine needs about 21 GB free.
-`signoff run signoff/column.toml` takes under a minute: DRC, LVS, the column
-bench at five corners and the planted BLB via fault.
+That is about 144 CPU minutes, under the 150 that CI allows but with little
+room for the model bench. Every bench uses KLU, which gave the same waveforms as the
+default sparse solver at about twice the speed. The pattern and power
+benches limit the time step to 0.1 ns, the wake bench to 50 ns and the write
+bench to 50 ps (doc/design_notes.rst, "Time step against CPU time"). Every
+whole-macro deck starts from its presets with `uic`. With 8 ngspice runs
+side by side a whole-macro run takes about 2.5 GB, so a CI machine needs
+about 21 GB free. `signoff run signoff/column.toml` takes under a minute:
+DRC, LVS, the column bench at five corners and the planted BLB via fault.
 
 The tools come with the machine image: ngspice 45, xschem, Yosys, Icarus
 Verilog, Magic, KLayout and signoff. `.ci/run` installs Tcl and make from Debian where they
