@@ -60,32 +60,21 @@ holds its request until READY is high. CLK should be held low in power-down.
 ## Results
 
 The figures below come from the `signoff run signoff/bogsel.toml` step of one
-`.ci/run` in a clean clone of commit be62979 (started 18:18 UTC on
-2026-12-24), read from that run's bench logs. The column is drawn and
-extracted (capacitance only) and stands in every bench that uses the macro or
-its column. The decoder, timing chain, power gate and controller are
-schematics (the controller as the kit's standard-cell transistors), and the
-snm and offset benches simulate the bitcell and the sense amplifier
-schematics alone. That run was spoiled by the machine running out of memory
-while other simulations ran beside it: the pattern bench at ss, fs_cold and
-sf_hot was killed, so the run ended with a failure. Those three corners were run again on their
-own with `signoff sim signoff/bogsel.toml pattern --corner X --samples 0`,
-which gave 0 bit errors and write pulses of 2.90 ns (ss), 2.38 ns (fs_cold)
-and 1.74 ns (sf_hot). The offset bench failed at every sample in that run,
-because it did not include the sense amplifier's netlist once the drawn
-column had taken the leaf off the list. With that mended, separate `signoff
-sim signoff/bogsel.toml offset --corner X --samples 40` runs gave a sigma of
-9.26 (ss) to 9.61 mV (tt) at the five corners. The two circuit faults of
-`signoff/bogsel.toml` were caught in that run, and `signoff run
-signoff/column.toml` ended SIGNOFF PASS in a separate run on the final
-commit.
+`.ci/run` in a clean clone of commit 674968b (started 21:46 UTC on
+2026-12-24), read from that run's values.csv and bench logs. The column is
+drawn and extracted (capacitance only) and stands in every bench that uses
+the macro or its column. The decoder, timing chain, power gate and controller
+are schematics (the controller as the kit's standard-cell transistors), and
+the snm and offset benches simulate the bitcell and the sense amplifier
+schematics alone. The two circuit faults were caught in that run, and
+`signoff run signoff/column.toml` ended SIGNOFF PASS in it.
 
 | Row | Limit | tt | Worst over its corners | Netlist | Status |
 |---|---|---|---|---|---|
 | function_typical, pattern bit errors | 0 bits | 0 | 0 (tt) | extracted column | met |
-| function, pattern bit errors | 0 bits | 0 | 0 at every corner (ss, fs_cold and sf_hot in separate runs) | extracted column | met |
-| access_time, CLK to valid Q | at most 5 ns | 2.18 ns | 3.59 ns (ss) | extracted column | met |
-| access_time_stretch | at most 3 ns (stretch) | 2.18 ns | 3.59 ns (ss) | extracted column | missed, gates nothing |
+| function, pattern bit errors | 0 bits | 0 | 0 at every corner | extracted column | met |
+| access_time, CLK to valid Q | at most 5 ns | 2.18 ns | 3.60 ns (ss) | extracted column | met |
+| access_time_stretch | at most 3 ns (stretch) | 2.18 ns | 3.60 ns (ss) | extracted column | missed, gates nothing |
 | read_snm, 40 seeds a corner, 1.62 V | at least 120 mV | 338 mV | 263.7 mV (sf_hot) | bitcell schematic | met |
 | nbl_dip, worse of BL and BLB | 80 to 250 mV | 172.0 mV | 124.1 (fs_cold) to 224.5 mV (sf_hot) | extracted column | met |
 | assisted_write, 40 seeds at ss and fs_cold | every sample written | | 80 of 80 written | extracted column | met |
@@ -93,14 +82,14 @@ commit.
 | assisted_write_1v5, 40 seeds at 1.5 V | every sample written (stretch) | | 80 of 80 written | extracted column | met |
 | wake_up, PD falling to first correct read | at most 20 ns | 12.7 ns | 17.0 ns (ff) | extracted column | met |
 | pd_leakage, ff, 1.98 V, 85 C | at most 5 uA | | 1.56 uA (ff) | extracted column | met |
-| average_power, 50 MHz, tt | at most 500 uW | 412.7 uW | 412.7 uW | extracted column | met |
-| read_split (own), smallest split at SAE | at least 100 mV | 792 mV | 408 mV (ss) | extracted column | met |
+| average_power, 50 MHz, tt | at most 500 uW | 414.4 uW | 414.4 uW | extracted column | met |
+| read_split (own), smallest split at SAE | at least 100 mV | 792 mV | 654 mV (fs_cold) | extracted column | met |
 | read_bits (own), read bench bit errors | 0 bits | 0 | 0 at every corner | extracted column | met |
-| sense_offset (own), 40 seeds a corner | sigma at most 15 mV | 9.61 mV | 9.61 mV (tt) | sense amplifier schematic | met in separate runs (see below) |
-| write_pulse (own), macro's write word-line pulse | at least 1.5 ns at ss and fs_cold | 1.95 ns | 2.38 ns (fs_cold), 2.90 ns (ss), in separate runs | extracted column | met |
+| sense_offset (own), 40 seeds a corner | sigma at most 15 mV | 9.61 mV | 9.61 mV (tt) | sense amplifier schematic | met |
+| write_pulse (own), macro's write word-line pulse | at least 1.5 ns at ss and fs_cold | 1.97 ns | 2.39 ns (fs_cold) | extracted column | met |
 | power_bits (own), power bench bit errors | 0 bits | 0 | 0 (tt) | extracted column | met |
 | wake_ready (own), READY errors | 0 wake-ups | 0 | 0 at every corner | extracted column | met |
-| column_read (own), 40 seeds at ss | 0 bits | | 0 in 40 samples | extracted column | met |
+| column_read (own), 40 seeds at fs_cold | 0 bits | | 0 in 40 samples | extracted column | met |
 | model_access | at most 15% | | | | pending: model not built |
 | logic_bench, logic_reset | 0 | | | | pending: logic bench not built |
 | flow_setup, flow_hold, flow_violations | slack at least 0, 0 violations | | | | pending: flow not built |
@@ -178,8 +167,9 @@ runs that CI makes.
 | assist, snm | 5 corners, 40 snm samples a corner | 14 and 21 (tt) | 3 |
 | faults (snm and assist again) | | | 3 |
 
-That is about 144 CPU minutes, under the 150 that CI allows but with little
-room for the model bench. Every bench uses KLU, which gave the same waveforms as the
+That is about 144 CPU minutes. The whole `.ci/run` of commit 674968b, with
+the build, the script tests and both sign-off runs, took 7794 s of user and
+317 s of system CPU time (135 CPU minutes) and 1054 s on the 8-core machine. Every bench uses KLU, which gave the same waveforms as the
 default sparse solver at about twice the speed. The pattern and power
 benches limit the time step to 0.1 ns, the wake bench to 50 ns and the write
 bench to 50 ps (doc/design_notes.rst, "Time step against CPU time"). Every
