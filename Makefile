@@ -47,8 +47,9 @@ build/netlist/column_lvs.spice: spice/column.spice $(COLUMN_LEAVES:%=build/netli
 	  for cell in $(COLUMN_LEAVES); do grep -v '^\*\*\|^\.end$$' build/netlist/$$cell.spice; done; \
 	  grep -v '^\.end$$' spice/column.spice; echo ".end"; } >$@
 
-# Layout picture
+# Layout picture, and the datasheet's curves from the last `make signoff`
 plots: doc/column_layout.png
+	tclsh scripts/plots.tcl build/signoff/bogsel/spec doc
 
 doc/column_layout.png: build/layout/column.gds scripts/column_png.py
 	$(PYTHON_EXE) scripts/column_png.py $< $@

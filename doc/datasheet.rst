@@ -1,0 +1,181 @@
+Bogsel datasheet
+================
+
+Bogsel is a 256-bit (16 words by 16 bits) single-port 6T SRAM hard macro for
+the always-on domain of a SKY130 microcontroller. The array sits on VDD and
+keeps its data through power-down, while the decoder, timing chain,
+precharge, write drivers and sense amplifiers sit on VDDP, a rail behind a
+PMOS header that is off in power-down. Writes are helped by a transient
+negative bitline (Tran-NBL): once the write driver has pulled a bitline to
+ground, a MIM capacitor on the driver's common source is kicked low and takes
+the bitline 80 to 250 mV below ground for the rest of the word-line pulse.
+
+The macro runs from 1.62 to 1.98 V over -40 to 85 C on the kit's 1.8 V
+devices, with no trim. One word is one row, so there is no column
+multiplexer and a write never half-selects a cell.
+
+Pins
+----
+
+========  =========  ===========================================================
+Pin       Direction  Function
+========  =========  ===========================================================
+CLK       in         rising edge starts an access, up to 100 MHz
+CE        in         access enable, sampled at CLK rising
+WE        in         1 writes, 0 reads, sampled with CE
+A[3:0]    in         word address, sampled with CE
+D[15:0]   in         write data, sampled with CE and WE
+PD        in         power-down request, sampled at CLK rising; held high for
+                     two CLK edges at power-on it is also the reset
+Q[15:0]   out        read data, valid t_access after CLK and held until the next
+                     read; 0 while asleep and after wake-up until the first read
+READY     out        high while the macro is awake and can serve a request
+VDD, VSS  supply     1.62 to 1.98 V
+========  =========  ===========================================================
+
+Operation
+---------
+
+An access starts on a CLK rising edge that finds CE high, PD low and the
+macro awake. The controller decides while CLK is low and opens its clock gate
+for that edge only, so idle edges reach neither the input registers nor the
+timing chain, whatever A, D and WE do. For a read, Q changes t_access after
+the edge and then holds until the next read. A write leaves Q unchanged.
+
+::
+
+   edge           1 (write a)     2 (read a)      3 (idle)
+                  ______          ______          ______
+   CLK      _____|      |________|      |________|      |______
+   CE       ===X== 1 =====X======== 1 =====X======== 0 ========
+   WE       ===X== 1 =====X======== 0 =====X======== x ========
+   A        ===X== a =====X======== a =====X======== x ========
+   D        ===X== d =====X=================== x ==============
+   Q        =========== old =================X======= d =======
+                                  |<-------->|
+                                   t_access
+
+Inputs must be set up before the CLK rising edge and held briefly after it,
+as for the input registers (sky130_fd_sc_hd flip-flops behind the clock gate).
+The read and write word-line pulses, the sense enable and the boost are timed
+inside the macro from GCLK, so the cycle only needs to be long enough for the
+access and the precharge (10 ns is used throughout, 100 MHz).
+
+Power-down
+~~~~~~~~~~
+
+PD sampled high at a CLK edge puts the macro to sleep: READY falls, the word
+lines and sense amplifiers are clamped, Q is isolated to 0 and the header
+turns off, so VDDP decays. The array keeps its data on VDD. CLK should be
+held low in power-down. When PD is sampled low again the header turns on,
+the rail-good detector reports VDDP, and the first edge after it has been
+sampled ends the sleep and raises READY. A request presented at that edge is
+served, so a user holds the request until READY is high. The wake-up time
+below is from PD falling to the first correct read.
+
+Corners
+-------
+
+=========  =======  ======  =======  ===========================
+Corner     Process  Supply  Temp.    Resistors and MIM capacitor
+=========  =======  ======  =======  ===========================
+tt         tt       1.80 V  27 C     typical
+ss         ss       1.62 V  -40 C    high
+ff         ff       1.98 V  85 C     low
+fs_cold    fs       1.62 V  -40 C    low
+sf_hot     sf       1.98 V  85 C     high
+=========  =======  ======  =======  ===========================
+
+In this kit's sections, sf is fast NMOS with slow PMOS and fs the reverse.
+Mismatch runs use 40 fixed seeds. The crossings of the ranges that these
+corners leave out (slow and hot, fast at low supply, fast and cold at high
+supply, and passives against transistors) were run once outside CI and are
+in ``doc/crossings.rst``.
+
+Characteristics
+---------------
+
+Every figure below comes from the ``signoff run signoff/bogsel.toml`` step of
+one ``.ci/run`` in a clean clone of commit 674968b, from its values.csv and
+bench logs. "Extracted column" means the drawn column, extracted with
+capacitance only, with the decoder, timing chain, power gate and controller
+(as the kit's standard-cell transistors) on their schematics.
+
+======================================  ====================  ==========  ===========================  ====================
+Row                                     Limit                 tt          Worst                        Source
+======================================  ====================  ==========  ===========================  ====================
+Pattern, 16 words written and read      0 bit errors          0           0 at every corner            extracted column
+Access time, CLK to valid Q             at most 5 ns          2.18 ns     3.60 ns (ss)                 extracted column
+Access time, stretch                    at most 3 ns          2.18 ns     3.60 ns (ss), missed         extracted column
+Read SNM at 1.62 V, 40 seeds a corner   at least 120 mV       338 mV      263.7 mV (sf_hot)            bitcell schematic
+Tran-NBL dip of the driven bitline      80 to 250 mV          172.0 mV    124.1 (fs_cold) to 224.5 mV  extracted column
+                                                                          (sf_hot)
+Assisted write, 1.5 ns pulse, 40 seeds  every sample written              80 of 80 (ss, fs_cold)       extracted column
+Write disturb, 40 seeds                 0 cells flipped                   0 in 80 (ff, sf_hot)         extracted column
+Assisted write at 1.5 V (stretch)       every sample written              80 of 80 (ss, fs_cold)       extracted column
+Wake-up, PD falling to first read       at most 20 ns         12.7 ns     17.0 ns (ff)                 extracted column
+Power-down leakage, 1.98 V, 85 C        at most 5 uA                      1.56 uA (ff)                 extracted column
+Average power, 50 MHz, reads and        at most 500 uW        414.4 uW    414.4 uW (tt)                extracted column
+writes alternating
+Bitline split at SAE                    at least 100 mV       792 mV      654 mV (fs_cold)             extracted column
+Sense-amplifier offset, 40 seeds        sigma at most 15 mV   9.61 mV     9.61 mV (tt)                 sense amplifier
+                                                                                                       schematic
+Write word-line pulse                   at least 1.5 ns       1.97 ns     2.39 ns (fs_cold)            extracted column
+Core read, 40 seeds at fs_cold          0 bit errors                      0 in 40                      extracted column
+Model access time against transistors   within 15 %                                                    not yet run
+======================================  ====================  ==========  ===========================  ====================
+
+Curves
+------
+
+A read of row 15 after row 0 at ss, from the read bench's run at ss:
+
+.. image:: read_ss.png
+
+The driven bitline in a write at fs_cold and sf_hot, the shallowest and the
+deepest dip, from the assist bench's runs:
+
+.. image:: nbl_dip.png
+
+A wake-up at ff after 20 us of power-down with CLK stopped, where VDDP has
+collapsed to 0.12 V, from the wake bench's run at ff:
+
+.. image:: wake_ff.png
+
+The read butterfly of mismatch sample 1 at tt and 1.62 V, from the snm bench:
+
+.. image:: butterfly_tt.png
+
+The drawn column (17.9 um by 83.7 um), from ``layout/column.tcl``:
+
+.. image:: column_layout.png
+
+``make plots`` draws the first four from the run folders of the last
+``make signoff`` (``scripts/plots.tcl``, gnuplot) and the layout with KLayout.
+
+Over-stress
+-----------
+
+At 1.98 V with a 250 mV dip, the selected access device and the write driver
+see up to 2.23 V, about 0.25 V over the nominal 1.98 V, for about 1 ns in
+each write. This is inherent to a negative bitline in the specified window.
+The dip is kept near the middle of the window (224.5 mV at sf_hot), and the
+effect on device lifetime has not been characterized.
+
+Not characterized
+-----------------
+
+- Input setup and hold times at the pins, and the shortest CLK period. All
+  benches use a 10 ns cycle.
+- Noise: ngspice's devices are silent in transient, and no noise analysis
+  of the sense amplifier has been run beyond the offset bench.
+- The decoder, timing chain, power gate and controller are simulated from
+  their schematics and the kit's standard-cell netlists, which carry no
+  junction areas, so they simulate somewhat fast. Only the column is drawn
+  and extracted, with capacitance only.
+- Write margin of the Tran-NBL assist: as timed now, the boost arrives after
+  the cell has flipped, so it buys no margin at fs_cold
+  (``doc/assist_margin.rst``).
+- Leakage at the slow and cold crossings, where VDDP has not settled after
+  100 us of power-down (``doc/crossings.rst``), and at tt for the same reason.
+- Retention below 1.62 V.
