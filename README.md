@@ -119,6 +119,13 @@ there is 124.1 mV at fs_cold and 224.5 mV at sf_hot.
 
 ## Building and testing
 
+Two commands, from the repository's root, with the kit under `$PDK_ROOT`:
+
+```
+make          # build everything and run the main job, the pattern bench at tt
+make test     # build, run the script tests and sign off every configuration
+```
+
 `make` netlists the leaf schematics, synthesizes the controller, types out the
 generated netlists and stimuli, draws the column (`make layout`), and runs the
 pattern bench at tt. `make plots` redraws `doc/column_layout.png`. `make test`
