@@ -15,7 +15,7 @@ VECTORS    := $(wildcard benches/*.vec)
 STIMULI    := $(VECTORS:.vec=_stimulus.spice)
 GENERATED  := spice/bogsel.spice $(STIMULI)
 
-.PHONY: all netlists generated schematics synth layout plots pattern unit signoff test clean crossings assist-margin
+.PHONY: all netlists generated schematics synth layout plots pattern unit signoff test clean crossings assist-margin flow
 
 all: netlists synth generated layout pattern
 
@@ -47,11 +47,23 @@ build/netlist/column_lvs.spice: spice/column.spice $(COLUMN_LEAVES:%=build/netli
 	  for cell in $(COLUMN_LEAVES); do grep -v '^\*\*\|^\.end$$' build/netlist/$$cell.spice; done; \
 	  grep -v '^\.end$$' spice/column.spice; echo ".end"; } >$@
 
-# Layout picture
-plots: doc/column_layout.png
+# Controller through the stock OpenROAD flow (also the flow bench)
+FLOW_GDS := build/flow/results/sky130hd/bogsel_ctrl/base/6_final.gds
+
+flow:
+	tclsh scripts/flow.tcl
+
+$(FLOW_GDS): rtl/bogsel_ctrl.sv $(wildcard flow/*) scripts/flow.tcl
+	tclsh scripts/flow.tcl
+
+# Layout pictures
+plots: doc/column_layout.png doc/ctrl_layout.png
 
 doc/column_layout.png: build/layout/column.gds scripts/column_png.py
 	$(PYTHON_EXE) scripts/column_png.py $< $@
+
+doc/ctrl_layout.png: $(FLOW_GDS) scripts/ctrl_png.py
+	$(PYTHON_EXE) scripts/ctrl_png.py $< $@
 
 # Committed generated netlists and stimuli
 generated: $(GENERATED)
