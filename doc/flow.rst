@@ -105,6 +105,11 @@ the clock gate's enable at the slow corner. At the fast corner the worst is
 the recovery of the synchroniser's clear from PD. The worst hold path is
 SLEEP's own feedback at the fast corner. Detailed routing ends clean after its second iteration.
 
+We also ran the flow once on a copy of the RTL with an asynchronous reset from
+PD on A_R, D_R and WE_R (21 ``dfrtp_1``), with the same settings. It gave
+3.026 ns of setup slack, 0.335 ns of hold slack and no violations, in 105 s
+of CPU time.
+
 .. image:: ctrl_layout.png
 
 ``make doc/ctrl_layout.png`` redraws the picture with KLayout from the
