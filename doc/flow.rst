@@ -103,7 +103,8 @@ CPU time                             76 to 83 s
 The worst setup path is the half-cycle path from the VDDP_OK synchroniser to
 the clock gate's enable at the slow corner. At the fast corner the worst is
 the recovery of the synchroniser's clear from PD. The worst hold path is
-SLEEP's own feedback at the fast corner. Detailed routing ends clean after its second iteration.
+SLEEP's own feedback at the fast corner. Detailed routing ends clean after
+its second iteration.
 
 We also ran the flow once on a copy of the RTL with an asynchronous reset from
 PD on A_R, D_R and WE_R (21 ``dfrtp_1``), with the same settings. It gave
