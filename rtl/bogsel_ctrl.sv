@@ -3,7 +3,9 @@
 // held in a dlclkp clock gate, so idle edges reach neither the input registers
 // nor the timing chain. PD sampled high puts the macro to sleep and turns the
 // header off, and the first edge that finds PD low and VDDP_OK sampled high on
-// the previous falling edge wakes it.
+// the previous falling edge wakes it. The input registers are cleared while the
+// macro sleeps with the rail not yet good, so no output is unknown after the
+// power-down reset.
 
 module bogsel_ctrl (
     input  logic        CLK,
@@ -25,6 +27,7 @@ module bogsel_ctrl (
 );
 
     logic vddp_ok_s;
+    logic awake;
     logic enable;
 
     // VDDP_OK is asynchronous, so it gets half a cycle to resolve here and
@@ -44,7 +47,8 @@ module bogsel_ctrl (
     assign HDR_B = SLEEP & PD;
 
     // Clock gate
-    assign enable = CE & ~PD & (~SLEEP | vddp_ok_s);
+    assign awake  = ~SLEEP | vddp_ok_s;
+    assign enable = CE & ~PD & awake;
 
     sky130_fd_sc_hd__dlclkp_1 clock_gate (
         .CLK  (CLK),
@@ -53,11 +57,20 @@ module bogsel_ctrl (
     );
 
     // Input registers, loaded on accepted edges only
-    always_ff @(posedge GCLK) begin
-        A_R  <= A;
-        D_R  <= D;
-        WE_R <= WE;
-    end
+    //
+    // Their reset is released on the CLK falling edge that samples VDDP_OK
+    // high, half a cycle before the first access of a wake. A reset released
+    // by SLEEP itself would still hold them at that edge.
+    always_ff @(posedge GCLK or negedge awake)
+        if (!awake) begin
+            A_R  <= '0;
+            D_R  <= '0;
+            WE_R <= 1'b0;
+        end else begin
+            A_R  <= A;
+            D_R  <= D;
+            WE_R <= WE;
+        end
 
     // Output isolation
     for (genvar i = 0; i < 16; i++) begin : isolation
