@@ -15,7 +15,7 @@ VECTORS    := $(wildcard benches/*.vec)
 STIMULI    := $(VECTORS:.vec=_stimulus.spice)
 GENERATED  := spice/bogsel.spice $(STIMULI)
 
-.PHONY: all netlists generated schematics synth layout plots pattern unit signoff test clean crossings assist-margin
+.PHONY: all netlists generated schematics synth layout plots pattern logic unit signoff test clean crossings assist-margin
 
 all: netlists synth generated layout pattern
 
@@ -70,6 +70,10 @@ schematics:
 # Typical pattern run
 pattern: netlists synth generated
 	signoff sim $(firstword $(CONFIGS)) pattern --corner tt
+
+# Controller logic bench in Icarus, figures in build/logic
+logic:
+	tclsh scripts/logic.tcl
 
 # Own tests of our scripts
 unit:

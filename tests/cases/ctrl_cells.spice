@@ -1,4 +1,4 @@
-* Port orders of three sky130_fd_sc_hd cells as the kit declares them, bodies left out
+* Port orders of four sky130_fd_sc_hd cells as the kit declares them, bodies left out
 
 .subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
 .ends
@@ -9,3 +9,6 @@
 
 .SUBCKT sky130_fd_sc_hd__dfxtp_1 CLK D VGND VNB VPB VPWR Q w=1
 .ENDS
+
+.subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q
+.ends

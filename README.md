@@ -166,6 +166,7 @@ runs that CI makes.
 | leakage (100 us) | ff | 138 (ff) | 2.5 |
 | assist, snm | 5 corners, 40 snm samples a corner | 14 and 21 (tt) | 3 |
 | faults (snm and assist again) | | | 3 |
+| logic (Icarus, two runs of the controller bench) | once, no corners | 3 | 0.1 with its fault |
 
 That is about 144 CPU minutes. The whole `.ci/run` of commit 674968b, with
 the build, the script tests and both sign-off runs, took 7794 s of user and
