@@ -81,6 +81,21 @@ Liberty (n40C, 1.60 V) is at most 1.5 ns over its whole slew range, well
 inside the 5 ns half cycle at 100 MHz. ``awake`` stays high while the macro is awake, whatever
 VDDP_OK does, so the reset never acts on a running access.
 
+On transistors
+--------------
+
+After the reset was added, the resynthesised netlist ran in three whole-macro
+benches, each a single ``signoff sim`` run that printed its rows as met on
+the schematic:
+
+=========================  ======  ====================================================
+Bench                      Corner  Result
+=========================  ======  ====================================================
+pattern                    tt      0 bit errors, write word line 1.968 ns, t_access 2.249 ns
+wake                       ss      0 wake errors, 0 READY errors, t_wake 14.27 ns
+read                       ss      0 bit errors, t_access 3.591 ns, A_R 1.220 ns after CLK
+=========================  ======  ====================================================
+
 Logic bench
 -----------
 
