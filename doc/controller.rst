@@ -85,16 +85,17 @@ On transistors
 --------------
 
 After the reset was added, the resynthesised netlist ran in three whole-macro
-benches, each a single ``signoff sim`` run that printed its rows as met on
-the schematic:
+benches, each a single ``signoff sim`` run. Every row they judge was printed
+as met on the schematic, except the 3 ns stretch access time at ss, which was
+missed as before:
 
-=========================  ======  ====================================================
+=========================  ======  ==========================================================
 Bench                      Corner  Result
-=========================  ======  ====================================================
+=========================  ======  ==========================================================
 pattern                    tt      0 bit errors, write word line 1.968 ns, t_access 2.249 ns
 wake                       ss      0 wake errors, 0 READY errors, t_wake 14.27 ns
 read                       ss      0 bit errors, t_access 3.591 ns, A_R 1.220 ns after CLK
-=========================  ======  ====================================================
+=========================  ======  ==========================================================
 
 Logic bench
 -----------
