@@ -11,22 +11,22 @@ whole-macro benches simulate that netlist as the kit's transistors.
 Signals
 -------
 
-======================  =========  ==========================================================
-Signal                  Kind       Function
-======================  =========  ==========================================================
-``vddp_ok_s``           dfrtn      VDDP_OK taken on CLK falling, cleared while HDR_B is high
-``SLEEP``               dfxtp      set by PD at CLK rising, cleared at the first rising edge
-                                   that finds PD low and ``vddp_ok_s`` high
-``awake``               gate       ``~SLEEP | vddp_ok_s``, the access condition and the
-                                   active-low reset of the input registers
-``enable``              gate       ``CE & ~PD & awake``, latched by the clock gate while CLK is low
-``GCLK``                dlclkp     CLK passed on accepted edges only
-``A_R``, ``D_R``,       dfrtp      request loaded on GCLK, cleared while ``awake`` is low
+======================  ===========  ==============================================================
+Signal                  Kind         Function
+======================  ===========  ==============================================================
+``vddp_ok_s``           dfrtn        VDDP_OK taken on CLK falling, cleared while HDR_B is high
+``SLEEP``               dfxtp        set by PD at CLK rising, cleared at the first rising edge
+                                     that finds PD low and ``vddp_ok_s`` high
+``awake``               gate         ``~SLEEP | vddp_ok_s``, the access condition and the
+                                     active-low reset of the input registers
+``enable``              gate         ``CE & ~PD & awake``, latched by the clock gate while CLK is low
+``GCLK``                dlclkp       CLK passed on accepted edges only
+``A_R``, ``D_R``,       dfrtp        request loaded on GCLK, cleared while ``awake`` is low
 ``WE_R``
-``HDR_B``               gate       ``SLEEP & PD``, high turns the VDDP header off
-``READY``               gate       ``~SLEEP``
-``Q``                   inputiso0p Q_SA forced to 0 while SLEEP is high
-======================  =========  ==========================================================
+``HDR_B``               gate         ``SLEEP & PD``, high turns the VDDP header off
+``READY``               gate         ``~SLEEP``
+``Q``                   inputiso0p   Q_SA forced to 0 while SLEEP is high
+======================  ===========  ==============================================================
 
 The synthesised netlist has 46 cells (741 um2 at tt): 21 dfrtp_1, one dfrtn_1,
 one dfxtp_1, the dlclkp_1 clock gate, 16 lpflow_inputiso0p_1 and six small
