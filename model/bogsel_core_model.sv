@@ -108,7 +108,7 @@ module bogsel_core_model #(
             if (write) begin
                 #(T_WL_NS + T_FLIP_NS);
                 dip_mv = NBL_DIP_MV * vddp / VDD;
-                if (T_WL_WRITE_NS >= T_FLIP_NS && !$isunknown({row, data}))
+                if (T_WL_WRITE_NS >= T_FLIP_NS && !($isunknown(row) || $isunknown(data)))
                     cells[row] = data;
                 else if (!$isunknown(row))
                     cells[row] = 'x;

@@ -180,6 +180,7 @@ runs that CI makes.
 | assist, snm | 5 corners, 40 snm samples a corner | 14 and 21 (tt) | 3 |
 | faults (snm and assist again) | | | 3 |
 | flow (stock OpenROAD flow on the controller, one thread) | once | 76 to 83 | 1.4 |
+| logic (Icarus, two runs of the controller bench) | once, no corners | 3 | 0.1 with its fault |
 
 That is about 145 CPU minutes with the flow, whose CPU time comes from two
 runs of `tclsh scripts/flow.tcl` and one `signoff sim` run of the flow bench,
