@@ -11,7 +11,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 LEAVES     := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(LEAVES:%=build/netlist/%.spice)
 CTRL_SPICE := build/netlist/bogsel_ctrl.spice
-VECTORS    := $(wildcard benches/*.vec)
+VECTORS    := $(wildcard benches/*.vec benches/model/*.vec)
 STIMULI    := $(VECTORS:.vec=_stimulus.spice)
 GENERATED  := spice/bogsel.spice $(STIMULI)
 

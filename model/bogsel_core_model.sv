@@ -7,30 +7,32 @@
 
 `timescale 1ns / 1ps
 
+// Defaults are the tt figures of the model bench (signoff sim
+// signoff/bogsel.toml model --corner tt, model_params.txt of its run).
 module bogsel_core_model #(
     // supply and rail
-    parameter real VDD          = 1.80,   // V
-    parameter real VDDP_OK_V    = 1.40,   // rail-good detector threshold, V
-    parameter real TAU_ON_NS    = 2.5,    // header on: VDDP rise time constant
-    parameter real TAU_OFF_US   = 5.0,    // header off: VDDP decay time constant
-    parameter real VDDP_FLOOR_V = 0.10,   // VDDP after a long power-down
-    parameter real T_DETECT_NS  = 0.8,    // detector delay once VDDP crosses its threshold
+    parameter real VDD          = 1.80,    // V
+    parameter real VDDP_OK_V    = 1.7986,  // rail-good threshold for the rise below, V
+    parameter real TAU_ON_NS    = 0.2034,  // header on: VDDP rise time constant
+    parameter real TAU_OFF_US   = 311.2,   // header off: VDDP decay time constant
+    parameter real T_DETECT_NS  = 0.3253,  // detector delay once VDDP crosses its threshold
 
     // read, from GCLK rising
-    parameter real T_WL_NS      = 0.78,   // word line at half supply
-    parameter real T_SAE_NS     = 1.02,   // sense enable at half supply
-    parameter real T_Q_SA_NS    = 0.69,   // SAE to Q_SA
-    parameter real I_CELL_UA    = 30.0,   // read current of the selected cell
-    parameter real C_BL_FF      = 16.0,   // bitline, extracted
-    parameter real SPLIT_MIN_MV = 60.0,   // six sigma of sense-amplifier offset
+    parameter real T_WL_NS      = 0.7871,  // word line at half supply
+    parameter real T_SAE_NS     = 1.0264,  // sense enable at half supply
+    parameter real T_Q_SA_NS    = 0.6803,  // SAE to Q_SA, slower edge
+    parameter real I_CELL_UA    = 94.58,   // read current of the selected cell
+    parameter real C_BL_FF      = 27.6,    // bitline, extracted, full swing
+    parameter real SPLIT_MIN_MV = 60.0,    // six sigma of sense-amplifier offset
 
-    // write
-    parameter real T_WL_WRITE_NS = 1.97,  // write word-line pulse
-    parameter real T_FLIP_NS     = 0.15,  // word line high until the cell trips
-    parameter real NBL_DIP_MV    = 172.0, // Tran-NBL dip of the driven bitline
+    // write, from GCLK rising
+    parameter real T_WL_WRITE_START_NS = 1.3508,  // write word line at half supply
+    parameter real T_WL_WRITE_NS = 1.949,  // write word-line pulse
+    parameter real T_FLIP_NS     = 0.0992, // word line high until the cell trips
+    parameter real NBL_DIP_MV    = 172.03, // Tran-NBL dip of the driven bitline
 
     // an access needs VDDP up from GCLK rising to here
-    parameter real T_ACCESS_END_NS = 4.0
+    parameter real T_ACCESS_END_NS = 3.2997
 ) (
     input  logic        GCLK,
     input  logic [3:0]  A_R,
@@ -63,12 +65,12 @@ module bogsel_core_model #(
         fault_rail = 1'b0;
     end
 
-    // VDDP: first-order rise through the header, slow decay without it
+    // VDDP: first-order rise through the header, decay to ground without it
     always #(STEP_NS) begin
         if (!HDR_B)
             vddp = vddp + (VDD - vddp) * (1.0 - $exp(-STEP_NS / TAU_ON_NS));
         else
-            vddp = VDDP_FLOOR_V + (vddp - VDDP_FLOOR_V) * $exp(-STEP_NS / (1000.0 * TAU_OFF_US));
+            vddp = vddp * $exp(-STEP_NS / (1000.0 * TAU_OFF_US));
     end
 
     // rail-good detector
@@ -106,7 +108,7 @@ module bogsel_core_model #(
                 if (vddp < VDDP_OK_V || SLEEP) fault_rail = 1'b1;
             end
             if (write) begin
-                #(T_WL_NS + T_FLIP_NS);
+                #(T_WL_WRITE_START_NS + T_FLIP_NS);
                 dip_mv = NBL_DIP_MV * vddp / VDD;
                 if (T_WL_WRITE_NS >= T_FLIP_NS && !$isunknown({row, data}))
                     cells[row] = data;

@@ -1,0 +1,218 @@
+# Model bench: block decks at one corner, the model's parameters from them,
+# the model's read in Icarus against a short whole-macro read in ngspice
+# usage: tclsh scripts/model_bench.tcl   (run by signoff, once for each corner)
+
+source [file join [file dirname [info script]] model_params.tcl]
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
+    if {![info exists env($name)] || $env($name) eq ""} { model::fail "$name is not set" }
+}
+set root [pwd]
+set run $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+set cell_spice [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+set cell_verilog [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
+
+# Full-swing capacitance of one extracted bitline, fF
+set bitline_ff 27.6
+
+proc read_text {path} {
+    if {![file readable $path]} { model::fail "no file $path" }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc subckts {text} {
+    set names {}
+    foreach {-> name} [regexp -all -inline -line {^\.subckt\s+(\S+)} [string tolower $text]] {
+        lappend names $name
+    }
+    return $names
+}
+
+# Cells of the run, with and without the column
+set netlist_text [read_text $env(SIGNOFF_NETLIST)]
+set netlist_cells [subckts $netlist_text]
+if {"column" ni $netlist_cells} { model::fail "the run's netlist has no column" }
+set without_column {}
+set inside 0
+foreach line [split $netlist_text \n] {
+    if {[regexp -nocase {^\.subckt\s+column\s} $line]} { set inside 1 }
+    if {!$inside} { lappend without_column $line }
+    if {$inside && [regexp -nocase {^\.ends} $line]} { set inside 0 }
+}
+set without_column [join $without_column \n]
+if {"column" in [subckts $without_column]} { model::fail "could not take the column out of the netlist" }
+write_text [file join $run cells_without_column.spice] $without_column
+
+# Lines of a deck with the project's own includes inlined. An include of a
+# netlist that defines a cell of the run is dropped, so that the run's cells
+# (the extracted column among them) stand in for it.
+proc expand {path} {
+    global root netlist_cells
+    set lines {}
+    foreach line [split [read_text $path] \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> target]} {
+            set target [file normalize [file join [file dirname $path] $target]]
+            if {[string match "$root/benches/*" $target]} {
+                lappend lines {*}[expand $target]
+                continue
+            }
+            set shared 0
+            foreach name [subckts [read_text $target]] {
+                if {$name in $netlist_cells} { set shared 1 }
+            }
+            if {!$shared} { lappend lines ".include $target" }
+            continue
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+
+# Writes a bench deck into its own folder of the run, with the run's header
+# and cells and the given .param values in place of the deck's own
+proc assemble {name deck cells params} {
+    global run cell_spice env
+    set folder [file join $run $name]
+    file mkdir $folder
+    set lines [expand $deck]
+    set used {}
+    set body {}
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\s*\.param\s} $line]} {
+            dict for {key value} $params {
+                if {[regsub -nocase "(\\s)${key}=\\S+" $line "\\1${key}=$value" line]} { lappend used $key }
+            }
+        }
+        lappend body $line
+    }
+    dict for {key value} $params {
+        if {$key ni $used} { model::fail "$deck has no .param $key" }
+    }
+    set text "[lindex $lines 0]\n.include $env(SIGNOFF_HEADER)\n.include $cells\n"
+    if {[string match -nocase "*sky130_fd_sc_hd__*" [join $body \n]]} {
+        append text ".include $cell_spice\n"
+    }
+    append text [join $body \n]\n
+    write_text [file join $folder run.sp] $text
+    write_text [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1\n"
+    return $folder
+}
+
+# Runs a deck; any ngspice error fails the bench
+proc simulate {folder} {
+    if {[catch {exec -ignorestderr sh -c "cd '$folder' && ngspice -b run.sp >run.log 2>&1"} message]} {
+        model::fail "ngspice failed in $folder: $message"
+    }
+    set log [read_text [file join $folder run.log]]
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*(error|fatal)} $line]} { model::fail "$folder/run.log: $line" }
+    }
+    return $log
+}
+
+proc block {name deck cells params figures} {
+    set folder [assemble $name $deck $cells $params]
+    return [model::figures [simulate $folder] $figures]
+}
+
+set full $env(SIGNOFF_NETLIST)
+set lumped [file join $run cells_without_column.spice]
+set column_figures {c_pch_b_ff c_wen_ff c_boost_b_ff c_wl_ff c_sae_ff t_flip_ns wl_to_sae_ns split_mv
+    t_q_sa_rise_ns t_q_sa_fall_ns q_sa_rise_ns q_sa_fall_ns}
+
+# Column loads at typical read timing
+set loads [block column_loads benches/model/column.sp $full {} $column_figures]
+set chain_params {}
+foreach pin {wl pch_b sae wen boost_b} {
+    set load [dict get $loads c_${pin}_ff]
+    if {$load <= 0} { model::fail "the column's $pin pin draws no charge" }
+    dict set chain_params c_$pin [format %.4ff $load]
+}
+
+# Controller, header, chain and decoder
+set chain [block chain benches/model/chain.sp $lumped $chain_params {t_gclk_ns t_wl_ns t_sae_ns t_wl_off_ns
+    t_sae_off_ns wl_rise_ns sae_rise_ns t_wl_write_ns wl_write_ns t_write_end_ns}]
+
+# Column again, with the chain's read timing. A 10 to 90% time is 80% of a ramp.
+set read_params [dict create \
+    t_wl_edge [format %.4fn [expr {[dict get $chain wl_rise_ns] / 0.8}]] \
+    t_sae_edge [format %.4fn [expr {[dict get $chain sae_rise_ns] / 0.8}]] \
+    t_gap [format %.4fn [expr {[dict get $chain t_sae_ns] - [dict get $chain t_wl_ns]}]] \
+    t_wl_hold [format %.4fn [expr {[dict get $chain t_wl_off_ns] - [dict get $chain t_sae_ns]}]] \
+    t_sae_width [format %.4fn [expr {[dict get $chain t_sae_off_ns] - [dict get $chain t_sae_ns]}]]]
+set column [block column benches/model/column.sp $full $read_params $column_figures]
+
+# Output path, with the slower edge of Q_SA
+set q_sa_edge [expr {max([dict get $column q_sa_rise_ns], [dict get $column q_sa_fall_ns]) / 0.8}]
+set output [block output benches/model/output.sp $full [dict create t_q_sa_edge [format %.4fn $q_sa_edge]] \
+    {t_q_rise_ns t_q_fall_ns}]
+
+# Tran-NBL dip, the assist bench's own deck and measure
+set folder [assemble assist benches/assist.sp $full {}]
+simulate $folder
+if {[catch {exec tclsh scripts/nbl_dip.tcl 80 250 $folder/assist_one.txt $folder/assist_zero.txt} text]} {
+    model::fail "nbl_dip.tcl: $text"
+}
+set assist [model::figures $text nbl_dip_mv]
+
+# Header and detector on the core
+set wake [block wake benches/model/wake.sp $full {} {vddp_off_start_v vddp_off_end_v t_ok_ns t_detect_ns
+    vddp_on_start_v t_rise_10_90_ns}]
+
+# Parameters of this corner
+set params [model::derive $vdd $bitline_ff $chain $column $output $assist $wake]
+set lines {}
+dict for {key value} $params { lappend lines [format "%s = %.6g" $key $value] }
+write_text [file join $run model_params.txt] "[join $lines \n]\n"
+
+# Model run in Icarus: the read of row 15 after row 0, then a wake-up
+set model_folder [file join $run icarus]
+file mkdir $model_folder
+set command [list iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -I $cell_verilog -s model_read_tb \
+    -o [file join $model_folder model_read.vvp]]
+dict for {key value} $params { lappend command "-Pmodel_read_tb.$key=[format %.6g $value]" }
+lappend command $cell_verilog/primitives.v $cell_verilog/sky130_fd_sc_hd.v rtl/bogsel_ctrl.sv \
+    model/bogsel_core_model.sv model/bogsel_model.sv benches/model/read_tb.sv
+if {[catch {exec {*}$command 2>@1} text]} { model::fail "iverilog: $text" }
+set waves [file join $model_folder model_waves.txt]
+if {[catch {exec sh -c "cd '$model_folder' && vvp -n model_read.vvp +waves=model_waves.txt +vdd=$vdd"} text]} {
+    model::fail "vvp: $text"
+}
+write_text [file join $model_folder vvp.log] $text
+if {[catch {exec tclsh scripts/check_q.tcl benches/model/read.vec $waves} text]} { model::fail "check_q.tcl, model: $text" }
+set model_read [model::figures $text {bit_errors t_access_ns}]
+if {[dict get $model_read bit_errors] != 0} { model::fail "the model read [dict get $model_read bit_errors] bits wrong" }
+if {[catch {exec tclsh scripts/wake.tcl -,00ff $waves} text]} { model::fail "wake.tcl, model: $text" }
+set model_wake [model::figures $text {wake_errors ready_errors t_wake_ns}]
+if {[dict get $model_wake wake_errors] != 0 || [dict get $model_wake ready_errors] != 0} {
+    model::fail "the model's wake-up failed: $text"
+}
+
+# Short whole-macro read on the extracted column
+set folder [assemble read benches/model/read.sp $full {}]
+simulate $folder
+if {[catch {exec tclsh scripts/check_q.tcl benches/model/read.vec $folder/read_waves.txt} text]} {
+    model::fail "check_q.tcl, transistors: $text"
+}
+set spice_read [model::figures $text {bit_errors}]
+if {[dict get $spice_read bit_errors] != 0} { model::fail "the transistors read [dict get $spice_read bit_errors] bits wrong" }
+set spice_read [model::figures $text {bit_errors t_access_ns}]
+
+# Figures
+set t_model [dict get $model_read t_access_ns]
+set t_spice [dict get $spice_read t_access_ns]
+puts [format "access_error_pct = %.3f" [model::error_pct $t_model $t_spice]]
+puts [format "t_access_model_ns = %.4f" $t_model]
+puts [format "t_access_spice_ns = %.4f" $t_spice]
+puts [format "nbl_dip_mv = %.2f" [dict get $params NBL_DIP_MV]]
+puts [format "t_wake_ns = %.4f" [dict get $model_wake t_wake_ns]]
