@@ -1,13 +1,13 @@
-# Model bench: block decks at one corner, the model's parameters from them,
-# the model's read in Icarus against a short whole-macro read in ngspice
+# Model bench at one corner: block decks, the model's parameters, its read against ngspice
 # usage: tclsh scripts/model_bench.tcl   (run by signoff, once for each corner)
 
 source [file join [file dirname [info script]] model_params.tcl]
+source [file join [file dirname [info script]] model_decks.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER PDK_ROOT} {
     if {![info exists env($name)] || $env($name) eq ""} { model::fail "$name is not set" }
 }
-set root [pwd]
+set root [file normalize [pwd]]
 set run $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set cell_spice [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
@@ -16,95 +16,26 @@ set cell_verilog [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd veri
 # Full-swing capacitance of one extracted bitline, fF
 set bitline_ff 27.6
 
-proc read_text {path} {
-    if {![file readable $path]} { model::fail "no file $path" }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-proc subckts {text} {
-    set names {}
-    foreach {-> name} [regexp -all -inline -line {^\.subckt\s+(\S+)} [string tolower $text]] {
-        lappend names $name
-    }
-    return $names
-}
-
 # Cells of the run, with and without the column
-set netlist_text [read_text $env(SIGNOFF_NETLIST)]
-set netlist_cells [subckts $netlist_text]
-if {"column" ni $netlist_cells} { model::fail "the run's netlist has no column" }
-set without_column {}
-set inside 0
-foreach line [split $netlist_text \n] {
-    if {[regexp -nocase {^\.subckt\s+column\s} $line]} { set inside 1 }
-    if {!$inside} { lappend without_column $line }
-    if {$inside && [regexp -nocase {^\.ends} $line]} { set inside 0 }
-}
-set without_column [join $without_column \n]
-if {"column" in [subckts $without_column]} { model::fail "could not take the column out of the netlist" }
-write_text [file join $run cells_without_column.spice] $without_column
-
-# Lines of a deck with the project's own includes inlined. An include of a
-# netlist that defines a cell of the run is dropped, so that the run's cells
-# (the extracted column among them) stand in for it.
-proc expand {path} {
-    global root netlist_cells
-    set lines {}
-    foreach line [split [read_text $path] \n] {
-        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> target]} {
-            set target [file normalize [file join [file dirname $path] $target]]
-            if {[string match "$root/benches/*" $target]} {
-                lappend lines {*}[expand $target]
-                continue
-            }
-            set shared 0
-            foreach name [subckts [read_text $target]] {
-                if {$name in $netlist_cells} { set shared 1 }
-            }
-            if {!$shared} { lappend lines ".include $target" }
-            continue
-        }
-        lappend lines $line
-    }
-    return $lines
-}
+set netlist_text [decks::read_text $env(SIGNOFF_NETLIST)]
+set netlist_cells [decks::subckts $netlist_text]
+decks::write_text [file join $run cells_without_column.spice] [decks::without $netlist_text column]
 
 # Writes a bench deck into its own folder of the run, with the run's header
 # and cells and the given .param values in place of the deck's own
 proc assemble {name deck cells params} {
-    global run cell_spice env
+    global root run netlist_cells cell_spice env
     set folder [file join $run $name]
     file mkdir $folder
-    set lines [expand $deck]
-    set used {}
-    set body {}
-    foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^\s*\.param\s} $line]} {
-            dict for {key value} $params {
-                if {[regsub -nocase "(\\s)${key}=\\S+" $line "\\1${key}=$value" line]} { lappend used $key }
-            }
-        }
-        lappend body $line
-    }
-    dict for {key value} $params {
-        if {$key ni $used} { model::fail "$deck has no .param $key" }
-    }
+    set lines [decks::expand $deck $root $netlist_cells]
+    set body [decks::set_params [lrange $lines 1 end] $params]
     set text "[lindex $lines 0]\n.include $env(SIGNOFF_HEADER)\n.include $cells\n"
     if {[string match -nocase "*sky130_fd_sc_hd__*" [join $body \n]]} {
         append text ".include $cell_spice\n"
     }
     append text [join $body \n]\n
-    write_text [file join $folder run.sp] $text
-    write_text [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1\n"
+    decks::write_text [file join $folder run.sp] $text
+    decks::write_text [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1\n"
     return $folder
 }
 
@@ -113,7 +44,7 @@ proc simulate {folder} {
     if {[catch {exec -ignorestderr sh -c "cd '$folder' && ngspice -b run.sp >run.log 2>&1"} message]} {
         model::fail "ngspice failed in $folder: $message"
     }
-    set log [read_text [file join $folder run.log]]
+    set log [decks::read_text [file join $folder run.log]]
     foreach line [split $log \n] {
         if {[regexp -nocase {^\s*(error|fatal)} $line]} { model::fail "$folder/run.log: $line" }
     }
@@ -173,7 +104,7 @@ set wake [block wake benches/model/wake.sp $full {} {vddp_off_start_v vddp_off_e
 set params [model::derive $vdd $bitline_ff $chain $column $output $assist $wake]
 set lines {}
 dict for {key value} $params { lappend lines [format "%s = %.6g" $key $value] }
-write_text [file join $run model_params.txt] "[join $lines \n]\n"
+decks::write_text [file join $run model_params.txt] "[join $lines \n]\n"
 
 # Model run in Icarus: the read of row 15 after row 0, then a wake-up
 set model_folder [file join $run icarus]
@@ -188,7 +119,7 @@ set waves [file join $model_folder model_waves.txt]
 if {[catch {exec sh -c "cd '$model_folder' && vvp -n model_read.vvp +waves=model_waves.txt +vdd=$vdd"} text]} {
     model::fail "vvp: $text"
 }
-write_text [file join $model_folder vvp.log] $text
+decks::write_text [file join $model_folder vvp.log] $text
 if {[catch {exec tclsh scripts/check_q.tcl benches/model/read.vec $waves} text]} { model::fail "check_q.tcl, model: $text" }
 set model_read [model::figures $text {bit_errors t_access_ns}]
 if {[dict get $model_read bit_errors] != 0} { model::fail "the model read [dict get $model_read bit_errors] bits wrong" }
