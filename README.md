@@ -90,9 +90,13 @@ schematics alone. The two circuit faults were caught in that run, and
 | power_bits (own), power bench bit errors | 0 bits | 0 | 0 (tt) | extracted column | met |
 | wake_ready (own), READY errors | 0 wake-ups | 0 | 0 at every corner | extracted column | met |
 | column_read (own), 40 seeds at fs_cold | 0 bits | | 0 in 40 samples | extracted column | met |
-| model_access | at most 15% | | | | pending: model not built |
+| model_access, model against transistors on access time | at most 15% | 1.19% | 2.04% (ss) | extracted column | met |
 | logic_bench, logic_reset | 0 | | | | pending: logic bench not built |
 | flow_setup, flow_hold, flow_violations | slack at least 0, 0 violations | | setup 2.871 ns, hold 0.302 ns, 0 violations (slow and fast) | routed controller | met in a `signoff sim` run of the flow bench, not in the CI run above |
+
+The model_access figures are not from that CI run but from single
+`signoff sim signoff/bogsel.toml model --corner X` runs at each corner, and
+`doc/model.rst` gives the model, its equations and those runs.
 
 The read path on the extracted column, with the time of each stage after
 CLK, is in `doc/read_path.rst`. The 3 ns stretch access time is missed at ss
@@ -155,6 +159,7 @@ last line is the verdict, and only `SIGNOFF PASS` means signed off.
 | layout/ | the Magic script that draws the column |
 | rtl/, syn/ | controller SystemVerilog and its Yosys synthesis |
 | flow/ | OpenROAD flow configuration and constraints of the controller |
+| model/ | real-number SystemVerilog model of the macro |
 | benches/ | ngspice decks; `*.vec` cycle tables and the stimuli generated from them |
 | scripts/ | generators and the measurement scripts that turn waveforms into figures |
 | tests/ | tests of those scripts, with their inputs in tests/cases/ |
@@ -181,12 +186,14 @@ runs that CI makes.
 | faults (snm and assist again) | | | 3 |
 | flow (stock OpenROAD flow on the controller, one thread) | once | 76 to 83 | 1.4 |
 | logic (Icarus, two runs of the controller bench) | once, no corners | 3 | 0.1 with its fault |
+| model (block decks, a 6-cycle whole-macro read, Icarus) | 5 corners | 181 to 218 | 16 |
 
-That is about 145 CPU minutes with the flow, whose CPU time comes from two
-runs of `tclsh scripts/flow.tcl` and one `signoff sim` run of the flow bench,
-each on its own. The whole `.ci/run` of commit 674968b, with
-the build, the script tests and both sign-off runs, took 7794 s of user and
-317 s of system CPU time (135 CPU minutes) and 1054 s on the 8-core machine. Every bench uses KLU, which gave the same waveforms as the
+The model, flow and logic benches were measured on their own, with one or two
+runs side by side. The whole `.ci/run` of commit 674968b, before those three
+benches were added, with the build, the script tests and both sign-off runs, took 7794 s of user and
+317 s of system CPU time (135 CPU minutes) and 1054 s on the 8-core machine.
+
+Every bench uses KLU, which gave the same waveforms as the
 default sparse solver at about twice the speed. The pattern and power
 benches limit the time step to 0.1 ns, the wake bench to 50 ns and the write
 bench to 50 ps (doc/design_notes.rst, "Time step against CPU time"). Every
