@@ -117,6 +117,21 @@ Ports reordered by the SystemVerilog reader
    netlist. Synthesis reads the RTL with ``read_verilog -sv``, which keeps the
    declared order.
 
+Input registers unknown after the power-down reset
+   A_R, D_R and WE_R were loaded only on GCLK, so in Icarus they stayed
+   unknown from power-on until the first access, and the reset test counted
+   three unknown outputs. They now clear while ``awake`` (``~SLEEP |
+   vddp_ok_s``) is low. A reset released by SLEEP itself would still hold
+   them at the edge that ends a sleep, and in a copy of the controller made
+   that way the first read of every wake went to word 0 (26 failed checks).
+
+No write reached the model's array
+   The core model wrote a row only when ``!$isunknown({row, data})``. In the
+   logic bench Icarus 13 reported the concatenation as unknown although
+   neither part had an unknown bit, so every write was dropped and every
+   later read gave X (1262 failed checks). Testing the two parts apart,
+   ``!($isunknown(row) || $isunknown(data))``, gives 0 failures.
+
 Benches
 -------
 
