@@ -115,7 +115,7 @@ test: netlists synth generated layout
 # Crossings of the ranges, outside CI: each block's shortest bench once at each
 # crossing corner, nominal devices. Run with -j to use several cores.
 CROSSING_CORNERS := ss_hot ff_low_hot ff_cold_high ss_passive_low ff_passive_high
-CROSSING_BENCHES := snm assist write read wake leakage
+CROSSING_BENCHES := snm assist write read wake leakage leakage_long
 CROSSING_LOGS    := $(foreach corner,$(CROSSING_CORNERS),$(CROSSING_BENCHES:%=build/crossings/$(corner)/%.log))
 
 crossings: netlists synth generated layout $(CROSSING_LOGS)
