@@ -79,6 +79,12 @@ write and leakage benches only through the column's wiring.
      - no figure
      - 0.006
      - 1.56
+   * - leakage_long, i_pd_ua after 1 ms
+     - 0.028
+     - not run
+     - 0.0064
+     - not run
+     - not run
    * - read, t_access_ns (at most 5)
      - 3.24
      - 2.28
@@ -115,7 +121,14 @@ of power-down. At ss_hot it falls 4.0 mV/us (at 1.05 V) and at ff_cold_high
 1.0 mV/us (at 1.89 V), because the header leaks little when cold or slow. The
 leakage row is judged at ff and 85 C, where VDDP settles, so this is not a
 failure of the row, but the bench gives no leakage figure at these two
-crossings.
+crossings. The bench
+``leakage_long`` of ``crossings/bogsel_crossings.toml`` holds the same
+power-down for 1 ms with a 1 us step limit. At ss_hot VDDP then settles at
+2.4 mV and the supply draws 0.028 uA, and at ff_cold_high it settles at
+1.39 V (0.33 mV/us) with 0.0064 uA, both far under the 5 uA limit (``signoff
+sim crossings/bogsel_crossings.toml leakage_long --corner X --samples 0``,
+about 130 CPU s each). At tt, where the 100 us bench gives no figure either,
+the same run gave 0.0077 uA with VDDP at 0.72 V.
 
 The read and wake runs at ff_cold_high, ss_passive_low and ff_passive_high
 were made later than the others, with the benches' KLU solver and step

@@ -96,7 +96,7 @@ Characteristics
 ---------------
 
 Every figure below comes from the ``signoff run signoff/bogsel.toml`` step of
-one ``.ci/run`` in a clean clone of commit 674968b, from its values.csv and
+one ``.ci/run`` in a clean clone of commit 680eb8d, from its values.csv and
 bench logs. "Extracted column" means the drawn column, extracted with
 capacitance only, with the decoder, timing chain, power gate and controller
 (as the kit's standard-cell transistors) on their schematics.
@@ -105,8 +105,8 @@ capacitance only, with the decoder, timing chain, power gate and controller
 Row                                     Limit                 tt          Worst                        Source
 ======================================  ====================  ==========  ===========================  ====================
 Pattern, 16 words written and read      0 bit errors          0           0 at every corner            extracted column
-Access time, CLK to valid Q             at most 5 ns          2.18 ns     3.60 ns (ss)                 extracted column
-Access time, stretch                    at most 3 ns          2.18 ns     3.60 ns (ss), missed         extracted column
+Access time, CLK to valid Q             at most 5 ns          2.17 ns     3.59 ns (ss)                 extracted column
+Access time, stretch                    at most 3 ns          2.17 ns     3.59 ns (ss), missed         extracted column
 Read SNM at 1.62 V, 40 seeds a corner   at least 120 mV       338 mV      263.7 mV (sf_hot)            bitcell schematic
 Tran-NBL dip of the driven bitline      80 to 250 mV          172.0 mV    124.1 (fs_cold) to 224.5 mV  extracted column
                                                                           (sf_hot)
@@ -115,15 +115,26 @@ Write disturb, 40 seeds                 0 cells flipped                   0 in 8
 Assisted write at 1.5 V (stretch)       every sample written              80 of 80 (ss, fs_cold)       extracted column
 Wake-up, PD falling to first read       at most 20 ns         12.7 ns     17.0 ns (ff)                 extracted column
 Power-down leakage, 1.98 V, 85 C        at most 5 uA                      1.56 uA (ff)                 extracted column
-Average power, 50 MHz, reads and        at most 500 uW        414.4 uW    414.4 uW (tt)                extracted column
+Average power, 50 MHz, reads and        at most 500 uW        414.8 uW    414.8 uW (tt)                extracted column
 writes alternating
-Bitline split at SAE                    at least 100 mV       792 mV      654 mV (fs_cold)             extracted column
+Model access time against transistors   within 15 %           0.95 %      1.97 % (ss)                  model against
+                                                                                                       extracted column
+Controller bench, failed checks         0                     0                                        RTL and model
+Controller outputs unknown after reset  0                     0                                        RTL and model
+Controller setup slack, slow and fast   at least 0 ns         2.59 ns                                  routed controller
+Controller hold slack, slow and fast    at least 0 ns         0.130 ns                                 routed controller
+Controller routing DRC and antenna      0                     0                                        routed controller
+Bitline split at SAE                    at least 100 mV       801 mV      650 mV (fs_cold)             extracted column
 Sense-amplifier offset, 40 seeds        sigma at most 15 mV   9.61 mV     9.61 mV (tt)                 sense amplifier
                                                                                                        schematic
-Write word-line pulse                   at least 1.5 ns       1.97 ns     2.39 ns (fs_cold)            extracted column
+Write word-line pulse                   at least 1.5 ns       1.97 ns     2.38 ns (fs_cold)            extracted column
 Core read, 40 seeds at fs_cold          0 bit errors                      0 in 40                      extracted column
-Model access time against transistors   within 15 %                                                    not yet run
 ======================================  ====================  ==========  ===========================  ====================
+
+The controller rows come from Icarus and from the kit's stock OpenROAD flow
+at its slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners
+with a 5 % derate. They are not tied to a transistor corner, and signoff
+files them under tt.
 
 Curves
 ------
@@ -176,6 +187,6 @@ Not characterized
 - Write margin of the Tran-NBL assist: as timed now, the boost arrives after
   the cell has flipped, so it buys no margin at fs_cold
   (``doc/assist_margin.rst``).
-- Leakage at the slow and cold crossings, where VDDP has not settled after
-  100 us of power-down (``doc/crossings.rst``), and at tt for the same reason.
+- Leakage away from ff is known only from single runs of 1 ms of power-down
+  outside CI (0.0077 uA at tt, 0.028 uA at ss and 85 C, ``doc/crossings.rst``).
 - Retention below 1.62 V.

@@ -82,8 +82,8 @@ pending item where the part is not built yet.
      - Power-on with PD high, then wake-up with a write first. The output
        latch on VDDP powers up random and Q shows it once READY rises.
      - SLEEP clears the output latch through an NMOS driven from VDD.
-     - wake bench (Q must be 0 at every PD falling edge); the reset test of
-       the logic bench is pending.
+     - wake bench (Q must be 0 at every PD falling edge) and the reset test
+       of the logic bench (``logic_reset``).
    * - R9
      - moderate
      - The macro has about 20,000 equations, so an active 10 ns cycle costs
@@ -174,8 +174,10 @@ pending item where the part is not built yet.
        wrote and the slowest flip. The shortest pulse that writes every sample
        is the same with and without the boost (0.15 ns at 1.62 V, 0.2 ns at
        1.5 V), because BOOST_B falls about 0.3 ns after the cell has flipped.
-       Moving the boost earlier is a timing change and stays pending
-       (``assist_margin``).
+       Four shorter boost delays were tried. Those that move the plate ahead
+       of the trip let the bitline float up before the kick and cut the
+       extracted dip at fs_cold to 53 and 21.5 mV, so the fix lies in the
+       write driver and stays pending (``assist_margin``).
      - ``make assist-margin`` (outside CI), results in
        ``doc/assist_margin.rst``.
    * - X1

@@ -60,21 +60,22 @@ holds its request until READY is high. CLK should be held low in power-down.
 ## Results
 
 The figures below come from the `signoff run signoff/bogsel.toml` step of one
-`.ci/run` in a clean clone of commit 674968b (started 21:46 UTC on
-2026-12-24), read from that run's values.csv and bench logs. The column is
-drawn and extracted (capacitance only) and stands in every bench that uses
-the macro or its column. The decoder, timing chain, power gate and controller
-are schematics (the controller as the kit's standard-cell transistors), and
-the snm and offset benches simulate the bitcell and the sense amplifier
-schematics alone. The two circuit faults were caught in that run, and
-`signoff run signoff/column.toml` ended SIGNOFF PASS in it.
+`.ci/run` in a clean clone of commit 680eb8d (started 22:43 UTC on
+2026-12-24), read from that run's values.csv and bench logs. That run ended
+SIGNOFF PASS for both configurations. The column is drawn and extracted
+(capacitance only) and stands in every bench that uses the macro or its
+column. The decoder, timing chain, power gate and controller are schematics
+(the controller as the kit's standard-cell transistors), and the snm and
+offset benches simulate the bitcell and the sense amplifier schematics
+alone. The three faults of `signoff/bogsel.toml` and the layout fault of
+`signoff/column.toml` were caught in that run.
 
-| Row | Limit | tt | Worst over its corners | Netlist | Status |
+| Row | Limit | tt | Worst over its corners | Source | Status |
 |---|---|---|---|---|---|
 | function_typical, pattern bit errors | 0 bits | 0 | 0 (tt) | extracted column | met |
 | function, pattern bit errors | 0 bits | 0 | 0 at every corner | extracted column | met |
-| access_time, CLK to valid Q | at most 5 ns | 2.18 ns | 3.60 ns (ss) | extracted column | met |
-| access_time_stretch | at most 3 ns (stretch) | 2.18 ns | 3.60 ns (ss) | extracted column | missed, gates nothing |
+| access_time, CLK to valid Q | at most 5 ns | 2.17 ns | 3.59 ns (ss) | extracted column | met |
+| access_time_stretch | at most 3 ns (stretch) | 2.17 ns | 3.59 ns (ss) | extracted column | missed, gates nothing |
 | read_snm, 40 seeds a corner, 1.62 V | at least 120 mV | 338 mV | 263.7 mV (sf_hot) | bitcell schematic | met |
 | nbl_dip, worse of BL and BLB | 80 to 250 mV | 172.0 mV | 124.1 (fs_cold) to 224.5 mV (sf_hot) | extracted column | met |
 | assisted_write, 40 seeds at ss and fs_cold | every sample written | | 80 of 80 written | extracted column | met |
@@ -82,21 +83,34 @@ schematics alone. The two circuit faults were caught in that run, and
 | assisted_write_1v5, 40 seeds at 1.5 V | every sample written (stretch) | | 80 of 80 written | extracted column | met |
 | wake_up, PD falling to first correct read | at most 20 ns | 12.7 ns | 17.0 ns (ff) | extracted column | met |
 | pd_leakage, ff, 1.98 V, 85 C | at most 5 uA | | 1.56 uA (ff) | extracted column | met |
-| average_power, 50 MHz, tt | at most 500 uW | 414.4 uW | 414.4 uW | extracted column | met |
-| read_split (own), smallest split at SAE | at least 100 mV | 792 mV | 654 mV (fs_cold) | extracted column | met |
+| average_power, 50 MHz, tt | at most 500 uW | 414.8 uW | 414.8 uW | extracted column | met |
+| model_access, model against transistors | at most 15% | 0.95% | 1.97% (ss) | model against extracted column | met |
+| logic_bench, failed checks | 0 | 0 | | RTL around the model, Icarus | met |
+| logic_reset, unknown outputs after the reset | 0 | 0 | | RTL around the model, Icarus | met |
+| flow_setup, worst setup slack, slow and fast | at least 0 ns | 2.59 ns | | routed controller | met |
+| flow_hold, worst hold slack, slow and fast | at least 0 ns | 0.130 ns | | routed controller | met |
+| flow_violations, routing DRC and antenna | 0 | 0 | | routed controller | met |
+| read_split (own), smallest split at SAE | at least 100 mV | 801 mV | 650 mV (fs_cold) | extracted column | met |
 | read_bits (own), read bench bit errors | 0 bits | 0 | 0 at every corner | extracted column | met |
 | sense_offset (own), 40 seeds a corner | sigma at most 15 mV | 9.61 mV | 9.61 mV (tt) | sense amplifier schematic | met |
-| write_pulse (own), macro's write word-line pulse | at least 1.5 ns at ss and fs_cold | 1.97 ns | 2.39 ns (fs_cold) | extracted column | met |
+| write_pulse (own), macro's write word-line pulse | at least 1.5 ns at ss and fs_cold | 1.97 ns | 2.38 ns (fs_cold) | extracted column | met |
 | power_bits (own), power bench bit errors | 0 bits | 0 | 0 (tt) | extracted column | met |
 | wake_ready (own), READY errors | 0 wake-ups | 0 | 0 at every corner | extracted column | met |
 | column_read (own), 40 seeds at fs_cold | 0 bits | | 0 in 40 samples | extracted column | met |
-| model_access, model against transistors on access time | at most 15% | 1.19% | 2.04% (ss) | extracted column | met |
-| logic_bench, logic_reset | 0 | | | | pending: logic bench not built |
-| flow_setup, flow_hold, flow_violations | slack at least 0, 0 violations | | setup 2.871 ns, hold 0.302 ns, 0 violations (slow and fast) | routed controller | met in a `signoff sim` run of the flow bench, not in the CI run above |
 
-The model_access figures are not from that CI run but from single
-`signoff sim signoff/bogsel.toml model --corner X` runs at each corner, and
-`doc/model.rst` gives the model, its equations and those runs.
+The model bench's own figures in that run:
+
+| Corner | Model access (ns) | Transistors (ns) | Error | Model dip (mV) | Model wake-up (ns) |
+|---|---|---|---|---|---|
+| tt | 2.194 | 2.173 | 0.95% | 172.0 | 12.69 |
+| ss | 3.660 | 3.589 | 1.97% | 161.5 | 14.16 |
+| ff | 1.648 | 1.649 | 0.08% | 155.5 | 12.15 |
+| fs_cold | 2.685 | 2.678 | 0.28% | 124.1 | 13.19 |
+| sf_hot | 1.948 | 1.929 | 0.98% | 224.5 | 12.45 |
+
+The datasheet is `doc/datasheet.rst`. `doc/model.rst` gives the model and
+its equations, `doc/controller.rst` the controller and its bench, and
+`doc/flow.rst` the flow.
 
 The read path on the extracted column, with the time of each stage after
 CLK, is in `doc/read_path.rst`. The 3 ns stretch access time is missed at ss
@@ -132,7 +146,9 @@ make test     # build, run the script tests and sign off every configuration
 
 `make` netlists the leaf schematics, synthesizes the controller, types out the
 generated netlists and stimuli, draws the column (`make layout`), and runs the
-pattern bench at tt. `make plots` redraws `doc/column_layout.png`. `make test`
+pattern bench at tt. `make plots` redraws the pictures in `doc/`, the
+datasheet's curves among them from the run folders of the last `make test`
+(`scripts/plots.tcl`, with gnuplot). `make test`
 builds everything, runs our own script tests (`make unit`) and then
 `signoff run` on each configuration in `signoff/`. CI calls `.ci/run`, which
 installs what it needs and runs `make test`.
@@ -142,6 +158,8 @@ installs what it needs and runs `make test`.
 bench (`doc/flow.rst`). `make plots` also redraws `doc/ctrl_layout.png` from
 its GDS.
 
+`make logic` runs the controller's bench alone, and `make crossings` runs each
+block's shortest bench at the crossing corners (`doc/crossings.rst`).
 `make assist-margin` runs outside CI. It writes the 40 mismatch samples at
 fs_cold with and without the Tran-NBL boost, over two supplies and four
 word-line pulses, and prints one summary line for each case into
@@ -189,9 +207,9 @@ runs that CI makes.
 | model (block decks, a 6-cycle whole-macro read, Icarus) | 5 corners | 181 to 218 | 16 |
 
 The model, flow and logic benches were measured on their own, with one or two
-runs side by side. The whole `.ci/run` of commit 674968b, before those three
-benches were added, with the build, the script tests and both sign-off runs, took 7794 s of user and
-317 s of system CPU time (135 CPU minutes) and 1054 s on the 8-core machine.
+runs side by side. The whole `.ci/run` of commit 680eb8d, with the build, the
+script tests and both sign-off runs, took 8402 s of user and 348 s of system
+CPU time (146 CPU minutes) and 1163 s on the 8-core machine.
 
 Every bench uses KLU, which gave the same waveforms as the
 default sparse solver at about twice the speed. The pattern and power
