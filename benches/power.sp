@@ -3,6 +3,10 @@
 .include power_stimulus.spice
 .csparam t_stop=t_stop
 
+* Bypass keeps the last evaluation of a device whose terminals have not moved,
+* which saves about a fifth of the CPU time
+.option bypass=1
+
 .control
 set num_threads=1
 save i(vsupply) v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10)

@@ -204,6 +204,45 @@ Time step against CPU time
    every wake-up at ss. About 14 s of each core-read sample is spent reading
    the models with mismatch, before the first time step.
 
+   With those settings the benches still came to 146 to 155 CPU minutes in
+   CI. A 60 ns stretch of the pattern deck at tt spent 42 of its 56 s of
+   analysis loading the devices, at about 4.5 Newton iterations a time
+   point, and about 16 s before the first step. So the time step is no
+   longer the lever. Device bypass (``.option bypass=1``) skips the
+   evaluation of a MOSFET whose terminal voltages have not moved since the
+   last iteration. We ran each deck at one corner with and without it, on
+   the drawn column, three to five runs side by side:
+
+   ============================================  ======  ===========================
+   Run                                           CPU s   Result
+   ============================================  ======  ===========================
+   pattern tt, no bypass                         455     0 errors, 2.2492 ns,
+                                                         word line 1.9684 ns
+   pattern tt, bypass                            371     0 errors, 2.2625 ns,
+                                                         word line 1.9701 ns
+   pattern ss, bypass                            366     0 errors, 3.6609 ns
+   read tt, no bypass                            198     2.1744 ns, split 801.47 mV
+   read tt, bypass                               155     2.1746 ns, split 801.38 mV
+   read ss, bypass                               164     3.5910 ns (3.59 in CI)
+   power tt, no bypass                           316     414.78 uW
+   power tt, bypass                              285     413.72 uW
+   wake tt, no bypass                            239     12.726 ns, VDDP 1.7295 V
+   wake tt, bypass                               190     12.720 ns, VDDP 1.7524 V
+   model tt, whole-macro read, no bypass         88      2.1734 ns
+   model tt, whole-macro read, bypass            82      2.1735 ns
+   write fs_cold, 2 samples, 50 ps limit         24      flip 1.8433 to 1.9187 ns
+   write fs_cold, 2 samples, 0.1 ns limit        24      flip 1.8408 to 1.9186 ns
+   ============================================  ======  ===========================
+
+   The pattern, read and power benches and the model's chain and read decks
+   now use bypass. The access time moved by at most 1 ps, the word-line
+   pulse by 2 ps and the average power by 0.3 %. The pattern's access time,
+   which no row judges, moved by 13 ps. The wake and leakage benches
+   leave it off, because the lowest VDDP at a wake-up, which is set by the
+   leakage decay over 20 us of power-down, moved by 23 mV with it. The write
+   bench spends about 2.5 s of each 5 s sample reading the models, and a
+   coarser step limit saved nothing there, so it keeps 50 ps.
+
 Layout
 ------
 

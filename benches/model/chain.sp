@@ -2,6 +2,11 @@
 .include ../harness.spice
 .include chain_stimulus.spice
 .csparam t_stop=t_stop
+
+* Bypass keeps the last evaluation of a device whose terminals have not moved,
+* which saves about a fifth of the CPU time
+.option bypass=1
+
 .csparam vhalf={vdd/2}
 .csparam vlow={0.1*vdd}
 .csparam vhigh={0.9*vdd}

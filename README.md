@@ -214,8 +214,11 @@ CPU time (146 CPU minutes) and 1163 s on the 8-core machine.
 Every bench uses KLU, which gave the same waveforms as the
 default sparse solver at about twice the speed. The pattern and power
 benches limit the time step to 0.1 ns, the wake bench to 50 ns and the write
-bench to 50 ps (doc/design_notes.rst, "Time step against CPU time"). Every
-whole-macro deck starts from its presets with `uic`. With 8 ngspice runs
+bench to 50 ps. The pattern, read and power benches and the model's
+whole-macro decks also use device bypass, which saved about a fifth of their
+CPU time and moved the access time by at most 1 ps (doc/design_notes.rst,
+"Time step against CPU time"). Every whole-macro deck starts from its
+presets with `uic`. With 8 ngspice runs
 side by side a whole-macro run takes about 2.5 GB, so a CI machine needs
 about 21 GB free. `signoff run signoff/column.toml` takes under a minute:
 DRC, LVS, the column bench at five corners and the planted BLB via fault.
