@@ -110,6 +110,7 @@ signoff: netlists synth generated layout
 test: netlists synth generated layout
 	@mkdir -p build
 	$(MAKE) unit
+	@echo "Pending (signoff/pending):" && cat signoff/pending
 	$(MAKE) signoff
 
 # Crossings of the ranges, outside CI: each block's shortest bench once at each

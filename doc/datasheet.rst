@@ -96,7 +96,7 @@ Characteristics
 ---------------
 
 Every figure below comes from the ``signoff run signoff/bogsel.toml`` step of
-one ``.ci/run`` in a clean clone of commit 680eb8d, from its values.csv and
+one ``.ci/run`` in a clean clone of commit bde0d22, from its values.csv and
 bench logs. "Extracted column" means the drawn column, extracted with
 capacitance only, with the decoder, timing chain, power gate and controller
 (as the kit's standard-cell transistors) on their schematics.
@@ -115,9 +115,9 @@ Write disturb, 40 seeds                 0 cells flipped                   0 in 8
 Assisted write at 1.5 V (stretch)       every sample written              80 of 80 (ss, fs_cold)       extracted column
 Wake-up, PD falling to first read       at most 20 ns         12.7 ns     17.0 ns (ff)                 extracted column
 Power-down leakage, 1.98 V, 85 C        at most 5 uA                      1.56 uA (ff)                 extracted column
-Average power, 50 MHz, reads and        at most 500 uW        414.8 uW    414.8 uW (tt)                extracted column
+Average power, 50 MHz, reads and        at most 500 uW        413.7 uW    413.7 uW (tt)                extracted column
 writes alternating
-Model access time against transistors   within 15 %           0.95 %      1.97 % (ss)                  model against
+Model access time against transistors   within 15 %           0.94 %      2.00 % (ss)                  model against
                                                                                                        extracted column
 Controller bench, failed checks         0                     0                                        RTL and model
 Controller outputs unknown after reset  0                     0                                        RTL and model

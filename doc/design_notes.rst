@@ -241,7 +241,9 @@ Time step against CPU time
    leave it off, because the lowest VDDP at a wake-up, which is set by the
    leakage decay over 20 us of power-down, moved by 23 mV with it. The write
    bench spends about 2.5 s of each 5 s sample reading the models, and a
-   coarser step limit saved nothing there, so it keeps 50 ps.
+   coarser step limit saved nothing there, so it keeps 50 ps. The whole CI
+   run of commit bde0d22 then took 127 CPU minutes, against 146 and 155
+   before.
 
 Layout
 ------

@@ -60,8 +60,8 @@ holds its request until READY is high. CLK should be held low in power-down.
 ## Results
 
 The figures below come from the `signoff run signoff/bogsel.toml` step of one
-`.ci/run` in a clean clone of commit 680eb8d (started 22:43 UTC on
-2026-12-24), read from that run's values.csv and bench logs. That run ended
+`.ci/run` in a clean clone of commit bde0d22 (started 00:21 UTC on
+2026-12-25), read from that run's values.csv and bench logs. That run ended
 SIGNOFF PASS for both configurations. The column is drawn and extracted
 (capacitance only) and stands in every bench that uses the macro or its
 column. The decoder, timing chain, power gate and controller are schematics
@@ -83,8 +83,8 @@ alone. The three faults of `signoff/bogsel.toml` and the layout fault of
 | assisted_write_1v5, 40 seeds at 1.5 V | every sample written (stretch) | | 80 of 80 written | extracted column | met |
 | wake_up, PD falling to first correct read | at most 20 ns | 12.7 ns | 17.0 ns (ff) | extracted column | met |
 | pd_leakage, ff, 1.98 V, 85 C | at most 5 uA | | 1.56 uA (ff) | extracted column | met |
-| average_power, 50 MHz, tt | at most 500 uW | 414.8 uW | 414.8 uW | extracted column | met |
-| model_access, model against transistors | at most 15% | 0.95% | 1.97% (ss) | model against extracted column | met |
+| average_power, 50 MHz, tt | at most 500 uW | 413.7 uW | 413.7 uW | extracted column | met |
+| model_access, model against transistors | at most 15% | 0.94% | 2.00% (ss) | model against extracted column | met |
 | logic_bench, failed checks | 0 | 0 | | RTL around the model, Icarus | met |
 | logic_reset, unknown outputs after the reset | 0 | 0 | | RTL around the model, Icarus | met |
 | flow_setup, worst setup slack, slow and fast | at least 0 ns | 2.59 ns | | routed controller | met |
@@ -102,11 +102,11 @@ The model bench's own figures in that run:
 
 | Corner | Model access (ns) | Transistors (ns) | Error | Model dip (mV) | Model wake-up (ns) |
 |---|---|---|---|---|---|
-| tt | 2.194 | 2.173 | 0.95% | 172.0 | 12.69 |
-| ss | 3.660 | 3.589 | 1.97% | 161.5 | 14.16 |
-| ff | 1.648 | 1.649 | 0.08% | 155.5 | 12.15 |
+| tt | 2.194 | 2.174 | 0.94% | 172.0 | 12.69 |
+| ss | 3.661 | 3.589 | 2.00% | 161.5 | 14.16 |
+| ff | 1.649 | 1.649 | 0.02% | 155.5 | 12.15 |
 | fs_cold | 2.685 | 2.678 | 0.28% | 124.1 | 13.19 |
-| sf_hot | 1.948 | 1.929 | 0.98% | 224.5 | 12.45 |
+| sf_hot | 1.949 | 1.929 | 1.03% | 224.5 | 12.45 |
 
 The datasheet is `doc/datasheet.rst`. `doc/model.rst` gives the model and
 its equations, `doc/controller.rst` the controller and its bench, and
@@ -149,8 +149,9 @@ generated netlists and stimuli, draws the column (`make layout`), and runs the
 pattern bench at tt. `make plots` redraws the pictures in `doc/`, the
 datasheet's curves among them from the run folders of the last `make test`
 (`scripts/plots.tcl`, with gnuplot). `make test`
-builds everything, runs our own script tests (`make unit`) and then
-`signoff run` on each configuration in `signoff/`. CI calls `.ci/run`, which
+builds everything, runs our own script tests (`make unit`), prints
+`signoff/pending` and then runs `signoff run` on each configuration in
+`signoff/`. CI calls `.ci/run`, which
 installs what it needs and runs `make test`.
 
 `make flow` runs the controller through the stock OpenROAD flow into
@@ -185,31 +186,36 @@ last line is the verdict, and only `SIGNOFF PASS` means signed off.
 
 ## Run time
 
-Single `signoff sim` runs of the CI decks at one corner, made six to eight
-side by side on the 8-core machine, took these CPU seconds (user and system
-time of signoff and ngspice together). The last column scales them to the
-runs that CI makes.
+Single `signoff sim` runs of the CI decks at one corner on the 8-core machine
+took these CPU seconds (user and system time of signoff and ngspice
+together). The pattern, read, power and model runs were made with device
+bypass, three to five side by side, and the others six to eight side by
+side. The last column scales them to the runs that CI makes.
 
 | Bench | Runs in CI | CPU s of one run | CPU minutes in CI, about |
 |---|---|---|---|
-| pattern (38 cycles at 100 MHz) | 5 corners | 468 (tt) | 39 |
+| pattern (38 cycles at 100 MHz) | 5 corners | 371 (tt), 366 (ss) | 31 |
 | write, data 1 and data 0 | 240 (40 samples at six corner and supply pairs) | 7.8 a sample (fs_cold) | 31 |
-| wake (four wake-ups, 23 us) | 5 corners | 247 (tt) | 21 |
-| read | 5 corners | 215 to 227 | 18 |
+| wake (four wake-ups, 23 us) | 5 corners | 239 to 247 (tt) | 21 |
+| read | 5 corners | 155 (tt), 164 (ss) | 13 |
 | column_read | 40 samples at fs_cold | 22 a sample | 15 |
-| power (50 MHz) | tt | 351 (tt) | 6 |
+| power (50 MHz) | tt | 285 (tt) | 5 |
 | offset | 40 samples at 5 corners | 1.6 a sample | 5.5 |
 | leakage (100 us) | ff | 138 (ff) | 2.5 |
 | assist, snm | 5 corners, 40 snm samples a corner | 14 and 21 (tt) | 3 |
 | faults (snm and assist again) | | | 3 |
 | flow (stock OpenROAD flow on the controller, one thread) | once | 76 to 83 | 1.4 |
 | logic (Icarus, two runs of the controller bench) | once, no corners | 3 | 0.1 with its fault |
-| model (block decks, a 6-cycle whole-macro read, Icarus) | 5 corners | 181 to 218 | 16 |
+| model (block decks, a 6-cycle whole-macro read, Icarus) | 5 corners | 164 (tt) | 14 |
 
-The model, flow and logic benches were measured on their own, with one or two
-runs side by side. The whole `.ci/run` of commit 680eb8d, with the build, the
-script tests and both sign-off runs, took 8402 s of user and 348 s of system
-CPU time (146 CPU minutes) and 1163 s on the 8-core machine.
+The model, flow and logic benches were measured on their own, with one to
+five runs side by side. The last column adds up to about 145 CPU minutes,
+more than CI took. The whole `.ci/run` of commit bde0d22 (started 00:21 UTC
+on 2026-12-25), with the build, the script tests and both sign-off runs,
+took 7250 s of user and 389 s of system CPU time (127 CPU minutes) and
+1016 s on the 8-core machine, so a 2-core machine would need a little over
+an hour. Before device bypass, the same whole run took
+146 CPU minutes for commit 680eb8d and 155 for commit d33e64b.
 
 Every bench uses KLU, which gave the same waveforms as the
 default sparse solver at about twice the speed. The pattern and power
