@@ -122,7 +122,12 @@ cycles, followed by a wake-up after 1 us of power-down, and writes its pins
 as a waveform table. ``scripts/check_q.tcl`` gives the access time of the
 row 15 read from both the model and ngspice waveforms (CLK rising to the
 last Q bit at half the supply, with every bit checked at its strobe), and
-``scripts/wake.tcl`` gives the model's wake-up time. The bench prints:
+``scripts/wake.tcl`` gives the model's wake-up time. The table holds
+levels only, so an unknown Q would have read as 0 there and passed where a 0
+was expected. The testbench therefore counts the samples after the reset
+with Q or READY unknown, and the bench fails unless there are none
+(``tests/test_model_tb.tcl`` starves the sense amplifier to show the count).
+The bench prints:
 
 =====================  =====================================================
 Figure                 Meaning
@@ -141,17 +146,19 @@ Results
 -------
 
 Single ``signoff sim signoff/bogsel.toml model --corner X`` runs, with the
-extracted column and the other blocks on their schematics:
+extracted column and the other blocks on their schematics, made before the
+whole-macro decks used device bypass (the README gives the figures of the
+last CI run):
 
-=========  ==========  ===========  =========  ========  =========  ======
-Corner     Model (ns)  ngspice (ns) Error (%)  Dip (mV)  Wake (ns)  CPU s
-=========  ==========  ===========  =========  ========  =========  ======
-tt         2.194       2.168        1.19       172.0     12.69      218
-ss         3.662       3.589        2.04       161.5     14.16      193
-ff         1.651       1.650        0.07       155.5     12.15      181
-fs_cold    2.686       2.670        0.60       124.1     13.19      193
-sf_hot     1.948       1.921        1.40       224.5     12.45      191
-=========  ==========  ===========  =========  ========  =========  ======
+=========  ==========  ============  =========  ========  =========  ======
+Corner     Model (ns)  ngspice (ns)  Error (%)  Dip (mV)  Wake (ns)  CPU s
+=========  ==========  ============  =========  ========  =========  ======
+tt         2.194       2.168         1.19       172.0     12.69      218
+ss         3.662       3.589         2.04       161.5     14.16      193
+ff         1.651       1.650         0.07       155.5     12.15      181
+fs_cold    2.686       2.670         0.60       124.1     13.19      193
+sf_hot     1.948       1.921         1.40       224.5     12.45      191
+=========  ==========  ============  =========  ========  =========  ======
 
 The five runs took 975 CPU seconds in all, two runs side by side. About half
 of each run is the short whole-macro read, and most of the rest is the chain

@@ -120,6 +120,8 @@ if {[catch {exec sh -c "cd '$model_folder' && vvp -n model_read.vvp +waves=model
     model::fail "vvp: $text"
 }
 decks::write_text [file join $model_folder vvp.log] $text
+set unknown [dict get [model::figures $text unknown_samples] unknown_samples]
+if {$unknown != 0} { model::fail "the model's Q or READY was unknown in $unknown samples" }
 if {[catch {exec tclsh scripts/check_q.tcl benches/model/read.vec $waves} text]} { model::fail "check_q.tcl, model: $text" }
 set model_read [model::figures $text {bit_errors t_access_ns}]
 if {[dict get $model_read bit_errors] != 0} { model::fail "the model read [dict get $model_read bit_errors] bits wrong" }

@@ -46,6 +46,11 @@ module model_read_tb #(
     integer file;
     string  previous = "";
 
+    // The table holds levels only, so an unknown Q would read as 0 there.
+    // Samples with Q or READY unknown after the reset are counted instead.
+    logic checking = 0;
+    int   unknown_samples = 0;
+
     function automatic string levels();
         string text;
         text = $sformatf("%e %e %e %e", clk === 1'b1 ? VDD : 0.0, pd === 1'b1 ? VDD : 0.0,
@@ -58,6 +63,7 @@ module model_read_tb #(
     // A step is written as two rows at one time, so that it crosses there
     task automatic sample();
         string now_levels;
+        if (checking && ((^q) === 1'bx || (ready !== 1'b0 && ready !== 1'b1))) unknown_samples++;
         now_levels = levels();
         if (previous != "" && now_levels != previous)
             $fwrite(file, "%e %s\n", $realtime * 1e-9, previous);
@@ -93,6 +99,7 @@ module model_read_tb #(
         // reset with PD high for two edges, PD falling 3 ns before the third
         edge_cycle(1, 0, 0, 0);
         edge_cycle(1, 0, 0, 0);
+        checking = 1;
         #2 pd = 0;
         #3 clk = 1;
         #5 clk = 0;
@@ -114,6 +121,7 @@ module model_read_tb #(
         repeat (3) edge_cycle(0, 1, 0, 15);
         #10 sample();
         $fclose(file);
+        $display("unknown_samples = %0d", unknown_samples);
         $finish;
     end
 
