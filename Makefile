@@ -60,11 +60,11 @@ $(FLOW_GDS): rtl/bogsel_ctrl.sv $(wildcard flow/*) scripts/flow.tcl
 plots: doc/column_layout.png doc/ctrl_layout.png
 	tclsh scripts/plots.tcl build/signoff/bogsel/spec doc
 
-doc/column_layout.png: build/layout/column.gds scripts/column_png.py
-	$(PYTHON_EXE) scripts/column_png.py $< $@
+doc/column_layout.png: build/layout/column.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@ 1000
 
-doc/ctrl_layout.png: $(FLOW_GDS) scripts/ctrl_png.py
-	$(PYTHON_EXE) scripts/ctrl_png.py $< $@
+doc/ctrl_layout.png: $(FLOW_GDS) scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@ 600
 
 # Committed generated netlists and stimuli
 generated: $(GENERATED)

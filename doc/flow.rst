@@ -35,19 +35,19 @@ untimed check (slack beyond 1000 ns) and a missing corner fail as well.
 Settings
 --------
 
-=======================  ===========================================  ==================================================
-Setting                  Value                                        Reason
-=======================  ===========================================  ==================================================
-CORNERS                  slow fast                                    the stock flow repairs one corner unless given two
-SLOW_LIB_FILES           ``sky130_fd_sc_hd__ss_n40C_1v60.lib``        the ss corner of the macro (1.62 V, -40 C)
-FAST_LIB_FILES           ``sky130_fd_sc_hd__ff_n40C_1v95.lib``        the kit's fastest library at the top of the supply
-HOLD_SLACK_MARGIN        0.1 ns                                       hold is repaired with some margin
+=======================  ============================================  ==================================================
+Setting                  Value                                         Reason
+=======================  ============================================  ==================================================
+CORNERS                  slow fast                                     the stock flow repairs one corner unless given two
+SLOW_LIB_FILES           ``sky130_fd_sc_hd__ss_n40C_1v60.lib``         the ss corner of the macro (1.62 V, -40 C)
+FAST_LIB_FILES           ``sky130_fd_sc_hd__ff_n40C_1v95.lib``         the kit's fastest library at the top of the supply
+HOLD_SLACK_MARGIN        0.1 ns                                        hold is repaired with some margin
 CTS_ARGS                 stock arguments plus ``-no_insertion_delay``  see below
-DIE_AREA, CORE_AREA      90 by 90 um, core 70 by 70 um                room for 81 pins around the edge
+DIE_AREA, CORE_AREA      90 by 90 um, core 70 by 70 um                 room for 81 pins around the edge
 PLACE_DENSITY            0.5
 SYNTH_HDL_FRONTEND       slang
-POST_FINAL_REPORT_TCL    ``flow/corner_slack.tcl``                    slack of each corner after extraction
-=======================  ===========================================  ==================================================
+POST_FINAL_REPORT_TCL    ``flow/corner_slack.tcl``                     slack of each corner after extraction
+=======================  ============================================  ==================================================
 
 The constraints in ``flow/bogsel_ctrl.sdc`` use a 10 ns clock, the macro's
 100 MHz, with 0.1 ns of uncertainty. Every input except CLK gets 2 ns of
@@ -114,4 +114,4 @@ of CPU time.
 .. image:: ctrl_layout.png
 
 ``make doc/ctrl_layout.png`` redraws the picture with KLayout from the
-routed GDS (``scripts/ctrl_png.py``).
+routed GDS (``scripts/layout_png.py``).
