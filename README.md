@@ -75,7 +75,7 @@ alone. The three faults of `signoff/bogsel.toml` and the layout fault of
 | function_typical, pattern bit errors | 0 bits | 0 | 0 (tt) | extracted column | met |
 | function, pattern bit errors | 0 bits | 0 | 0 at every corner | extracted column | met |
 | access_time, CLK to valid Q | at most 5 ns | 2.17 ns | 3.59 ns (ss) | extracted column | met |
-| access_time_stretch | at most 3 ns (stretch) | 2.17 ns | 3.59 ns (ss) | extracted column | missed, gates nothing |
+| access_time_stretch | at most 3 ns (stretch) | 2.17 ns | 3.59 ns (ss) | extracted column | missed, on signoff/pending, gates nothing |
 | read_snm, 40 seeds a corner, 1.62 V | at least 120 mV | 338 mV | 263.7 mV (sf_hot) | bitcell schematic | met |
 | nbl_dip, worse of BL and BLB | 80 to 250 mV | 172.0 mV | 124.1 (fs_cold) to 224.5 mV (sf_hot) | extracted column | met |
 | assisted_write, 40 seeds at ss and fs_cold | every sample written | | 80 of 80 written | extracted column | met |
@@ -230,5 +230,6 @@ about 21 GB free. `signoff run signoff/column.toml` takes under a minute:
 DRC, LVS, the column bench at five corners and the planted BLB via fault.
 
 The tools come with the machine image: ngspice 45, xschem, Yosys, Icarus
-Verilog, Magic, KLayout and signoff. `.ci/run` installs Tcl and make from Debian where they
-are missing.
+Verilog, Magic, KLayout and signoff. `.ci/run` installs Tcl and make from
+Debian where they are missing. `make plots` also needs gnuplot (Debian's
+gnuplot-nox), which CI does not use.
