@@ -85,11 +85,11 @@ xload14 WL0 PCH_B D_R WEN BOOST_B VDDP VDD 0 load_column
 xload15 WL0 PCH_B D_R WEN BOOST_B VDDP VDD 0 load_column
 
 * wire estimates, as in the macro
-cwire_wl0 WL0 0 8f
-cwire_wlen WLEN 0 12f
-cwire_pch_b PCH_B 0 12f
-cwire_wen WEN 0 12f
-cwire_boost_b BOOST_B 0 15f
+cwire_wl0 WL0 0 12f
+cwire_wlen WLEN 0 14f
+cwire_pch_b PCH_B 0 16f
+cwire_wen WEN 0 16f
+cwire_boost_b BOOST_B 0 16f
 
 * Every cell on WL0 and in the measured column starts with the complement of
 * the data. So the cells on the driven bitline (BLB for data 1, BL for data 0)

@@ -9,19 +9,23 @@ proc bus {name count} {
     return $names
 }
 
-# Estimated wire capacitance, fF
-set wire(WL)      8
-set wire(WLEN)   12
-set wire(PCH_B)  12
-set wire(SAE)    12
-set wire(WEN)    12
-set wire(BOOST_B) 15
-set wire(GCLK)    6
-set wire(PA)      4
-set wire(PB)     10
-set wire(A_R)     4
-set wire(D_R)     3
-set wire(Q_SA)    3
+# Estimated wire capacitance, fF. The row lines assume the core at the
+# bitcell pitch, sixteen 3.5 um columns or about 56 um a row, at 0.2 fF/um,
+# with the column's own extracted piece on top. The periphery lines add about
+# 20 um of spine from the timing chain, and the row-driver lines run the
+# 48 um height of sixteen 3.0 um rows.
+set wire(WL)      12
+set wire(WLEN)    14
+set wire(PCH_B)   16
+set wire(SAE)     16
+set wire(WEN)     16
+set wire(BOOST_B) 16
+set wire(GCLK)     6
+set wire(PA)      10
+set wire(PB)      10
+set wire(A_R)      4
+set wire(D_R)      3
+set wire(Q_SA)     3
 
 set core_pins [concat GCLK [bus A_R 4] [bus D_R 16] WE_R SLEEP [bus Q_SA 16] VDDP VDD VSS]
 set pins [concat CLK CE WE [bus A 4] [bus D 16] PD [bus Q 16] READY VDD VSS]
