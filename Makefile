@@ -13,9 +13,9 @@ NETLISTS   := $(LEAVES:%=build/netlist/%.spice)
 CTRL_SPICE := build/netlist/bogsel_ctrl.spice
 VECTORS    := $(wildcard benches/*.vec benches/model/*.vec)
 STIMULI    := $(VECTORS:.vec=_stimulus.spice)
-GENERATED  := spice/bogsel.spice $(STIMULI)
+GENERATED  := spice/bogsel.spice spice/bogsel_metered.spice $(STIMULI)
 
-.PHONY: all netlists generated schematics synth layout plots pattern logic unit signoff test clean crossings assist-margin flow
+.PHONY: all netlists generated schematics synth layout plots pattern logic unit signoff test clean crossings assist-margin flow energy
 
 all: netlists synth generated layout pattern
 
@@ -69,8 +69,8 @@ doc/ctrl_layout.png: $(FLOW_GDS) scripts/layout_png.py
 # Committed generated netlists and stimuli
 generated: $(GENERATED)
 
-spice/bogsel.spice: scripts/gen_macro.tcl
-	tclsh $< $@
+spice/bogsel.spice spice/bogsel_metered.spice: scripts/gen_macro.tcl
+	tclsh $< spice/bogsel.spice spice/bogsel_metered.spice
 
 benches/%_stimulus.spice: benches/%.vec scripts/gen_stimulus.tcl scripts/vectors.tcl
 	tclsh scripts/gen_stimulus.tcl $< $@
@@ -148,6 +148,18 @@ assist-margin: netlists
 	            echo "$$bench $$vdd V $$pulse ns:" $$figures | tee -a build/margin/summary.txt; \
 	        done; \
 	    done; \
+	done
+
+# Energy of a read, a write and an idle cycle by block at 50 MHz, tt, outside
+# CI (about 12 CPU minutes): once with the drawn column, once with the
+# column's leaves on their own supplies to part its share
+ENERGY_CONFIG := benches/energy/energy.toml
+energy: netlists synth generated layout
+	@mkdir -p build/energy
+	@for bench in energy energy_split; do \
+	    signoff sim $(ENERGY_CONFIG) $$bench --corner tt --out build/energy/$$bench \
+	        >build/energy/$$bench.log 2>&1 || { echo "failed: $$bench"; exit 1; }; \
+	    grep "^$$bench tt:" build/energy/$$bench.log; \
 	done
 
 clean:
