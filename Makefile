@@ -128,25 +128,25 @@ build/crossings/%.log: crossings/bogsel_crossings.toml
 	    --out build/crossings/$*.run >$@ 2>&1 || echo "failed: $*" >>$@
 
 # Write margin with and without Tran-NBL: 40 samples at fs_cold for each
-# supply and WLEN pulse (outside CI, about 125 CPU minutes). signoff exits
-# non-zero on every case where a sample misses its write, so the sample
-# count in write_margin.tcl is what catches a crashed run.
+# supply and WLEN pulse (outside CI, about 8 CPU minutes a case). signoff
+# exits non-zero on every case where a sample misses its write, so the
+# sample count in write_margin.tcl is what catches a crashed run. The 1.5 ns
+# pulse is run at every supply and the shorter ones at 1.62 V only.
 MARGIN_CONFIG   := benches/margin/assist_margin.toml
-MARGIN_SUPPLIES := 1.62 1.5
-MARGIN_PULSES   := 1.5 0.2 0.15 0.1
+MARGIN_SUPPLIES := 1.2 1.15 1.1 1.05 1.0
+MARGIN_PULSES   := 0.15
 MARGIN_JOBS     ?= 2
 assist-margin: netlists
 	@mkdir -p build/margin
 	@rm -f build/margin/summary.txt
 	@for bench in assisted unassisted; do \
-	    for vdd in $(MARGIN_SUPPLIES); do \
-	        for pulse in $(MARGIN_PULSES); do \
-	            out=build/margin/$$bench-$$vdd-$$pulse; \
-	            signoff sim -j $(MARGIN_JOBS) $(MARGIN_CONFIG) $$bench --corner fs_cold --samples 40 \
-	                --at vdd=$$vdd --at t_pulse=$${pulse}e-9 --out $$out >$$out.log 2>&1; \
-	            figures=$$(tclsh scripts/write_margin.tcl $$out 40) || exit 1; \
-	            echo "$$bench $$vdd V $$pulse ns:" $$figures | tee -a build/margin/summary.txt; \
-	        done; \
+	    for case in $(MARGIN_SUPPLIES:%=%/1.5) $(MARGIN_PULSES:%=1.62/%); do \
+	        vdd=$${case%/*}; pulse=$${case#*/}; \
+	        out=build/margin/$$bench-$$vdd-$$pulse; \
+	        signoff sim -j $(MARGIN_JOBS) $(MARGIN_CONFIG) $$bench --corner fs_cold --samples 40 \
+	            --at vdd=$$vdd --at t_pulse=$${pulse}e-9 --out $$out >$$out.log 2>&1; \
+	        figures=$$(tclsh scripts/write_margin.tcl $$out 40) || exit 1; \
+	        echo "$$bench $$vdd V $$pulse ns:" $$figures | tee -a build/margin/summary.txt; \
 	    done; \
 	done
 

@@ -42,22 +42,22 @@ C {lab_pin.sym} 320 -380 0 0 {name=l13 lab=VDDP}
 C {lab_pin.sym} 280 -350 0 0 {name=l14 lab=D_R}
 C {lab_pin.sym} 320 -320 0 0 {name=l15 lab=SELB_N}
 C {lab_pin.sym} 320 -350 0 1 {name=l16 lab=VDDP}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -250 0 0 {name=MSBN1 W=0.84 L=0.15 nf=1 mult=1
-ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 200 -250 0 0 {name=MSBN1 W=3 L=0.15 nf=1 mult=1
+ad="'3*0.29'" as="'3*0.29'" pd="'2*(3+0.29)'" ps="'2*(3+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -280 0 0 {name=l17 lab=SELB_N}
 C {lab_pin.sym} 180 -250 0 0 {name=l18 lab=WEN}
 C {lab_pin.sym} 220 -220 0 0 {name=l19 lab=SELB_S}
 C {lab_pin.sym} 220 -250 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -170 0 0 {name=MSBN2 W=0.84 L=0.15 nf=1 mult=1
-ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 200 -170 0 0 {name=MSBN2 W=3 L=0.15 nf=1 mult=1
+ad="'3*0.29'" as="'3*0.29'" pd="'2*(3+0.29)'" ps="'2*(3+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -200 0 0 {name=l21 lab=SELB_S}
 C {lab_pin.sym} 180 -170 0 0 {name=l22 lab=D_R}
 C {lab_pin.sym} 220 -140 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 220 -170 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -350 0 0 {name=MSBP3 W=0.84 L=0.15 nf=1 mult=1
-ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'"
+C {sky130_fd_pr/pfet_01v8.sym} 400 -350 0 0 {name=MSBP3 W=3 L=0.15 nf=1 mult=1
+ad="'3*0.29'" as="'3*0.29'" pd="'2*(3+0.29)'" ps="'2*(3+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -380 0 0 {name=l25 lab=VDDP}
 C {lab_pin.sym} 380 -350 0 0 {name=l26 lab=SELB_N}
@@ -85,22 +85,22 @@ C {lab_pin.sym} 320 -30 0 0 {name=l37 lab=VDDP}
 C {lab_pin.sym} 280 0 0 0 {name=l38 lab=D_RB}
 C {lab_pin.sym} 320 30 0 0 {name=l39 lab=SEL_N}
 C {lab_pin.sym} 320 0 0 1 {name=l40 lab=VDDP}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MSN1 W=0.84 L=0.15 nf=1 mult=1
-ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MSN1 W=3 L=0.15 nf=1 mult=1
+ad="'3*0.29'" as="'3*0.29'" pd="'2*(3+0.29)'" ps="'2*(3+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 70 0 0 {name=l41 lab=SEL_N}
 C {lab_pin.sym} 180 100 0 0 {name=l42 lab=WEN}
 C {lab_pin.sym} 220 130 0 0 {name=l43 lab=SEL_S}
 C {lab_pin.sym} 220 100 0 1 {name=l44 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 180 0 0 {name=MSN2 W=0.84 L=0.15 nf=1 mult=1
-ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 200 180 0 0 {name=MSN2 W=3 L=0.15 nf=1 mult=1
+ad="'3*0.29'" as="'3*0.29'" pd="'2*(3+0.29)'" ps="'2*(3+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 150 0 0 {name=l45 lab=SEL_S}
 C {lab_pin.sym} 180 180 0 0 {name=l46 lab=D_RB}
 C {lab_pin.sym} 220 210 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 220 180 0 1 {name=l48 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MSP3 W=0.84 L=0.15 nf=1 mult=1
-ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'"
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MSP3 W=3 L=0.15 nf=1 mult=1
+ad="'3*0.29'" as="'3*0.29'" pd="'2*(3+0.29)'" ps="'2*(3+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l49 lab=VDDP}
 C {lab_pin.sym} 380 0 0 0 {name=l50 lab=SEL_N}
@@ -114,62 +114,76 @@ C {lab_pin.sym} 380 100 0 0 {name=l54 lab=SEL_N}
 C {lab_pin.sym} 420 130 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 420 100 0 1 {name=l56 lab=VSS}
 T {pull-downs to the common source VNEG} 600 -440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 -300 0 0 {name=MNBL W=2 L=0.15 nf=1 mult=1
-ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 640 -300 0 0 {name=MNBL W=3 L=0.15 nf=1 mult=1
+ad="'3*0.29'" as="'3*0.29'" pd="'2*(3+0.29)'" ps="'2*(3+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 -330 0 0 {name=l57 lab=BL}
 C {lab_pin.sym} 620 -300 0 0 {name=l58 lab=SEL}
 C {lab_pin.sym} 660 -270 0 0 {name=l59 lab=VNEG}
 C {lab_pin.sym} 660 -300 0 1 {name=l60 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 0 {name=MNBLB W=2 L=0.15 nf=1 mult=1
-ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 0 {name=MNBLB W=3 L=0.15 nf=1 mult=1
+ad="'3*0.29'" as="'3*0.29'" pd="'2*(3+0.29)'" ps="'2*(3+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -330 0 0 {name=l61 lab=BLB}
 C {lab_pin.sym} 780 -300 0 0 {name=l62 lab=SELB}
 C {lab_pin.sym} 820 -270 0 0 {name=l63 lab=VNEG}
 C {lab_pin.sym} 820 -300 0 1 {name=l64 lab=VSS}
-T {footer, gate on BOOST_B itself} 600 -190 0 0 0.3 0.3 {}
+T {footer} 600 -190 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 -120 0 0 {name=MNFOOT W=3 L=0.15 nf=1 mult=1
 ad="'3*0.29'" as="'3*0.29'" pd="'2*(3+0.29)'" ps="'2*(3+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 -150 0 0 {name=l65 lab=VNEG}
-C {lab_pin.sym} 700 -120 0 0 {name=l66 lab=BOOST_B}
+C {lab_pin.sym} 700 -120 0 0 {name=l66 lab=FOOT}
 C {lab_pin.sym} 740 -90 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 740 -120 0 1 {name=l68 lab=VSS}
-T {The plate follows BOOST_B through two inverters, so the footer is off before
-the plate falls and on again before it rises. The first inverter is skewed
-low to add margin on the falling edge.} 600 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 100 0 0 {name=MB1P W=0.42 L=0.15 nf=1 mult=1
-ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'"
+T {BOOST_B drives one local inverter. Its output feeds the footer's and the
+plate's own inverters, and the footer's is the faster in both directions, so
+the footer is off just before the plate falls and on again before it rises.} 600 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 100 0 0 {name=MB1P W=4 L=0.15 nf=1 mult=1
+ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 70 0 0 {name=l69 lab=VDDP}
 C {lab_pin.sym} 620 100 0 0 {name=l70 lab=BOOST_B}
 C {lab_pin.sym} 660 130 0 0 {name=l71 lab=PLATE_N}
 C {lab_pin.sym} 660 100 0 1 {name=l72 lab=VDDP}
-C {sky130_fd_pr/nfet_01v8.sym} 640 200 0 0 {name=MB1N W=0.84 L=0.15 nf=1 mult=1
-ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 640 200 0 0 {name=MB1N W=1 L=0.15 nf=1 mult=1
+ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 170 0 0 {name=l73 lab=PLATE_N}
 C {lab_pin.sym} 620 200 0 0 {name=l74 lab=BOOST_B}
 C {lab_pin.sym} 660 230 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 660 200 0 1 {name=l76 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=MB2P W=1.5 L=0.15 nf=1 mult=1
-ad="'1.5*0.29'" as="'1.5*0.29'" pd="'2*(1.5+0.29)'" ps="'2*(1.5+0.29)'"
+C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=MB2P W=1 L=0.15 nf=1 mult=1
+ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 70 0 0 {name=l77 lab=VDDP}
 C {lab_pin.sym} 780 100 0 0 {name=l78 lab=PLATE_N}
 C {lab_pin.sym} 820 130 0 0 {name=l79 lab=PLATE}
 C {lab_pin.sym} 820 100 0 1 {name=l80 lab=VDDP}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MB2N W=1.5 L=0.15 nf=1 mult=1
-ad="'1.5*0.29'" as="'1.5*0.29'" pd="'2*(1.5+0.29)'" ps="'2*(1.5+0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MB2N W=2 L=0.15 nf=1 mult=1
+ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 170 0 0 {name=l81 lab=PLATE}
 C {lab_pin.sym} 780 200 0 0 {name=l82 lab=PLATE_N}
 C {lab_pin.sym} 820 230 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 820 200 0 1 {name=l84 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 640 300 0 0 {name=MFP W=4 L=0.15 nf=1 mult=1
+ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'"
+nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 270 0 0 {name=l87 lab=VDDP}
+C {lab_pin.sym} 620 300 0 0 {name=l88 lab=PLATE_N}
+C {lab_pin.sym} 660 330 0 0 {name=l89 lab=FOOT}
+C {lab_pin.sym} 660 300 0 1 {name=l90 lab=VDDP}
+C {sky130_fd_pr/nfet_01v8.sym} 640 400 0 0 {name=MFN W=4 L=0.15 nf=1 mult=1
+ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'"
+nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 370 0 0 {name=l91 lab=FOOT}
+C {lab_pin.sym} 620 400 0 0 {name=l92 lab=PLATE_N}
+C {lab_pin.sym} 660 430 0 0 {name=l93 lab=VSS}
+C {lab_pin.sym} 660 400 0 1 {name=l94 lab=VSS}
 T {Cboost, top plate on VNEG. On the extracted column a 1.58 um square puts
-the dip about 38 mV inside the 80 to 250 mV window at both ends (118 mV at
-fs_cold, 211 mV at sf_hot).} 940 40 0 0 0.2 0.2 {}
+the dip at 136 to 208 mV over the corners (ff and sf_hot), inside the 80 to
+250 mV window by 56 and 42 mV.} 940 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 980 150 0 0 {name=CBOOST W=1.58 L=1.58 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 980 120 0 0 {name=l85 lab=VNEG}
 C {lab_pin.sym} 980 180 0 0 {name=l86 lab=PLATE}

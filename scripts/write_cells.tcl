@@ -1,5 +1,6 @@
 # Written and flipped cells of the write bench, both data polarities
-# usage: tclsh scripts/write_cells.tcl START_NS [ONE_WAVES ZERO_WAVES]
+# usage: tclsh scripts/write_cells.tcl [-prefix NAME] START_NS [ONE_WAVES ZERO_WAVES]
+#   NAME: printed before every figure as NAME_, for a second write in one run
 #   START_NS: a time before the word line rises, where the starting data is checked
 #   ONE_WAVES, ZERO_WAVES: time, v(vdd), then q and qb of cells 0 to 15 of the
 #   column, for the write of data 1 and of data 0. Cell 0 is written from the
@@ -9,7 +10,15 @@
 
 source [file join [file dirname [info script]] vectors.tcl]
 
-if {$argc != 1 && $argc != 3} { vectors::fail "usage: write_cells.tcl START_NS \[ONE_WAVES ZERO_WAVES\]" }
+set prefix ""
+if {[lindex $argv 0] eq "-prefix"} {
+    set prefix [lindex $argv 1]
+    if {![regexp {^[a-z]+$} $prefix]} { vectors::fail "bad prefix '$prefix'" }
+    append prefix _
+    set argv [lrange $argv 2 end]
+    set argc [llength $argv]
+}
+if {$argc != 1 && $argc != 3} { vectors::fail "usage: write_cells.tcl \[-prefix NAME\] START_NS \[ONE_WAVES ZERO_WAVES\]" }
 set start [lindex $argv 0]
 if {![string is double -strict $start]} { vectors::fail "bad start time '$start'" }
 set one_path [vectors::wave_path [lindex $argv 1] write_one.txt]
@@ -77,18 +86,18 @@ set one [write_figures $one_path 1 $start]
 set zero [write_figures $zero_path 0 $start]
 
 foreach {name figures} [list one $one zero $zero] {
-    puts "written_$name = [dict get $figures written]"
-    puts "flipped_$name = [dict get $figures flipped]"
+    puts "${prefix}written_$name = [dict get $figures written]"
+    puts "${prefix}flipped_$name = [dict get $figures flipped]"
     if {[dict get $figures flip_time] ne ""} {
-        puts [format "flip_%s_ns = %.4f" $name [dict get $figures flip_time]]
+        puts [format "${prefix}flip_%s_ns = %.4f" $name [dict get $figures flip_time]]
     }
-    puts [format "held_split_%s_v = %.6f" $name [dict get $figures least]]
+    puts [format "${prefix}held_split_%s_v = %.6f" $name [dict get $figures least]]
 }
 
 # Worse polarity
-puts "written = [expr {min([dict get $one written], [dict get $zero written])}]"
-puts "flipped = [expr {max([dict get $one flipped], [dict get $zero flipped])}]"
+puts "${prefix}written = [expr {min([dict get $one written], [dict get $zero written])}]"
+puts "${prefix}flipped = [expr {max([dict get $one flipped], [dict get $zero flipped])}]"
 if {[dict get $one flip_time] ne "" && [dict get $zero flip_time] ne ""} {
-    puts [format "flip_ns = %.4f" [expr {max([dict get $one flip_time], [dict get $zero flip_time])}]]
+    puts [format "${prefix}flip_ns = %.4f" [expr {max([dict get $one flip_time], [dict get $zero flip_time])}]]
 }
-puts [format "held_split_v = %.6f" [expr {min([dict get $one least], [dict get $zero least])}]]
+puts [format "${prefix}held_split_v = %.6f" [expr {min([dict get $one least], [dict get $zero least])}]]

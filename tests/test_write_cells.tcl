@@ -136,5 +136,24 @@ test "flip time between samples is interpolated" {
     near $output flip_ns 2.0333
 }
 
+test "a prefix names every figure" {
+    waves $folder/zero_failed.txt 0 9.0 {}
+    lassign [run_script scripts/write_cells.tcl -prefix plain 1.4 $folder/one.txt $folder/zero_failed.txt] code output
+    expect {$code == 0} "exit $code: $output"
+    near $output plain_written_one 1
+    near $output plain_written_zero 0
+    near $output plain_written 0
+    near $output plain_flip_one_ns 2.0
+    expect {[figure $output written] eq ""} "unprefixed written in $output"
+    expect {![regexp -line {^(written|flipped|flip|held)} $output]} "unprefixed figure in $output"
+}
+
+test "a bad prefix fails" {
+    lassign [run_script scripts/write_cells.tcl -prefix Plain_1 1.4 $folder/one.txt $folder/zero.txt] code output
+    expect {$code != 0} "exit 0 on a bad prefix"
+    lassign [run_script scripts/write_cells.tcl -prefix] code output
+    expect {$code != 0} "exit 0 on a prefix without a name"
+}
+
 file delete -force $folder
 exit [report]
