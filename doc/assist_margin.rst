@@ -2,165 +2,135 @@ Write margin of the Tran-NBL assist
 ===================================
 
 In a write the driver pulls the bitline on the side of the new 0 to VNEG,
-which the footer holds at ground. The boost delay then takes BOOST_B low, about
-0.4 ns after the word line at fs_cold. That turns the footer off and pulls the
-Cboost plate low, so VNEG and the driven bitline are kicked 80 to 250 mV below
-ground for the rest of the word-line pulse. The deeper bitline gives the
-access device more drive against the cell's pull-up, which is what should let
-a weak cell write at a low supply or with a short pulse.
+which the footer holds at ground. The boost delay is one NAND2 of WLEN and
+WEN (6 um PMOS, 16 um NMOS), so BOOST_B falls one gate after WLEN, as the row
+decoder's NAND3 is one gate before the word line. In each write driver
+BOOST_B drives one local inverter (PLATE_N), which feeds two inverters of its
+own: a 4/4 um one for the footer's gate (FOOT) and a 1/2 um one for the
+Cboost plate. The footer's inverter is the faster, so the footer turns off
+as the plate starts to fall, and VNEG with the driven bitline is kicked below
+ground while the selected cell is still fighting the driver. The kick lasts
+until the cell's pull-up has charged it back, 0.1 to 0.2 ns at the nominal
+supplies, and the footer stays off until WLEN falls.
 
-This page compares writes with and without that boost. Without it, BOOST_B is
-held at VDD through the bench's 500 ohm source. The footer then stays on and
-the plate stays high, so the driver is a plain NMOS pull-down to ground.
+The as-built design before this one took BOOST_B through two L = 0.5 um
+inverters and drove the footer from BOOST_B itself. BOOST_B then fell 0.27 to
+0.35 ns after the cell had flipped at fs_cold, and the same samples wrote
+with and without the boost. Moving BOOST_B earlier alone did not help,
+because the footer then turned off 0.22 ns before the plate fell on the
+extracted column and the bitline floated about 0.1 V above ground while the
+cell fought the driver (see Design notes, Boost after the cell has flipped).
 
-How it is measured
-------------------
+Timing on the extracted column
+------------------------------
 
-Both cases use the circuit of the write bench (``benches/assist_circuit.spice``):
-the full column, 15 load columns on WL0, the row drivers and the wire
-estimates. ``benches/write.sp`` takes BOOST_B from the boost delay and
-``benches/write_no_assist.sp`` holds it high. The second deck has no boost
-delay, so its figures do not depend on the boost timing. Each run writes
-data 1 into cell 0 of the column from Q = 0, then data 0 from Q = 1, and
-``scripts/write_cells.tcl`` reports whether both writes took and when the
-cell's nodes crossed. The WLEN pulse at the row drivers' input is the parameter
-``t_pulse`` (1.5 ns in the CI benches).
+One run without mismatch at each corner, with a copy of the assist bench's
+deck that also saves BOOST_B, PLATE_N, PLATE, FOOT and VNEG of the measured
+column (not kept), on the configuration ``signoff/bogsel.toml``. Times are
+those of the write of data 1, from the start of the run. WL0 and BOOST_B are
+taken at half the supply, the plate where it has fallen 5% of the supply,
+and the footer where its gate passes 0.5 V, near the NMOS threshold at -40 C.
 
-``make assist-margin`` runs the 40 fixed-seed mismatch samples of both cases at
-fs_cold (slow NMOS, fast PMOS, -40 C, low MIM) for each supply and pulse, and
-``scripts/write_margin.tcl`` sums up each set of samples. The recorded runs
-used 1.62 V and 1.5 V and WLEN pulses of 1.5, 0.2, 0.15 and 0.1 ns, 16 cases
-of 40 samples, each about 470 CPU seconds. The make target ran the first
-three cases and the rest were started by hand with the same ``signoff sim``
-command line, two at a time.
+=========  ========  ==========  ===========  ===========  ========
+Corner     WL0 rise  BOOST_B     Plate falls  Footer off   Trip
+=========  ========  ==========  ===========  ===========  ========
+fs_cold    1.724 ns  1.636 ns    1.713 ns     1.733 ns     1.829 ns
+=========  ========  ==========  ===========  ===========  ========
 
-Results
--------
+At 1.05 V and fs_cold the same run gives WL0 at 2.232 ns, BOOST_B at 1.723 ns
+and the plate at 2.167 ns, so the plate still falls just before the word line
+rises. The footer's gate passes 0.5 V about 20 ps after the plate has started
+to fall, so a small part of the kick is still shunted. At the end of the
+pulse the footer's gate is back at 0.5 V within 3 ps of the plate's first
+rise at fs_cold and 1.62 V.
 
-A sample counts as written when both its writes took. The flip time is when
-the selected cell's nodes cross in the slowest sample, counted from the start
-of the run (WLEN crosses half the supply at 1.55 ns). It is given only where
-every sample wrote.
+The assist bench (``signoff sim signoff/bogsel.toml assist --corner
+tt,ss,ff,fs_cold,sf_hot -j 2``, extracted column) gives these figures, each
+the worse of the writes of data 1 and 0. The trip is where the selected
+cell's nodes cross. The rise is the driven bitline's highest level above
+ground from WL0 rising to the trip, and 0 where it stays below ground.
 
-=======  ==========  ====================  ====================
-Supply   WLEN pulse  With boost            Without boost
-=======  ==========  ====================  ====================
-1.62 V   1.5 ns      40 of 40, 1.845 ns    40 of 40, 1.835 ns
-1.62 V   0.2 ns      40 of 40, 1.835 ns    40 of 40, 1.835 ns
-1.62 V   0.15 ns     40 of 40, 1.845 ns    40 of 40, 1.835 ns
-1.62 V   0.1 ns      0 of 40               0 of 40
-1.5 V    1.5 ns      40 of 40, 1.905 ns    40 of 40, 1.895 ns
-1.5 V    0.2 ns      40 of 40, 1.895 ns    40 of 40, 1.895 ns
-1.5 V    0.15 ns     3 of 40               4 of 40
-1.5 V    0.1 ns      0 of 40               0 of 40
-=======  ==========  ====================  ====================
+=========  ========  ================  =============  ==============
+Corner     Peak dip  Depth at trip     Rise           Below -80 mV
+=========  ========  ================  =============  ==============
+tt         173.4 mV  79.8 mV           0 mV           67 ps
+ss         204.1 mV  113.7 mV          0 mV           143 ps
+ff         135.9 mV  23.4 mV           0 mV           38 ps
+fs_cold    147.0 mV  31.1 mV           0 mV           70 ps
+sf_hot     208.1 mV  137.2 mV          0 mV           92 ps
+=========  ========  ================  =============  ==============
 
-The shortest WLEN pulse that writes every sample is 0.15 ns at 1.62 V and
-0.2 ns at 1.5 V, with and without the boost. The flip times agree to one
-10 ps time step, and the boost is that step later where they differ. At
-1.5 V and 0.15 ns the run without the boost wrote one sample more. So, as
-timed now, the assist buys no write margin at fs_cold.
+The rows nbl_dip (80 to 250 mV), nbl_trip (at least 0 mV below ground) and
+nbl_rise (at most 5 mV) judge the first three columns. The bitline is below
+-80 mV for 38 to 143 ps only, so the datasheet's "for the rest of the
+word-line pulse" no longer holds.
 
-We ran both benches again at 1.5 V with 0.15 and 0.1 ns and at 1.62 V with
-0.1 ns, with the netlists of the boost delay as built and the same command
-line, and got the same counts. The slowest flips at 1.5 V and 0.15 ns were
-1.875 ns with the boost and 1.885 ns without it, among the samples that
-wrote.
+How the margin is measured
+--------------------------
 
-Where the boost arrives
------------------------
+The margin runs use the circuit of the write bench (``benches/assist_circuit.spice``)
+on the schematic column of ``benches/margin/assist_margin.toml``: the full
+column, 15 load columns on WL0, the row drivers and the wire estimates.
+``benches/write.sp`` takes BOOST_B from the boost delay and
+``benches/write_no_assist.sp`` holds it high through the bench's 500 ohm
+source, so the footer stays on and the plate stays high. The second deck
+keeps the boost delay with its output left open, so both decks hold the same
+devices in the same order. Each run writes data 1 into cell 0 from Q = 0,
+then data 0 from Q = 1, and ``scripts/write_cells.tcl`` reports whether both
+writes took and when the cell's nodes crossed. A sample counts as written
+when both writes took. The flip time is that of the slowest sample, from the
+start of the run (WLEN crosses half the supply at 1.55 ns).
 
-We looked at one run without mismatch at fs_cold, with BLB, BOOST_B, WL0 and
-the cell nodes saved (a copy of the write bench's deck, not kept):
+``make assist-margin`` runs 40 fixed-seed samples of both cases at fs_cold
+for each case, each about 470 CPU seconds, with the command line
+``signoff sim -j 2 benches/margin/assist_margin.toml BENCH --corner fs_cold
+--samples 40 --at vdd=V --at t_pulse=P``.
 
-=======  ==========  ====================  ==============  ====================
-Supply   WL0 rises   QB falls, Q rises     BOOST_B falls   Boost after Q rises
-=======  ==========  ====================  ==============  ====================
-1.62 V   1.70 ns     1.79 ns, 1.83 ns      2.11 ns         0.27 ns
-1.5 V    1.72 ns     1.83 ns, 1.89 ns      2.23 ns         0.35 ns
-=======  ==========  ====================  ==============  ====================
+Vmin
+----
 
-Every crossing is taken at half the supply.
+The plain driver as built before this change, at a 1.5 ns pulse, set where
+the new row stands: 40 of 40 at 1.2 V (slowest flip 2.698 ns), 35 at 1.1 V
+(3.305 ns), 22 at 1.05 V (3.551 ns) and 2 at 1.0 V (3.587 ns). So 1.05 V is
+the supply where it writes about half of its samples, and the assist_gain
+row runs there.
 
-So the cell has flipped about 0.15 ns after the word line rises, and the boost
-comes about 0.3 ns later. The dip then only deepens a write that is already done,
-which is why the flip time and the shortest pulse are the same with and
-without it. A lower supply does not help the comparison either. In single runs
-without mismatch (``signoff sim`` with ``--samples 0`` and ``--at vdd``) the
-cell wrote down to 1.05 V and failed at 1.0 V in both cases, and at 1.2 V and
-1.05 V BOOST_B did not fall at all before WLEN ended.
+With the new write driver, 1.5 ns pulse:
 
-For the assist to buy margin, BOOST_B would have to fall before the cell
-trips. The next section shows what happened when we moved it there.
+=======  ====================  ====================
+Supply   With boost            Without boost
+=======  ====================  ====================
+1.1 V    34 of 40, 3.022 ns    35 of 40, 3.292 ns
+=======  ====================  ====================
 
-Earlier boost
--------------
+The flip times are those of the slowest sample that wrote.
 
-We tried several shorter boost delays, each in a copy of the project, and
-kept none of them. The timing below comes from one run without mismatch at
-fs_cold and 1.62 V on the schematic column (the leaves of
-``benches/margin/assist_margin.toml``). It used a copy of the write bench's
-deck, not kept, that saves WL0, BOOST_B, BLB, the cell nodes and the PLATE and
-VNEG of the measured column's write driver, and the times are those of the
-write of data 1. WL0 rises at 1.70 to 1.71 ns in every case. The dip is that
-of the assist bench on the extracted column (``signoff sim
-signoff/bogsel.toml assist --corner fs_cold``), which the ``nbl_dip`` row
-judges against 80 to 250 mV.
+The assist_gain bench (``signoff sim signoff/bogsel.toml assist_gain
+--corner fs_cold --samples 8 --at vdd=1.05 -j 2``, extracted column) writes
+each seed with the boost and then with the plain driver in the same run. The
+boost wrote 4 of 8 samples and the plain driver 3. In the three samples that
+both wrote, the boost flipped the cell 66 to 241 ps sooner. The row requires
+8 of 8, so it fails and is listed as pending.
 
-===================================  =============  ===========  ========  ==============
-Boost delay                          BOOST_B falls  PLATE falls  Q rises   Dip, extracted
-===================================  =============  ===========  ========  ==============
-As built, two L=0.5 inverters        2.11 ns        2.24 ns      1.83 ns   124.1 mV
-Two L=0.15 inverters, then as built  1.87 ns        2.00 ns      1.83 ns   109.9 mV
-NAND2 and the two output inverters   1.77 ns        1.91 ns      1.84 ns   53.2 mV
-One NAND2 (6 um PMOS, 16 um NMOS)    1.64 ns        1.76 ns      1.82 ns   21.5 mV
-===================================  =============  ===========  ========  ==============
+The boost therefore shortens the write but does not lower the write Vmin at
+fs_cold. The cause is the kick's charge. It is about 7 fC at 1.62 V, and the
+selected cell's pull-up draws it off in 0.1 to 0.2 ns. At 1.1 V and below the
+weak samples trip about 1.2 ns after the word line, long after the kick is
+spent. The footer is off by then, so VNEG and the driven bitline float 60 to
+75 mV above ground at the trip, where the plain driver holds them near
+ground. This costs the boost the samples it had gained early in the pulse.
 
-Smaller single NAND2s (4/6 and 4/10 um) let BOOST_B fall 10 to 30 ps later
-than the 6/16 one, with less effect on Q. Only the 6/16 NAND2 brings the
-plate down before the cell trips, and only it changes the write on the
-schematic. We ran the margin cases with it on the schematic column, 40
-samples at fs_cold, with the command line of ``make assist-margin``
-(``signoff sim -j 2 benches/margin/assist_margin.toml assisted --corner
-fs_cold --samples 40 --at vdd=V --at t_pulse=P``). The other two columns are
-from the Results table.
+Over-stress
+-----------
 
-=======  ==========  ====================  ====================  ====================
-Supply   WLEN pulse  One NAND2             As built              Without boost
-=======  ==========  ====================  ====================  ====================
-1.62 V   0.15 ns     40 of 40, 1.815 ns    40 of 40, 1.845 ns    40 of 40, 1.835 ns
-1.62 V   0.1 ns      0 of 40               0 of 40               0 of 40
-1.5 V    0.15 ns     12 of 40              3 of 40               4 of 40
-1.5 V    0.1 ns      0 of 40               0 of 40               0 of 40
-=======  ==========  ====================  ====================  ====================
-
-On the schematic the early boost does help a little. The slowest flip at
-1.62 V is 20 ps ahead of the plain driver, and at 1.5 V with 0.15 ns it
-writes 12 samples in 40 against 4. The shortest pulse that writes every
-sample is still 0.15 ns at 1.62 V and 0.2 ns at 1.5 V.
-
-On the extracted column it fails the dip row, with 28.5, 23.1, 21.3, 21.5 and
-92.7 mV at tt, ss, ff, fs_cold and sf_hot (``signoff sim signoff/bogsel.toml
-assist --corner tt,ss,ff,fs_cold,sf_hot -j 2``), and the write gets slower.
-In the timing run above, repeated on the extracted column (the configuration
-``signoff/bogsel.toml``), Q rose at 1.89 ns with the single NAND2 and at
-1.87 ns as built.
-
-The cause is the order inside the write driver. BOOST_B turns the footer off
-directly, but the plate falls only after the two local inverters, 0.12 ns
-later on the schematic and 0.22 ns later on the extracted column (BOOST_B at
-1.64 ns, PLATE at 1.86 ns, against 2.11 and 2.35 ns as built). With BOOST_B ahead of the trip, that gap falls
-while the cell still fights the driver. VNEG and the driven bitline float,
-and the cell's pull-up, through its access device, charges them to about
-0.1 V above ground before the plate moves. The kick then only brings the
-bitline back near ground. As built, the footer stays on until the cell has
-flipped, so the bitline is held at ground through the trip and the kick
-lands on a quiet node.
-
-So the boost delay stays as built. The timing in the boost delay alone
-cannot put the plate ahead of the trip and keep the footer on through it. An
-earlier boost only pays once the plate follows the footer within a few tens
-of picoseconds on the drawn column, which is a change to the write driver
-and its layout. Until then the assisted-write rows pass because the plain
-driver is strong enough at fs_cold, and this page is the record that the
-assist adds no write margin there.
+The figures come from the waveforms of the assist bench run above, write of
+data 1, on the extracted column. At sf_hot (1.98 V) the driven bitline
+reaches 208 mV below ground, so the driver (SEL to VNEG) and the precharge
+(PCH_B to the bitline) see up to 2.19 V. The bitline is below -100 mV for
+65 ps and below ground for 420 ps of the word-line pulse. The peak now comes
+while WL0 is still rising, so the selected access device sees at most
+2.03 V (WL0 to the bitline), above 1.98 V for 370 ps and never more than
+50 mV above it. At ff the figures are 2.12 V across the driver and the
+precharge, below ground for 65 ps, and 2.00 V across the access device for
+40 ps. With the as-built timing the stress was 2.20 V for about 1 ns a
+write. There is still no lifetime basis for either.

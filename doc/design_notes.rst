@@ -28,6 +28,34 @@ Boost after the cell has flipped
    follows its footer within a few tens of picoseconds, and the runs are in
    Write margin of the Tran-NBL assist, section Earlier boost.
 
+Footer off after the plate had started to fall
+   With the footer's inverter and the plate's inverter both fed from the
+   local PLATE_N node and sized alike (1.5/1.5 um), the plate began to fall
+   on the extracted column 36 ps before the footer's gate passed 0.5 V at
+   fs_cold, so part of the kick went to ground (92 mV of dip). The footer's
+   inverter is now 4/4 um against 1/2 um for the plate's, and the local
+   input inverter is 4 um wide. The footer now turns off within about 20 ps
+   of the plate's first movement and back on before the plate rises.
+
+Driven bitline not at ground at 1.05 V
+   At 1.05 V and fs_cold the write driver's select NAND (0.84 um in series)
+   and its 0.84 um PMOS inverter took about 0.6 ns from WEN to SELB on the
+   extracted column, against 0.13 ns on the schematic, where wire load and
+   larger diffusions are absent. The footer then turned off with the bitline
+   still at 0.47 V, and VNEG floated up to 0.2 V. The select devices are now
+   3 um and the pull-downs 3 um, which brings the bitline to 50 mV by 2.15 ns,
+   just after WL0 rises.
+
+Kick used up by the cell before a slow trip
+   Once the footer is off, the selected cell's pull-up charges VNEG and the
+   bitline through the access device, about 50 uA at 1.62 V and fs_cold, so
+   the kick lasts 0.1 to 0.2 ns. At 1.05 V the weak samples trip about 1.2 ns
+   after WL0, and by then the bitline has floated 60 to 75 mV above ground.
+   We tried a footer that comes back on after a delay (a 0.42 um inverter of
+   L = 0.3 or 0.5 um and a NAND2 in each driver). The delay was 0.28 ns at
+   1.62 V and over 1 ns at 1.05 V, so it did not help where it was needed,
+   and it added six devices and 8 um of height. It was not kept.
+
 WEN glitch during a read at fs_cold
    The WEN tap fired before WE_R had settled after its register (about 1.0 ns
    clock-to-Q there), so WEN reached 0.21 V during a read. Moving the WEN and
