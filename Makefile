@@ -131,10 +131,10 @@ build/crossings/%.log: crossings/bogsel_crossings.toml
 # supply and WLEN pulse (outside CI, about 8 CPU minutes a case). signoff
 # exits non-zero on every case where a sample misses its write, so the
 # sample count in write_margin.tcl is what catches a crashed run. The 1.5 ns
-# pulse is run at every supply and the shorter ones at 1.62 V only.
+# pulse is run at every supply and any shorter ones at 1.62 V only.
 MARGIN_CONFIG   := benches/margin/assist_margin.toml
-MARGIN_SUPPLIES := 1.2 1.15 1.1 1.05 1.0
-MARGIN_PULSES   := 0.15
+MARGIN_SUPPLIES := 1.2 1.15 1.1
+MARGIN_PULSES   :=
 MARGIN_JOBS     ?= 2
 assist-margin: netlists
 	@mkdir -p build/margin

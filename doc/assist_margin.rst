@@ -31,18 +31,28 @@ those of the write of data 1, from the start of the run. WL0 and BOOST_B are
 taken at half the supply, the plate where it has fallen 5% of the supply,
 and the footer where its gate passes 0.5 V, near the NMOS threshold at -40 C.
 
-=========  ========  ==========  ===========  ===========  ========
-Corner     WL0 rise  BOOST_B     Plate falls  Footer off   Trip
-=========  ========  ==========  ===========  ===========  ========
-fs_cold    1.724 ns  1.636 ns    1.713 ns     1.733 ns     1.829 ns
-=========  ========  ==========  ===========  ===========  ========
+=========  ========  ==========  ===========  ===========  ========  ===========  ===========
+Corner     WL0 rise  BOOST_B     Plate falls  Footer off   Trip      Footer on    Plate rises
+=========  ========  ==========  ===========  ===========  ========  ===========  ===========
+tt         1.707 ns  1.629 ns    1.693 ns     1.712 ns     1.778 ns  3.402 ns     3.401 ns
+ss         1.754 ns  1.635 ns    1.735 ns     1.758 ns     1.857 ns  3.557 ns     3.553 ns
+ff         1.684 ns  1.625 ns    1.670 ns     1.688 ns     1.742 ns  3.331 ns     3.329 ns
+fs_cold    1.724 ns  1.636 ns    1.713 ns     1.733 ns     1.829 ns  3.467 ns     3.464 ns
+sf_hot     1.697 ns  1.623 ns    1.677 ns     1.697 ns     1.750 ns  3.368 ns     3.368 ns
+=========  ========  ==========  ===========  ===========  ========  ===========  ===========
+
+The plate rises where it has risen 5% of the supply, and the footer is on
+where its gate passes 0.5 V. The trip is the sample nearest the crossing of
+the cell's nodes.
 
 At 1.05 V and fs_cold the same run gives WL0 at 2.232 ns, BOOST_B at 1.723 ns
 and the plate at 2.167 ns, so the plate still falls just before the word line
-rises. The footer's gate passes 0.5 V about 20 ps after the plate has started
-to fall, so a small part of the kick is still shunted. At the end of the
-pulse the footer's gate is back at 0.5 V within 3 ps of the plate's first
-rise at fs_cold and 1.62 V.
+rises. So the plate falls 11 to 19 ps before WL0 rises at every corner. The
+footer's gate passes 0.5 V 18 to 23 ps after the plate has started to fall,
+so a small part of the kick is still shunted. At the end of the pulse the
+footer comes back on 0 to 4 ps after the plate starts to rise, which is not
+yet the margin the design wants. A narrower plate PMOS (MB2P, now 1 um)
+would give it, and has not been tried.
 
 The assist bench (``signoff sim signoff/bogsel.toml assist --corner
 tt,ss,ff,fs_cold,sf_hot -j 2``, extracted column) gives these figures, each
@@ -81,8 +91,9 @@ writes took and when the cell's nodes crossed. A sample counts as written
 when both writes took. The flip time is that of the slowest sample, from the
 start of the run (WLEN crosses half the supply at 1.55 ns).
 
-``make assist-margin`` runs 40 fixed-seed samples of both cases at fs_cold
-for each case, each about 470 CPU seconds, with the command line
+``make assist-margin`` runs 40 fixed-seed samples of both benches at
+fs_cold for each supply and pulse, each case about 470 CPU seconds, with the
+command line
 ``signoff sim -j 2 benches/margin/assist_margin.toml BENCH --corner fs_cold
 --samples 40 --at vdd=V --at t_pulse=P``.
 
@@ -100,10 +111,18 @@ With the new write driver, 1.5 ns pulse:
 =======  ====================  ====================
 Supply   With boost            Without boost
 =======  ====================  ====================
+1.2 V    40 of 40, 2.371 ns    40 of 40, 2.691 ns
+1.15 V   37 of 40, 3.260 ns    38 of 40, 3.377 ns
 1.1 V    34 of 40, 3.022 ns    35 of 40, 3.292 ns
 =======  ====================  ====================
 
-The flip times are those of the slowest sample that wrote.
+The flip times are those of the slowest sample that wrote. So the lowest
+supply at which every sample writes, in 50 mV steps, is 1.2 V with and
+without the boost, and the boost lowers the Vmin by nothing. It does make
+the slowest write 0.32 ns faster at 1.2 V. We did not run 1.05 and 1.0 V
+with the new driver, nor the shortest pulse at 1.62 V. The 1.62 V, 0.15 ns
+case was started and stopped, and the as-built record is 0.15 ns for both
+cases there.
 
 The assist_gain bench (``signoff sim signoff/bogsel.toml assist_gain
 --corner fs_cold --samples 8 --at vdd=1.05 -j 2``, extracted column) writes
@@ -114,11 +133,12 @@ both wrote, the boost flipped the cell 66 to 241 ps sooner. The row requires
 
 The boost therefore shortens the write but does not lower the write Vmin at
 fs_cold. The cause is the kick's charge. It is about 7 fC at 1.62 V, and the
-selected cell's pull-up draws it off in 0.1 to 0.2 ns. At 1.1 V and below the
-weak samples trip about 1.2 ns after the word line, long after the kick is
-spent. The footer is off by then, so VNEG and the driven bitline float 60 to
-75 mV above ground at the trip, where the plain driver holds them near
-ground. This costs the boost the samples it had gained early in the pulse.
+selected cell's pull-up draws it off in 0.1 to 0.2 ns. In a run without
+mismatch at 1.05 V on the extracted column (the timing run above) the cell
+trips 1.24 ns after WL0, long after the kick is spent. The footer is off by
+then, so VNEG and the driven bitline have floated to 70 mV above ground at
+the trip, where the plain driver holds them near ground. This costs the
+boost the samples it had gained early in the pulse.
 
 Over-stress
 -----------

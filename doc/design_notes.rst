@@ -35,7 +35,7 @@ Footer off after the plate had started to fall
    fs_cold, so part of the kick went to ground (92 mV of dip). The footer's
    inverter is now 4/4 um against 1/2 um for the plate's, and the local
    input inverter is 4 um wide. The footer now turns off within about 20 ps
-   of the plate's first movement and back on before the plate rises.
+   after the plate's first movement and back on within 4 ps of its rise.
 
 Driven bitline not at ground at 1.05 V
    At 1.05 V and fs_cold the write driver's select NAND (0.84 um in series)
