@@ -154,3 +154,60 @@ while WL0 is still rising, so the selected access device sees at most
 precharge, below ground for 65 ps, and 2.00 V across the access device for
 40 ps. With the as-built timing the stress was 2.20 V for about 1 ns a
 write. There is still no lifetime basis for either.
+
+Attempts to buy margin
+----------------------
+
+Two changes to the write driver were tried after the runs above. Neither
+is kept, so the driver described at the top of this page is still the
+one built. The margin counts come from ``build/margin2/case.sh``, which
+runs the command line of ``make assist-margin`` (fs_cold, 40 seeds,
+1.5 ns pulse, schematic column) against a copy of the margin
+configuration that points at the trial netlist. The timing figures come
+from a probe deck like the one of the timing run above.
+
+Footer gate on BOOST_B
+   The footer's own inverter was removed and MNFOOT took its gate from
+   BOOST_B, so the footer is off two local gates before the plate falls
+   and on again two gates before it rises. On the extracted column without
+   mismatch the footer's gate passed 0.5 V 11 ps (ff) to 46 ps (fs_cold)
+   before the plate had fallen 5%, and came on 170 ps (ff) to 260 ps
+   (fs_cold) before the plate rose. The peak dip in the same probe was 140 mV at ff and
+   150 mV at fs_cold, with the bitline below ground at the trip. So this
+   fixes the order at both edges. The margin got worse, with the boost
+   29 of 40 at 1.1 V and 37 of 40 at 1.15 V, because the footer is now
+   off for longer while the bitline is still being pulled down at low
+   supply.
+
+Second footer back on after the kick
+   On top of the BOOST_B footer, a second footer NMOS (MNFOOT2) was added.
+   Its gate is a NOR2 of BOOST_B and PLATE_N taken through three minimum
+   inverters (0.42/0.15 um), so it comes back on once the kick is spent
+   and is off whenever BOOST_B is high. On the schematic at fs_cold its
+   gate passed 0.5 V 0.15 ns after the plate fell at 1.62 V and 0.58 ns
+   after at 1.1 V. This is the first change that buys margin:
+
+   =======  ====================  ====================
+   Supply   With boost            Without boost
+   =======  ====================  ====================
+   1.15 V   40 of 40, 3.191 ns    38 of 40
+   1.1 V    37 of 40, 3.445 ns    35 of 40
+   =======  ====================  ====================
+
+   So the boost would lower the Vmin from 1.2 V to 1.15 V. On the
+   extracted column (``signoff sim signoff/bogsel.toml assist --corner
+   tt,ss,ff,fs_cold,sf_hot -j 2``) the extra devices and the taller
+   layout cost most of the dip, with a peak of 49 mV at ff, 90 mV at
+   fs_cold and 101 to 145 mV elsewhere. The bitline also rose 5.4 to
+   21.7 mV above ground before the trip at tt, ss, ff and sf_hot. With
+   the NOR's pull-up at 0.42 um and MNFOOT2 at 1 um the ff dip was 69 mV
+   and the rise 13 mV, still outside the nbl_dip and nbl_rise rows. The
+   delay is too short at ff, where LATE shunts the kick before it peaks.
+   A longer delay at the fast corners, and Cboost re-centred for the
+   added load on VNEG, were not tried.
+
+The unassisted counts above were run on the trial netlist. With BOOST_B
+held high the added devices are off, and the counts match those of the
+driver as built (35 of 40 at 1.1 V and 38 of 40 at 1.15 V). A later kick
+or a split kick was not tried, nor were the Vmin and shortest-pulse runs
+of a kept design.

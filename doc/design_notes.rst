@@ -56,6 +56,15 @@ Kick used up by the cell before a slow trip
    1.62 V and over 1 ns at 1.05 V, so it did not help where it was needed,
    and it added six devices and 8 um of height. It was not kept.
 
+Second footer shunts the kick at ff
+   A second footer that comes back on through three minimum inverters and
+   a NOR2 wrote 40 of 40 samples at 1.15 V with the boost on the schematic,
+   but on the extracted column the peak dip fell to 49 mV at ff and the
+   bitline rose 22 mV above ground before the trip. The delay is too short
+   at the fast corner, so the footer returns before the kick has peaked.
+   It was not kept (Write margin of the Tran-NBL assist, section Attempts
+   to buy margin).
+
 WEN glitch during a read at fs_cold
    The WEN tap fired before WE_R had settled after its register (about 1.0 ns
    clock-to-Q there), so WEN reached 0.21 V during a read. Moving the WEN and
