@@ -1,23 +1,30 @@
-* Bogsel wake-up: PD falling to the first correct read after 1 us of power-down
+* Bogsel wake-up: PD falling to the first correct read, after a collapsed rail and after 1 us of power-down
 .include harness.spice
 .include wake_stimulus.spice
 .csparam t_stop=t_stop
 
-* The clock stops for microseconds, so the time step may grow to 50 ns
+* State of a long power-down: VDDP, the periphery and VDDP_OK at 0 V, the
+* header off. scripts/wake_bench.tcl adds the controller's sleep state.
+.ic v(VDD)={vdd} v(PD)={vdd} v(xbogsel.VDDP)=0 v(xbogsel.VDDP_OK)=0 v(xbogsel.HDR_B)={vdd}
++ v(xbogsel.xpower_gate.HDR)=0 v(xbogsel.xpower_gate.HEADER_GATE)={vdd} v(xbogsel.xpower_gate.SENSE)={vdd}
+
+* The clock stops for microseconds, so the time step may grow to 50 ns. While
+* CLK runs, a pacing source that scripts/wake_bench.tcl adds holds it at
+* 0.1 ns, because with steps of 1 to 2 ns the solver stepped over reads and
+* Q kept the word before.
 
 .control
 set num_threads=1
 save v(PD) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11)
-+ v(Q12) v(Q13) v(Q14) v(Q15) v(xbogsel.VDDP) v(CLK) v(READY)
++ v(Q12) v(Q13) v(Q14) v(Q15) v(xbogsel.VDDP) v(CLK) v(READY) v(xbogsel.VDDP_OK)
 * uic: start from the presets, not a DC solution. The solve with every cell held
-* costs about 30 s of CPU a run; latches that are not preset come up in the
-* power-on reset.
+* costs about 30 s of CPU a run, and a DC solution would bring VDDP up.
 tran 50p $&t_stop 0 50n uic
 
 set wr_singlescale
 set wr_vecnames
 option numdgt=6
 wrdata wake_waves.txt v(PD) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10)
-+ v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) v(xbogsel.VDDP) v(CLK) v(READY)
++ v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) v(xbogsel.VDDP) v(CLK) v(READY) v(xbogsel.VDDP_OK)
 .endc
 .end

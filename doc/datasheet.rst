@@ -73,6 +73,28 @@ sampled ends the sleep and raises READY. A request presented at that edge is
 served, so a user holds the request until READY is high. The wake-up time
 below is from PD falling to the first correct read.
 
+The header gate is pulled down through a 5 um NMOS, so a collapsed VDDP
+reaches 85% of VDD 0.5 to 0.7 ns after HDR_B falls, with at most 42 mV of droop on VDD through
+1 ohm. The rail-good detector is a Schmitt trigger on VDD whose NMOS
+feedback sets the rising trip at 83 to 88% of VDD at every corner, and
+VDDP_OK falls again only below 45 to 60%. t_R, from HDR_B falling to
+VDDP_OK with VDDP starting at 0 V, comes from the wake bench's block deck
+(schematic power gate on the core with the extracted column):
+
+==========  ====  ======  ====  =======  ====  ==========
+Corner      ff    sf_hot  tt    fs_cold  ss    ss, 85 C
+==========  ====  ======  ====  =======  ====  ==========
+t_R (ns)    0.77  0.77    0.84  0.96     1.13  1.20
+==========  ====  ======  ====  =======  ====  ==========
+
+At the worst phase, VDDP_OK just after a CLK falling edge, the first read
+comes 1.5 cycles plus t_R plus one access after PD falls. The wake bench
+starts at every corner from the state of a long power-down (VDDP and the
+periphery at 0 V), places PD from that corner's t_R so that VDDP_OK rises
+about 1 ns after a falling edge, and reads all 16 words back. It then
+repeats 1 us power-downs at four phases of PD, one of them 9.9 ns before
+the sampling edge with the rail held up, the worst phase at the cold corners.
+
 Corners
 -------
 

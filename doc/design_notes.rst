@@ -318,3 +318,16 @@ Runs killed for memory
    a CI run pushed the machine past its 24 GB, and the kernel killed three of
    the CI's pattern runs and four crossing runs. Long runs must not share the
    machine with CI.
+
+Wake-up after a collapsed rail
+   After a long power-down at ss and 85 C the first read came 20.89 ns after
+   PD. The rail-good detector pulled SENSE down through a 0.42/4 NMOS, so
+   VDDP_OK rose 0.5 to 1.1 ns after VDDP had reached 85% and just missed the
+   sampling edge, and the header gate fell through a 2 um device. The ratioed
+   inverter also tripped anywhere from 67% of VDD (ss) to 86% (ff). The
+   detector is now a Schmitt trigger whose NMOS feedback sets the rising trip
+   at 83 to 88% of VDD at every corner, and the header gate drive is about
+   2.5 times stronger. t_R from 0 V fell from 1.50 to 2.71 ns over the corners
+   to 0.77 to 1.20 ns, with the VDD droop into 1 ohm up from 14 to 26 mV to
+   23 to 42 mV. The wake bench now starts from the preset state of a long
+   power-down at every corner and places PD from the corner's own t_R.

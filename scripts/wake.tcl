@@ -1,7 +1,8 @@
 # Wake-up time: PD falling to Q holding the expected word, for every PD falling edge
 # usage: tclsh scripts/wake.tcl WORDS [WAVES]
 #   WORDS: the word each wake-up must read, in hex, one for each PD falling edge, comma
-#   separated; "-" skips an edge (the power-on reset, for example)
+#   separated; "-" skips an edge (the power-on reset, for example). WORD@T (T in ns)
+#   judges the read by T at the latest, where later reads of other words follow it.
 #   WAVES: time, v(pd), v(q0)..v(q15), v(...vddp), v(clk) and v(ready)
 # READY is judged as a user sees it, at CLK rising edges. It must be low at PD
 # falling, low at every edge before the one that serves the first correct
@@ -11,10 +12,14 @@ source [file join [file dirname [info script]] vectors.tcl]
 
 if {$argc < 1 || $argc > 2} { vectors::fail "usage: wake.tcl WORDS \[WAVES\]" }
 set words {}
+set limits {}
 foreach word [split [lindex $argv 0] ,] {
-    if {$word eq "-"} { lappend words -; continue }
-    if {![regexp {^[0-9a-fA-F]{4}$} $word]} { vectors::fail "bad word '$word'" }
-    lappend words [expr {"0x$word"}]
+    if {$word eq "-"} { lappend words -; lappend limits ""; continue }
+    if {![regexp {^([0-9a-fA-F]{4})(@([0-9]+\.?[0-9]*))?$} $word -> hex -> limit]} {
+        vectors::fail "bad word '$word'"
+    }
+    lappend words [expr {"0x$hex"}]
+    lappend limits $limit
 }
 if {[lsearch -not -exact $words -] < 0} { vectors::fail "no wake-up to measure" }
 set wave_path [vectors::wave_path [lindex $argv 1] wake_waves.txt]
@@ -63,7 +68,7 @@ set errors 0
 set ready_errors 0
 set worst ""
 set lowest ""
-foreach fall $falls word $words {
+foreach fall $falls word $words limit $limits {
     set asleep [expr {![ready_at $fall]}]
     if {$word eq "-"} {
         if {!$asleep} { incr ready_errors }
@@ -71,6 +76,11 @@ foreach fall $falls word $words {
     }
     set stop $end
     foreach rise $rises { if {$rise > $fall} { set stop $rise; break } }
+    set event_end $stop
+    if {$limit ne ""} {
+        if {$limit <= $fall} { vectors::fail "the read of the wake-up at [format %.3f $fall] ns is judged by $limit ns" }
+        set stop [expr {min($stop, $limit)}]
+    }
     set valid $fall
     set good 1
     for {set bit 0} {$bit < 16} {incr bit} {
@@ -88,12 +98,12 @@ foreach fall $falls word $words {
     set serving ""
     set after {}
     foreach edge $clock_edges {
-        if {$edge <= $fall || $edge >= $stop} continue
+        if {$edge <= $fall || $edge >= $event_end} continue
         if {$edge < $valid} { set serving $edge } else { lappend after $edge }
     }
     set ready_good [expr {$asleep && $serving ne "" && [llength $after] > 0}]
     foreach edge $clock_edges {
-        if {$edge <= $fall || $edge >= $stop} continue
+        if {$edge <= $fall || $edge >= $event_end} continue
         if {$serving ne "" && $edge < $serving && [ready_at $edge]} { set ready_good 0 }
         if {$edge > $valid && ![ready_at $edge]} { set ready_good 0 }
     }

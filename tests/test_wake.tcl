@@ -7,8 +7,9 @@ set env(SIGNOFF_VDD) 1.8
 # and every 10 ns. READY rises 0.5 ns after the edge that starts the read
 # (good), after PD falling (early), an edge after the good one (late), never
 # (stuck), or is the complement of the good one (inverted). It falls 0.5 ns
-# after the first edge that finds PD high.
-proc waves {path falls delays words {vddp 1.7} {ready good}} {
+# after the first edge that finds PD high. With a second word, Q changes to it
+# 20 ns after the first, as a later read in the same wake-up would.
+proc waves {path falls delays words {vddp 1.7} {ready good} {second ""}} {
     set handle [open $path w]
     set names "time v(pd)"
     for {set bit 0} {$bit < 16} {incr bit} { append names " v(q$bit)" }
@@ -23,6 +24,7 @@ proc waves {path falls delays words {vddp 1.7} {ready good}} {
             if {$t >= $fall && $t < $fall + 50.0} {
                 set pd 0.0
                 if {$t >= $fall + $delay} { set word $value }
+                if {$second ne "" && $t >= $fall + $delay + 20.0} { set word $second }
             }
             set serving [expr {5.0 + 10.0 * floor(($fall + $delay - 5.0) / 10.0)}]
             set asleep_again [expr {5.0 + 10.0 * ceil(($fall + 50.0 - 5.0) / 10.0) + 0.5}]
@@ -110,6 +112,33 @@ test "a READY high at a skipped PD edge is an error" {
     waves $folder/skipped.txt {20.0 100.0} {30.0 17.0} {0x0000 0x5a5a} 1.7 inverted
     lassign [run_script scripts/wake.tcl -,5a5a $folder/skipped.txt] code output
     expect {[figure $output ready_errors] == 2} "READY errors in $output"
+}
+
+test "a read judged by a time ignores the later reads of its wake-up" {
+    waves $folder/later.txt {20.0 100.0} {12.0 17.0} {0xa5a5 0x5a5a} 1.7 good 0x0f0f
+    lassign [run_script scripts/wake.tcl a5a5@45,5a5a@125 $folder/later.txt] code output
+    expect {$code == 0} "exit $code: $output"
+    expect {[figure $output wake_errors] == 0} "errors in $output"
+    set wake [figure $output t_wake_ns]
+    expect {$wake ne "" && abs($wake - 17.0) < 0.1} "t_wake_ns $wake, want 17"
+    expect {[figure $output ready_errors] == 0} "READY errors in $output"
+}
+
+test "without its time the same read is an error" {
+    lassign [run_script scripts/wake.tcl a5a5,5a5a@125 $folder/later.txt] code output
+    expect {[figure $output wake_errors] == 1} "errors in $output"
+}
+
+test "a time before Q has the word is an error" {
+    lassign [run_script scripts/wake.tcl a5a5@30,5a5a@125 $folder/later.txt] code output
+    expect {[figure $output wake_errors] == 1} "errors in $output"
+}
+
+test "a garbled time or one before PD falls fails" {
+    lassign [run_script scripts/wake.tcl a5a5@4x,5a5a $folder/later.txt] code output
+    expect {$code != 0} "exit 0 with a garbled time"
+    lassign [run_script scripts/wake.tcl a5a5@10,5a5a $folder/later.txt] code output
+    expect {$code != 0} "exit 0 with a time before PD falls"
 }
 
 test "a missing READY column fails" {
