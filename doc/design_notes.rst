@@ -331,3 +331,14 @@ Wake-up after a collapsed rail
    to 0.77 to 1.20 ns, with the VDD droop into 1 ohm up from 14 to 26 mV to
    23 to 42 mV. The wake bench now starts from the preset state of a long
    power-down at every corner and places PD from the corner's own t_R.
+
+Reads stepped over in the wake bench
+   The first version of the collapsed-rail event ran in the wake deck with
+   its 50 ns step limit. At ss the solver took 1.2 to 2 ns steps through the
+   reads after the wake-up, and 5 of the 16 reads (43 bits) returned the word
+   read before, as the pattern bench had seen with a 0.5 ns limit. The
+   collapsed-rail event now runs in its own deck with a 0.1 ns limit, and the
+   1 us power-downs stay in a second deck whose step may grow while CLK is
+   stopped. A pacing source with a corner every 0.1 ns was tried first and
+   cost more than 13 CPU minutes a run, because every breakpoint cuts the
+   step after it.

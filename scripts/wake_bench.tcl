@@ -93,36 +93,41 @@ set table [vectors::read $run_vectors]
 set cycles [dict get $table cycles]
 set t_collapse [dict get $table marks collapse]
 
-# The word that each wake-up reads first, judged until another word is read
-array set memory [dict get $table presets]
-set words {}
-set previous_pd 1
-set count [llength $cycles]
-for {set index 0} {$index < $count} {incr index} {
-    set cycle [lindex $cycles $index]
-    if {[dict get $cycle op] eq "W"} { set memory([dict get $cycle addr]) [dict get $cycle data] }
-    set pd [dict get $cycle pd]
-    if {$previous_pd && !$pd} {
-        set word -
-        for {set next $index} {$next < $count && ![dict get [lindex $cycles $next] pd]} {incr next} {
-            set request [lindex $cycles $next]
-            if {![dict get $request ce]} continue
-            set addr [dict get $request addr]
-            if {![info exists memory($addr)]} { model::fail "a wake-up reads word $addr, which holds nothing known" }
-            set word [format %04x $memory($addr)]
-            for {set later [expr {$next + 1}]} {$later < $count} {incr later} {
-                set other [lindex $cycles $later]
-                if {[dict get $other pd]} break
-                if {[dict get $other ce] && [dict get $other addr] != $addr} {
-                    append word [format @%.4f [dict get $other rise]]
-                    break
+# The word that the first read of each wake-up of a cycle table gives, judged
+# until another word is read; "-" where the wake-up reads nothing
+proc wake_words {table} {
+    array set memory [dict get $table presets]
+    set cycles [dict get $table cycles]
+    set words {}
+    set previous_pd 1
+    set count [llength $cycles]
+    for {set index 0} {$index < $count} {incr index} {
+        set cycle [lindex $cycles $index]
+        if {[dict get $cycle op] eq "W"} { set memory([dict get $cycle addr]) [dict get $cycle data] }
+        set pd [dict get $cycle pd]
+        if {$previous_pd && !$pd} {
+            set word -
+            for {set next $index} {$next < $count && ![dict get [lindex $cycles $next] pd]} {incr next} {
+                set request [lindex $cycles $next]
+                if {![dict get $request ce] || [dict get $request we]} continue
+                set addr [dict get $request addr]
+                if {![info exists memory($addr)]} { model::fail "a wake-up reads word $addr, which holds nothing known" }
+                set word [format %04x $memory($addr)]
+                for {set later [expr {$next + 1}]} {$later < $count} {incr later} {
+                    set other [lindex $cycles $later]
+                    if {[dict get $other pd]} break
+                    if {[dict get $other ce] && [dict get $other addr] != $addr} {
+                        append word [format @%.4f [dict get $other rise]]
+                        break
+                    }
                 }
+                break
             }
-            break
+            lappend words $word
         }
-        lappend words $word
+        set previous_pd $pd
     }
-    set previous_pd $pd
+    return [join $words ,]
 }
 
 # Whole macro from the state of a long power-down. The controller's sleep
@@ -149,37 +154,6 @@ foreach line [split [decks::read_text [file join $root benches wake.sp]] \n] {
     }
     lappend macro $line
 }
-set end [lsearch -regexp $macro {^\s*\.control}]
-
-# Pacing source, off the macro: its corners every 0.1 ns hold the time step
-# there while CLK runs, and it is flat while CLK is stopped
-set windows {}
-foreach cycle $cycles {
-    set rise [dict get $cycle rise]
-    set from [expr {$rise - $period / 2.0}]
-    set to [expr {$rise + $period}]
-    if {[llength $windows] && $from <= [lindex $windows end]} {
-        lset windows end $to
-    } else {
-        lappend windows $from $to
-    }
-}
-set points {}
-set level 0
-foreach {from to} $windows {
-    for {set step 0} {$from + 0.1 * $step <= $to + 1e-9} {incr step} {
-        lappend points [format "%.1fn %d" [expr {$from + 0.1 * $step}] $level]
-        set level [expr {1 - $level}]
-    }
-}
-set pacing {"* pacing of the time step"}
-for {set index 0} {$index < [llength $points]} {incr index 12} {
-    lappend pacing "+ [join [lrange $points $index [expr {$index + 11}]]]"
-}
-lset pacing 1 "vpace PACE 0 pwl([string range [lindex $pacing 1] 2 end]"
-lset pacing end "[lindex $pacing end])"
-lappend pacing "rpace PACE 0 1k"
-set macro [linsert $macro $end {*}$pacing]
 set end [lsearch -regexp $macro {^\s*\.control}]
 
 set preset [list \
@@ -209,22 +183,49 @@ foreach crossing [vectors::crossings $rows 1 $threshold] {
     if {$at >= $t_ok} break
     if {$direction eq "fall"} { set edge $at }
 }
-if {$edge eq "" || $edge < $pd_fall} { model::fail "no CLK falling edge between PD and VDDP_OK" }
+if {$edge eq ""} { model::fail "no CLK falling edge before VDDP_OK" }
 set ok_after [expr {$t_ok - $edge}]
 if {$ok_after > 3.0} {
     model::fail [format "VDDP_OK rises %.3f ns after the falling edge, far from the worst phase" $ok_after]
 }
 
-# First reads, READY, and every read against the cycle table
-if {[catch {exec tclsh [file join $root scripts wake.tcl] [join $words ,] $waves} wake]} {
-    model::fail "wake.tcl: $wake"
+# 1 us power-downs from an ordinary power-on, with the step free to grow while
+# CLK is stopped
+set held_folder [file join $run held]
+assemble $held_folder [decks::expand [file join $root benches wake_held.sp] $root $netlist_cells]
+simulate $held_folder
+set held_table [vectors::read [file join $root benches wake_held.vec]]
+
+# First reads and READY of both runs, and every read of the collapsed-rail run
+set outputs {}
+foreach {table path} [list $table $waves $held_table [file join $held_folder wake_waves.txt]] {
+    if {[catch {exec tclsh [file join $root scripts wake.tcl] [wake_words $table] $path} text]} {
+        model::fail "wake.tcl: $text"
+    }
+    lappend outputs $text
 }
 if {[catch {exec tclsh [file join $root scripts check_q.tcl] $run_vectors $waves} reads]} {
     model::fail "check_q.tcl: $reads"
 }
 set read_figures [model::figures $reads {bit_errors reads}]
+set wake_errors 0
+set ready_errors 0
+set worst ""
+foreach text $outputs {
+    puts [join [lsearch -all -inline [split $text \n] {event at *}] \n]
+    set figures [model::figures $text {wake_errors ready_errors}]
+    incr wake_errors [dict get $figures wake_errors]
+    incr ready_errors [dict get $figures ready_errors]
+    if {[dict exists $figures t_wake_ns]} {
+        set wake [dict get $figures t_wake_ns]
+        if {$worst eq "" || $wake > $worst} { set worst $wake }
+    }
+}
 
-puts $wake
+puts "wake_errors = $wake_errors"
+puts "ready_errors = $ready_errors"
+if {$wake_errors == 0 && $worst ne ""} { puts "t_wake_ns = $worst" }
+puts "vddp_at_pd_v = [dict get [model::figures [lindex $outputs 0] vddp_at_pd_v] vddp_at_pd_v]"
 puts "bit_errors = [dict get $read_figures bit_errors]"
 puts "reads = [dict get $read_figures reads]"
 foreach name {t_r_ns vddp_ok_pct droop_mv inrush_ma} { puts "$name = [dict get $rail $name]" }

@@ -39,7 +39,7 @@ test "every pattern write flips each bit of its word, both ways in every column"
 }
 
 test "every wake write flips each bit of its word, both ways in every column" {
-    set problems [write_problems [file join $root benches wake.vec]]
+    set problems [write_problems [file join $root benches wake_held.vec]]
     expect {[llength $problems] == 0} [join $problems "; "]
 }
 
@@ -54,6 +54,18 @@ test "every pattern write is read back" {
             R { if {$addr in $written} { lappend read $addr } }
         }
     }
+    expect {[llength [lsort -unique $read]] == 16} "read back: [lsort -integer -unique $read]"
+}
+
+test "every word is preset and read after the collapsed-rail wake-up" {
+    set table [vectors::read [file join $root benches wake.vec]]
+    set preset [dict keys [dict get $table presets]]
+    set read {}
+    set collapse [dict get $table marks collapse]
+    foreach cycle [dict get $table cycles] {
+        if {[dict get $cycle op] eq "R" && [dict get $cycle rise] > $collapse} { lappend read [dict get $cycle addr] }
+    }
+    expect {[llength [lsort -unique $preset]] == 16} "preset: [lsort -integer $preset]"
     expect {[llength [lsort -unique $read]] == 16} "read back: [lsort -integer -unique $read]"
 }
 
