@@ -98,7 +98,7 @@ write and leakage benches only through the column's wiring.
      - 817
      - 923
    * - wake, t_wake_ns (at most 20)
-     - 13.7
+     - 18.46
      - 17.6
      - 12.1
      - 14.2
@@ -109,6 +109,18 @@ write and leakage benches only through the column's wiring.
      - 0
      - 0
      - 0
+
+The ss_hot wake and leakage runs were made again on the Schmitt rail-good
+detector and the wake bench that starts from a collapsed rail (``make
+build/crossings/ss_hot/wake.log build/crossings/ss_hot/leakage.log``). The
+other wake figures are from the earlier detector and bench, whose worst
+event at ss_hot missed the falling edge that samples VDDP_OK by a cycle only
+after a collapsed rail, which that bench ran at ff alone. At ss_hot the new
+bench gives t_R = 1.20 ns from 0 V, a rising trip at 84.4% of VDD, 23.8 mV
+of VDD droop, all 16 words read back after the collapsed-rail wake-up, and
+18.46 ns for that wake-up (8.6 to 18.2 ns for the 1 us power-downs). The
+leakage bench still prints no current there, as before: VDDP is at 1.00 V
+and falling 4.1 mV/us after 100 us.
 
 Every figure that was measured meets its row. The 3 ns stretch access time is
 missed at ss_hot (3.24 ns) and ss_passive_low (3.60 ns), as it is at ss.

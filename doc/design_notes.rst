@@ -342,3 +342,15 @@ Reads stepped over in the wake bench
    stopped. A pacing source with a corner every 0.1 ns was tried first and
    cost more than 13 CPU minutes a run, because every breakpoint cuts the
    step after it.
+
+Detector current with VDDP parked mid-rail (open)
+   The Schmitt detector keeps VDDP_OK high in power-down until VDDP falls
+   below 45 to 60% of VDD, and MS1K (0.42/8, the longest nfet_01v8 bin)
+   holds its pull-down on meanwhile. With the power gate alone at ff, 1.98 V
+   and VDDP forced in power-down, the supply then draws 0.4 uA (VDDP at 75%,
+   -40 C) to 7.7 uA (75%, 85 C), against under 0.1 uA once VDDP_OK has
+   fallen. The leakage row is not touched, because VDDP settles at 7 mV at ff
+   and 85 C, but at ff, -40 C and 1.98 V VDDP parks near 1.39 V (70%) after
+   1 ms. A keeper that loses to MS1P well above 70% in power-down, for
+   example two long devices in series, is the next step. It has not been
+   tried.
