@@ -355,3 +355,39 @@ Runs killed for memory
    a CI run pushed the machine past its 24 GB, and the kernel killed three of
    the CI's pattern runs and four crossing runs. Long runs must not share the
    machine with CI.
+
+Wake-up after a collapsed rail
+   After a long power-down at ss and 85 C the first read came 20.89 ns after
+   PD. The rail-good detector pulled SENSE down through a 0.42/4 NMOS, so
+   VDDP_OK rose 0.5 to 1.1 ns after VDDP had reached 85% and just missed the
+   sampling edge, and the header gate fell through a 2 um device. The ratioed
+   inverter also tripped anywhere from 67% of VDD (ss) to 86% (ff). The
+   detector is now a Schmitt trigger whose NMOS feedback sets the rising trip
+   at 83 to 88% of VDD at every corner, and the header gate drive is about
+   2.5 times stronger. t_R from 0 V fell from 1.50 to 2.71 ns over the corners
+   to 0.77 to 1.20 ns, with the VDD droop into 1 ohm up from 14 to 26 mV to
+   23 to 42 mV. The wake bench now starts from the preset state of a long
+   power-down at every corner and places PD from the corner's own t_R.
+
+Reads stepped over in the wake bench
+   The first version of the collapsed-rail event ran in the wake deck with
+   its 50 ns step limit. At ss the solver took 1.2 to 2 ns steps through the
+   reads after the wake-up, and 5 of the 16 reads (43 bits) returned the word
+   read before, as the pattern bench had seen with a 0.5 ns limit. The
+   collapsed-rail event now runs in its own deck with a 0.1 ns limit, and the
+   1 us power-downs stay in a second deck whose step may grow while CLK is
+   stopped. A pacing source with a corner every 0.1 ns was tried first and
+   cost more than 13 CPU minutes a run, because every breakpoint cuts the
+   step after it.
+
+Detector current with VDDP parked mid-rail (open)
+   The Schmitt detector keeps VDDP_OK high in power-down until VDDP falls
+   below 45 to 60% of VDD, and MS1K (0.42/8, the longest nfet_01v8 bin)
+   holds its pull-down on meanwhile. With the power gate alone at ff, 1.98 V
+   and VDDP forced in power-down, the supply then draws 0.4 uA (VDDP at 75%,
+   -40 C) to 7.7 uA (75%, 85 C), against under 0.1 uA once VDDP_OK has
+   fallen. The leakage row is not touched, because VDDP settles at 7 mV at ff
+   and 85 C, but at ff, -40 C and 1.98 V VDDP parks near 1.39 V (70%) after
+   1 ms. A keeper that loses to MS1P well above 70% in power-down, for
+   example two long devices in series, is the next step. It has not been
+   tried.
