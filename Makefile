@@ -134,7 +134,7 @@ build/crossings/%.log: crossings/bogsel_crossings.toml
 # pulse is run at every supply and any shorter ones at 1.62 V only.
 MARGIN_CONFIG   := benches/margin/assist_margin.toml
 MARGIN_SUPPLIES := 1.2 1.15 1.1
-MARGIN_PULSES   :=
+MARGIN_PULSES   := 0.2 0.175 0.15 0.135 0.12 0.1
 MARGIN_JOBS     ?= 2
 assist-margin: netlists
 	@mkdir -p build/margin

@@ -120,9 +120,29 @@ The flip times are those of the slowest sample that wrote. So the lowest
 supply at which every sample writes, in 50 mV steps, is 1.2 V with and
 without the boost, and the boost lowers the Vmin by nothing. It does make
 the slowest write 0.32 ns faster at 1.2 V. We did not run 1.05 and 1.0 V
-with the new driver, nor the shortest pulse at 1.62 V. The 1.62 V, 0.15 ns
-case was started and stopped, and the as-built record is 0.15 ns for both
-cases there.
+with the new driver.
+
+The same write is faster, and that shows in the shortest word-line pulse.
+At 1.62 V and fs_cold, 40 samples, with the new driver and the row-line wire
+estimates of the core at the bitcell pitch:
+
+==========  ====================  ====================
+WLEN pulse  With boost            Without boost
+==========  ====================  ====================
+0.2 ns      not run               40 of 40
+0.175 ns    not run               40 of 40
+0.15 ns     40 of 40, 1.839 ns    20 of 40, 1.881 ns
+0.135 ns    11 of 40              not run
+0.12 ns     0 of 40               0 of 40
+0.1 ns      0 of 40               0 of 40
+==========  ====================  ====================
+
+So the shortest pulse that writes every sample is 0.15 ns with the boost and
+0.175 ns without it, about 25 ps or 14% shorter. These runs were started
+with the command line of ``make assist-margin`` from a checkout of this
+design, two samples at a time. The as-built record of 0.15 ns for both cases
+was taken before the word-line wire estimate grew from 8 to 12 fF, so it is
+not comparable.
 
 The assist_gain bench (``signoff sim signoff/bogsel.toml assist_gain
 --corner fs_cold --samples 8 --at vdd=1.05 -j 2``, extracted column) writes
