@@ -79,6 +79,15 @@ Write word line short at fs_cold
    is proved with. A fourth 0.6 um pair before T7 gives 1.87 ns at fs_cold and
    2.29 ns at ss.
 
+Slow sense-enable edge
+   With the wider output latch on the drawn column, the read bench at ss
+   gave 0.78 ns from SAE to Q_SA against 0.64 ns in the column alone with a
+   sharp SAE. SAE took about 0.4 ns from 10 to 90% on 16 amplifiers and
+   16 fF of row wire, because the 12/6 um SAE driver and its 3/3 um NAND3
+   were sized for the first sense amplifier, and the tail and the stack foot
+   follow SAE. A 24/12 um driver after a 4/6 um NAND3 brings the edge to
+   about 0.17 ns and SAE to Q_SA to 0.69 ns at ss with the same amplifier.
+
 Column
 ------
 
@@ -97,6 +106,23 @@ Column read wrong in one mismatch sample at fs_cold (open)
    enough that its mismatch is small against the 0.125 ns gap, or a larger
    nominal gap. Note also that with T6 of 0.15 um a sample takes about
    5 CPU minutes against about 1 minute with T6 of 0.6 um.
+
+SAE load of the wider stacks
+   Widening the SAE feet of the set and reset stacks from 0.84 to 2 um and
+   the tail from 2 to 3 um added about 50 um of gate to SAE. In the read
+   bench at ss SAE then rose 96 ps later, with 993 mV of split. The two
+   stacks now share one foot, since only one of them conducts in a read,
+   and the tail is back at 2 um.
+
+Write isolation in series with the read isolation
+   The first cure for the crowbar current of the set and reset inverters
+   during writes was a WEN-gated PMOS (2 um) in series with each isolation
+   device. In the column alone at ss the latch nodes then followed the
+   bitlines so slowly that SL and SLB were 30 mV apart at SAE with 311 mV
+   on the bitlines, and SAE to SET took 818 ps. Gating the inverters' PMOS
+   from WEN instead added 84 ps to SET. The inverters' NMOS side is now cut
+   by a foot that WEN turns off, which is off the read path, and the
+   isolation devices are as before.
 
 Sense-amplifier output latch at its midpoint
    An operating point can leave the static output latch balanced, which draws
@@ -295,8 +321,9 @@ Slow output latch on the drawn column
    now 2.18 ns at tt and 3.59 ns at ss. The rest of the gap to the schematic
    sits in the output latch: in the column alone at ss, SET rises 170 ps and
    OUT 500 ps later than on the schematic, because minimum devices drive the
-   wire that the layout adds. Wider set inverters and output-latch devices
-   are still to be tried.
+   wire that the layout adds. The resized output latch, set path and Q_SA
+   buffer, with a faster latch, are described in the read path document,
+   section On the extracted column.
 
 SAE under chain mismatch
    With T2 as one minimum pair, SAE followed the word line by 0.125 ns at

@@ -22,11 +22,11 @@ set order(write_driver) {
 }
 
 set order(sense_amp) {
-    ptap MQ2N/m MQ1N MCLR/m MRST2 MRST1 MON/m MONB MSET1/m MSET2/m ptap
-    ntap:VDD MQ2P/m MQ1P ntap:VDDP to:p:5.62 MOP/m MOPB
+    ptap MQ2N/m MQ1N MCLR/m MLOAD MRST1 MON/m MONB MSET1/m ptap to:n:9.4 MWENN/m MINVF
+    ntap:VDD MQ2P/m MQ1P ntap:VDDP to:p:5.62 MOP/m MOPB to:p:9.4 MWENP/m ntap:VDDP
     |
-    MRSTN/m MTAIL MLN/m MLNB MSETN ptap
-    MRSTP/m MLP MISO/m MISOB MLPB/m MSETP ntap:VDDP
+    MRSTN/m to:n:1.46 MTAIL to:n:2.98 MLN/m to:n:4.44 MLNB to:n:6.24 MSETN ptap
+    MRSTP/m to:p:2.08 MLP MISO/m MISOB MLPB/m MSETP ntap:VDDP
 }
 
 # Periphery blocks from the bottom up; the 16 bitcells sit above them
@@ -39,11 +39,15 @@ set stack {xsense_amp xwrite_driver xprecharge}
 set spine_x(BL) -0.7
 set spine_x(VSS) -3.7
 set spine_x(VDDP) -4.7
+# WEN reaches the write isolation of the sense amplifier on its own strap,
+# right of the boost capacitor's metal3.
+set spine_x(WEN) 11.0
 set spine_width(BL) 0.34
 set spine_width(BLB) 0.34
 set spine_width(VSS) 0.4
 set spine_width(VDD) 0.4
 set spine_width(VDDP) 0.6
+set spine_width(WEN) 0.34
 
 # Column nets labelled besides the ports
 set named_nets {BL BLB SA_OUT SA_OUTB}

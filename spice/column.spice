@@ -23,5 +23,5 @@ xcell15 BL BLB WL15 VDD VSS Q15 QB15 bitcell
 * periphery
 xprecharge BL BLB PCH_B VDDP precharge
 xwrite_driver BL BLB D_R WEN BOOST_B VDDP VSS write_driver
-xsense_amp BL BLB SAE SLEEP Q_SA VDDP VDD VSS SA_OUT SA_OUTB sense_amp
+xsense_amp BL BLB SAE SLEEP Q_SA VDDP VDD VSS SA_OUT SA_OUTB WEN sense_amp
 .ends column

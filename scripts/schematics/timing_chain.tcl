@@ -1,11 +1,13 @@
 source [file join [file dirname [info script]] schgen.tcl]
 
 # Tap segments of the delay line: name and the weak length of each inverter pair
-# T2 has 0.3 um weak devices so that mismatch in the chain cannot pull SAE
-# onto the word line (one minimum pair let one sample in 40 fire 0.05 ns after WL).
+# T2 sets the split at SAE. Its 0.2 um weak devices give about 380 mV at
+# fs_cold, the corner of least split, and keep the chain's mismatch from
+# pulling SAE onto the word line (one minimum pair let one sample in 40 fire
+# 0.05 ns after WL).
 set segments {
     T1 {0.33}
-    T2 {0.3}
+    T2 {0.2}
     T3 {0.15}
     T4 {0.15}
     T5 {0.15}
@@ -68,26 +70,30 @@ sch::inv MPC1 ACTIVE ACTIVE_B 2 1 0.15 {drives the output stage} {}
 sch::inv MPC2 ACTIVE_B PCH_B 8 4 0.15 {48 precharge gates and wire} {}
 sch::newrow
 
-# word-line enable, T1 to T3 for a read and T5 to T7 for a write
+# word-line enable, T1 to T2 for a read and T5 to T7 for a write
+# The read word line ends from the middle of the T2 pair, which is about four
+# gates ahead of T2, so that it falls close to SAE. The split at SAE is all the
+# latch uses, and a longer word line would only swing the bitline further.
 # T1 must follow READ by a margin, or a write after a read opens its row early.
 # READ enters the last gate but one, so that T1 can be placed as late as READ
 # needs while WLEN still rises right after the decoder has settled.
-sch::inv MWRI T3 T3_B 1 0.5 0.15 {one gate input} {}
+sch::inv MWRE LINE2_B READ_END 0.84 0.42 0.15 {light load on the T2 pair's middle node} {}
+sch::inv MWRI READ_END READ_END_B 1 0.5 0.15 {one gate input} {}
 sch::inv MWWI T7 T7_B 1 0.5 0.15 {one gate input} {}
-sch::nand MWR {T1 READ T3_B} WLEN_READ_B 4 6 {three in series, drives 16 um of output gate} {}
+sch::nand MWR {T1 READ READ_END_B} WLEN_READ_B 4 6 {three in series, drives 16 um of output gate} {}
 sch::nand MWW {T5 WRITE T7_B} WLEN_WRITE_B 4 6 {same as MWR} {}
 sch::nand MWO {WLEN_READ_B WLEN_WRITE_B} WLEN 8 8 {16 row NAND3 gates, boost delay and wire} {}
 sch::newrow
 
 # sense enable for reads
 sch::inv MSI T6 T6_B 1 0.5 0.15 {one gate input} {}
-sch::nand MSN {T2 READ T6_B} SAE_B 3 3 {three in series, drives 18 um of output gate} {}
-sch::inv MSO SAE_B SAE 12 6 0.15 {16 sense amplifiers, about 80 um of gate} {}
+sch::nand MSN {T2 READ T6_B} SAE_B 4 6 {three in series, drives 36 um of output gate} {}
+sch::inv MSO SAE_B SAE 24 12 0.15 {16 sense amplifiers, about 130 um of gate and the row wire} {}
 sch::newrow
 
 # write enable, up before WLEN and down before precharge
 sch::inv MEI T8 T8_B 1 0.5 0.15 {one gate input} {}
-sch::nand MEN {T4 WRITE T8_B} WEN_B 2 2 {drives 9 um of output gate} {}
-sch::inv MEO WEN_B WEN 6 3 0.15 {16 write drivers at 2 um of gate} {}
+sch::nand MEN {T4 WRITE T8_B} WEN_B 3 3 {drives 15 um of output gate} {}
+sch::inv MEO WEN_B WEN 10 5 0.15 {16 write drivers and sense amplifiers, about 200 fF with the WEN strap} {}
 
 sch::write [lindex $argv 0]
