@@ -88,6 +88,16 @@ Slow sense-enable edge
    follow SAE. A 24/12 um driver after a 4/6 um NAND3 brings the edge to
    about 0.17 ns and SAE to Q_SA to 0.69 ns at ss with the same amplifier.
 
+Read word line long after SAE
+   With the read word line ended from T2 in place of T3, it still fell
+   0.48 ns after SAE at ss in the read bench, because its end passes five
+   gates (MWRI, MWR, MWO, the row NAND3 and the row driver) and SAE two. The
+   bitline on the cell's 0 side went down to 0.04 V. The end now comes from
+   the middle node of the T2 pair through a 0.84/0.42 inverter, so the word
+   line falls 0.06 to 0.11 ns after SAE and the bitline stays above 0.88 V.
+   The extra load on that node put SAE 22 ps later at ss, and the access time
+   went from 2.927 to 2.959 ns.
+
 Column
 ------
 

@@ -6,26 +6,29 @@ address registers load A_R, and the predecoder and the row NAND3 select one
 word line. The timing chain raises WLEN for a read at its tap T1, which is
 placed so that WLEN rises 0.12 to 0.16 ns after the last predecoder output.
 The 16 cells of the row pull one line of each bitline pair down, and T2 fires
-SAE while the split is still a few hundred millivolts. T3 then ends the word
-line and T6 ends SAE once the output latch has loaded. Q_SA leaves the sense
-amplifier on VDD and reaches Q through the controller's isolation cell.
+SAE while the split is a few hundred millivolts. The read word line ends from
+the middle of the T2 pair, so it falls 0.06 to 0.11 ns after SAE over
+the corners, and T6 ends SAE once the output latch has loaded. Q_SA leaves the
+sense amplifier on VDD and reaches Q through the controller's isolation cell.
 
-Note that the word line falls only 0.3 ns (tt) to 0.5 ns (ss) after SAE,
-while a cell discharges its bitline in about 0.25 ns, so the bitline on the
-cell's 0 side still swings almost fully on a read. Ending the read word line
-from T2 would save part of that energy.
+The sense amplifier is a PMOS-isolated latch with an NMOS tail. Each latch
+node drives an inverter with a low threshold (SET and RESET), which loads a
+static output latch (OUT, OUTB) through a stack footed by SAE. SLEEP clears
+OUT, and two inverters on VDD drive Q_SA from OUT.
 
 Writes keep their own taps. WEN rises at T4, the write word line runs from T5
 to T7, and BOOST_B follows WLEN through the boost delay as before. The
-pattern bench gives a write word line (``wl_write_ns``) of 1.87 ns at fs_cold
-and 2.29 ns at ss.
+pattern bench gave a write word line (``wl_write_ns``) of 2.92 ns at ss with
+the present chain (2.29 ns before). It has not been run at fs_cold, where it
+was 1.87 ns.
 
 Timing
 ------
 
-The table gives the times at 50% of the supply after CLK at 50%, for a read
-of row 15 right after a read of row 0 with the opposite data, on bit 0 (Q
-rising). The split is BL minus BLB of column 0 when SAE crosses 50%. The
+The table records the first short read on the schematics, before the column
+was drawn. It gives the times at 50% of the supply after CLK at 50%, for a
+read of row 15 right after a read of row 0 with the opposite data, on bit 0
+(Q rising). The split is BL minus BLB of column 0 when SAE crosses 50%. The
 figures come from the schematics with estimated wire loads, from single
 ``signoff sim signoff/bogsel.toml read --corner X --samples 0`` runs of the
 read bench (its ``path_*`` figures). "Before" is the timing chain with the
@@ -82,17 +85,24 @@ tt.
 Setting the taps
 ----------------
 
-SAE is set from the sense amplifier's offset. The offset bench
-(``benches/offset.sp``) runs one sense amplifier with 27 fF on each bitline,
-its SAE edge from an inverter of one sixteenth of the chain's driver and its
-isolation-cell load on Q_SA, and finds the split at which the decision turns
-by bisection to 1 mV. Over 40 mismatch samples the sigma is 9.3 to 9.6 mV at
-every corner, with a mean within 1.1 mV of zero, so six sigma is under 60 mV.
-The read_split row asks for at least 100 mV at every corner, which covers six
-sigma with 40 mV to spare. We place T2 so that the smallest split is about
-300 mV at the corners of least split (tt and ff), which leaves room for the
-extra bitline capacitance of the drawn column and for the chain's poor
-tracking of the bitline across corners.
+SAE is set from the sense amplifier's offset, which has two parts. The
+offset bench (``benches/offset.sp``) runs one schematic sense amplifier with
+27 fF on each bitline, its SAE edge from an inverter of one sixteenth of the
+chain's driver and its isolation-cell load on Q_SA, and finds the split at
+which the decision turns by bisection to 1 mV. Over 40 mismatch samples the
+sigma is 10.0 mV at ss and 10.1 mV at tt with the present latch (single
+``signoff sim signoff/bogsel.toml offset --corner X --samples 40`` runs), so
+six sigma is about 61 mV. The offset_column bench runs the same bisection on
+the amplifier of the extracted column, with nominal devices, and gives its
+systematic offset (below). The two add up to about 78 mV against the 100 mV
+of the read_split row.
+
+We place T2 so that the least split is more than five times that budget
+(427 mV at fs_cold). A redrawn core with more bitline capacitance, or a chain
+that tracks the cell a little worse at a skewed corner, then still leaves
+well over 100 mV. The
+chain tracks the cell worst at fs_cold, which is the corner of least split
+on the extracted column, so fs_cold sets the tap.
 
 T1 has two limits. WLEN must rise after the predecoder outputs have settled,
 or the previous row's word line opens briefly and spoils the split. READ must
@@ -142,69 +152,240 @@ checked again on the extracted column.
 On the extracted column
 -----------------------
 
-With the drawn column (17.9 um wide after the periphery was compacted) and T2
-at L = 0.3 um, single ``signoff sim signoff/bogsel.toml read --corner X
---samples 0`` runs of the read bench gave these times after CLK (ns), from
-the extracted column with the rest of the macro on its schematics.
+The drawn column is now 19.3 um wide. Single ``signoff sim
+signoff/bogsel.toml read --corner X`` runs of the read bench gave these
+times after CLK (ns), from the extracted column with the rest of the macro on
+its schematics. "Before" is the column as first drawn, from the same kind of
+runs, when the bench had no read after a write.
 
 .. list-table::
    :header-rows: 1
 
    * - Point
+     - ss before
      - ss
-     - fs_cold
+     - tt before
      - tt
    * - GCLK
      - 0.567
-     - 0.390
+     - 0.567
+     - 0.361
      - 0.361
    * - A_R
      - 1.244
-     - 0.860
+     - 1.220
      - 0.699
+     - 0.706
    * - WL
      - 1.856
-     - 1.380
+     - 1.868
+     - 1.141
      - 1.141
    * - SAE
      - 2.250
-     - 1.687
+     - 2.189
      - 1.384
+     - 1.326
    * - Q_SA
      - 3.432
-     - 2.541
+     - 2.779
      - 2.074
+     - 1.718
    * - Q
      - 3.589
-     - 2.670
+     - 2.913
      - 2.169
+     - 1.811
    * - t_access_ns (slowest bit)
      - 3.592
-     - 2.678
+     - 2.959
      - 2.177
+     - 1.850
+   * - split at SAE, bit 0 (mV)
+     - not kept
+     - 551
+     - not kept
+     - 497
    * - smallest split at SAE (mV)
      - 817
-     - 653
+     - 542
      - 792
+     - 474
 
-The split at ss was first given as 408 mV. That figure came from a stray
-SAE pulse at 9.6 ns, during the reset cycles with PD high, in a run that
-started from a DC solution. The read bench now starts from its presets like
-the other whole-macro benches, and its ss run gave 817 mV (reads proper,
-``signoff sim signoff/bogsel.toml read --corner ss``, times within 5 ps of the
-table). So fs_cold, not ss, is the corner of least split, and the core read
-with mismatch runs there.
+The other corners gave these figures in the same kind of run.
 
-The access time meets the 5 ns limit at every corner run, but the 3 ns
-stretch is missed at ss. The time from SAE to Q_SA grew from 0.47 ns on the
-schematic to 1.18 ns at ss. A run of the column alone at ss
-(``benches/column_alone.sp`` with every node saved, extracted against
-schematic column) shows where: the latch itself resolves within 35 ps of the
-schematic, but SET rises 170 ps later, OUTB falls 260 ps later and OUT rises
-500 ps later. The output latch is set through minimum devices (0.42 um
-pull-ups, 0.84 um stacked pull-downs), and the drawn column puts 3.5 fF on
-SET and 5.7 fF on SA_OUT that the schematic did not have. Wider set
-inverters, output-latch pull-ups and stacks are the next step toward the
-stretch row. The word line now stays on 0.2 to 0.4 ns after SAE, so the
-bitline swing is smaller than before but still several hundred millivolts
-past the split that the offset needs.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - t_access_ns
+     - smallest split at SAE (mV)
+   * - fs_cold
+     - 2.261
+     - 427
+   * - sf_hot
+     - 1.618
+     - 556
+   * - ff
+     - 1.437
+     - 470
+
+So the access time meets the 3 ns stretch at every corner, with 41 ps to
+spare at ss. The core read with mismatch (``signoff sim signoff/bogsel.toml
+column_read --corner fs_cold --samples 40``) read every bit right in all 40
+samples, and the model bench gave an access-time error of 0.04% at tt and
+1.3% at ss in single runs. Most of the gain is SAE to Q_SA, which fell from 1.18 to
+0.59 ns at ss. The read after a write to another row with the opposite data
+(a write of row 15 and a read of row 0, then a write of row 0 and a read of
+row 15) is now part of the bench.
+
+Note that the read bench still does not hold the slowest read. A single
+``signoff sim signoff/bogsel.toml pattern --corner ss`` run gave 0 bit errors
+and an access time of 3.013 ns, for its first read (row 3, right after the
+write of row 15, Q rising from 0). That is 54 ps above the read bench and
+over the 3 ns stretch. Its other reads took 2.99 ns or less. Which part of
+that history (the data of the other cells in the column, the written row's
+data, or the row read) makes it slower has not been run down.
+
+The read word line falls 0.06 ns (sf_hot) to 0.11 ns (fs_cold) after SAE,
+and the lowest bitline in the timed read stays at 0.88 V (ss and fs_cold)
+to 1.01 V (sf_hot). With the word line ended from T2 itself it fell 0.48 ns
+after SAE at ss and the bitline went down to 0.04 V.
+
+Sense amplifier sizes
+~~~~~~~~~~~~~~~~~~~~~
+
+A development deck of the extracted column alone at ss (not kept in the
+repository), with an SAE edge of 0.1 ns, gave these times from SAE to Q_SA:
+1.11 ns for a read of 1 and 0.91 ns for a read of 0 with the first drawn
+amplifier (712 mV of split), and 0.56 and 0.50 ns with the present one
+(323 mV). The latch alone took 0.27 ns to SET before, against 0.22 ns now at
+the smaller split. The table gives each new size and its reason.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Was (W/L um)
+     - Now (W/L um)
+     - Reason
+   * - MISO, MISOB
+     - 1/0.15
+     - 1.5/0.15
+     - SL follows BL more closely up to SAE
+   * - MLN, MLNB
+     - 2/0.3
+     - 3/0.2
+     - same gate area, so the same offset sigma, at twice the W/L
+   * - MLP, MLPB
+     - 1/0.3
+     - 1.5/0.2
+     - as MLN
+   * - MSETP, MRSTP
+     - 0.42
+     - 1.26
+     - drive the 3 um stack gate and about 4.5 fF of drawn wire
+   * - MSETN, MRSTN
+     - 0.84
+     - 1.0
+     - keep the trip point below the common-mode dip of the latch
+   * - MSET1, MRST1
+     - 0.84
+     - 3
+     - override a 2 um output-latch PMOS quickly
+   * - MLOAD
+     - two of 0.84 (MSET2, MRST2)
+     - one of 3
+     - one SAE foot for both stacks, since only one conducts
+   * - MOP, MOPB
+     - 0.42
+     - 2
+     - drive SA_OUT and its 7 fF of drawn wire
+   * - MCLR
+     - 0.84
+     - 0.42
+     - a static clear, and less load on OUT
+   * - MQ1P, MQ1N
+     - 0.42, 0.42
+     - 1.26, 1.26
+     - drive the second stage and Q_SA_N wire
+   * - MQ2P, MQ2N
+     - 0.84, 0.42
+     - 2.5, 1
+     - drive Q_SA to the controller's isolation cell
+   * - MWENP, MWENN
+     - new
+     - 0.42, 0.42
+     - WEN_B for the inverter foot
+   * - MINVF
+     - new
+     - 2
+     - NMOS foot of the set and reset inverters, off while WEN is high
+
+MQ2P is off in power-down, so the wider device adds about 1.5 uA at ff and
+85 C to the leakage of 16 columns (57 nA/um). A single ``signoff sim
+signoff/bogsel.toml leakage --corner ff`` run gave 2.83 uA in power-down,
+against 1.56 uA before and the 5 uA of the specification. In the
+timing chain, T2 went from 0.3 to 0.2 um weak devices, the SAE gates from a
+3/3 NAND3 and a 12/6 inverter to 4/6 and 24/12 (see the design notes, Slow
+sense-enable edge), and a 0.84/0.42 inverter (MWRE) takes the read word
+line's end from the middle of the T2 pair. The WEN driver went from 6/3 to
+10/5 and its NAND3 from 2/2 to 3/3, because WEN now also reaches the sense
+amplifiers on its own metal3 strap.
+
+The latch pair now sits under the isolation pair with the same centre, with
+a tail column of its own on each side, and MTAIL, MSETN and MRSTN beside
+them in mirror.
+
+Offset of the drawn amplifier
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/offset_column.sp`` runs the bisection of the offset bench on the
+extracted column, with every word line low, the precharge off and the cells
+holding half of each data. The bitlines start from the preset split
+(``.ic``) and float on their drawn load, so no source drives a node inside
+the column. Single nominal runs (``signoff sim signoff/bogsel.toml
+offset_column --corner X``) gave these systematic offsets. A positive offset
+needs BL that much above BLB to read a 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss
+     - ff
+     - fs_cold
+     - sf_hot
+   * - Offset (mV)
+     - 16.5
+     - 15.5
+     - 14.5
+     - 16.5
+     - 15.5
+
+The first drawn amplifier had 9.8 to 13.6 mV with nominal devices, as
+measured in the review of the signed-off macro, so the new rows did not cut
+it. The extracted column at tt puts 7.37 fF on SL and
+6.91 fF on SLB. The largest unequal terms are BLB into SL (0.65 fF, against
+0.30 fF of BL into SLB), TAIL (0.87 against 0.52 fF) and SAE (0.51 against
+0.71 fF). The bitline tracks run from the bitline straps on the left across
+the SL half of the amplifier, and MTAIL sits on the SL side. A tail device
+split in two beside the pair, and bitline tracks that end before the latch
+columns, are the next layout steps. The sense_offset_drawn row holds the
+systematic offset within 20 mV, so with six sigma of sense_offset (61 mV)
+the budget stays under the 100 mV of read_split.
+
+Writes
+~~~~~~
+
+During a write the driven bitline holds SL or SLB near the PMOS threshold,
+because the isolation device cannot pass below it. WEN now turns off the
+NMOS foot (MINVF) of the set and reset inverters, so the inverter on the
+driven side has no path to ground and its output rises slowly instead of
+drawing crowbar current. In the column alone at fs_cold, 1.6 ns after WEN
+rose, SLB was at 0.83 V, the foot at 7 mV and SET at 0.25 V. The isolation
+devices stay on during writes, so the undriven bitline is still held through
+the latch's pull-up. A WEN-gated device in series with the isolation was
+tried first and slowed the read (see the design notes, Write isolation in
+series with the read isolation).

@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] schgen.tcl]
 
 # Tap segments of the delay line: name and the weak length of each inverter pair
-# T2 sets the split at SAE. Its 0.2 um weak devices give about 380 mV at
+# T2 sets the split at SAE. Its 0.2 um weak devices give about 430 mV at
 # fs_cold, the corner of least split, and keep the chain's mismatch from
 # pulling SAE onto the word line (one minimum pair let one sample in 40 fire
 # 0.05 ns after WL).
@@ -71,9 +71,10 @@ sch::inv MPC2 ACTIVE_B PCH_B 8 4 0.15 {48 precharge gates and wire} {}
 sch::newrow
 
 # word-line enable, T1 to T2 for a read and T5 to T7 for a write
-# The read word line ends from the middle of the T2 pair, which is about four
-# gates ahead of T2, so that it falls close to SAE. The split at SAE is all the
-# latch uses, and a longer word line would only swing the bitline further.
+# The read word line ends from the middle of the T2 pair, half a pair ahead of
+# T2, because its end passes more gates than SAE. It then falls close to SAE.
+# The split at SAE is all the latch uses, and a longer word line would only
+# swing the bitline further.
 # T1 must follow READ by a margin, or a write after a read opens its row early.
 # READ enters the last gate but one, so that T1 can be placed as late as READ
 # needs while WLEN still rises right after the decoder has settled.
