@@ -90,12 +90,12 @@ offset bench (``benches/offset.sp``) runs one schematic sense amplifier with
 27 fF on each bitline, its SAE edge from an inverter of one sixteenth of the
 chain's driver and its isolation-cell load on Q_SA, and finds the split at
 which the decision turns by bisection to 1 mV. Over 40 mismatch samples the
-sigma is 10.0 mV at ss and 10.1 mV at tt with the present latch (single
-``signoff sim signoff/bogsel.toml offset --corner X --samples 40`` runs), so
-six sigma is about 61 mV. The offset_column bench runs the same bisection on
+sigma is 9.8 to 10.3 mV over the five corners with the present latch
+(single ``signoff sim signoff/bogsel.toml offset --corner X --samples 40``
+runs, 10.3 mV at fs_cold), so six sigma is at most 62 mV. The offset_column bench runs the same bisection on
 the amplifier of the extracted column, with nominal devices, and gives its
-systematic offset (below). The two add up to about 78 mV against the 100 mV
-of the read_split row.
+systematic offset (below). The two add up to at most 79 mV against the
+100 mV of the read_split row.
 
 We place T2 so that the least split is more than five times that budget
 (427 mV at fs_cold). A redrawn core with more bitline capacitance, or a chain
@@ -373,7 +373,7 @@ it. The extracted column at tt puts 7.37 fF on SL and
 the SL half of the amplifier, and MTAIL sits on the SL side. A tail device
 split in two beside the pair, and bitline tracks that end before the latch
 columns, are the next layout steps. The sense_offset_drawn row holds the
-systematic offset within 20 mV, so with six sigma of sense_offset (61 mV)
+systematic offset within 20 mV, so with six sigma of sense_offset (62 mV)
 the budget stays under the 100 mV of read_split.
 
 Writes
