@@ -23,11 +23,13 @@ cblb BLB 0 27f
 .ic v(BL)={vdd - max(-split, 0) / 1000} v(BLB)={vdd - max(split, 0) / 1000}
 
 * sense enable
-* An inv_1 is about one sixteenth of the timing chain's SAE driver (12/6 um for
-* 16 amplifiers), so the edge follows the corner as in the macro.
+* One sixteenth of the timing chain's SAE driver (24/12 um for 16 amplifiers)
+* is 1.5/0.75 um, between an inv_1 and an inv_2. The inv_2 gives the sharper
+* edge, which leaves the latch less time to integrate the split, so the
+* offset comes out on the high side.
 vsae_source SAE_IN_SOURCE 0 pwl(0 {vdd} 0.8n {vdd} 0.9n 0)
 rsae SAE_IN_SOURCE SAE_IN {rsource}
-xsae_driver SAE_IN 0 0 VDDP VDDP SAE sky130_fd_sc_hd__inv_1
+xsae_driver SAE_IN 0 0 VDDP VDDP SAE sky130_fd_sc_hd__inv_2
 cwire_sae SAE 0 0.75f
 
 * output latch cleared first, as after a power-down

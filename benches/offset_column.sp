@@ -38,10 +38,10 @@ xcolumn WL_OFF WL_OFF WL_OFF WL_OFF WL_OFF WL_OFF WL_OFF WL_OFF WL_OFF WL_OFF
 .ic v(xcolumn.Q12)={vdd} v(xcolumn.QB12)=0 v(xcolumn.Q13)={vdd} v(xcolumn.QB13)=0
 .ic v(xcolumn.Q14)={vdd} v(xcolumn.QB14)=0 v(xcolumn.Q15)={vdd} v(xcolumn.QB15)=0
 
-* sense enable, one sixteenth of the timing chain's SAE driver as in the offset bench
+* sense enable, from an inv_2 as in the offset bench
 vsae_source SAE_IN_SOURCE 0 pwl(0 {vdd} 0.8n {vdd} 0.9n 0)
 rsae SAE_IN_SOURCE SAE_IN {rsource}
-xsae_driver SAE_IN 0 0 VDDP VDDP SAE sky130_fd_sc_hd__inv_1
+xsae_driver SAE_IN 0 0 VDDP VDDP SAE sky130_fd_sc_hd__inv_2
 
 * output latch cleared first, as after a power-down
 vsleep_source SLEEP_SOURCE 0 pwl(0 {vdd} 0.3n {vdd} 0.4n 0)

@@ -87,14 +87,15 @@ Setting the taps
 
 SAE is set from the sense amplifier's offset, which has two parts. The
 offset bench (``benches/offset.sp``) runs one schematic sense amplifier with
-27 fF on each bitline, its SAE edge from an inverter of one sixteenth of the
-chain's driver and its isolation-cell load on Q_SA, and finds the split at
+27 fF on each bitline, its SAE edge from an inv_2 (a little stronger than one
+sixteenth of the chain's SAE driver) and its isolation-cell load on Q_SA, and finds the split at
 which the decision turns by bisection to 1 mV. Over 40 mismatch samples the
-sigma is 9.8 to 10.3 mV over the five corners with the present latch
+sigma is 9.9 to 10.4 mV over the five corners with the present latch
 (single ``signoff sim signoff/bogsel.toml offset --corner X --samples 40``
-runs, 10.3 mV at fs_cold), so six sigma is at most 62 mV. The offset_column bench runs the same bisection on
+runs, 10.4 mV at tt), so six sigma is at most 63 mV. With an inv_1 there it
+was 9.8 to 10.3 mV. The offset_column bench runs the same bisection on
 the amplifier of the extracted column, with nominal devices, and gives its
-systematic offset (below). The two add up to at most 79 mV against the
+systematic offset (below). The two add up to at most 82 mV against the
 100 mV of the read_split row.
 
 We place T2 so that the least split is more than five times that budget
@@ -345,7 +346,8 @@ extracted column, with every word line low, the precharge off and the cells
 holding half of each data. The bitlines start from the preset split
 (``.ic``) and float on their drawn load, so no source drives a node inside
 the column. Single nominal runs (``signoff sim signoff/bogsel.toml
-offset_column --corner X``) gave these systematic offsets. A positive offset
+offset_column --corner X``) gave these systematic offsets. With the SAE
+driver of the first bench (an inv_1) they were 14.5 to 16.5 mV. A positive offset
 needs BL that much above BLB to read a 1.
 
 .. list-table::
@@ -358,11 +360,11 @@ needs BL that much above BLB to read a 1.
      - fs_cold
      - sf_hot
    * - Offset (mV)
-     - 16.5
-     - 15.5
-     - 14.5
-     - 16.5
-     - 15.5
+     - 19.5
+     - 17.5
+     - 17.5
+     - 18.5
+     - 18.5
 
 The first drawn amplifier had 9.8 to 13.6 mV with nominal devices, as
 measured in the review of the signed-off macro, so the new rows did not cut
@@ -373,8 +375,9 @@ it. The extracted column at tt puts 7.37 fF on SL and
 the SL half of the amplifier, and MTAIL sits on the SL side. A tail device
 split in two beside the pair, and bitline tracks that end before the latch
 columns, are the next layout steps. The sense_offset_drawn row holds the
-systematic offset within 20 mV, so with six sigma of sense_offset (62 mV)
-the budget stays under the 100 mV of read_split.
+systematic offset within 20 mV, so with six sigma of sense_offset (63 mV)
+the budget stays under the 100 mV of read_split. Note that tt is only 0.5 mV
+inside that row, so the layout steps above come first in the next redraw.
 
 Writes
 ~~~~~~
