@@ -134,6 +134,14 @@ Write isolation in series with the read isolation
    by a foot that WEN turns off, which is off the read path, and the
    isolation devices are as before.
 
+Systematic offset of the drawn amplifier
+   The offset bench on the extracted column (offset_column) gave 17.5 to
+   19.5 mV with nominal devices, only 0.5 mV inside its 20 mV row at tt. The
+   tail device sat left of the latch pair, so the TAIL track and the bitline
+   tracks ran over the SL half, and SL took 0.35 fF more from TAIL and
+   0.35 fF more from the opposite bitline than SLB did. With MTAIL moved to
+   the right end of the row the offset is 0.5 to 2.5 mV at every corner.
+
 Sense-amplifier output latch at its midpoint
    An operating point can leave the static output latch balanced, which draws
    about 256 uA through the Q_SA buffer on VDD. The column benches preset the

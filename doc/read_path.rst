@@ -95,7 +95,7 @@ sigma is 9.9 to 10.4 mV over the five corners with the present latch
 runs, 10.4 mV at tt), so six sigma is at most 63 mV. With an inv_1 there it
 was 9.8 to 10.3 mV. The offset_column bench runs the same bisection on
 the amplifier of the extracted column, with nominal devices, and gives its
-systematic offset (below). The two add up to at most 82 mV against the
+systematic offset (below). The two add up to at most 66 mV against the
 100 mV of the read_split row.
 
 We place T2 so that the least split is more than five times that budget
@@ -335,8 +335,8 @@ line's end from the middle of the T2 pair. The WEN driver went from 6/3 to
 amplifiers on its own metal3 strap.
 
 The latch pair now sits under the isolation pair with the same centre, with
-a tail column of its own on each side, and MTAIL, MSETN and MRSTN beside
-them in mirror.
+a tail column of its own on each side. MRSTN and MSETN sit beside them in
+mirror, and MTAIL at the right end of the row (see the offset below).
 
 Offset of the drawn amplifier
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -346,38 +346,43 @@ extracted column, with every word line low, the precharge off and the cells
 holding half of each data. The bitlines start from the preset split
 (``.ic``) and float on their drawn load, so no source drives a node inside
 the column. Single nominal runs (``signoff sim signoff/bogsel.toml
-offset_column --corner X``) gave these systematic offsets. With the SAE
-driver of the first bench (an inv_1) they were 14.5 to 16.5 mV. A positive offset
+offset_column --corner X``) gave these systematic offsets. A positive offset
 needs BL that much above BLB to read a 1.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Layout
      - tt
      - ss
      - ff
      - fs_cold
      - sf_hot
-   * - Offset (mV)
+   * - MTAIL left of the latch pair (mV)
      - 19.5
      - 17.5
      - 17.5
      - 18.5
      - 18.5
+   * - MTAIL right of MSETN, as built (mV)
+     - 1.5
+     - 2.5
+     - 0.5
+     - 2.5
+     - 1.5
 
 The first drawn amplifier had 9.8 to 13.6 mV with nominal devices, as
-measured in the review of the signed-off macro, so the new rows did not cut
-it. The extracted column at tt puts 7.37 fF on SL and
-6.91 fF on SLB. The largest unequal terms are BLB into SL (0.65 fF, against
-0.30 fF of BL into SLB), TAIL (0.87 against 0.52 fF) and SAE (0.51 against
-0.71 fF). The bitline tracks run from the bitline straps on the left across
-the SL half of the amplifier, and MTAIL sits on the SL side. A tail device
-split in two beside the pair, and bitline tracks that end before the latch
-columns, are the next layout steps. The sense_offset_drawn row holds the
-systematic offset within 20 mV, so with six sigma of sense_offset (63 mV)
-the budget stays under the 100 mV of read_split. Note that tt is only 0.5 mV
-inside that row, so the layout steps above come first in the next redraw.
+measured in the review of the signed-off macro. With MTAIL on the SL side,
+the TAIL track and the bitline tracks crossed the SL half of the amplifier,
+and the extracted column at tt coupled BLB into SL with 0.65 fF (against
+0.30 fF of BL into SLB), TAIL into SL with 0.87 fF (against 0.52 fF) and SAE
+into SL with 0.51 fF (against 0.71 fF). With MTAIL moved to the right end of
+the row these are 0.09 against 0.04 fF, 0.72 against 0.69 fF and 0.40
+against 0.48 fF, and SL and SLB carry 7.43 and 7.13 fF. The latch and
+isolation pairs keep their mirrored placement, with the same centre. The
+sense_offset_drawn row holds the systematic offset within 20 mV, so with six
+sigma of sense_offset (63 mV) the budget stays under the 100 mV of
+read_split.
 
 Writes
 ~~~~~~

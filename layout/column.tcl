@@ -25,7 +25,7 @@ set order(sense_amp) {
     ptap MQ2N/m MQ1N MCLR/m MLOAD MRST1 MON/m MONB MSET1/m ptap to:n:9.4 MWENN/m MINVF
     ntap:VDD MQ2P/m MQ1P ntap:VDDP to:p:5.62 MOP/m MOPB to:p:9.4 MWENP/m ntap:VDDP
     |
-    MRSTN/m to:n:1.46 MTAIL to:n:2.98 MLN/m to:n:4.44 MLNB to:n:6.24 MSETN ptap
+    MRSTN/m to:n:2.98 MLN/m to:n:4.44 MLNB to:n:6.24 MSETN MTAIL ptap
     MRSTP/m to:p:2.08 MLP MISO/m MISOB MLPB/m MSETP ntap:VDDP
 }
 
