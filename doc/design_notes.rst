@@ -94,7 +94,7 @@ Read word line long after SAE
    gates (MWRI, MWR, MWO, the row NAND3 and the row driver) and SAE two. The
    bitline on the cell's 0 side went down to 0.04 V. The end now comes from
    the middle node of the T2 pair through a 0.84/0.42 inverter, so the word
-   line falls 0.06 to 0.11 ns after SAE and the bitline stays above 0.88 V.
+   line falls 0.06 to 0.10 ns after SAE and the bitline stays above 0.87 V.
    The extra load on that node put SAE 22 ps later at ss, and the access time
    went from 2.927 to 2.959 ns.
 

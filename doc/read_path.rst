@@ -7,7 +7,7 @@ word line. The timing chain raises WLEN for a read at its tap T1, which is
 placed so that WLEN rises 0.12 to 0.16 ns after the last predecoder output.
 The 16 cells of the row pull one line of each bitline pair down, and T2 fires
 SAE while the split is a few hundred millivolts. The read word line ends from
-the middle of the T2 pair, so it falls 0.06 to 0.11 ns after SAE over
+the middle of the T2 pair, so it falls 0.06 to 0.10 ns after SAE over
 the corners, and T6 ends SAE once the output latch has loaded. Q_SA leaves the
 sense amplifier on VDD and reaches Q through the controller's isolation cell.
 
@@ -98,8 +98,8 @@ the amplifier of the extracted column, with nominal devices, and gives its
 systematic offset (below). The two add up to at most 66 mV against the
 100 mV of the read_split row.
 
-We place T2 so that the least split is more than five times that budget
-(427 mV at fs_cold). A redrawn core with more bitline capacitance, or a chain
+We place T2 so that the least split is more than six times that budget
+(455 mV at fs_cold). A redrawn core with more bitline capacitance, or a chain
 that tracks the cell a little worse at a skewed corner, then still leaves
 well over 100 mV. The
 chain tracks the cell worst at fs_cold, which is the corner of least split
@@ -184,34 +184,34 @@ runs, when the bench had no read after a write.
      - 1.141
    * - SAE
      - 2.250
-     - 2.189
+     - 2.193
      - 1.384
-     - 1.326
+     - 1.328
    * - Q_SA
      - 3.432
-     - 2.779
+     - 2.800
      - 2.074
-     - 1.718
+     - 1.722
    * - Q
      - 3.589
-     - 2.913
+     - 2.935
      - 2.169
-     - 1.811
+     - 1.813
    * - t_access_ns (slowest bit)
      - 3.592
-     - 2.959
+     - 2.967
      - 2.177
-     - 1.850
+     - 1.853
    * - split at SAE, bit 0 (mV)
      - not kept
-     - 551
+     - 585
      - not kept
-     - 497
+     - 533
    * - smallest split at SAE (mV)
      - 817
-     - 542
+     - 571
      - 792
-     - 474
+     - 508
 
 The other corners gave these figures in the same kind of run.
 
@@ -222,35 +222,38 @@ The other corners gave these figures in the same kind of run.
      - t_access_ns
      - smallest split at SAE (mV)
    * - fs_cold
-     - 2.261
-     - 427
+     - 2.266
+     - 455
    * - sf_hot
-     - 1.618
-     - 556
+     - 1.629
+     - 596
    * - ff
-     - 1.437
-     - 470
+     - 1.447
+     - 506
 
-So the access time meets the 3 ns stretch at every corner, with 41 ps to
-spare at ss. The core read with mismatch (``signoff sim signoff/bogsel.toml
-column_read --corner fs_cold --samples 40``) read every bit right in all 40
-samples, and the model bench gave an access-time error of 0.04% at tt and
-1.3% at ss in single runs. Most of the gain is SAE to Q_SA, which fell from 1.18 to
-0.59 ns at ss. The read after a write to another row with the opposite data
+So the access time meets the 3 ns stretch at every corner, with 33 ps to
+spare at ss. Most of the gain is SAE to Q_SA, which fell from 1.18 to
+0.61 ns at ss. The read after a write to another row with the opposite data
 (a write of row 15 and a read of row 0, then a write of row 0 and a read of
-row 15) is now part of the bench.
+row 15) is now part of the bench. The core read with mismatch (``signoff sim
+signoff/bogsel.toml column_read --corner fs_cold --samples 40``) read every
+bit right in all 40 samples. The model bench gave an access-time error of
+0.04% at tt and 1.3% at ss in single runs, made with MTAIL still left of the
+latch (see the offset below).
 
 Note that the read bench still does not hold the slowest read. A single
-``signoff sim signoff/bogsel.toml pattern --corner ss`` run gave 0 bit errors
-and an access time of 3.013 ns, for its first read (row 3, right after the
-write of row 15, Q rising from 0). That is 54 ps above the read bench and
-over the 3 ns stretch. Its other reads took 2.99 ns or less. Which part of
-that history (the data of the other cells in the column, the written row's
-data, or the row read) makes it slower has not been run down.
+``signoff sim signoff/bogsel.toml pattern --corner ss`` run, also made with
+MTAIL left of the latch, gave 0 bit errors and an access time of 3.013 ns for
+its first read (row 3, right after the write of row 15, Q rising from 0).
+That is 54 ps above the read bench on the same layout and over the 3 ns
+stretch, while its other reads took 2.99 ns or less. Every rising bit of
+that read crossed at the same time, so the cause is common to the columns
+(the chain, the decoder or the supplies after 16 writes) rather than the
+data of one column. It has not been run down.
 
-The read word line falls 0.06 ns (sf_hot) to 0.11 ns (fs_cold) after SAE,
-and the lowest bitline in the timed read stays at 0.88 V (ss and fs_cold)
-to 1.01 V (sf_hot). With the word line ended from T2 itself it fell 0.48 ns
+The read word line falls 0.06 ns (sf_hot) to 0.10 ns (fs_cold) after SAE,
+and the lowest bitline in the timed read stays at 0.87 V (ss and fs_cold)
+to 0.99 V (sf_hot). With the word line ended from T2 itself it fell 0.48 ns
 after SAE at ss and the bitline went down to 0.04 V.
 
 Sense amplifier sizes
@@ -325,7 +328,8 @@ the smaller split. The table gives each new size and its reason.
 
 MQ2P is off in power-down, so the wider device adds about 1.5 uA at ff and
 85 C to the leakage of 16 columns (57 nA/um). A single ``signoff sim
-signoff/bogsel.toml leakage --corner ff`` run gave 2.83 uA in power-down,
+signoff/bogsel.toml leakage --corner ff`` run (with MTAIL still left of the
+latch) gave 2.83 uA in power-down,
 against 1.56 uA before and the 5 uA of the specification. In the
 timing chain, T2 went from 0.3 to 0.2 um weak devices, the SAE gates from a
 3/3 NAND3 and a 12/6 inverter to 4/6 and 24/12 (see the design notes, Slow

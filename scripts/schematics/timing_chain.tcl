@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] schgen.tcl]
 
 # Tap segments of the delay line: name and the weak length of each inverter pair
-# T2 sets the split at SAE. Its 0.2 um weak devices give about 430 mV at
+# T2 sets the split at SAE. Its 0.2 um weak devices give about 450 mV at
 # fs_cold, the corner of least split, and keep the chain's mismatch from
 # pulling SAE onto the word line (one minimum pair let one sample in 40 fire
 # 0.05 ns after WL).
