@@ -134,7 +134,7 @@ for {set row 0} {$row < 16} {incr row} {
 }
 lappend lines "xprecharge BL BLB PCH_B VDDP_PRECHARGE precharge"
 lappend lines "xwrite_driver BL BLB D_R WEN BOOST_B VDDP_WRITE VSS write_driver"
-lappend lines "xsense_amp BL BLB SAE SLEEP Q_SA VDDP_SENSE VDD_SENSE VSS SA_OUT SA_OUTB sense_amp"
+lappend lines "xsense_amp BL BLB SAE SLEEP Q_SA VDDP_SENSE VDD_SENSE VSS SA_OUT SA_OUTB WEN sense_amp"
 lappend lines "cwire_bl BL VSS 15.8f"
 lappend lines "cwire_blb BLB VSS 16.1f"
 lappend lines ".ends column_split"
