@@ -181,9 +181,9 @@ C {lab_pin.sym} 660 370 0 0 {name=l91 lab=FOOT}
 C {lab_pin.sym} 620 400 0 0 {name=l92 lab=PLATE_N}
 C {lab_pin.sym} 660 430 0 0 {name=l93 lab=VSS}
 C {lab_pin.sym} 660 400 0 1 {name=l94 lab=VSS}
-T {Cboost, top plate on VNEG. On the extracted column a 1.58 um square puts
-the dip at 136 to 208 mV over the corners (ff and sf_hot), inside the 80 to
-250 mV window by 56 and 42 mV.} 940 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 150 0 0 {name=CBOOST W=1.58 L=1.58 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {Cboost, top plate on VNEG. On the extracted column a 1.72 um square puts
+the dip at 141 to 226 mV over the corners and leaves the bitline 30 mV
+below ground at the trip at ff, where the cell trips soonest.} 940 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 150 0 0 {name=CBOOST W=1.72 L=1.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 980 120 0 0 {name=l85 lab=VNEG}
 C {lab_pin.sym} 980 180 0 0 {name=l86 lab=PLATE}
