@@ -5,6 +5,9 @@ The plan was reviewed twice before design work, by reading the specification
 and the plan and working concrete cases by hand (rows R, N and S). The first
 transistor version was then reviewed from a clean-clone CI run, its netlists,
 benches and waveforms (rows B, C and P), and the drawn column added rows X.
+The signed-off macro with its extracted column was reviewed from a
+clean-clone CI run, block decks on copies of the extracted column and a
+longer random access sequence (rows W, A, B4 and L).
 No limit of the specification was eased. The last column
 names the bench or row of ``signoff/bogsel.toml`` that covers the case, or the
 pending item where the part is not built yet.
@@ -114,8 +117,11 @@ pending item where the part is not built yet.
        header off, so SLEEP holds until a falling edge after PD has fallen
        finds VDDP good. The cold-corner wake-up grows to about 1.5 cycles plus
        one access.
-     - wake bench, last event: 20 us with CLK stopped low, then PD falling
-       0.5 ns before the first rising edge (``wake_up``).
+     - logic bench, PD falling with CLK stopped 0.5 ns and 3 ns before the
+       edge that restarts it after 3 us of power-down (``logic_bench``). On
+       transistors the wake bench starts from a preset collapsed rail with
+       the PD reset held for two edges (``wake_up``); the 20 us decay it
+       replaced is no longer simulated.
    * - S2
      - serious
      - Writes with mismatch are proved with a 1.5 ns word-line pulse forced
@@ -222,3 +228,133 @@ pending item where the part is not built yet.
      - ``access_time`` and ``read_split`` at every corner on the extracted
        column, ``sense_offset`` (40 seeds a corner), ``column_read`` (40
        seeds); the path breakdown is in ``doc/read_path.rst``.
+   * - W1
+     - serious
+     - ss at 85 C, VDDP at 0 V after a long power-down and PD falling 2.4 ns
+       after a rising edge. VDDP_OK rises 2.75 ns after PD, just after the
+       falling edge that samples it, and the first correct read comes
+       20.89 ns after PD. The rail-good detector alone took about 0.9 ns,
+       and the wake bench collapsed the rail only at ff.
+     - A Schmitt rail-good detector on VDD and a stronger header-gate drive
+       bring t_R (HDR_B falling to VDDP_OK from 0 V) from 1.50 to 2.71 ns
+       down to 0.77 to 1.20 ns over the corners and ss at 85 C, with the
+       rising trip at 83 to 87% of VDD. The wake bench measures that
+       corner's t_R on the power gate first and then places PD so that
+       VDDP_OK rises about 1 ns after a falling edge, from a preset collapsed
+       rail at every corner. The cold-corner worst phase with the rail held
+       up is an event of its own.
+     - rows ``wake_up``, ``wake_ready``, ``wake_bits``, ``rail_good_trip``
+       and ``wake_droop`` at every corner; ``make crossings`` at ss_hot gave
+       18.46 ns (``doc/crossings.rst``). The detector's current with VDDP
+       parked mid-rail is in ``doc/design_notes.rst``.
+   * - W2
+     - serious
+     - sf_hot, extracted column. The driven bitline reaches -217 mV, is back
+       at -16 mV 0.34 ns later and then sits 3 to 8 mV above ground for the
+       rest of the pulse, and at ff 11 to 13 mV above ground for 0.6 ns. A
+       50 ps dip would have passed the row, which judged the peak only.
+     - The assist bench also prints the driven bitline's level when the
+       selected cell's nodes cross, its highest level from the word line's
+       rise to that point, and the time below -80 mV, each the worse of the
+       writes of data 1 and 0. The boost now lands before the trip (next
+       row), and the datasheet no longer says the bitline stays below
+       ground for the rest of the pulse.
+     - rows ``nbl_trip`` (below ground at the trip) and ``nbl_rise`` (at
+       most 5 mV above ground before it) at every corner, with
+       ``tests/test_nbl_dip.tcl``; the fault ``write_driver_footer_on_plate``
+       fails ``nbl_trip``.
+   * - W3
+     - serious
+     - Retention through power-down was read back on words 1 and 2 only, and
+       the pattern had no power-down. A timing-chain latch that woke set
+       would write word 0, which no bench read after a wake.
+     - The collapsed-rail event presets all 16 words and reads all 16 back,
+       and the pattern enters power-down right after its last write and
+       reads every word after waking.
+     - rows ``wake_bits`` and ``function``; ``tests/test_bench_vectors.tcl``
+       checks that every word is preset and read back.
+   * - A1
+     - serious
+     - BOOST_B fell 0.27 to 0.35 ns after the selected cell had flipped at
+       fs_cold, so the same samples wrote with and without the boost.
+       Earlier boosts let the bitline float up, because the footer turned
+       off 0.22 ns before the plate fell on the extracted column.
+     - The boost delay is one NAND2 of WLEN and WEN, so the plate falls 11
+       to 19 ps before the word line rises at every corner and stays there
+       at 1.05 V. The footer and the plate now switch from one local node,
+       and Cboost is a 1.72 um square. The writes are faster, but the kick
+       is spent in 0.1 to 0.2 ns and a weak cell near Vmin trips later.
+       Three attempts to buy supply margin are recorded, and none holds
+       every row.
+     - rows ``nbl_trip``, ``nbl_rise``; ``assist_gain`` and
+       ``assist_margin`` on ``signoff/pending``; ``make assist-margin``
+       (``doc/assist_margin.rst``).
+   * - A2
+     - moderate
+     - The read took 3.591 ns at ss against the 3 ns stretch. SAE to Q_SA
+       took 1.18 ns on the drawn column, through minimum set devices and
+       output latch.
+     - Wider set path and output latch, a sharper SAE and the read word line
+       ended from the T2 pair. SAE to Q_SA at ss is 0.61 ns.
+     - ``access_time_stretch`` at every corner (``doc/read_path.rst``).
+   * - A3
+     - noted
+     - Write Vmin at fs_cold with a 1.5 ns pulse, 40 seeds, was between 1.1
+       and 1.2 V with and without the boost.
+     - It is measured again for each design of the boost.
+     - ``make assist-margin``, Vmin table in ``doc/assist_margin.rst``.
+   * - B4
+     - moderate
+     - A longer random sequence found slower reads than the read bench,
+       3.666 against 3.591 ns at ss. The slowest is a read of row 0 right
+       after a write to row 15, and the read bench only read after reads.
+     - The read bench adds a read of row 0 right after a write to row 15 and
+       a read of row 15 right after a write to row 0, each with the opposite
+       data. The pattern bench still found one read at ss 54 ps slower than
+       the read bench's worst, which is recorded as open.
+     - ``access_time`` and ``model_access``; the slower pattern read is on
+       ``signoff/pending`` (``read_worst``).
+   * - L1
+     - moderate
+     - The drawn sense amplifier had +10 to +14 mV of systematic offset from
+       unequal coupling into SL and SLB, while the offset row ran the
+       schematic only.
+     - The offset bench also runs on the extracted column's amplifier. With
+       the tail device moved to the end of its row the systematic offset is
+       0.5 to 2.5 mV, and 2.5 mV plus six times the worst sigma (10.4 mV)
+       is 66 mV against the 100 mV of ``read_split``.
+     - rows ``sense_offset_drawn`` (20 mV at most) and ``sense_offset``.
+   * - L2
+     - minor
+     - During writes SL stuck at 0.8 to 0.88 V on the driven side, so the
+       RESET inverter drew crowbar current on every write.
+     - A foot that WEN turns off sits under the set and reset inverters. A
+       WEN-gated device in series with the isolation slowed the read latch
+       and was dropped, so the undriven bitline is still held through the
+       isolation device during a write.
+     - energy bench, write energy of the sense amplifiers
+       (``make energy``, datasheet).
+   * - L3
+     - moderate
+     - A row of sixteen 17.9 um columns is 286 um long, yet the row lines
+       carried 8 to 15 fF of estimate.
+     - The estimates assume the core at the bitcell pitch, sixteen 3.5 um
+       columns or about 56 um a row at 0.2 fF/um, on top of the extracted
+       column's own piece: 12 fF on each word line, 16 fF on PCH_B, SAE, WEN
+       and BOOST_B, 14 fF on WLEN and 10 fF on each predecode line.
+     - ``scripts/gen_macro.tcl``, every whole-macro bench.
+   * - L4
+     - noted
+     - Over-stress of the negative bitline at the 1.98 V corners, across the
+       selected access device, the driver and the precharge.
+     - Measured on the extracted column and stated in the datasheet with its
+       duration. There is no lifetime basis for it.
+     - assist bench at sf_hot and ff (``doc/assist_margin.rst``,
+       Over-stress).
+   * - L5
+     - moderate
+     - CI took 143 CPU-minutes of its 165, so every new event had to be
+       paid for.
+     - The collapsed-rail wake starts from presets in place of a 20 us
+       decay, and each bench's CPU time is recorded in the README.
+     - the README's run-time table, from the clean-clone CI run.
