@@ -6,9 +6,11 @@ the always-on domain of a SKY130 microcontroller. The array sits on VDD and
 keeps its data through power-down, while the decoder, timing chain,
 precharge, write drivers and sense amplifiers sit on VDDP, a rail behind a
 PMOS header that is off in power-down. Writes are helped by a transient
-negative bitline (Tran-NBL): once the write driver has pulled a bitline to
-ground, a MIM capacitor on the driver's common source is kicked low and takes
-the bitline 80 to 250 mV below ground for the rest of the word-line pulse.
+negative bitline (Tran-NBL): the write driver pulls one bitline to ground,
+and as the word line rises a MIM capacitor on the driver's common source is
+kicked low. The driven bitline goes 80 to 250 mV below ground for a short
+transient while the selected cell flips, and the cell's pull-up charges it
+back within 0.1 to 0.2 ns.
 
 The macro runs from 1.62 to 1.98 V over -40 to 85 C on the kit's 1.8 V
 devices, with no trim. One word is one row, so there is no column

@@ -3,10 +3,11 @@
 Bogsel is a 256-bit (16 words by 16 bits) single-port 6T SRAM hard macro for
 the always-on domain of a SKY130 microcontroller. It keeps its data through
 power-down behind a PMOS header, wakes within a bounded time, and helps its
-writes with a transient negative bitline (Tran-NBL): once the write driver has
-pulled a bitline to ground, a MIM capacitor on the driver's common source is
-kicked low and takes the bitline 80 to 250 mV below ground for the rest of the
-word-line pulse. It runs from 1.62 to 1.98 V over -40 to 85 C on the kit's
+writes with a transient negative bitline (Tran-NBL): the write driver pulls
+one bitline to ground, and as the word line rises a MIM capacitor on the
+driver's common source is kicked low. That takes the driven bitline 80 to
+250 mV below ground for a short transient, while the selected cell flips,
+and the cell's own pull-up then charges it back within 0.1 to 0.2 ns. It runs from 1.62 to 1.98 V over -40 to 85 C on the kit's
 1.8 V devices, with no trim.
 
 ## Block diagram
