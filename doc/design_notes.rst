@@ -391,3 +391,39 @@ Detector current with VDDP parked mid-rail (open)
    1 ms. A keeper that loses to MS1P well above 70% in power-down, for
    example two long devices in series, is the next step. It has not been
    tried.
+
+Keeper attempts for the parked-VDDP current (open)
+   We tried to bring the detector's power-down current under 0.5 uA at
+   every parked VDDP and did not get there without slowing t_R. The figures
+   come from block decks on the schematic power gate alone, with HDR_B high
+   and VDDP stepped down by 2% of VDD, the current read in the VSS return.
+   None of the variants below was kept, so the cell is unchanged.
+
+   The first limit is MS1P itself. With SENSE low, a 1/0.15 pfet_01v8 at
+   ff and 85 C conducts 57 nA with VDDP at VDD and 0.68 uA with VDDP at 90%
+   (a 0.42/1 device conducts 4.5 nA at 70%). So with today's MS1P, VDDP_OK
+   would have to fall above 90% at ff and 85 C. The second limit is that
+   the current just before VDDP_OK falls equals what the pull-down can
+   sink, and long devices in series do not get that under 0.5 uA. One
+   0.42/8 nfet at full gate drive carries 13.7 uA at ff and -40 C, and four
+   in series carry 3.5 uA. The 0.42/20 bin stops ngspice at ss with a
+   negative Pclm. Two 0.42/20 in series also made the step before the fall
+   worse (25 to 44 uA), because SENSE then crosses MS2 slowly.
+
+   A long MS1P (0.42/1), a diode-connected 0.42/1 under MS1K, a half latch
+   on SENSE that acts only while HDR is low, and MS2N at 0.42/4 left at most
+   0.2 uA on every step where VDDP_OK had settled (ff, tt, ss and fs at
+   -40 and 85 C, ff also at 27 C), with the power-down falling trip at 40
+   to 62%. Two problems remained. Before the fall, SENSE climbs toward the
+   threshold of MS2 for about 1 us, and that step still averages 1.6 uA at
+   ff and -40 C and 1.25 uA at tt and 85 C. Also t_R went from 0.84 to
+   1.49 ns at tt and from 1.13 to 1.92 ns at ss in the wake bench's rail
+   deck on the extracted column (signoff sim at tt and ss, whole-macro part
+   stopped). The long MS1P lets go of SENSE early, VDDP's rise lifts SENSE
+   to about 2.0 V at tt through its gate, and MS1F then holds SENSE_MID high
+   for 0.6 ns longer. Keeping MS1P at 1/0.15 behind an HDR_B switch, with
+   the long device beside it for power-down only, still gave 1.20 ns at tt
+   against 0.81 ns for today's cell in the same schematic-column deck.
+   In that deck the diode and the half latch alone cost 0.05 ns (0.86 ns)
+   and the long pfet on VDDP alone 0.16 ns (0.97 ns), so the next try
+   should leave the pull-up side of SENSE as it is.
