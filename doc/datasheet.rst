@@ -188,14 +188,45 @@ The drawn column (17.9 um by 83.7 um), from ``layout/column.tcl``:
 ``make plots`` draws the first four from the run folders of the last
 ``make signoff`` (``scripts/plots.tcl``, gnuplot) and the layout with KLayout.
 
+Write assist
+------------
+
+The boost delay is one NAND2 of WLEN and WEN, so the Cboost plate falls 11
+to 19 ps before the selected word line rises at every corner, and still just
+before it at 1.05 V. The driven bitline is below ground when the selected
+cell trips at every corner (rows ``nbl_trip`` and ``nbl_rise``), and it is
+below -80 mV for only 30 to 140 ps, because the selected cell's pull-up
+charges it back. Measured with and without the boost at fs_cold, 40 seeds,
+on the schematic column (``make assist-margin``, ``doc/assist_margin.rst``):
+
+=====================================  ==========  =============
+Figure                                 With boost  Without boost
+=====================================  ==========  =============
+Lowest supply, 1.5 ns pulse            1.2 V       1.2 V
+Shortest WLEN pulse at 1.62 V          0.15 ns     0.175 ns
+Slowest write at 1.2 V, 1.5 ns pulse   2.371 ns    2.691 ns
+=====================================  ==========  =============
+
+So the assist makes a write about 0.3 ns faster at 1.2 V and lets it
+complete with a 14% shorter pulse at 1.62 V, but it does not lower the write
+Vmin. The kick's charge is spent before a weak cell near Vmin trips, and the
+footer is then off, so the bitline floats up. The row of our own that asks
+for every boosted sample to write at 1.05 V (``assist_gain``) is missed and
+listed in ``signoff/pending``.
+
 Over-stress
 -----------
 
-At 1.98 V with a 250 mV dip, the selected access device and the write driver
-see up to 2.23 V, about 0.25 V over the nominal 1.98 V, for about 1 ns in
-each write. This is inherent to a negative bitline in the specified window.
-The dip is kept near the middle of the window (224.5 mV at sf_hot), and the
-effect on device lifetime has not been characterized.
+At the 1.98 V corners the driven bitline goes up to about 225 mV below
+ground, so the write driver (SEL to VNEG) and the precharge (PCH_B to the
+bitline) see up to about 2.2 V, some 0.22 V over the supply. The bitline is
+below -100 mV for under 0.1 ns and below ground for about 0.4 ns of each
+write. The peak comes while the word line is still rising, so the selected
+access device sees at most about 2.03 V. The effect on device lifetime has
+not been characterized. The figures come from the assist bench on the
+extracted column (``doc/assist_margin.rst``, Over-stress), and were taken with
+a 1.58 um Cboost, whose dip at sf_hot was about 20 mV shallower than that
+of the present 1.72 um one.
 
 Not characterized
 -----------------
@@ -208,9 +239,6 @@ Not characterized
   their schematics and the kit's standard-cell netlists, which carry no
   junction areas, so they simulate somewhat fast. Only the column is drawn
   and extracted, with capacitance only.
-- Write margin of the Tran-NBL assist: as timed now, the boost arrives after
-  the cell has flipped, so it buys no margin at fs_cold
-  (``doc/assist_margin.rst``).
 - Leakage away from ff is known only from single runs of 1 ms of power-down
   outside CI (0.0077 uA at tt, 0.028 uA at ss and 85 C, ``doc/crossings.rst``).
 - Retention below 1.62 V.
