@@ -27,18 +27,16 @@ C {lab_pin.sym} 20 -280 0 0 {name=l5 lab=D_RB}
 C {lab_pin.sym} -20 -250 0 0 {name=l6 lab=D_R}
 C {lab_pin.sym} 20 -220 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -250 0 1 {name=l8 lab=VSS}
-T {BLB side select, WEN and D_R. The 1 um pull-ups and the 1.5 um NMOS of
-the inverter turn the 3 um pull-down off before the precharge returns,
-which would otherwise pull through it at the end of every write.} 160 -470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -350 0 0 {name=MSBP1 W=1 L=0.15 nf=1 mult=1
-ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'"
+T {BLB side select, WEN and D_R} 160 -440 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -350 0 0 {name=MSBP1 W=0.42 L=0.15 nf=1 mult=1
+ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -380 0 0 {name=l9 lab=VDDP}
 C {lab_pin.sym} 180 -350 0 0 {name=l10 lab=WEN}
 C {lab_pin.sym} 220 -320 0 0 {name=l11 lab=SELB_N}
 C {lab_pin.sym} 220 -350 0 1 {name=l12 lab=VDDP}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -350 0 0 {name=MSBP2 W=1 L=0.15 nf=1 mult=1
-ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'"
+C {sky130_fd_pr/pfet_01v8.sym} 300 -350 0 0 {name=MSBP2 W=0.42 L=0.15 nf=1 mult=1
+ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -380 0 0 {name=l13 lab=VDDP}
 C {lab_pin.sym} 280 -350 0 0 {name=l14 lab=D_R}
@@ -65,23 +63,23 @@ C {lab_pin.sym} 420 -380 0 0 {name=l25 lab=VDDP}
 C {lab_pin.sym} 380 -350 0 0 {name=l26 lab=SELB_N}
 C {lab_pin.sym} 420 -320 0 0 {name=l27 lab=SELB}
 C {lab_pin.sym} 420 -350 0 1 {name=l28 lab=VDDP}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -250 0 0 {name=MSBN3 W=1.5 L=0.15 nf=1 mult=1
-ad="'1.5*0.29'" as="'1.5*0.29'" pd="'2*(1.5+0.29)'" ps="'2*(1.5+0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 400 -250 0 0 {name=MSBN3 W=0.42 L=0.15 nf=1 mult=1
+ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -280 0 0 {name=l29 lab=SELB}
 C {lab_pin.sym} 380 -250 0 0 {name=l30 lab=SELB_N}
 C {lab_pin.sym} 420 -220 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 420 -250 0 1 {name=l32 lab=VSS}
 T {BL side select, WEN and not D_R} 160 -90 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MSP1 W=1 L=0.15 nf=1 mult=1
-ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'"
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MSP1 W=0.42 L=0.15 nf=1 mult=1
+ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l33 lab=VDDP}
 C {lab_pin.sym} 180 0 0 0 {name=l34 lab=WEN}
 C {lab_pin.sym} 220 30 0 0 {name=l35 lab=SEL_N}
 C {lab_pin.sym} 220 0 0 1 {name=l36 lab=VDDP}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MSP2 W=1 L=0.15 nf=1 mult=1
-ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'"
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MSP2 W=0.42 L=0.15 nf=1 mult=1
+ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l37 lab=VDDP}
 C {lab_pin.sym} 280 0 0 0 {name=l38 lab=D_RB}
@@ -108,8 +106,8 @@ C {lab_pin.sym} 420 -30 0 0 {name=l49 lab=VDDP}
 C {lab_pin.sym} 380 0 0 0 {name=l50 lab=SEL_N}
 C {lab_pin.sym} 420 30 0 0 {name=l51 lab=SEL}
 C {lab_pin.sym} 420 0 0 1 {name=l52 lab=VDDP}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MSN3 W=1.5 L=0.15 nf=1 mult=1
-ad="'1.5*0.29'" as="'1.5*0.29'" pd="'2*(1.5+0.29)'" ps="'2*(1.5+0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MSN3 W=0.42 L=0.15 nf=1 mult=1
+ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 70 0 0 {name=l53 lab=SEL}
 C {lab_pin.sym} 380 100 0 0 {name=l54 lab=SEL_N}

@@ -172,21 +172,66 @@ deepest dip, from the assist bench's runs:
 
 .. image:: nbl_dip.png
 
-A wake-up at ff after 20 us of power-down with CLK stopped, where VDDP has
-collapsed to 0.12 V, from the wake bench's run at ff:
+A wake-up at ss from a collapsed rail (VDDP and the periphery at 0 V), with
+PD placed so that VDDP_OK rises about 1 ns after a CLK falling edge, and the
+first of the 16 reads, from the wake bench's run at ss:
 
-.. image:: wake_ff.png
+.. image:: wake_ss.png
 
 The read butterfly of mismatch sample 1 at tt and 1.62 V, from the snm bench:
 
 .. image:: butterfly_tt.png
 
-The drawn column (17.9 um by 83.7 um), from ``layout/column.tcl``:
+The drawn column (19.3 um by 97.4 um), from ``layout/column.tcl``:
 
 .. image:: column_layout.png
 
 ``make plots`` draws the first four from the run folders of the last
 ``make signoff`` (``scripts/plots.tcl``, gnuplot) and the layout with KLayout.
+
+Energy of an access
+-------------------
+
+The energy of each kind of cycle at 50 MHz and tt, by block, comes from
+``make energy``: the energy bench runs the macro with the drawn column and an
+ammeter on each block's supply (``spice/bogsel_metered.spice``), and
+``scripts/energy.tcl`` integrates each ammeter over every read, write and
+idle cycle of four alternating reads and writes and two idle cycles. The
+column's supply feeds its precharge, write driver and sense amplifier
+together, so its share is parted by a second run (energy_split) with the
+column's leaves on their own supplies on the schematic column, with the
+drawn column's bitline wire. Figures in pJ, from single ``signoff sim
+benches/energy/energy.toml energy --corner tt`` and ``energy_split`` runs of
+this design.
+
+===================================  ======  =======  ======
+Block                                Read    Write    Idle
+===================================  ======  =======  ======
+Array and bitlines (precharge)       2.27    2.92     0.00
+Row decode and word lines            0.28    0.42     0.00
+Timing chain                         3.11    3.24     0.00
+Sense amplifiers                     1.47    1.34     0.00
+Write drivers with the boost         0.29    5.35     0.00
+Controller and clock gate            0.82    1.13     0.19
+Header and rail-good detector        0.02    0.00     0.00
+Total                                8.29    14.40    0.19
+===================================  ======  =======  ======
+
+The column's own figures are 3.77 pJ in a read and 8.94 pJ in a write on the
+drawn column, parted as 54, 7 and 39% (read) and 31, 54 and 15% (write)
+among precharge, write driver and sense amplifier by the schematic run.
+Alternating reads and writes at 50 MHz then take (8.29 + 14.40) / 2 pJ a
+cycle, 567 uW, and the power bench gives 565.6 uW for the same design, over
+the 500 uW of the specification. These runs were made with a faster select
+turn-off in the write driver that was taken out again (``doc/design_notes.rst``,
+Write energy of the new driver). The design as it stands gives 595.8 uW in
+the power bench, about 1.2 pJ more in each write. Before the boost and the read were reworked
+a read took 7.36 pJ and a write 9.37 pJ (413.7 uW). The write drivers'
+local boost inverters and select devices, sized to put the kick ahead of the
+trip at ff, cost most of the rise, and the wider sense amplifier and SAE
+driver of the faster read about 0.9 pJ a read. The average-power row is
+listed as missed in ``signoff/pending``. An idle cycle costs the
+controller's clock only.
 
 Write assist
 ------------

@@ -137,19 +137,22 @@ Read word line long after SAE
 
 Write energy of the new driver (open)
    With the boost before the trip, the average power at tt rose from 413.7 to
-   595.8 uW, over the 500 uW row. The write driver's select devices turned
-   off slowly through 0.42 um pull-ups and a 0.42 um inverter NMOS, so the
-   3 um pull-downs were still on when the precharge returned. 1 um pull-ups
-   and a 1.5 um NMOS brought it to 565.6 uW. The rest is capacitance: the
-   device currents of column 0 in the energy bench show PLATE_N (driving the
-   4/4 um footer inverter and the plate inverter) and FOOT taking about
-   0.16 pJ a column in each write, the select logic 0.13 pJ and the
-   precharge 0.17 pJ. Halving the PLATE_N and footer inverters let the
-   bitline rise 8.6 mV above ground at the trip at ff, and 2 um select
-   devices 25 mV, so both were dropped. WEN from T7, 2 um pull-downs alone
-   and a slow WEN_B in the sense amplifier gave 553 to 572 uW. The power row
-   stays open until the boost drivers are made cheaper without moving the
-   kick at ff.
+   595.8 uW, over the 500 uW row. The write driver's select devices turn off
+   through 0.42 um pull-ups and a 0.42 um inverter NMOS, so the 3 um
+   pull-downs are still on when the precharge returns. 1 um pull-ups and a
+   1.5 um NMOS brought the power to 565.6 uW in a single run at tt, but the
+   next clean-clone CI run then read 166 bits wrong in the pattern at fs_cold
+   and failed two wake-ups there, so that change was taken out again without
+   its cause being found. The rest is capacitance: the device currents of
+   column 0 in the energy bench show PLATE_N (driving the 4/4 um footer
+   inverter and the plate inverter) and FOOT taking about 0.16 pJ a column
+   in each write, the select logic 0.13 pJ and the precharge 0.17 pJ.
+   Halving the PLATE_N and footer inverters let the bitline rise 8.6 mV
+   above ground at the trip at ff, and 2 um select devices 25 mV, so both
+   were dropped. WEN from T7, 2 um pull-downs alone and a slow WEN_B in the
+   sense amplifier gave 553 to 572 uW, each with the faster select turn-off.
+   The power row stays open until the boost drivers are made cheaper without
+   moving the kick at ff.
 
 Column
 ------

@@ -39,21 +39,9 @@ proc assemble {name deck cells params} {
     return $folder
 }
 
-# Runs a deck; any ngspice error fails the bench
-proc simulate {folder} {
-    if {[catch {exec -ignorestderr sh -c "cd '$folder' && ngspice -b run.sp >run.log 2>&1"} message]} {
-        model::fail "ngspice failed in $folder: $message"
-    }
-    set log [decks::read_text [file join $folder run.log]]
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(error|fatal)} $line]} { model::fail "$folder/run.log: $line" }
-    }
-    return $log
-}
-
 proc block {name deck cells params figures} {
     set folder [assemble $name $deck $cells $params]
-    return [model::figures [simulate $folder] $figures]
+    return [model::figures [decks::simulate $folder] $figures]
 }
 
 set full $env(SIGNOFF_NETLIST)
@@ -90,7 +78,7 @@ set output [block output benches/model/output.sp $full [dict create t_q_sa_edge 
 
 # Tran-NBL dip, the assist bench's own deck and measure
 set folder [assemble assist benches/assist.sp $full {}]
-simulate $folder
+decks::simulate $folder
 if {[catch {exec tclsh scripts/nbl_dip.tcl 80 250 $folder/assist_one.txt $folder/assist_zero.txt} text]} {
     model::fail "nbl_dip.tcl: $text"
 }
@@ -133,7 +121,7 @@ if {[dict get $model_wake wake_errors] != 0 || [dict get $model_wake ready_error
 
 # Short whole-macro read on the extracted column
 set folder [assemble read benches/model/read.sp $full {}]
-simulate $folder
+decks::simulate $folder
 if {[catch {exec tclsh scripts/check_q.tcl benches/model/read.vec $folder/read_waves.txt} text]} {
     model::fail "check_q.tcl, transistors: $text"
 }

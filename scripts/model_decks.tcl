@@ -81,3 +81,15 @@ proc decks::set_params {lines params} {
     }
     return $result
 }
+
+# Runs a deck; any ngspice error fails the bench
+proc decks::simulate {folder} {
+    if {[catch {exec -ignorestderr sh -c "cd '$folder' && ngspice -b run.sp >run.log 2>&1"} message]} {
+        model::fail "ngspice failed in $folder: $message"
+    }
+    set log [decks::read_text [file join $folder run.log]]
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*(error|fatal)} $line]} { model::fail "$folder/run.log: $line" }
+    }
+    return $log
+}

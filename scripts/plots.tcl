@@ -66,22 +66,23 @@ plot '$cold' skip 1 using (\$1*1e9):(\$3*1000) with lines title 'fs_cold, 1.62 V
      -250 with lines dashtype 2 lc rgb 'black' title '250 mV'
 "
 
-# wake-up at ff after the 20 us stop, VDDP collapsed, PD falling at about 23.26 us
-set wake [need [file join $spec wake ff wake_waves.txt]]
+# wake-up at ss from a collapsed rail, PD at the worst phase, then the reads
+set wake [need [file join $spec wake ss wake_waves.txt]]
 gnuplot "
 $terminal
-set output '[file join $out wake_ff.png]'
-set title 'Wake-up at ff after 20 us of power-down with CLK stopped'
+set output '[file join $out wake_ss.png]'
+set title 'Wake-up at ss from a collapsed rail'
 set xlabel 'time (ns)'
 set ylabel 'V'
 set key outside right
 set grid
-set xrange \[23255:23290\]
+set xrange \[15:70\]
 plot '$wake' skip 1 using (\$1*1e9):2 with lines title 'PD', \\
      '' skip 1 using (\$1*1e9):19 with lines title 'VDDP', \\
+     '' skip 1 using (\$1*1e9):22 with lines title 'VDDP_OK', \\
      '' skip 1 using (\$1*1e9):20 with lines title 'CLK', \\
      '' skip 1 using (\$1*1e9):21 with lines title 'READY', \\
-     '' skip 1 using (\$1*1e9):4 with lines title 'Q1'
+     '' skip 1 using (\$1*1e9):3 with lines title 'Q0'
 "
 
 # butterfly at 1.62 V: one mismatch sample at tt

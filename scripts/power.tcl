@@ -7,11 +7,7 @@ if {$argc < 1 || $argc > 2} { vectors::fail "usage: power.tcl VECTORS \[WAVES\]"
 set table [vectors::read [lindex $argv 0]]
 set wave_path [vectors::wave_path [lindex $argv 1] supply.txt]
 set supply [vectors::supply]
-foreach name {from to} {
-    if {![dict exists $table marks $name]} { vectors::fail "[lindex $argv 0] has no mark $name" }
-}
-set from [dict get $table marks from]
-set to [dict get $table marks to]
+lassign [vectors::window $table [lindex $argv 0]] from to
 
 # The source's branch current is negative while it delivers power
 set rows [vectors::read_waves $wave_path [list i(vsupply)]]

@@ -143,6 +143,14 @@ proc vectors::expected {table} {
     return $result
 }
 
+# Times of the marks from and to of a cycle table, ns
+proc vectors::window {table path} {
+    foreach name {from to} {
+        if {![dict exists $table marks $name]} { vectors::fail "$path has no mark $name" }
+    }
+    return [list [dict get $table marks from] [dict get $table marks to]]
+}
+
 # Waveform files written by wrdata with wr_singlescale and wr_vecnames
 
 # The file named on the command line, or the bench's own in its run folder

@@ -28,23 +28,11 @@ proc assemble {folder lines} {
     decks::write_text [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1\n"
 }
 
-# Runs a deck; any ngspice error fails the bench
-proc simulate {folder} {
-    if {[catch {exec -ignorestderr sh -c "cd '$folder' && ngspice -b run.sp >run.log 2>&1"} message]} {
-        model::fail "ngspice failed in $folder: $message"
-    }
-    set log [decks::read_text [file join $folder run.log]]
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(error|fatal)} $line]} { model::fail "$folder/run.log: $line" }
-    }
-    return $log
-}
-
 proc block {name deck figures} {
     global root run netlist_cells
     set folder [file join $run $name]
     assemble $folder [decks::expand [file join $root $deck] $root $netlist_cells]
-    return [model::figures [simulate $folder] $figures]
+    return [model::figures [decks::simulate $folder] $figures]
 }
 
 # t_R and inrush on the core, and the detector's trip points
@@ -163,7 +151,7 @@ set preset [list \
 set macro [linsert $macro $end {*}$preset]
 set folder [file join $run macro]
 assemble $folder $macro
-simulate $folder
+decks::simulate $folder
 set waves [file join $folder wake_waves.txt]
 file copy -force $waves [file join $run wake_waves.txt]
 
@@ -193,7 +181,7 @@ if {$ok_after > 3.0} {
 # CLK is stopped
 set held_folder [file join $run held]
 assemble $held_folder [decks::expand [file join $root benches wake_held.sp] $root $netlist_cells]
-simulate $held_folder
+decks::simulate $held_folder
 set held_table [vectors::read [file join $root benches wake_held.vec]]
 
 # First reads and READY of both runs, and every read of the collapsed-rail run

@@ -162,10 +162,16 @@ its GDS.
 
 `make logic` runs the controller's bench alone, and `make crossings` runs each
 block's shortest bench at the crossing corners (`doc/crossings.rst`).
+`make energy` runs outside CI (about 12 CPU minutes). It runs the 50 MHz
+power stimulus with idle cycles on a copy of the macro with an ammeter on
+each block's supply (`spice/bogsel_metered.spice`, generated with the macro
+by `scripts/gen_macro.tcl`) and prints the energy of a read, a write and an
+idle cycle by block, which the datasheet tabulates.
 `make assist-margin` runs outside CI. It writes the 40 mismatch samples at
-fs_cold with and without the Tran-NBL boost, over two supplies and four
-word-line pulses, and prints one summary line for each case into
-`build/margin/summary.txt`. Its results are in `doc/assist_margin.rst`.
+fs_cold with and without the Tran-NBL boost, at three supplies with the
+1.5 ns pulse and six shorter pulses at 1.62 V, and prints one summary line
+for each case into `build/margin/summary.txt`. Its results are in
+`doc/assist_margin.rst`.
 
 `signoff` is the project's sign-off tool and is needed to run the benches. Its
 last line is the verdict, and only `SIGNOFF PASS` means signed off.
