@@ -17,8 +17,10 @@ Floorplan
 ---------
 
 From the bottom up come the sense amplifier, the write driver, the precharge
-and bitcells 0 to 15. The column is 17.9 um wide and 83.7 um tall, and the
-periphery itself is about 10 um wide. When every leaf was one row of
+and bitcells 0 to 15. The column is 19.3 um wide and 97.4 um tall, and the
+periphery itself is about 11 um wide. It grew from 17.9 by 83.7 um when the
+write driver gained its footer inverter and wider select devices and the
+sense amplifier its wider set path and WEN foot. When every leaf was one row of
 interleaved devices the column was 45.8 um by 71.1 um.
 
 Each leaf is drawn as one or two groups stacked on top of each other, and
@@ -123,13 +125,18 @@ gate.
 ==============================  ===========
 Figure                          Value
 ==============================  ===========
-BL wiring                       15.8 fF
-BLB wiring                      16.1 fF
-VNEG wiring                     3.8 fF
-PLATE wiring                    3.0 fF
-all wiring (column.wiring_fF)   148.2 fF
-area (column.area_um2)          1503 um2
+BL wiring                       17.1 fF
+BLB wiring                      16.4 fF
+VNEG wiring                     4.2 fF
+PLATE wiring                    3.5 fF
+all wiring                      183.9 fF
 ==============================  ===========
+
+These are the sums of the wiring capacitors of each net in the extracted
+netlist of a ``signoff sim signoff/bogsel.toml assist --corner tt`` run of
+the present layout, with Cboost a 1.72 um square. The periphery table below
+is from the column as first compacted (17.9 by 83.7 um) and was not measured
+again.
 
 The periphery nets, with the wiring of the earlier one-row layout for
 comparison (fF to every other net):
@@ -157,7 +164,7 @@ BOOST_B    5.3      2.2
 
 The dip below comes from ``benches/assist.sp`` run on the extracted column
 with ``signoff sim``, and from the schematic column, which no longer carries
-the 8 fF wire estimates. Cboost is a 1.58 um square, sized on the extracted
+the 8 fF wire estimates. Cboost was then a 1.58 um square (now 1.72 um), sized on the extracted
 column (see the design notes).
 
 =========  ==============  ==================

@@ -127,14 +127,15 @@ passive ranges in `doc/crossings.rst`.
 deck and Magic's full rules, an LVS match, and one row on the extracted
 column (`benches/column_alone.sp`, an assisted write and two reads, 0 bit
 errors at all five corners). `doc/layout.rst` describes the layout and gives
-its extracted figures. With Cboost sized on the extracted column, the dip
-there is 124.1 mV at fs_cold and 224.5 mV at sf_hot.
+its extracted figures. With a 1.72 um Cboost sized on the extracted column,
+the dip there is 141 mV at ff and 226 mV at ss (assist bench, single
+`signoff sim` runs at the five corners).
 
 | Figure | Value |
 |---|---|
-| size | 17.9 um by 83.7 um |
-| BL, BLB wiring | 15.8 fF, 16.1 fF |
-| all wiring (column.wiring_fF) | 148.2 fF |
+| size | 19.3 um by 97.4 um |
+| BL, BLB wiring | 17.1 fF, 16.4 fF |
+| all wiring | 183.9 fF |
 
 ## Building and testing
 
