@@ -61,53 +61,48 @@ holds its request until READY is high. CLK should be held low in power-down.
 ## Results
 
 The figures below come from the `signoff run signoff/bogsel.toml` step of one
-`.ci/run` in a clean clone of commit bde0d22 (started 00:21 UTC on
-2026-12-25), read from that run's values.csv and bench logs. That run ended
-SIGNOFF PASS for both configurations. The column is drawn and extracted
-(capacitance only) and stands in every bench that uses the macro or its
-column. The decoder, timing chain, power gate and controller are schematics
-(the controller as the kit's standard-cell transistors), and the snm and
-offset benches simulate the bitcell and the sense amplifier schematics
-alone. The three faults of `signoff/bogsel.toml` and the layout fault of
-`signoff/column.toml` were caught in that run.
+`.ci/run` in a clean clone of commit f30ba7b (started 07:58 UTC on
+2026-12-25), read from that run's values.csv. Later commits change only
+documents and the pending list. That run ended SIGNOFF FAIL: the pattern at fs_cold, the average
+power and assist_gain missed their rows. All three are now listed in
+`signoff/pending`, so the same run of this commit ends SIGNOFF OPEN, not
+PASS. The column is drawn and extracted (capacitance only) and stands in
+every bench that uses the macro or its column. The decoder, timing chain,
+power gate and controller are schematics (the controller as the kit's
+standard-cell transistors), and the snm and offset benches simulate the
+bitcell and the sense amplifier schematics alone. The four faults of
+`signoff/bogsel.toml` were caught in that run.
 
-| Row | Limit | tt | Worst over its corners | Source | Status |
-|---|---|---|---|---|---|
-| function_typical, pattern bit errors | 0 bits | 0 | 0 (tt) | extracted column | met |
-| function, pattern bit errors | 0 bits | 0 | 0 at every corner | extracted column | met |
-| access_time, CLK to valid Q | at most 5 ns | 2.17 ns | 3.59 ns (ss) | extracted column | met |
-| access_time_stretch | at most 3 ns (stretch) | 2.17 ns | 3.59 ns (ss) | extracted column | missed, on signoff/pending, gates nothing |
-| read_snm, 40 seeds a corner, 1.62 V | at least 120 mV | 338 mV | 263.7 mV (sf_hot) | bitcell schematic | met |
-| nbl_dip, worse of BL and BLB | 80 to 250 mV | 172.0 mV | 124.1 (fs_cold) to 224.5 mV (sf_hot) | extracted column | met |
-| assisted_write, 40 seeds at ss and fs_cold | every sample written | | 80 of 80 written | extracted column | met |
-| write_disturb, 40 seeds at ff and sf_hot | 0 cells | | 0 in 80 samples | extracted column | met |
-| assisted_write_1v5, 40 seeds at 1.5 V | every sample written (stretch) | | 80 of 80 written | extracted column | met |
-| wake_up, PD falling to first correct read | at most 20 ns | 12.7 ns | 17.0 ns (ff) | extracted column | met |
-| pd_leakage, ff, 1.98 V, 85 C | at most 5 uA | | 1.56 uA (ff) | extracted column | met |
-| average_power, 50 MHz, tt | at most 500 uW | 413.7 uW | 413.7 uW | extracted column | met |
-| model_access, model against transistors | at most 15% | 0.94% | 2.00% (ss) | model against extracted column | met |
-| logic_bench, failed checks | 0 | 0 | | RTL around the model, Icarus | met |
-| logic_reset, unknown outputs after the reset | 0 | 0 | | RTL around the model, Icarus | met |
-| flow_setup, worst setup slack, slow and fast | at least 0 ns | 2.59 ns | | routed controller | met |
-| flow_hold, worst hold slack, slow and fast | at least 0 ns | 0.130 ns | | routed controller | met |
-| flow_violations, routing DRC and antenna | 0 | 0 | | routed controller | met |
-| read_split (own), smallest split at SAE | at least 100 mV | 801 mV | 650 mV (fs_cold) | extracted column | met |
-| read_bits (own), read bench bit errors | 0 bits | 0 | 0 at every corner | extracted column | met |
-| sense_offset (own), 40 seeds a corner | sigma at most 15 mV | 9.61 mV | 9.61 mV (tt) | sense amplifier schematic | met |
-| write_pulse (own), macro's write word-line pulse | at least 1.5 ns at ss and fs_cold | 1.97 ns | 2.38 ns (fs_cold) | extracted column | met |
-| power_bits (own), power bench bit errors | 0 bits | 0 | 0 (tt) | extracted column | met |
-| wake_ready (own), READY errors | 0 wake-ups | 0 | 0 at every corner | extracted column | met |
-| column_read (own), 40 seeds at fs_cold | 0 bits | | 0 in 40 samples | extracted column | met |
-
-The model bench's own figures in that run:
-
-| Corner | Model access (ns) | Transistors (ns) | Error | Model dip (mV) | Model wake-up (ns) |
-|---|---|---|---|---|---|
-| tt | 2.194 | 2.174 | 0.94% | 172.0 | 12.69 |
-| ss | 3.661 | 3.589 | 2.00% | 161.5 | 14.16 |
-| ff | 1.649 | 1.649 | 0.02% | 155.5 | 12.15 |
-| fs_cold | 2.685 | 2.678 | 0.28% | 124.1 | 13.19 |
-| sf_hot | 1.949 | 1.929 | 1.03% | 224.5 | 12.45 |
+| Row | Limit | tt | Worst over its corners | Status |
+|---|---|---|---|---|
+| function_typical, pattern bit errors | 0 bits | 0 | 0 (tt) | met |
+| function, pattern bit errors | 0 bits | 0 | 23 (fs_cold) | missed, on signoff/pending |
+| access_time, CLK to valid Q | at most 5 ns | 1.85 ns | 2.98 ns (ss) | met |
+| access_time_stretch | at most 3 ns (stretch) | 1.85 ns | 2.98 ns (ss) | met |
+| read_snm, 40 seeds a corner, 1.62 V | at least 120 mV | 371 mV | 263.7 mV (sf_hot) | met |
+| nbl_dip, worse of BL and BLB | 80 to 250 mV | 191.8 mV | 141.4 (ff) to 225.7 mV (ss) | met |
+| nbl_trip (own), below ground at the trip | at least 0 mV | 105.6 mV | 29.7 mV (ff) | met |
+| nbl_rise (own), above ground before the trip | at most 5 mV | 0 mV | 0 mV | met |
+| assisted_write, 40 seeds at ss and fs_cold | every sample written | | 80 of 80 | met |
+| write_disturb, 40 seeds at ff and sf_hot | 0 cells | | 0 in 80 | met |
+| assisted_write_1v5, 40 seeds at 1.5 V | every sample written (stretch) | | 80 of 80 | met |
+| assist_gain (own), 8 seeds, fs_cold, 1.05 V | every sample written | | 6 of 8 (5 of 8 plain) | missed, on signoff/pending |
+| wake_up, PD falling to first correct read | at most 20 ns | 16.76 ns | 18.15 ns (ss) | met |
+| wake_bits, wake_ready (own) | 0 | 0 | 0 at every corner | met |
+| rail_good_trip (own) | 80 to 92% of VDD | 84.8% | 82.9 (sf_hot) to 87.4% (fs_cold) | met |
+| wake_droop (own) | at most 50 mV | 37.4 mV | 43.8 mV (sf_hot) | met |
+| pd_leakage, ff, 1.98 V, 85 C | at most 5 uA | | 2.93 uA (ff) | met |
+| average_power, 50 MHz, tt | at most 500 uW | 595.8 uW | 595.8 uW | missed, on signoff/pending |
+| model_access, model against transistors | at most 15% | 0.66% | 1.40% (ss) | met |
+| logic_bench, logic_reset | 0 | 0 | | met |
+| flow_setup, flow_hold, slow and fast | at least 0 ns | 2.59, 0.130 ns | | met |
+| flow_violations | 0 | 0 | | met |
+| read_split (own), smallest split at SAE | at least 100 mV | 437 mV | 391 mV (fs_cold) | met |
+| read_bits, power_bits (own) | 0 bits | 0 | 0 | met |
+| sense_offset (own), 40 seeds a corner | sigma at most 15 mV | 10.38 mV | 10.38 mV (tt) | met |
+| sense_offset_drawn (own), drawn amplifier | at most 20 mV | 1.5 mV | 2.5 mV (ss) | met |
+| write_pulse (own), at ss and fs_cold | at least 1.5 ns | | 2.38 ns (fs_cold) | met |
+| column_read (own), 40 seeds at fs_cold | 0 bits | | 0 in 40 | met |
 
 The datasheet is `doc/datasheet.rst`. `doc/model.rst` gives the model and
 its equations, `doc/controller.rst` the controller and its bench, and
@@ -194,36 +189,34 @@ last line is the verdict, and only `SIGNOFF PASS` means signed off.
 
 ## Run time
 
-Single `signoff sim` runs of the CI decks at one corner on the 8-core machine
-took these CPU seconds (user and system time of signoff and ngspice
-together). The pattern, read, power and model runs were made with device
-bypass, three to five side by side, and the others six to eight side by
-side. The last column scales them to the runs that CI makes.
+The table gives the wall time of each bench's runs in the clean-clone CI
+run of commit f30ba7b, from the times its run folders were written. Every
+ngspice run takes one core, so this is close to its CPU time, with eight
+runs side by side. The command benches (wake, model, flow, logic) keep no
+such folders; their figures are single `signoff sim` runs.
 
-| Bench | Runs in CI | CPU s of one run | CPU minutes in CI, about |
+| Bench | Runs in CI | Seconds of one run | CPU minutes in CI, about |
 |---|---|---|---|
-| pattern (38 cycles at 100 MHz) | 5 corners | 371 (tt), 366 (ss) | 31 |
-| write, data 1 and data 0 | 240 (40 samples at six corner and supply pairs) | 7.8 a sample (fs_cold) | 31 |
-| wake (four wake-ups, 23 us) | 5 corners | 239 to 247 (tt) | 21 |
-| read | 5 corners | 155 (tt), 164 (ss) | 13 |
-| column_read | 40 samples at fs_cold | 22 a sample | 15 |
-| power (50 MHz) | tt | 285 (tt) | 5 |
-| offset | 40 samples at 5 corners | 1.6 a sample | 5.5 |
-| leakage (100 us) | ff | 138 (ff) | 2.5 |
-| assist, snm | 5 corners, 40 snm samples a corner | 14 and 21 (tt) | 3 |
-| faults (snm and assist again) | | | 3 |
+| pattern (40 cycles at 100 MHz, PD after a write) | 5 corners | 413 | 34 |
+| wake (t_R deck, collapsed-rail wake with 16 reads, four 1 us events) | 5 corners | 403 (ss) to 429 (tt) | 35 |
+| read (with reads right after writes) | 5 corners | 229 | 19 |
+| write, data 1 and data 0 | 240 | 4.6 | 19 |
+| column_read | 40 samples at fs_cold | 17 | 11.5 |
+| model (block decks, a 6-cycle whole-macro read, Icarus) | 5 corners | 152 (ss) to 183 (tt) | 14 |
+| power (50 MHz) | tt | 262 | 4.4 |
+| offset, offset_column | 200 and 5 | 1.3 and 5 | 4.6 |
+| faults (snm, assist twice, logic) | | | 4.4 |
+| leakage (100 us) | ff | 111 | 1.9 |
+| snm, assist, assist_gain | 200, 5 and 8 | 0.4, 10 and 10 | 3.8 |
 | flow (stock OpenROAD flow on the controller, one thread) | once | 76 to 83 | 1.4 |
-| logic (Icarus, two runs of the controller bench) | once, no corners | 3 | 0.1 with its fault |
-| model (block decks, a 6-cycle whole-macro read, Icarus) | 5 corners | 164 (tt) | 14 |
+| logic (Icarus, two runs of the controller bench) | once, no corners | 3 | 0.1 |
 
-The model, flow and logic benches were measured on their own, with one to
-five runs side by side. The last column adds up to about 145 CPU minutes,
-more than CI took. The whole `.ci/run` of commit bde0d22 (started 00:21 UTC
-on 2026-12-25), with the build, the script tests and both sign-off runs,
-took 7250 s of user and 389 s of system CPU time (127 CPU minutes) and
-1016 s on the 8-core machine, so a 2-core machine would need a little over
-an hour. Before device bypass, the same whole run took
-146 CPU minutes for commit 680eb8d and 155 for commit d33e64b.
+The whole `.ci/run` of commit f30ba7b, with the build, the script tests and
+the bogsel sign-off (which stopped there, before signoff/column.toml, since
+it failed), took 8315 s of user and 331 s of system CPU time (144 CPU
+minutes) and 1119 s on the 8-core machine. The column configuration adds
+under a minute, so a whole run stays inside 165 CPU minutes, about 75
+minutes on a 2-core machine.
 
 Every bench uses KLU, which gave the same waveforms as the
 default sparse solver at about twice the speed. The pattern and power
