@@ -154,6 +154,18 @@ Write energy of the new driver (open)
    The power row stays open until the boost drivers are made cheaper without
    moving the kick at ff.
 
+Boost before the bitline is down in the macro (open)
+   The assist benches drive WEN 0.4 ns before WLEN. In the macro WEN comes
+   from T4 and the write word line from T5, one pair later, and WEN's driver
+   carries 16 write drivers and 16 sense amplifiers, so the select devices
+   pull the bitline down only as the word line rises. In the energy bench at
+   tt, column 0's driven bitline was still at 1.79 V when BOOST_B passed
+   0.9 V, and went below ground only when WL5 was at 1.15 V. The kick is
+   then partly spent discharging the bitline. WEN from T3 gave about 0.15 ns
+   more lead with the read unchanged at ss (2.976 ns), but was not kept
+   without a check of the WEN glitch at fs_cold. The assist rows hold on the
+   benches' timing only until a bench takes WEN and WLEN from the chain.
+
 Column
 ------
 
