@@ -238,8 +238,11 @@ Write assist
 
 The boost delay is one NAND2 of WLEN and WEN, so the Cboost plate falls 11
 to 19 ps before the selected word line rises at every corner, and still just
-before it at 1.05 V. The driven bitline is below ground when the selected
-cell trips at every corner (rows ``nbl_trip`` and ``nbl_rise``), and it is
+before it at 1.05 V. On the assist bench, which gives WEN 0.4 ns of
+lead over WLEN, the driven bitline is below ground when the selected cell
+trips at every corner (rows ``nbl_trip`` and ``nbl_rise``). The macro's own
+chain gives WEN only 0.1 to 0.2 ns of lead, so there the bitline is still
+falling as the plate falls (``signoff/pending``, assist_bench_timing). It is
 below -80 mV for only 30 to 140 ps, because the selected cell's pull-up
 charges it back. Measured with and without the boost at fs_cold, 40 seeds,
 on the schematic column (``make assist-margin``, ``doc/assist_margin.rst``):
