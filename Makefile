@@ -76,7 +76,7 @@ benches/%_stimulus.spice: benches/%.vec scripts/gen_stimulus.tcl scripts/vectors
 	tclsh scripts/gen_stimulus.tcl $< $@
 
 # Periphery schematics typed out by scripts/schematics (committed; run by hand)
-PERIPHERY := predecoder row_driver timing_chain boost_delay power_gate
+PERIPHERY := predecoder row_driver timing_chain power_gate
 schematics:
 	for cell in $(PERIPHERY); do tclsh scripts/schematics/$$cell.tcl cells/$$cell.sch || exit 1; done
 

@@ -20,5 +20,4 @@ vmeter_array VDD VDD_ARRAY 0
 
 * VDDP side, behind the header
 vmeter_chain VDDP VDDP_CHAIN 0
-vmeter_boost VDDP VDDP_BOOST 0
 vmeter_decode VDDP VDDP_DECODE 0

@@ -27,87 +27,90 @@ C {lab_pin.sym} 20 -280 0 0 {name=l5 lab=D_RB}
 C {lab_pin.sym} -20 -250 0 0 {name=l6 lab=D_R}
 C {lab_pin.sym} 20 -220 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -250 0 1 {name=l8 lab=VSS}
-T {BLB side select, WEN and D_R} 160 -440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -350 0 0 {name=MSBP1 W=0.42 L=0.15 nf=1 mult=1
-ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'"
+T {BLB side select, WEN and D_R. WEN leads the word line by two chain pairs,
+so the select needs no speed: 1.5 um NAND pull-downs and 0.84 um pull-ups, and
+a 1.5/1 inverter on the 3 um pull-down, equal rise and fall, so the select is
+off well before the precharge returns.} 160 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -350 0 0 {name=MSBP1 W=0.84 L=0.15 nf=1 mult=1
+ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -380 0 0 {name=l9 lab=VDDP}
 C {lab_pin.sym} 180 -350 0 0 {name=l10 lab=WEN}
 C {lab_pin.sym} 220 -320 0 0 {name=l11 lab=SELB_N}
 C {lab_pin.sym} 220 -350 0 1 {name=l12 lab=VDDP}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -350 0 0 {name=MSBP2 W=0.42 L=0.15 nf=1 mult=1
-ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'"
+C {sky130_fd_pr/pfet_01v8.sym} 300 -350 0 0 {name=MSBP2 W=0.84 L=0.15 nf=1 mult=1
+ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -380 0 0 {name=l13 lab=VDDP}
 C {lab_pin.sym} 280 -350 0 0 {name=l14 lab=D_R}
 C {lab_pin.sym} 320 -320 0 0 {name=l15 lab=SELB_N}
 C {lab_pin.sym} 320 -350 0 1 {name=l16 lab=VDDP}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -250 0 0 {name=MSBN1 W=3 L=0.15 nf=1 mult=1
-ad="'3*0.29'" as="'3*0.29'" pd="'2*(3+0.29)'" ps="'2*(3+0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 200 -250 0 0 {name=MSBN1 W=1.5 L=0.15 nf=1 mult=1
+ad="'1.5*0.29'" as="'1.5*0.29'" pd="'2*(1.5+0.29)'" ps="'2*(1.5+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -280 0 0 {name=l17 lab=SELB_N}
 C {lab_pin.sym} 180 -250 0 0 {name=l18 lab=WEN}
 C {lab_pin.sym} 220 -220 0 0 {name=l19 lab=SELB_S}
 C {lab_pin.sym} 220 -250 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -170 0 0 {name=MSBN2 W=3 L=0.15 nf=1 mult=1
-ad="'3*0.29'" as="'3*0.29'" pd="'2*(3+0.29)'" ps="'2*(3+0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 200 -170 0 0 {name=MSBN2 W=1.5 L=0.15 nf=1 mult=1
+ad="'1.5*0.29'" as="'1.5*0.29'" pd="'2*(1.5+0.29)'" ps="'2*(1.5+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -200 0 0 {name=l21 lab=SELB_S}
 C {lab_pin.sym} 180 -170 0 0 {name=l22 lab=D_R}
 C {lab_pin.sym} 220 -140 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 220 -170 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -350 0 0 {name=MSBP3 W=3 L=0.15 nf=1 mult=1
-ad="'3*0.29'" as="'3*0.29'" pd="'2*(3+0.29)'" ps="'2*(3+0.29)'"
+C {sky130_fd_pr/pfet_01v8.sym} 400 -350 0 0 {name=MSBP3 W=1.5 L=0.15 nf=1 mult=1
+ad="'1.5*0.29'" as="'1.5*0.29'" pd="'2*(1.5+0.29)'" ps="'2*(1.5+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -380 0 0 {name=l25 lab=VDDP}
 C {lab_pin.sym} 380 -350 0 0 {name=l26 lab=SELB_N}
 C {lab_pin.sym} 420 -320 0 0 {name=l27 lab=SELB}
 C {lab_pin.sym} 420 -350 0 1 {name=l28 lab=VDDP}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -250 0 0 {name=MSBN3 W=0.42 L=0.15 nf=1 mult=1
-ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 400 -250 0 0 {name=MSBN3 W=1 L=0.15 nf=1 mult=1
+ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -280 0 0 {name=l29 lab=SELB}
 C {lab_pin.sym} 380 -250 0 0 {name=l30 lab=SELB_N}
 C {lab_pin.sym} 420 -220 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 420 -250 0 1 {name=l32 lab=VSS}
 T {BL side select, WEN and not D_R} 160 -90 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MSP1 W=0.42 L=0.15 nf=1 mult=1
-ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'"
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MSP1 W=0.84 L=0.15 nf=1 mult=1
+ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l33 lab=VDDP}
 C {lab_pin.sym} 180 0 0 0 {name=l34 lab=WEN}
 C {lab_pin.sym} 220 30 0 0 {name=l35 lab=SEL_N}
 C {lab_pin.sym} 220 0 0 1 {name=l36 lab=VDDP}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MSP2 W=0.42 L=0.15 nf=1 mult=1
-ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'"
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MSP2 W=0.84 L=0.15 nf=1 mult=1
+ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l37 lab=VDDP}
 C {lab_pin.sym} 280 0 0 0 {name=l38 lab=D_RB}
 C {lab_pin.sym} 320 30 0 0 {name=l39 lab=SEL_N}
 C {lab_pin.sym} 320 0 0 1 {name=l40 lab=VDDP}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MSN1 W=3 L=0.15 nf=1 mult=1
-ad="'3*0.29'" as="'3*0.29'" pd="'2*(3+0.29)'" ps="'2*(3+0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MSN1 W=1.5 L=0.15 nf=1 mult=1
+ad="'1.5*0.29'" as="'1.5*0.29'" pd="'2*(1.5+0.29)'" ps="'2*(1.5+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 70 0 0 {name=l41 lab=SEL_N}
 C {lab_pin.sym} 180 100 0 0 {name=l42 lab=WEN}
 C {lab_pin.sym} 220 130 0 0 {name=l43 lab=SEL_S}
 C {lab_pin.sym} 220 100 0 1 {name=l44 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 180 0 0 {name=MSN2 W=3 L=0.15 nf=1 mult=1
-ad="'3*0.29'" as="'3*0.29'" pd="'2*(3+0.29)'" ps="'2*(3+0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 200 180 0 0 {name=MSN2 W=1.5 L=0.15 nf=1 mult=1
+ad="'1.5*0.29'" as="'1.5*0.29'" pd="'2*(1.5+0.29)'" ps="'2*(1.5+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 150 0 0 {name=l45 lab=SEL_S}
 C {lab_pin.sym} 180 180 0 0 {name=l46 lab=D_RB}
 C {lab_pin.sym} 220 210 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 220 180 0 1 {name=l48 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MSP3 W=3 L=0.15 nf=1 mult=1
-ad="'3*0.29'" as="'3*0.29'" pd="'2*(3+0.29)'" ps="'2*(3+0.29)'"
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MSP3 W=1.5 L=0.15 nf=1 mult=1
+ad="'1.5*0.29'" as="'1.5*0.29'" pd="'2*(1.5+0.29)'" ps="'2*(1.5+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l49 lab=VDDP}
 C {lab_pin.sym} 380 0 0 0 {name=l50 lab=SEL_N}
 C {lab_pin.sym} 420 30 0 0 {name=l51 lab=SEL}
 C {lab_pin.sym} 420 0 0 1 {name=l52 lab=VDDP}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MSN3 W=0.42 L=0.15 nf=1 mult=1
-ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MSN3 W=1 L=0.15 nf=1 mult=1
+ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 70 0 0 {name=l53 lab=SEL}
 C {lab_pin.sym} 380 100 0 0 {name=l54 lab=SEL_N}
@@ -129,28 +132,33 @@ C {lab_pin.sym} 780 -300 0 0 {name=l62 lab=SELB}
 C {lab_pin.sym} 820 -270 0 0 {name=l63 lab=VNEG}
 C {lab_pin.sym} 820 -300 0 1 {name=l64 lab=VSS}
 T {footer} 600 -190 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -120 0 0 {name=MNFOOT W=3 L=0.15 nf=1 mult=1
-ad="'3*0.29'" as="'3*0.29'" pd="'2*(3+0.29)'" ps="'2*(3+0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 720 -120 0 0 {name=MNFOOT W=2 L=0.15 nf=1 mult=1
+ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 -150 0 0 {name=l65 lab=VNEG}
-C {lab_pin.sym} 700 -120 0 0 {name=l66 lab=FOOT}
+C {lab_pin.sym} 700 -120 0 0 {name=l66 lab=BOOST_B}
 C {lab_pin.sym} 740 -90 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 740 -120 0 1 {name=l68 lab=VSS}
-T {BOOST_B drives one local inverter. Its output feeds the footer's and the
-plate's own inverters, and the footer's is the faster in both directions, so
-the footer is off just before the plate falls and on again before it rises.} 600 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 100 0 0 {name=MB1P W=4 L=0.15 nf=1 mult=1
-ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'"
+T {BOOST_B, from the timing chain, drives the footer directly and the plate
+through four local inverters (1/0.5 and 1/1 for delay, then 0.5/1 and
+1/2 on Cboost), so the footer is
+off two gates before the plate falls and on again before it rises. The
+first inverter's weak pull-up switches it low in the BOOST_B edge, after
+the footer has passed its threshold. The 2 um
+footer only has to hold VNEG while WEN discharges the bitline, well ahead of
+the boost, and adds less drain to VNEG than a wider one.} 600 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 100 0 0 {name=MB1P W=0.5 L=0.15 nf=1 mult=1
+ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 70 0 0 {name=l69 lab=VDDP}
-C {lab_pin.sym} 620 100 0 0 {name=l70 lab=BOOST_B}
+C {lab_pin.sym} 620 100 0 0 {name=l70 lab=BOOST_D}
 C {lab_pin.sym} 660 130 0 0 {name=l71 lab=PLATE_N}
 C {lab_pin.sym} 660 100 0 1 {name=l72 lab=VDDP}
 C {sky130_fd_pr/nfet_01v8.sym} 640 200 0 0 {name=MB1N W=1 L=0.15 nf=1 mult=1
 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 170 0 0 {name=l73 lab=PLATE_N}
-C {lab_pin.sym} 620 200 0 0 {name=l74 lab=BOOST_B}
+C {lab_pin.sym} 620 200 0 0 {name=l74 lab=BOOST_D}
 C {lab_pin.sym} 660 230 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 660 200 0 1 {name=l76 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=MB2P W=1 L=0.15 nf=1 mult=1
@@ -167,23 +175,39 @@ C {lab_pin.sym} 820 170 0 0 {name=l81 lab=PLATE}
 C {lab_pin.sym} 780 200 0 0 {name=l82 lab=PLATE_N}
 C {lab_pin.sym} 820 230 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 820 200 0 1 {name=l84 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 640 300 0 0 {name=MFP W=4 L=0.15 nf=1 mult=1
-ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'"
+C {sky130_fd_pr/pfet_01v8.sym} 640 300 0 0 {name=MD1P W=1 L=0.15 nf=1 mult=1
+ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 270 0 0 {name=l87 lab=VDDP}
-C {lab_pin.sym} 620 300 0 0 {name=l88 lab=PLATE_N}
-C {lab_pin.sym} 660 330 0 0 {name=l89 lab=FOOT}
-C {lab_pin.sym} 660 300 0 1 {name=l90 lab=VDDP}
-C {sky130_fd_pr/nfet_01v8.sym} 640 400 0 0 {name=MFN W=4 L=0.15 nf=1 mult=1
-ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'"
+C {lab_pin.sym} 660 270 0 0 {name=l101 lab=VDDP}
+C {lab_pin.sym} 620 300 0 0 {name=l102 lab=BOOST_B}
+C {lab_pin.sym} 660 330 0 0 {name=l103 lab=BOOST_D1}
+C {lab_pin.sym} 660 300 0 1 {name=l104 lab=VDDP}
+C {sky130_fd_pr/nfet_01v8.sym} 640 400 0 0 {name=MD1N W=0.5 L=0.15 nf=1 mult=1
+ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 370 0 0 {name=l91 lab=FOOT}
-C {lab_pin.sym} 620 400 0 0 {name=l92 lab=PLATE_N}
-C {lab_pin.sym} 660 430 0 0 {name=l93 lab=VSS}
-C {lab_pin.sym} 660 400 0 1 {name=l94 lab=VSS}
+C {lab_pin.sym} 660 370 0 0 {name=l105 lab=BOOST_D1}
+C {lab_pin.sym} 620 400 0 0 {name=l106 lab=BOOST_B}
+C {lab_pin.sym} 660 430 0 0 {name=l107 lab=VSS}
+C {lab_pin.sym} 660 400 0 1 {name=l108 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MD2P W=1 L=0.15 nf=1 mult=1
+ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'"
+nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 270 0 0 {name=l109 lab=VDDP}
+C {lab_pin.sym} 780 300 0 0 {name=l110 lab=BOOST_D1}
+C {lab_pin.sym} 820 330 0 0 {name=l111 lab=BOOST_D}
+C {lab_pin.sym} 820 300 0 1 {name=l112 lab=VDDP}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MD2N W=1 L=0.15 nf=1 mult=1
+ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'"
+nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 370 0 0 {name=l113 lab=BOOST_D}
+C {lab_pin.sym} 780 400 0 0 {name=l114 lab=BOOST_D1}
+C {lab_pin.sym} 820 430 0 0 {name=l115 lab=VSS}
+C {lab_pin.sym} 820 400 0 1 {name=l116 lab=VSS}
+T {plate delay: two small inverters, so the plate starts down only once BOOST_B has
+turned the footer fully off, also at ff and 85 C} 600 450 0 0 0.2 0.2 {}
 T {Cboost, top plate on VNEG. On the extracted column a 1.72 um square puts
 the dip at 141 to 226 mV over the corners and leaves the bitline 30 mV
 below ground at the trip at ff, where the cell trips soonest.} 940 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 150 0 0 {name=CBOOST W=1.72 L=1.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 150 0 0 {name=CBOOST W=1.25 L=1.25 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 980 120 0 0 {name=l85 lab=VNEG}
 C {lab_pin.sym} 980 180 0 0 {name=l86 lab=PLATE}

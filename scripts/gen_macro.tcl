@@ -32,8 +32,8 @@ set wire(Q_SA)     3
 # metered variants bring each out as a pin, so that an energy bench can put an
 # ammeter on it. The split variant also parts the column's leaves, which only
 # its schematic has.
-set rails(product) {chain VDDP boost VDDP decode VDDP column VDDP array VDD ctrl VDD gate VDD}
-set rails(metered) {chain VDDP_CHAIN boost VDDP_BOOST decode VDDP_DECODE column VDDP_COLUMN
+set rails(product) {chain VDDP decode VDDP column VDDP array VDD ctrl VDD gate VDD}
+set rails(metered) {chain VDDP_CHAIN decode VDDP_DECODE column VDDP_COLUMN
     array VDD_ARRAY ctrl VDD_CTRL gate VDD_GATE}
 set rails(split) [concat $rails(metered) {precharge VDDP_PRECHARGE write VDDP_WRITE sense VDDP_SENSE
     sense_vdd VDD_SENSE}]
@@ -59,8 +59,7 @@ proc core_lines {variant} {
     set extra [lsearch -all -inline -not -exact [rail_pins $variant] VDDP]
     set lines {}
     lappend lines ".subckt bogsel_core$suffix($variant) [join [concat $core_pins $extra]]"
-    lappend lines "xtiming_chain GCLK WE_R PCH_B WLEN SAE WEN $rail(chain) VSS timing_chain"
-    lappend lines "xboost_delay WLEN WEN BOOST_B $rail(boost) VSS boost_delay"
+    lappend lines "xtiming_chain GCLK WE_R PCH_B WLEN SAE WEN BOOST_B $rail(chain) VSS timing_chain"
     lappend lines ""
     lappend lines "* decoder"
     lappend lines "xpredecoder [join [bus A_R 4]] [join [bus PA 4]] [join [bus PB 4]] $rail(decode) VSS predecoder"

@@ -13,13 +13,13 @@ set segments {
     T5 {0.15}
     T6 {0.6}
     T7 {0.6 0.6 0.6 0.6}
-    T8 {0.35}
+    T8 {0.35 0.35}
 }
 
 sch::begin
 sch::note {Access timing from GCLK rising}
 sch::pins ipin {GCLK WE_R}
-sch::pins opin {PCH_B WLEN SAE WEN}
+sch::pins opin {PCH_B WLEN SAE WEN BOOST_B}
 sch::pins iopin {VDDP VSS}
 
 # rising-edge pulse
@@ -70,7 +70,7 @@ sch::inv MPC1 ACTIVE ACTIVE_B 2 1 0.15 {drives the output stage} {}
 sch::inv MPC2 ACTIVE_B PCH_B 8 4 0.15 {48 precharge gates and wire} {}
 sch::newrow
 
-# word-line enable, T1 to T2 for a read and T5 to T7 for a write
+# word-line enable, T1 to T2 for a read and T6 to T7 for a write
 # The read word line ends from the middle of the T2 pair, half a pair ahead of
 # T2, because its end passes more gates than SAE. It then falls close to SAE.
 # The split at SAE is all the latch uses, and a longer word line would only
@@ -80,10 +80,29 @@ sch::newrow
 # needs while WLEN still rises right after the decoder has settled.
 sch::inv MWRE LINE2_B READ_END 0.84 0.42 0.15 {light load on the T2 pair's middle node} {}
 sch::inv MWRI READ_END READ_END_B 1 0.5 0.15 {one gate input} {}
-sch::inv MWWI T7 T7_B 1 0.5 0.15 {one gate input} {}
+sch::inv MWWI T7 T7_B 4 2 0.15 {three gate inputs, 30 um} {}
 sch::nand MWR {T1 READ READ_END_B} WLEN_READ_B 4 6 {three in series, drives 16 um of output gate} {}
-sch::nand MWW {T5 WRITE T7_B} WLEN_WRITE_B 4 6 {same as MWR} {}
+# A write word line waits for T6, so that WEN, up from T3, has pulled the
+# driven bitline to ground before the boost fires at every corner.
+# T6 is the slow edge of a long-channel pair, so the write gates take it
+# through a buffer of their own.
+sch::inv MWD1 T6 T6_N 1 0.5 0.15 {light load on T6} {}
+sch::inv MWD2 T6_N T6_W 4 2 0.15 {two NAND3 inputs, 24 um} {}
+# The write word line takes T6 two gates later than BOOST_B does, so the plates
+# are down before the selected cells connect to their bitlines at every corner.
+sch::inv MWD3 T6_W T6_WN 1 0.5 0.15 {one gate input} {}
+sch::inv MWD4 T6_WN T6_D 2 1 0.15 {one NAND3 input, 10 um} {}
+sch::nand MWW {T6_D WRITE T7_B} WLEN_WRITE_B 4 6 {same as MWR} {}
 sch::nand MWO {WLEN_READ_B WLEN_WRITE_B} WLEN 8 8 {16 row NAND3 gates, boost delay and wire} {}
+sch::newrow
+
+# Tran-NBL boost, low over the write word-line window
+# BOOST_B falls one gate after T6_W, in step with WLEN_WRITE_B, so the footers it
+# drives are off two gates before the plates fall, and the plates fall about a
+# gate before the word line rises, while the driven bitline is still at ground
+# and before the selected cell can lift it. It rises again one gate after T7,
+# with the word line's end.
+sch::nand MBO {T6_W WRITE T7_B} BOOST_B 4 14 {16 footers and plate inverters, about 75 um of gate and the wire} {}
 sch::newrow
 
 # sense enable for reads
@@ -92,9 +111,13 @@ sch::nand MSN {T2 READ T6_B} SAE_B 4 6 {three in series, drives 36 um of output 
 sch::inv MSO SAE_B SAE 24 12 0.15 {16 sense amplifiers, about 130 um of gate and the row wire} {}
 sch::newrow
 
-# write enable, up before WLEN and down before precharge
-sch::inv MEI T8 T8_B 1 0.5 0.15 {one gate input} {}
-sch::nand MEN {T4 WRITE T8_B} WEN_B 3 3 {drives 15 um of output gate} {}
-sch::inv MEO WEN_B WEN 10 5 0.15 {16 write drivers and sense amplifiers, about 200 fF with the WEN strap} {}
+# write enable, T3 to T7
+# WEN rises at T3, three pairs ahead of the write word line, once WE_R and D_R
+# have settled (WRITE falls 0.3 to 0.5 ns before T3 in a read after a write),
+# so the driven bitline is at ground before BOOST_B turns the footer off. It
+# falls with the word line at T7, the two T8 pairs before the precharge returns,
+# so the pull-downs are off when it does.
+sch::nand MEN {T3 WRITE T7_B} WEN_B 3 3 {drives 12 um of output gate} {}
+sch::inv MEO WEN_B WEN 8 4 0.15 {16 write drivers and sense amplifiers, about 90 um of gate and the WEN strap} {}
 
 sch::write [lindex $argv 0]
