@@ -111,6 +111,7 @@ test: netlists synth generated layout
 	@mkdir -p build
 	$(MAKE) unit
 	@echo "Pending (signoff/pending):" && cat signoff/pending
+	tclsh scripts/check_lists.tcl
 	$(MAKE) signoff
 
 # Crossings of the ranges, outside CI: each block's shortest bench once at each

@@ -147,8 +147,11 @@ pattern bench at tt. `make plots` redraws the pictures in `doc/`, the
 datasheet's curves among them from the run folders of the last `make test`
 (`scripts/plots.tcl`, with gnuplot). `make test`
 builds everything, runs our own script tests (`make unit`), prints
-`signoff/pending` and then runs `signoff run` on each configuration in
-`signoff/`. CI calls `.ci/run`, which
+`signoff/pending`, checks the lists and then runs `signoff run` on each
+configuration in `signoff/`. `signoff/met` holds every row that has been met,
+and never loses one; `scripts/check_lists.tcl` fails where one of them stands
+on `signoff/pending`, where a pending row of the specification names other
+than one row, or where a line of either list can't be read. CI calls `.ci/run`, which
 installs what it needs and runs `make test`.
 
 `make flow` runs the controller through the stock OpenROAD flow into
