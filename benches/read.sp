@@ -12,6 +12,7 @@ set num_threads=1
 save v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11)
 + v(Q12) v(Q13) v(Q14) v(Q15) v(xbogsel.xcore.SAE)
 save v(xbogsel.GCLK) v(xbogsel.A_R3) v(xbogsel.xcore.WL15) v(xbogsel.Q_SA0)
+save v(xbogsel.xcore.WEN)
 save v(xbogsel.xcore.xcolumn0.BL) v(xbogsel.xcore.xcolumn0.BLB)
 save v(xbogsel.xcore.xcolumn1.BL) v(xbogsel.xcore.xcolumn1.BLB)
 save v(xbogsel.xcore.xcolumn2.BL) v(xbogsel.xcore.xcolumn2.BLB)
@@ -43,5 +44,8 @@ wrdata split_waves.txt v(xbogsel.xcore.SAE) v(xbogsel.xcore.xcolumn0.BL) v(xbogs
 * read path of row 15 after row 0 (CLK at 55 ns), bit 0 rising, for scripts/path.tcl
 wrdata path_waves.txt v(CLK) v(xbogsel.GCLK) v(xbogsel.A_R3) v(xbogsel.xcore.WL15) v(xbogsel.xcore.SAE)
 + v(xbogsel.Q_SA0) v(Q0) v(xbogsel.xcore.xcolumn0.BL) v(xbogsel.xcore.xcolumn0.BLB)
+
+* WEN in every cycle, for scripts/write_path.tcl
+wrdata wen_waves.txt v(xbogsel.xcore.WEN)
 .endc
 .end

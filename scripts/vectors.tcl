@@ -284,3 +284,43 @@ proc vectors::value_at {rows column time} {
         set previous $row
     }
 }
+
+# Rows from one time to another (ns), with a row interpolated at each end
+proc vectors::slice {rows from to} {
+    if {$to <= $from} { vectors::fail "empty window from $from to $to ns" }
+    set first [lindex $rows 0 0]
+    set last [lindex $rows end 0]
+    # The run's last time point may differ from the table's end by rounding
+    if {$to > $last && $to - $last < 1e-6} { set to $last }
+    if {$from < $first || $to > $last} {
+        vectors::fail "the window from [format %.3f $from] to [format %.3f $to] ns is not inside the run"
+    }
+    set low 0
+    set high [expr {[llength $rows] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $rows $middle 0] <= $from} { set low $middle } else { set high $middle }
+    }
+    set result [list [vectors::between [lindex $rows $low] [lindex $rows $high] $from]]
+    for {set index $high} {$index < [llength $rows]} {incr index} {
+        set row [lindex $rows $index]
+        if {[lindex $row 0] >= $to} {
+            lappend result [vectors::between [lindex $rows [expr {$index - 1}]] $row $to]
+            return $result
+        }
+        if {[lindex $row 0] > $from} { lappend result $row }
+    }
+}
+
+# A row interpolated at a time between two rows
+proc vectors::between {before after time} {
+    set t0 [lindex $before 0]
+    set t1 [lindex $after 0]
+    if {$t1 == $t0} { return $after }
+    set share [expr {($time - $t0) / ($t1 - $t0)}]
+    set row [list $time]
+    foreach v0 [lrange $before 1 end] v1 [lrange $after 1 end] {
+        lappend row [expr {$v0 + ($v1 - $v0) * $share}]
+    }
+    return $row
+}
