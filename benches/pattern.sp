@@ -11,11 +11,10 @@
 set num_threads=1
 save v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11)
 + v(Q12) v(Q13) v(Q14) v(Q15) v(xbogsel.xcore.WL0) v(xbogsel.xcore.WL5) v(xbogsel.xcore.WL10) v(xbogsel.xcore.WL15)
-* Write path of columns 0 and 15, for scripts/write_path.tcl. The post line's
-* -foot names the footer's gate: the driver's own FOOT node, or BOOST_B once
-* the footer sits on it directly, and the two FOOT nodes then leave this list.
+* Write path of columns 0 and 15, for scripts/write_path.tcl. The footer's
+* gate is BOOST_B, shared by every column, so the post line's -foot names it.
 set write_nodes = ( v(xbogsel.xcore.PCH_B) v(xbogsel.xcore.BOOST_B)
-+ v(xbogsel.xcore.xcolumn0.xwrite_driver_foot) v(xbogsel.xcore.xcolumn0.xwrite_driver_plate)
++ v(xbogsel.xcore.xcolumn0.xwrite_driver_plate)
 + v(xbogsel.xcore.xcolumn0.xwrite_driver_sel) v(xbogsel.xcore.xcolumn0.xwrite_driver_selb)
 + v(xbogsel.xcore.xcolumn0.bl) v(xbogsel.xcore.xcolumn0.blb) v(xbogsel.xcore.xcolumn0.q0)
 + v(xbogsel.xcore.xcolumn0.q1) v(xbogsel.xcore.xcolumn0.q2) v(xbogsel.xcore.xcolumn0.q3)
@@ -29,7 +28,7 @@ set write_nodes = ( v(xbogsel.xcore.PCH_B) v(xbogsel.xcore.BOOST_B)
 + v(xbogsel.xcore.xcolumn0.qb9) v(xbogsel.xcore.xcolumn0.qb10) v(xbogsel.xcore.xcolumn0.qb11)
 + v(xbogsel.xcore.xcolumn0.qb12) v(xbogsel.xcore.xcolumn0.qb13) v(xbogsel.xcore.xcolumn0.qb14)
 + v(xbogsel.xcore.xcolumn0.qb15)
-+ v(xbogsel.xcore.xcolumn15.xwrite_driver_foot) v(xbogsel.xcore.xcolumn15.xwrite_driver_plate)
++ v(xbogsel.xcore.xcolumn15.xwrite_driver_plate)
 + v(xbogsel.xcore.xcolumn15.xwrite_driver_sel) v(xbogsel.xcore.xcolumn15.xwrite_driver_selb)
 + v(xbogsel.xcore.xcolumn15.bl) v(xbogsel.xcore.xcolumn15.blb) v(xbogsel.xcore.xcolumn15.q0)
 + v(xbogsel.xcore.xcolumn15.q1) v(xbogsel.xcore.xcolumn15.q2) v(xbogsel.xcore.xcolumn15.q3)
