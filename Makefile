@@ -15,7 +15,7 @@ VECTORS    := $(wildcard benches/*.vec benches/model/*.vec)
 STIMULI    := $(VECTORS:.vec=_stimulus.spice)
 GENERATED  := spice/bogsel.spice spice/bogsel_metered.spice $(STIMULI)
 
-.PHONY: all netlists generated schematics synth layout plots pattern logic unit signoff test clean crossings assist-margin flow energy
+.PHONY: all netlists generated schematics synth layout plots pattern logic unit signoff test clean crossings assist-margin flow energy select-charge
 
 all: netlists synth generated layout pattern
 
@@ -161,6 +161,18 @@ energy: netlists synth generated layout
 	    signoff sim $(ENERGY_CONFIG) $$bench --corner tt --out build/energy/$$bench \
 	        >build/energy/$$bench.log 2>&1 || { echo "failed: $$bench"; exit 1; }; \
 	    grep "^$$bench tt:" build/energy/$$bench.log; \
+	done
+
+# Charge through the write driver's pull-downs after the precharge returns,
+# once a corner on the schematic column, outside CI (about 5 CPU minutes a
+# corner); the figures go in doc/design_notes.rst
+SELECT_CONFIG := benches/select/select.toml
+select-charge: netlists synth generated
+	@mkdir -p build/select
+	@for corner in tt ss ff fs_cold sf_hot; do \
+	    signoff sim $(SELECT_CONFIG) select_charge --corner $$corner --schematic --out build/select/$$corner \
+	        >build/select/$$corner.log 2>&1 || { echo "failed: $$corner"; exit 1; }; \
+	    grep "^select_charge $$corner:" build/select/$$corner.log; \
 	done
 
 clean:
