@@ -208,6 +208,6 @@ turned the footer fully off, also at ff and 85 C} 600 450 0 0 0.2 0.2 {}
 T {Cboost, top plate on VNEG. On the extracted column a 1.72 um square puts
 the dip at 141 to 226 mV over the corners and leaves the bitline 30 mV
 below ground at the trip at ff, where the cell trips soonest.} 940 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 150 0 0 {name=CBOOST W=1.25 L=1.25 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 150 0 0 {name=CBOOST W=1.45 L=1.45 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 980 120 0 0 {name=l85 lab=VNEG}
 C {lab_pin.sym} 980 180 0 0 {name=l86 lab=PLATE}
