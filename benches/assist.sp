@@ -1,24 +1,16 @@
-* Bogsel Tran-NBL assist: driven bitline through the writes of data 1 and 0
+* Bogsel Tran-NBL assist: driven bitline through the writes of data 1 and 0 on the macro's timing
 .include assist_circuit.spice
-xboost_delay WLEN WEN BOOST_B VDDP 0 boost_delay
 
+* timing chain, as the macro connects it
+xtiming_chain GCLK WE_R PCH_B WLEN SAE WEN BOOST_B VDDP 0 timing_chain
+cwire_boost_b BOOST_B 0 16f
+
+.csparam wl_up={0.98*vdd}
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=6
-set nodes = ( v(vdd) v(wl0) v(xcolumn.bl) v(xcolumn.blb) v(xcolumn.q0) v(xcolumn.qb0) )
-
-* data 1, BLB driven
-save $nodes
-tran 5p 4n
-wrdata assist_one.txt $nodes
-
-* data 0, BL driven
-alterparam data=0
-reset
-save $nodes
-tran 5p 4n
-wrdata assist_zero.txt $nodes
+set nodes = ( v(vdd) v(wen) v(wlen) v(wl0) v(xcolumn.bl) v(xcolumn.blb) v(xcolumn.q0) v(xcolumn.qb0) )
+set waves = assist
+set step = 20p
+.include write_pulse.spice
 .endc
 .end

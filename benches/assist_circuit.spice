@@ -4,16 +4,19 @@
 .include ../build/netlist/bitcell.spice
 .include ../build/netlist/precharge.spice
 .include ../build/netlist/write_driver.spice
+.include ../build/netlist/sense_amp.spice
 
-* One cell, precharge and write driver of each other column on WL0. The rest
-* of its bitline (15 cells, wire, sense input) is lumped to 25 fF, so that its
-* bitline matches the 27.6 fF that the full column shows over a full swing.
-.subckt load_column WL PCH_B D_R WEN BOOST_B VDDP VDD VSS
+* One cell, precharge, write driver and sense amplifier of each other column
+* on WL0. These give 19.1 fF of bitline over a full swing at tt, with the
+* sense amplifier's isolation open, so the other 15 cells and the wire are
+* lumped to 8.5 fF to match the 27.6 fF of the drawn column.
+.subckt load_column WL PCH_B D_R WEN BOOST_B SAE SLEEP VDDP VDD VSS
 xcell BL BLB WL VDD VSS Q QB bitcell
 xprecharge BL BLB PCH_B VDDP precharge
 xwrite_driver BL BLB D_R WEN BOOST_B VDDP VSS write_driver
-cbitline_bl BL VSS 25f
-cbitline_blb BLB VSS 25f
+xsense_amp BL BLB SAE SLEEP Q_SA VDDP VDD VSS SA_OUT SA_OUTB WEN sense_amp
+cbitline_bl BL VSS 8.5f
+cbitline_blb BLB VSS 8.5f
 .ends load_column
 
 * supplies
@@ -22,24 +25,56 @@ rsupply vdd_source VDD 1
 vperiphery vddp_source 0 {vdd}
 rperiphery vddp_source VDDP 1
 
-* Write of D_R = data into row 0. WLEN is high for t_pulse from 1.55 ns at 50%.
-.param r_source=500 t_edge=100p data=1 t_pulse=1.5n
-vpch_b pch_b_source 0 pwl(0 0 1n 0 {1n+t_edge} {vdd} 3.4n {vdd} {3.4n+t_edge} 0)
-rpch_b pch_b_source PCH_B {r_source}
-vwen wen_source 0 pwl(0 0 1.1n 0 {1.1n+t_edge} {vdd} 3.3n {vdd} {3.3n+t_edge} 0)
-rwen wen_source WEN {r_source}
-vwlen wlen_source 0 pwl(0 0 1.5n 0 {1.5n+t_edge} {vdd} {1.5n+t_pulse} {vdd} {1.5n+t_pulse+t_edge} 0)
-rwlen wlen_source WLEN {r_source}
+* One write of D = data into row 0 at the CLK edge from t_clock. The cycle
+* before was a read of the complement, so WE_R rises and every D_R flips at
+* that edge.
+.param r_source=500 t_edge=100p data=1 t_pulse=1.5n t_clock=0.2n
+.csparam supply={vdd}
+.csparam half={vdd/2}
+.csparam pulse={t_pulse}
+.csparam edge={t_edge}
+vclk clk_source 0 pwl(0 0 {t_clock} 0 {t_clock+t_edge} {vdd})
+rclk clk_source CLK {r_source}
+vwe we_source 0 {vdd}
+rwe we_source WE {r_source}
 vdata data_source 0 {vdd*data}
-rdata data_source D_R {r_source}
-vsae sae_source 0 0
-rsae sae_source SAE {r_source}
+rdata data_source D {r_source}
+vaddress address_source 0 0
+raddress address_source A {r_source}
 vsleep sleep_source 0 0
 rsleep sleep_source SLEEP {r_source}
-vpa_selected pa_selected_source 0 {vdd}
-rpa_selected pa_selected_source PA0 {r_source}
-vpb_selected pb_selected_source 0 {vdd}
-rpb_selected pb_selected_source PB0 {r_source}
+
+* Clock gate and input registers of the controller, on VDD as in the macro.
+* The gate's enable is tied high, as CE is for this edge.
+xclock_gate CLK VDD 0 0 VDD VDD GCLK sky130_fd_sc_hd__dlclkp_1
+xwrite_register GCLK WE VDD 0 0 VDD VDD WE_R sky130_fd_sc_hd__dfrtp_1
+xaddress_register0 GCLK A VDD 0 0 VDD VDD A_R0 sky130_fd_sc_hd__dfrtp_1
+xaddress_register1 GCLK A VDD 0 0 VDD VDD A_R1 sky130_fd_sc_hd__dfrtp_1
+xaddress_register2 GCLK A VDD 0 0 VDD VDD A_R2 sky130_fd_sc_hd__dfrtp_1
+xaddress_register3 GCLK A VDD 0 0 VDD VDD A_R3 sky130_fd_sc_hd__dfrtp_1
+xdata_register0 GCLK D VDD 0 0 VDD VDD D_R0 sky130_fd_sc_hd__dfrtp_1
+xdata_register1 GCLK D VDD 0 0 VDD VDD D_R1 sky130_fd_sc_hd__dfrtp_1
+xdata_register2 GCLK D VDD 0 0 VDD VDD D_R2 sky130_fd_sc_hd__dfrtp_1
+xdata_register3 GCLK D VDD 0 0 VDD VDD D_R3 sky130_fd_sc_hd__dfrtp_1
+xdata_register4 GCLK D VDD 0 0 VDD VDD D_R4 sky130_fd_sc_hd__dfrtp_1
+xdata_register5 GCLK D VDD 0 0 VDD VDD D_R5 sky130_fd_sc_hd__dfrtp_1
+xdata_register6 GCLK D VDD 0 0 VDD VDD D_R6 sky130_fd_sc_hd__dfrtp_1
+xdata_register7 GCLK D VDD 0 0 VDD VDD D_R7 sky130_fd_sc_hd__dfrtp_1
+xdata_register8 GCLK D VDD 0 0 VDD VDD D_R8 sky130_fd_sc_hd__dfrtp_1
+xdata_register9 GCLK D VDD 0 0 VDD VDD D_R9 sky130_fd_sc_hd__dfrtp_1
+xdata_register10 GCLK D VDD 0 0 VDD VDD D_R10 sky130_fd_sc_hd__dfrtp_1
+xdata_register11 GCLK D VDD 0 0 VDD VDD D_R11 sky130_fd_sc_hd__dfrtp_1
+xdata_register12 GCLK D VDD 0 0 VDD VDD D_R12 sky130_fd_sc_hd__dfrtp_1
+xdata_register13 GCLK D VDD 0 0 VDD VDD D_R13 sky130_fd_sc_hd__dfrtp_1
+xdata_register14 GCLK D VDD 0 0 VDD VDD D_R14 sky130_fd_sc_hd__dfrtp_1
+xdata_register15 GCLK D VDD 0 0 VDD VDD D_R15 sky130_fd_sc_hd__dfrtp_1
+
+* Predecoded row 0. The control steps hold PA0 high until WL0 has risen, then
+* let it fall so that WL0 is high for t_pulse.
+vpa0 pa0_source 0 pwl(0 {vdd} 1 {vdd})
+rpa0 pa0_source PA0 {r_source}
+vpb0 pb0_source 0 {vdd}
+rpb0 pb0_source PB0 {r_source}
 vpa_other pa_other_source 0 0
 rpa_other pa_other_source PA_OTHER {r_source}
 vpb_other pb_other_source 0 0
@@ -63,39 +98,103 @@ xrow_driver13 PA_OTHER PB_OTHER WLEN SLEEP WL13 VDDP 0 row_driver
 xrow_driver14 PA_OTHER PB_OTHER WLEN SLEEP WL14 VDDP 0 row_driver
 xrow_driver15 PA_OTHER PB_OTHER WLEN SLEEP WL15 VDDP 0 row_driver
 
-* BOOST_B comes from the deck: the boost delay, or a level that holds the
-* Cboost plate high for a write without assist
-* the measured column and 15 load columns, so BOOST_B drives 16 write drivers
+* The measured column and 15 load columns, each on its own D_R. Their BOOST_B
+* is the chain's output in the assisted decks and a held level in the plain
+* ones, so the decks instantiate the timing chain after this file.
 xcolumn WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B D_R WEN BOOST_B SAE SLEEP Q_SA VDDP VDD 0 column
-xload1 WL0 PCH_B D_R WEN BOOST_B VDDP VDD 0 load_column
-xload2 WL0 PCH_B D_R WEN BOOST_B VDDP VDD 0 load_column
-xload3 WL0 PCH_B D_R WEN BOOST_B VDDP VDD 0 load_column
-xload4 WL0 PCH_B D_R WEN BOOST_B VDDP VDD 0 load_column
-xload5 WL0 PCH_B D_R WEN BOOST_B VDDP VDD 0 load_column
-xload6 WL0 PCH_B D_R WEN BOOST_B VDDP VDD 0 load_column
-xload7 WL0 PCH_B D_R WEN BOOST_B VDDP VDD 0 load_column
-xload8 WL0 PCH_B D_R WEN BOOST_B VDDP VDD 0 load_column
-xload9 WL0 PCH_B D_R WEN BOOST_B VDDP VDD 0 load_column
-xload10 WL0 PCH_B D_R WEN BOOST_B VDDP VDD 0 load_column
-xload11 WL0 PCH_B D_R WEN BOOST_B VDDP VDD 0 load_column
-xload12 WL0 PCH_B D_R WEN BOOST_B VDDP VDD 0 load_column
-xload13 WL0 PCH_B D_R WEN BOOST_B VDDP VDD 0 load_column
-xload14 WL0 PCH_B D_R WEN BOOST_B VDDP VDD 0 load_column
-xload15 WL0 PCH_B D_R WEN BOOST_B VDDP VDD 0 load_column
++ PCH_B D_R0 WEN BOOST_B SAE SLEEP Q_SA VDDP VDD 0 column
+xload1 WL0 PCH_B D_R1 WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
+xload2 WL0 PCH_B D_R2 WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
+xload3 WL0 PCH_B D_R3 WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
+xload4 WL0 PCH_B D_R4 WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
+xload5 WL0 PCH_B D_R5 WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
+xload6 WL0 PCH_B D_R6 WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
+xload7 WL0 PCH_B D_R7 WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
+xload8 WL0 PCH_B D_R8 WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
+xload9 WL0 PCH_B D_R9 WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
+xload10 WL0 PCH_B D_R10 WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
+xload11 WL0 PCH_B D_R11 WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
+xload12 WL0 PCH_B D_R12 WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
+xload13 WL0 PCH_B D_R13 WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
+xload14 WL0 PCH_B D_R14 WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
+xload15 WL0 PCH_B D_R15 WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
 
 * wire estimates, as in the macro
-cwire_wl0 WL0 0 12f
+cwire_gclk GCLK 0 6f
 cwire_wlen WLEN 0 14f
 cwire_pch_b PCH_B 0 16f
+cwire_sae SAE 0 16f
 cwire_wen WEN 0 16f
-cwire_boost_b BOOST_B 0 16f
+cwire_pa0 PA0 0 10f
+cwire_pb0 PB0 0 10f
+cwire_a_r0 A_R0 0 4f
+cwire_a_r1 A_R1 0 4f
+cwire_a_r2 A_R2 0 4f
+cwire_a_r3 A_R3 0 4f
+cwire_d_r0 D_R0 0 3f
+cwire_d_r1 D_R1 0 3f
+cwire_d_r2 D_R2 0 3f
+cwire_d_r3 D_R3 0 3f
+cwire_d_r4 D_R4 0 3f
+cwire_d_r5 D_R5 0 3f
+cwire_d_r6 D_R6 0 3f
+cwire_d_r7 D_R7 0 3f
+cwire_d_r8 D_R8 0 3f
+cwire_d_r9 D_R9 0 3f
+cwire_d_r10 D_R10 0 3f
+cwire_d_r11 D_R11 0 3f
+cwire_d_r12 D_R12 0 3f
+cwire_d_r13 D_R13 0 3f
+cwire_d_r14 D_R14 0 3f
+cwire_d_r15 D_R15 0 3f
+cwire_wl0 WL0 0 12f
+cwire_wl1 WL1 0 12f
+cwire_wl2 WL2 0 12f
+cwire_wl3 WL3 0 12f
+cwire_wl4 WL4 0 12f
+cwire_wl5 WL5 0 12f
+cwire_wl6 WL6 0 12f
+cwire_wl7 WL7 0 12f
+cwire_wl8 WL8 0 12f
+cwire_wl9 WL9 0 12f
+cwire_wl10 WL10 0 12f
+cwire_wl11 WL11 0 12f
+cwire_wl12 WL12 0 12f
+cwire_wl13 WL13 0 12f
+cwire_wl14 WL14 0 12f
+cwire_wl15 WL15 0 12f
+
+* Registers: the slave latch holds the read cycle's WE_R = 0, A_R = 0 and
+* D_R = complement of the data, while the open master already passes the new
+* D. The chain's start latch is at rest. A DC solution can leave any of
+* these latches at its metastable point.
+.ic v(xwrite_register.a_1108_47#)=0 v(xwrite_register.a_1283_21#)={vdd}
+.ic v(xaddress_register0.a_1108_47#)=0 v(xaddress_register0.a_1283_21#)={vdd}
+.ic v(xaddress_register1.a_1108_47#)=0 v(xaddress_register1.a_1283_21#)={vdd}
+.ic v(xaddress_register2.a_1108_47#)=0 v(xaddress_register2.a_1283_21#)={vdd}
+.ic v(xaddress_register3.a_1108_47#)=0 v(xaddress_register3.a_1283_21#)={vdd}
+.ic v(xdata_register0.a_1108_47#)={vdd*(1-data)} v(xdata_register0.a_1283_21#)={vdd*data}
+.ic v(xdata_register1.a_1108_47#)={vdd*(1-data)} v(xdata_register1.a_1283_21#)={vdd*data}
+.ic v(xdata_register2.a_1108_47#)={vdd*(1-data)} v(xdata_register2.a_1283_21#)={vdd*data}
+.ic v(xdata_register3.a_1108_47#)={vdd*(1-data)} v(xdata_register3.a_1283_21#)={vdd*data}
+.ic v(xdata_register4.a_1108_47#)={vdd*(1-data)} v(xdata_register4.a_1283_21#)={vdd*data}
+.ic v(xdata_register5.a_1108_47#)={vdd*(1-data)} v(xdata_register5.a_1283_21#)={vdd*data}
+.ic v(xdata_register6.a_1108_47#)={vdd*(1-data)} v(xdata_register6.a_1283_21#)={vdd*data}
+.ic v(xdata_register7.a_1108_47#)={vdd*(1-data)} v(xdata_register7.a_1283_21#)={vdd*data}
+.ic v(xdata_register8.a_1108_47#)={vdd*(1-data)} v(xdata_register8.a_1283_21#)={vdd*data}
+.ic v(xdata_register9.a_1108_47#)={vdd*(1-data)} v(xdata_register9.a_1283_21#)={vdd*data}
+.ic v(xdata_register10.a_1108_47#)={vdd*(1-data)} v(xdata_register10.a_1283_21#)={vdd*data}
+.ic v(xdata_register11.a_1108_47#)={vdd*(1-data)} v(xdata_register11.a_1283_21#)={vdd*data}
+.ic v(xdata_register12.a_1108_47#)={vdd*(1-data)} v(xdata_register12.a_1283_21#)={vdd*data}
+.ic v(xdata_register13.a_1108_47#)={vdd*(1-data)} v(xdata_register13.a_1283_21#)={vdd*data}
+.ic v(xdata_register14.a_1108_47#)={vdd*(1-data)} v(xdata_register14.a_1283_21#)={vdd*data}
+.ic v(xdata_register15.a_1108_47#)={vdd*(1-data)} v(xdata_register15.a_1283_21#)={vdd*data}
+.ic v(xtiming_chain.active)=0 v(xtiming_chain.hold)={vdd}
 
 * Every cell on WL0 and in the measured column starts with the complement of
 * the data. So the cells on the driven bitline (BLB for data 1, BL for data 0)
-* hold their high node where the dip reaches them. The sense amplifier's
-* output latch starts cleared, because a DC solution can leave it at its
-* metastable point.
+* hold their high node where the dip reaches them. The sense amplifiers'
+* output latches start cleared.
 .ic v(xcolumn.sa_out)=0 v(xcolumn.sa_outb)={vdd}
 .ic v(xcolumn.q0)={vdd*(1-data)} v(xcolumn.qb0)={vdd*data}
 .ic v(xcolumn.q1)={vdd*(1-data)} v(xcolumn.qb1)={vdd*data}
@@ -113,18 +212,18 @@ cwire_boost_b BOOST_B 0 16f
 .ic v(xcolumn.q13)={vdd*(1-data)} v(xcolumn.qb13)={vdd*data}
 .ic v(xcolumn.q14)={vdd*(1-data)} v(xcolumn.qb14)={vdd*data}
 .ic v(xcolumn.q15)={vdd*(1-data)} v(xcolumn.qb15)={vdd*data}
-.ic v(xload1.q)={vdd*(1-data)} v(xload1.qb)={vdd*data}
-.ic v(xload2.q)={vdd*(1-data)} v(xload2.qb)={vdd*data}
-.ic v(xload3.q)={vdd*(1-data)} v(xload3.qb)={vdd*data}
-.ic v(xload4.q)={vdd*(1-data)} v(xload4.qb)={vdd*data}
-.ic v(xload5.q)={vdd*(1-data)} v(xload5.qb)={vdd*data}
-.ic v(xload6.q)={vdd*(1-data)} v(xload6.qb)={vdd*data}
-.ic v(xload7.q)={vdd*(1-data)} v(xload7.qb)={vdd*data}
-.ic v(xload8.q)={vdd*(1-data)} v(xload8.qb)={vdd*data}
-.ic v(xload9.q)={vdd*(1-data)} v(xload9.qb)={vdd*data}
-.ic v(xload10.q)={vdd*(1-data)} v(xload10.qb)={vdd*data}
-.ic v(xload11.q)={vdd*(1-data)} v(xload11.qb)={vdd*data}
-.ic v(xload12.q)={vdd*(1-data)} v(xload12.qb)={vdd*data}
-.ic v(xload13.q)={vdd*(1-data)} v(xload13.qb)={vdd*data}
-.ic v(xload14.q)={vdd*(1-data)} v(xload14.qb)={vdd*data}
-.ic v(xload15.q)={vdd*(1-data)} v(xload15.qb)={vdd*data}
+.ic v(xload1.q)={vdd*(1-data)} v(xload1.qb)={vdd*data} v(xload1.sa_out)=0 v(xload1.sa_outb)={vdd}
+.ic v(xload2.q)={vdd*(1-data)} v(xload2.qb)={vdd*data} v(xload2.sa_out)=0 v(xload2.sa_outb)={vdd}
+.ic v(xload3.q)={vdd*(1-data)} v(xload3.qb)={vdd*data} v(xload3.sa_out)=0 v(xload3.sa_outb)={vdd}
+.ic v(xload4.q)={vdd*(1-data)} v(xload4.qb)={vdd*data} v(xload4.sa_out)=0 v(xload4.sa_outb)={vdd}
+.ic v(xload5.q)={vdd*(1-data)} v(xload5.qb)={vdd*data} v(xload5.sa_out)=0 v(xload5.sa_outb)={vdd}
+.ic v(xload6.q)={vdd*(1-data)} v(xload6.qb)={vdd*data} v(xload6.sa_out)=0 v(xload6.sa_outb)={vdd}
+.ic v(xload7.q)={vdd*(1-data)} v(xload7.qb)={vdd*data} v(xload7.sa_out)=0 v(xload7.sa_outb)={vdd}
+.ic v(xload8.q)={vdd*(1-data)} v(xload8.qb)={vdd*data} v(xload8.sa_out)=0 v(xload8.sa_outb)={vdd}
+.ic v(xload9.q)={vdd*(1-data)} v(xload9.qb)={vdd*data} v(xload9.sa_out)=0 v(xload9.sa_outb)={vdd}
+.ic v(xload10.q)={vdd*(1-data)} v(xload10.qb)={vdd*data} v(xload10.sa_out)=0 v(xload10.sa_outb)={vdd}
+.ic v(xload11.q)={vdd*(1-data)} v(xload11.qb)={vdd*data} v(xload11.sa_out)=0 v(xload11.sa_outb)={vdd}
+.ic v(xload12.q)={vdd*(1-data)} v(xload12.qb)={vdd*data} v(xload12.sa_out)=0 v(xload12.sa_outb)={vdd}
+.ic v(xload13.q)={vdd*(1-data)} v(xload13.qb)={vdd*data} v(xload13.sa_out)=0 v(xload13.sa_outb)={vdd}
+.ic v(xload14.q)={vdd*(1-data)} v(xload14.qb)={vdd*data} v(xload14.sa_out)=0 v(xload14.sa_outb)={vdd}
+.ic v(xload15.q)={vdd*(1-data)} v(xload15.qb)={vdd*data} v(xload15.sa_out)=0 v(xload15.sa_outb)={vdd}

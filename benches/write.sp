@@ -1,6 +1,9 @@
-* Bogsel assisted write: 1.5 ns word-line pulse, selected cell and disturb on the driven bitline
+* Bogsel assisted write: 1.5 ns word-line pulse on the macro's timing, selected cell and disturb on the driven bitline
 .include assist_circuit.spice
-xboost_delay WLEN WEN BOOST_B VDDP 0 boost_delay
+
+* timing chain, as the macro connects it
+xtiming_chain GCLK WE_R PCH_B WLEN SAE WEN BOOST_B VDDP 0 timing_chain
+cwire_boost_b BOOST_B 0 16f
 
 .include write_steps.spice
 .end
