@@ -24,7 +24,7 @@ foreach data 1 0
   if $?turn_off = 0
     alter @vpa0[pwl] = [ 0 $&supply 1 $&supply ]
     stop when v(wl0) > $&wl_up
-    tran 10p 30n 0 $step
+    tran 10p 100n 0 $step
     let pa0_fall = time[length(time) - 1] + 0.2n
     delete all
     stop when time > $&pa0_fall
@@ -58,7 +58,7 @@ foreach data 1 0
     set pass = 1
     alter @vpa0[pwl] = [ 0 $&supply 1 $&supply ]
     stop when v(wl0) > $&half
-    tran 10p 30n 0 $step
+    tran 10p 100n 0 $step
     let last = length(time) - 1
     let wl_rise = time[last - 1] + (half - v(wl0)[last - 1]) * (time[last] - time[last - 1]) / (v(wl0)[last] - v(wl0)[last - 1])
     let pa0_fall = wl_rise + pulse - $turn_off
@@ -83,8 +83,11 @@ foreach data 1 0
 
   * The run ends 0.3 ns after WLEN has fallen, so that BOOST_B is back and
   * the driven bitline no longer below ground, and at least 0.5 ns after
-  * WL0's fall, for the written cell to settle.
+  * WL0's fall, for the written cell to settle. At low supply the chain holds
+  * WLEN for tens of nanoseconds, so the run stops waiting 2 ns after WL0.
+  let wait_end = wl_fall + 2n
   stop when v(wlen) < $&half
+  stop when time > $&wait_end
   resume
   delete all
   let run_end = time[length(time) - 1] + 0.3n

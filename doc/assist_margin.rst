@@ -80,16 +80,28 @@ How the margin is measured
 
 The margin runs use the circuit of the write bench (``benches/assist_circuit.spice``)
 on the schematic column of ``benches/margin/assist_margin.toml``: the full
-column, 15 load columns on WL0, the row drivers and the wire estimates.
-``benches/write.sp`` takes BOOST_B from the boost delay and
+column, 15 load columns on WL0 (a cell, precharge, write driver and sense
+amplifier each), the row drivers and the wire estimates. The write is timed
+as in the macro. CLK passes the controller's dlclkp clock gate and its
+21 input registers, and GCLK starts the timing chain, whose PCH_B, WLEN, SAE,
+WEN and BOOST_B each drive 16 columns. PA0 falls so that WL0 is high for
+t_pulse after its rise, unless WLEN has ended the pulse first.
+``benches/write.sp`` takes the columns' BOOST_B from the chain and
 ``benches/write_no_assist.sp`` holds it high through the bench's 500 ohm
-source, so the footer stays on and the plate stays high. The second deck
-keeps the boost delay with its output left open, so both decks hold the same
-devices in the same order. Each run writes data 1 into cell 0 from Q = 0,
-then data 0 from Q = 1, and ``scripts/write_cells.tcl`` reports whether both
-writes took and when the cell's nodes crossed. A sample counts as written
-when both writes took. The flip time is that of the slowest sample, from the
-start of the run (WLEN crosses half the supply at 1.55 ns).
+source, so the footer stays on and the plate stays high. There the chain's
+BOOST_B drives 16 write drivers of its own with their pull-downs off, placed
+last in the deck, so both decks hold the same devices in the same order up
+to them and time the write alike. We checked that a seed draws the same
+mismatch in both. After an operating point of each deck of the assist_gain
+run at fs_cold and 1.05 V, ngspice's ``show m : delvto`` gave the same
+threshold shift for every one of the 1940 devices outside the extracted
+column in sample 1 of both decks, and sample 2 differed from sample 1 on
+1855 of them (the rest have no mismatch). Each run writes data 1 into cell 0 from
+Q = 0, then data 0 from Q = 1, and ``scripts/write_cells.tcl`` reports whether
+both writes took and when the cell's nodes crossed. A sample counts as
+written when both writes took. The flip time is that of the slowest sample,
+from the start of the run (CLK rises at 0.2 ns), and
+``scripts/write_timing.tcl`` prints WEN's lead over WL0 and the pulse given.
 
 ``make assist-margin`` runs 40 fixed-seed samples of both benches at
 fs_cold for each supply and pulse, each case about 470 CPU seconds, with the
@@ -146,7 +158,10 @@ not comparable.
 
 The assist_gain bench (``signoff sim signoff/bogsel.toml assist_gain
 --corner fs_cold --samples 8 --at vdd=1.05 -j 2``, extracted column) writes
-each seed with the boost and then with the plain driver in the same run. The
+each seed with the boost and then with the plain driver. The figures below
+were taken when both halves ran in one deck on ideal WEN and WLEN sources.
+The bench now runs the two write decks on the run's seed
+(``scripts/assist_gain.tcl``). The
 boost wrote 4 of 8 samples and the plain driver 3. In the three samples that
 both wrote, the boost flipped the cell 66 to 241 ps sooner. The row requires
 8 of 8, so it fails and is listed as pending.

@@ -166,6 +166,31 @@ Boost before the bitline is down in the macro (open)
    without a check of the WEN glitch at fs_cold. The assist rows hold on the
    benches' timing only until a bench takes WEN and WLEN from the chain.
 
+Assist benches on ideal timing
+   The assist, write and assist_gain benches drove PCH_B, WEN and WLEN from
+   ideal sources, WEN 0.4 ns before WLEN, and took BOOST_B from a boost delay
+   cell that the macro no longer has. They now clock the controller's
+   dlclkp gate and its 21 registers from CLK, and the timing chain drives
+   PCH_B, WLEN, SAE, WEN and BOOST_B into 16 columns with the macro's wire
+   estimates. WL0 is cut to 1.5 ns through PA0 where the chain's pulse is
+   longer. On this timing WEN leads WL0 by 0.96 ns at tt and 1.55 ns at ss,
+   and the plate falls as WL0 rises. At tt the driven bitline dips to about
+   -0.1 V as WL0 rises, and the selected cell then pulls it 25 mV above
+   ground by its trip, so nbl_trip and nbl_rise are missed at tt on the
+   macro's own timing.
+
+Load column with the sense amplifier
+   Adding each load column's sense amplifier to the 25 fF lump gave about
+   44 fF of bitline. With its isolation open the sense amplifier alone shows
+   15.7 fF over a full swing, and a cell, precharge, write driver and sense
+   amplifier 19.1 fF at tt, so the lump is now 8.5 fF for 27.6 fF in all.
+
+Chain at 1.05 V
+   At fs_cold and 1.05 V the clock gate, registers and chain put WEN about
+   14 ns and WLEN about 37 ns after CLK, and hold WLEN for over 30 ns. The
+   write steps' 30 ns limit then ended the run before WL0 rose. The limit is
+   now 100 ns, and a run stops waiting for WLEN 2 ns after WL0 has fallen.
+
 Column
 ------
 
