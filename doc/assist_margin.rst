@@ -94,8 +94,8 @@ last in the deck, so both decks hold the same devices in the same order up
 to them and time the write alike. We checked that a seed draws the same
 mismatch in both. After an operating point of each deck of the assist_gain
 run at fs_cold and 1.05 V, ngspice's ``show m : delvto`` gave the same
-threshold shift for every one of the 1940 devices outside the extracted
-column in sample 1 of both decks, and sample 2 differed from sample 1 on
+threshold shift for every one of the 1940 MOSFETs that both decks hold,
+the extracted column among them, in sample 1, and sample 2 differed from sample 1 on
 1855 of them (the rest have no mismatch). Each run writes data 1 into cell 0 from
 Q = 0, then data 0 from Q = 1, and ``scripts/write_cells.tcl`` reports whether
 both writes took and when the cell's nodes crossed. A sample counts as
