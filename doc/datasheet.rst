@@ -236,14 +236,15 @@ controller's clock only.
 Write assist
 ------------
 
-The boost delay is one NAND2 of WLEN and WEN, so the Cboost plate falls 11
-to 19 ps before the selected word line rises at every corner, and still just
-before it at 1.05 V. On the assist bench, which gives WEN 0.4 ns of
-lead over WLEN, the driven bitline is below ground when the selected cell
-trips at every corner (rows ``nbl_trip`` and ``nbl_rise``). The macro's own
-chain gives WEN only 0.1 to 0.2 ns of lead, so there the bitline is still
-falling as the plate falls (``signoff/pending``, assist_bench_timing). It is
-below -80 mV for only 30 to 140 ps, because the selected cell's pull-up
+The timing chain drops BOOST_B two gates before the write word line, so the
+Cboost plate falls as the selected word line rises. The assist bench times
+the write as the macro does, from CLK through the clock gate, the input
+registers and the chain, and there WEN leads WL0 by 0.73 ns at ff to
+1.52 ns at ss. The dip is 97 to 118 mV over the five corners, but the
+selected cell pulls the bitline back above ground before it trips at tt, ff,
+fs_cold and sf_hot (25, 197, 42 and 35 mV), so rows ``nbl_trip`` and
+``nbl_rise`` are met only at ss (46 mV below ground). The bitline is
+below -80 mV for at most 77 ps (none at ff and sf_hot), because the selected cell's pull-up
 charges it back. Measured with and without the boost at fs_cold, 40 seeds,
 on the schematic column (``make assist-margin``, ``doc/assist_margin.rst``):
 
