@@ -9,7 +9,7 @@ rperiphery vddp_source VDDP 1
 
 * Write row 15 from 1.5 ns to 3.0 ns, read row 15 at 5.2 ns and row 0 at 9.2 ns,
 * with SAE 0.25 ns after each read word line.
-* BOOST_B falls 0.6 ns into the write, about the boost delay at ss.
+* BOOST_B falls 0.6 ns into the write.
 .param r_source=500 t_edge=100p
 vpch_b pch_b_source 0 pwl(0 0 1n 0 {1n+t_edge} {vdd} 3.4n {vdd} {3.4n+t_edge} 0
 + 5n 0 {5n+t_edge} {vdd} 7.2n {vdd} {7.2n+t_edge} 0
