@@ -27,7 +27,7 @@ C {lab_pin.sym} 20 -280 0 0 {name=l5 lab=D_RB}
 C {lab_pin.sym} -20 -250 0 0 {name=l6 lab=D_R}
 C {lab_pin.sym} 20 -220 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -250 0 1 {name=l8 lab=VSS}
-T {BLB side select, WEN and D_R. WEN leads the word line by two chain pairs,
+T {BLB side select, WEN and D_R. WEN leads the word line by three chain pairs,
 so the select needs no speed: 1.5 um NAND pull-downs and 0.84 um pull-ups, and
 a 1.5/1 inverter on the 3 um pull-down, equal rise and fall, so the select is
 off well before the precharge returns.} 160 -480 0 0 0.2 0.2 {}
@@ -140,25 +140,25 @@ C {lab_pin.sym} 700 -120 0 0 {name=l66 lab=BOOST_B}
 C {lab_pin.sym} 740 -90 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 740 -120 0 1 {name=l68 lab=VSS}
 T {BOOST_B, from the timing chain, drives the footer directly and the plate
-through four local inverters (1/0.5 and 1/1 for delay, then 0.5/1 and
-1/2 on Cboost), so the footer is
-off two gates before the plate falls and on again before it rises. The
-first inverter's weak pull-up switches it low in the BOOST_B edge, after
-the footer has passed its threshold. The 2 um
-footer only has to hold VNEG while WEN discharges the bitline, well ahead of
-the boost, and adds less drain to VNEG than a wider one.} 600 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 100 0 0 {name=MB1P W=0.5 L=0.15 nf=1 mult=1
-ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'"
+through two local inverters, so the footer is off before the plate falls
+and on again before it rises. The first (0.42/1.5) switches low in the
+BOOST_B edge, after the footer has passed its threshold, and its weak
+pull-up lets PLATE_N rise slowly, so the plate's fall lands on the word
+line's rise. The second (1/2) drives Cboost. The 2 um footer only has to
+hold VNEG while WEN discharges the bitline, well ahead of the boost, and
+adds less drain to VNEG than a wider one.} 600 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 100 0 0 {name=MB1P W=0.42 L=0.15 nf=1 mult=1
+ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 70 0 0 {name=l69 lab=VDDP}
-C {lab_pin.sym} 620 100 0 0 {name=l70 lab=BOOST_D}
+C {lab_pin.sym} 620 100 0 0 {name=l70 lab=BOOST_B}
 C {lab_pin.sym} 660 130 0 0 {name=l71 lab=PLATE_N}
 C {lab_pin.sym} 660 100 0 1 {name=l72 lab=VDDP}
-C {sky130_fd_pr/nfet_01v8.sym} 640 200 0 0 {name=MB1N W=1 L=0.15 nf=1 mult=1
-ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 640 200 0 0 {name=MB1N W=1.5 L=0.15 nf=1 mult=1
+ad="'1.5*0.29'" as="'1.5*0.29'" pd="'2*(1.5+0.29)'" ps="'2*(1.5+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 170 0 0 {name=l73 lab=PLATE_N}
-C {lab_pin.sym} 620 200 0 0 {name=l74 lab=BOOST_D}
+C {lab_pin.sym} 620 200 0 0 {name=l74 lab=BOOST_B}
 C {lab_pin.sym} 660 230 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 660 200 0 1 {name=l76 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=MB2P W=1 L=0.15 nf=1 mult=1
@@ -175,39 +175,11 @@ C {lab_pin.sym} 820 170 0 0 {name=l81 lab=PLATE}
 C {lab_pin.sym} 780 200 0 0 {name=l82 lab=PLATE_N}
 C {lab_pin.sym} 820 230 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 820 200 0 1 {name=l84 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 640 300 0 0 {name=MD1P W=1 L=0.15 nf=1 mult=1
-ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'"
-nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 270 0 0 {name=l101 lab=VDDP}
-C {lab_pin.sym} 620 300 0 0 {name=l102 lab=BOOST_B}
-C {lab_pin.sym} 660 330 0 0 {name=l103 lab=BOOST_D1}
-C {lab_pin.sym} 660 300 0 1 {name=l104 lab=VDDP}
-C {sky130_fd_pr/nfet_01v8.sym} 640 400 0 0 {name=MD1N W=0.5 L=0.15 nf=1 mult=1
-ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'"
-nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 370 0 0 {name=l105 lab=BOOST_D1}
-C {lab_pin.sym} 620 400 0 0 {name=l106 lab=BOOST_B}
-C {lab_pin.sym} 660 430 0 0 {name=l107 lab=VSS}
-C {lab_pin.sym} 660 400 0 1 {name=l108 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MD2P W=1 L=0.15 nf=1 mult=1
-ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'"
-nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 270 0 0 {name=l109 lab=VDDP}
-C {lab_pin.sym} 780 300 0 0 {name=l110 lab=BOOST_D1}
-C {lab_pin.sym} 820 330 0 0 {name=l111 lab=BOOST_D}
-C {lab_pin.sym} 820 300 0 1 {name=l112 lab=VDDP}
-C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MD2N W=1 L=0.15 nf=1 mult=1
-ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'"
-nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 370 0 0 {name=l113 lab=BOOST_D}
-C {lab_pin.sym} 780 400 0 0 {name=l114 lab=BOOST_D1}
-C {lab_pin.sym} 820 430 0 0 {name=l115 lab=VSS}
-C {lab_pin.sym} 820 400 0 1 {name=l116 lab=VSS}
-T {plate delay: two small inverters, so the plate starts down only once BOOST_B has
-turned the footer fully off, also at ff and 85 C} 600 450 0 0 0.2 0.2 {}
-T {Cboost, top plate on VNEG. On the extracted column a 1.72 um square puts
-the dip at 141 to 226 mV over the corners and leaves the bitline 30 mV
-below ground at the trip at ff, where the cell trips soonest.} 940 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 150 0 0 {name=CBOOST W=1.45 L=1.45 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {Cboost, top plate on VNEG. On the extracted column, on the macro's own
+timing, a 2.0 um square puts the dip at 99 to 168 mV and leaves the
+bitline at least 51 mV below ground at the trip (assist bench, every
+corner); 1.45 um left it 146 mV above ground at the trip at ff, where the
+flipping cell pours most charge into the bitline.} 940 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 150 0 0 {name=CBOOST W=2.0 L=2.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 980 120 0 0 {name=l85 lab=VNEG}
 C {lab_pin.sym} 980 180 0 0 {name=l86 lab=PLATE}

@@ -16,8 +16,8 @@ set order(write_driver) {
     ptap MSN3/m MSBN3 MSN1/m MSN2/m to:n:5.28 MDN MSBN1/m MSBN2/m ptap
     ntap:VDDP MSP3/m MSBP3 MSP1/m MSP2 MDP MSBP1/m MSBP2
     |
-    ptap MNBL/m MNBLB MNFOOT/m MD1N MD2N/m MB1N MB2N/m
-    ntap:VDDP to:p:3.82 MD1P MD2P/m MB1P MB2P/m
+    ptap MNBL/m MNBLB MNFOOT/m MB1N MB2N/m
+    ntap:VDDP to:p:3.82 MB1P MB2P/m
     to:mim:2.8 CBOOST
 }
 

@@ -87,22 +87,24 @@ sch::nand MWR {T1 READ READ_END_B} WLEN_READ_B 4 6 {three in series, drives 16 u
 # T6 is the slow edge of a long-channel pair, so the write gates take it
 # through a buffer of their own.
 sch::inv MWD1 T6 T6_N 1 0.5 0.15 {light load on T6} {}
-sch::inv MWD2 T6_N T6_W 4 2 0.15 {two NAND3 inputs, 24 um} {}
-# The write word line takes T6 two gates later than BOOST_B does, so the plates
-# are down before the selected cells connect to their bitlines at every corner.
+sch::inv MWD2 T6_N T6_W 4 2 0.15 {with MWD1 and MWD3, sets the write delay after T6 that the write path was timed on} {}
+# The write word line and BOOST_B both take T6 from T6_D, four inverters on:
+# the footers turn off while the word line's NAND gates still switch, and
+# the two plate inverters of each write driver land the plate's fall on the
+# word line's rise.
 sch::inv MWD3 T6_W T6_WN 1 0.5 0.15 {one gate input} {}
-sch::inv MWD4 T6_WN T6_D 2 1 0.15 {one NAND3 input, 10 um} {}
+sch::inv MWD4 T6_WN T6_D 4 2 0.15 {two NAND3 inputs (MWW, MBO), 24 um} {}
 sch::nand MWW {T6_D WRITE T7_B} WLEN_WRITE_B 4 6 {same as MWR} {}
 sch::nand MWO {WLEN_READ_B WLEN_WRITE_B} WLEN 8 8 {16 row NAND3 gates, boost delay and wire} {}
 sch::newrow
 
 # Tran-NBL boost, low over the write word-line window
-# BOOST_B falls one gate after T6_W, in step with WLEN_WRITE_B, so the footers it
-# drives are off two gates before the plates fall, and the plates fall about a
-# gate before the word line rises, while the driven bitline is still at ground
-# and before the selected cell can lift it. It rises again one gate after T7,
-# with the word line's end.
-sch::nand MBO {T6_W WRITE T7_B} BOOST_B 4 14 {16 footers and plate inverters, about 75 um of gate and the wire} {}
+# BOOST_B falls one gate after T6_D, in step with WLEN_WRITE_B, so the footers
+# it drives are off two gates before the plates fall, and the plates fall as
+# the word line rises: the kick holds the driven bitline below ground while
+# the selected cell flips and pours its high node into it. BOOST_B rises
+# again one gate after T7, with the word line's end.
+sch::nand MBO {T6_D WRITE T7_B} BOOST_B 4 14 {16 footers and plate inverters, about 62 um of gate and the wire} {}
 sch::newrow
 
 # sense enable for reads
