@@ -16,8 +16,7 @@ column        WL0..WL15 PCH_B D_R WEN BOOST_B SAE SLEEP Q_SA         both
               VDDP VDD VSS
 predecoder    A_R0..A_R3 PA0..PA3 PB0..PB3 VDDP VSS                  VDDP
 row_driver    PA PB WLEN SLEEP WL VDDP VSS                           VDDP
-timing_chain  GCLK WE_R PCH_B WLEN SAE WEN VDDP VSS                  VDDP
-boost_delay   WLEN WEN BOOST_B VDDP VSS                              VDDP
+timing_chain  GCLK WE_R PCH_B WLEN SAE WEN BOOST_B VDDP VSS          VDDP
 power_gate    HDR_B VDDP VDDP_OK VDD VSS                             VDD
 bogsel_ctrl   CLK CE WE A0..A3 D0..D15 PD Q_SA0..Q_SA15 VDDP_OK      VDD
               Q0..Q15 READY GCLK A_R0..A_R3 D_R0..D_R15 WE_R

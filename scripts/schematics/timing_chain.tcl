@@ -95,7 +95,7 @@ sch::inv MWD2 T6_N T6_W 4 2 0.15 {with MWD1 and MWD3, sets the write delay after
 sch::inv MWD3 T6_W T6_WN 1 0.5 0.15 {one gate input} {}
 sch::inv MWD4 T6_WN T6_D 4 2 0.15 {two NAND3 inputs (MWW, MBO), 24 um} {}
 sch::nand MWW {T6_D WRITE T7_B} WLEN_WRITE_B 4 6 {same as MWR} {}
-sch::nand MWO {WLEN_READ_B WLEN_WRITE_B} WLEN 8 8 {16 row NAND3 gates, boost delay and wire} {}
+sch::nand MWO {WLEN_READ_B WLEN_WRITE_B} WLEN 8 8 {16 row NAND3 gates and the wire} {}
 sch::newrow
 
 # Tran-NBL boost, low over the write word-line window
