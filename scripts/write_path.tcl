@@ -158,9 +158,20 @@ if {$foot ne ""} {
             set off [first_crossing $window $index($column,foot) $foot_level fall]
             if {$off eq ""} { vectors::fail "the footer's gate does not fall through $foot_level V in $place" }
 
+            # The kick is the plate's fall through half the supply. Its 5% point
+            # is the last fall through 5% of the supply below the plate's level
+            # at the cycle's start before that, so that a sag of the supply that
+            # recovers before the kick is not taken for it.
             set plate_start [vectors::value_at $window $index($column,plate) $rise]
             set plate_level [expr {$plate_start - $plate_share * $vdd}]
-            set kick [first_crossing $window $index($column,plate) $plate_level fall]
+            set half_fall [first_crossing $window $index($column,plate) [expr {$vdd / 2.0}] fall]
+            if {$half_fall eq ""} { vectors::fail "the plate does not fall through half the supply in $place" }
+            set kick ""
+            foreach crossing [vectors::crossings $window $index($column,plate) $plate_level] {
+                lassign $crossing at way
+                if {$at > $half_fall} break
+                if {$way eq "fall"} { set kick $at }
+            }
             if {$kick eq ""} { vectors::fail "the plate does not fall 5% of the supply in $place" }
 
             # The cell's Q and QB cross towards the written data

@@ -103,6 +103,41 @@ test "a footer that turns off after the plate falls gives a negative lead" {
     expect {[regexp {column 0, data 1 on BLB: .* footer off 216\.4 ps after the plate's 5% fall} $output]} "no late footer in $output"
 }
 
+# A copy of the cases with one node of the write file set to a value at
+# some times (seconds as written in the file)
+proc set_at {folder node times value} {
+    set lines [split [string trimright [read_text $::cases/write_waves.txt] \n] \n]
+    set column [lsearch -exact [regexp -all -inline {\S+} [lindex $lines 0]] $node]
+    if {$column < 0} { error "no $node in the cases" }
+    set result [list [lindex $lines 0]]
+    foreach line [lrange $lines 1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] in $times} { set fields [lreplace $fields $column $column $value] }
+        lappend result [join $fields " "]
+    }
+    variant $folder
+    write_file $folder/write_waves.txt "[join $result \n]\n"
+    return $folder
+}
+
+test "a sag of the plate that recovers before the kick is not the kick" {
+    # column 15's plate sags to 1.6 V at 15.8 and 15.9 ns, 0.7 ns before its
+    # footer turns off, and is back at 1.8 V by 16.3 ns
+    set path [set_at $folder/sag v(xbogsel.xcore.xcolumn15.xwrite_driver_plate) {1.580000e-08 1.590000e-08} 1.600000e+00]
+    lassign [run_foot $vectors $path] code output
+    expect {$code == 0} "exit $code: $output"
+    expect_answers $output $::answers
+}
+
+test "a plate that falls through half the supply before the footer turns off gives a negative lead" {
+    # column 15's plate is down at 0.5 V from 15.8 to 15.9 ns
+    set path [set_at $folder/early v(xbogsel.xcore.xcolumn15.xwrite_driver_plate) {1.580000e-08 1.590000e-08} 5.000000e-01]
+    lassign [run_foot $vectors $path] code output
+    expect {$code == 0} "exit $code: $output"
+    set lead [figure $output foot_lead_ps]
+    expect {$lead ne "" && $lead < -500.0} "foot_lead_ps $lead in $output"
+}
+
 test "WEN in the reads in the other order gives the same worst" {
     lassign [run_foot $vectors [variant $folder/wen {} {9.000000e-02 5.400000e-02 5.400000e-02 9.000000e-02}]] code output
     expect {$code == 0} "exit $code: $output"
