@@ -28,7 +28,7 @@ C {lab_pin.sym} -20 -250 0 0 {name=l6 lab=D_R}
 C {lab_pin.sym} 20 -220 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -250 0 1 {name=l8 lab=VSS}
 T {BLB side select, WEN and D_R. WEN leads the word line by three chain pairs,
-so the select needs no speed: 1.5 um NAND pull-downs and 0.84 um pull-ups, and
+so the select needs no speed: 1 um NAND pull-downs and 0.84 um pull-ups, and
 a 1.5/1 inverter on the 3 um pull-down, equal rise and fall, so the select is
 off well before the precharge returns.} 160 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -350 0 0 {name=MSBP1 W=0.84 L=0.15 nf=1 mult=1
@@ -45,15 +45,15 @@ C {lab_pin.sym} 320 -380 0 0 {name=l13 lab=VDDP}
 C {lab_pin.sym} 280 -350 0 0 {name=l14 lab=D_R}
 C {lab_pin.sym} 320 -320 0 0 {name=l15 lab=SELB_N}
 C {lab_pin.sym} 320 -350 0 1 {name=l16 lab=VDDP}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -250 0 0 {name=MSBN1 W=1.5 L=0.15 nf=1 mult=1
-ad="'1.5*0.29'" as="'1.5*0.29'" pd="'2*(1.5+0.29)'" ps="'2*(1.5+0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 200 -250 0 0 {name=MSBN1 W=1 L=0.15 nf=1 mult=1
+ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -280 0 0 {name=l17 lab=SELB_N}
 C {lab_pin.sym} 180 -250 0 0 {name=l18 lab=WEN}
 C {lab_pin.sym} 220 -220 0 0 {name=l19 lab=SELB_S}
 C {lab_pin.sym} 220 -250 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -170 0 0 {name=MSBN2 W=1.5 L=0.15 nf=1 mult=1
-ad="'1.5*0.29'" as="'1.5*0.29'" pd="'2*(1.5+0.29)'" ps="'2*(1.5+0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 200 -170 0 0 {name=MSBN2 W=1 L=0.15 nf=1 mult=1
+ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -200 0 0 {name=l21 lab=SELB_S}
 C {lab_pin.sym} 180 -170 0 0 {name=l22 lab=D_R}
@@ -88,15 +88,15 @@ C {lab_pin.sym} 320 -30 0 0 {name=l37 lab=VDDP}
 C {lab_pin.sym} 280 0 0 0 {name=l38 lab=D_RB}
 C {lab_pin.sym} 320 30 0 0 {name=l39 lab=SEL_N}
 C {lab_pin.sym} 320 0 0 1 {name=l40 lab=VDDP}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MSN1 W=1.5 L=0.15 nf=1 mult=1
-ad="'1.5*0.29'" as="'1.5*0.29'" pd="'2*(1.5+0.29)'" ps="'2*(1.5+0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MSN1 W=1 L=0.15 nf=1 mult=1
+ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 70 0 0 {name=l41 lab=SEL_N}
 C {lab_pin.sym} 180 100 0 0 {name=l42 lab=WEN}
 C {lab_pin.sym} 220 130 0 0 {name=l43 lab=SEL_S}
 C {lab_pin.sym} 220 100 0 1 {name=l44 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 180 0 0 {name=MSN2 W=1.5 L=0.15 nf=1 mult=1
-ad="'1.5*0.29'" as="'1.5*0.29'" pd="'2*(1.5+0.29)'" ps="'2*(1.5+0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 200 180 0 0 {name=MSN2 W=1 L=0.15 nf=1 mult=1
+ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 150 0 0 {name=l45 lab=SEL_S}
 C {lab_pin.sym} 180 180 0 0 {name=l46 lab=D_RB}

@@ -358,3 +358,128 @@ pending item where the part is not built yet.
      - The collapsed-rail wake starts from presets in place of a 20 us
        decay, and each bench's CPU time is recorded in the README.
      - the README's run-time table, from the clean-clone CI run.
+
+Review of the macro's own write timing
+--------------------------------------
+
+The reworked assist and read were reviewed from a clean-clone CI run, the
+leaf, column and macro netlists, probes of the pattern deck on copies of its
+run folders and a longer random sequence kept outside the project. Its
+findings keep that review's labels R1 to R8 in this section. Before the
+write path was changed, the plan of the change (WEN from T3, BOOST_B from the
+timing chain onto the footer directly and the plate through local inverters,
+symmetric select inverters) was reviewed by reading the specification and
+that plan alone and working cases by hand and in small decks (rows D1 to D3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 30 20
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - In the macro WEN (from T4) led the word line by 0.01 to 0.08 ns, so
+       the boost fired on a driven bitline still at 1.4 to 1.7 V and the
+       footer then left it floating: no dip at ff, -7 to -44 mV at fs_cold,
+       and 23 wrong bits in the pattern at fs_cold. The assist benches drove
+       WEN 0.4 ns ahead from ideal sources.
+     - WEN rises at T3, three chain pairs before the write word line (T6).
+       BOOST_B comes from the chain, one NAND3 from T6_D in step with the
+       write word line's, and turns the footer off directly; each write
+       driver's two plate inverters put the plate's fall on the word line's
+       rise. Cboost grew to a 2.1 um square so that the kick outlasts the
+       charge the flipping cell pours into the floating bitline.
+     - assist, write and assist_gain benches on the macro's timing chain and
+       registers with sixteen columns of load (``nbl_dip``, ``nbl_trip``,
+       ``nbl_rise``, ``assisted_write``, ``write_disturb``); the pattern
+       bench's write-path rows (``macro_dip_least``, ``macro_dip_most``,
+       ``footer_off_level``, ``footer_lead``, ``plate_before_trip``) for
+       every write of columns 0 and 15 at every corner.
+   * - R2
+     - serious
+     - WEN fell 0.1 to 0.17 ns before PCH_B and the select lines turned off
+       through 0.42 um devices, so 57 to 74 fC a column flowed through the
+       pull-down after the precharge returned (1.6 to 2.1 pJ a write).
+     - Select NANDs of 0.84 um PMOS and 1.5 um series NMOS into a 1.5/1 um
+       inverter, equal rise and fall; WEN ends at T7 with the word line.
+     - ``select_off`` (SEL and SELB at PCH_B falling, every write of columns
+       0 and 15); ``make select-charge`` takes the charge through both
+       pull-downs after PCH_B falls once a corner on the schematic column
+       (``doc/design_notes.rst``, Charge through the pull-downs after the
+       precharge).
+   * - R3
+     - serious
+     - The sense amplifier's tail conducts before its isolation closes, and
+       ``read_split`` judges the bitlines, not SL - SLB.
+     - Not in this change: the sense amplifier's own isolation enable and a
+       read word line that ends at the split are the next change.
+     - ``signoff/pending`` (``read_worst``); the next change.
+   * - R4
+     - serious
+     - 595.8 uW at tt against 500: boost drivers, the crowbar of R2, the
+       sense amplifiers open to the bitlines in writes and SAE.
+     - The footer inverter and the per-column boost drivers are gone (the
+       footer sits on BOOST_B, the plate takes two small inverters), and
+       the crowbar of R2 is gone.
+     - power bench (``average_power``); ``make energy`` for the table in
+       the datasheet.
+   * - R5
+     - serious
+     - function and average_power, once met, were moved to the pending list
+       in the change that broke them.
+     - ``signoff/met`` lists every met row, and ``make test`` fails when a
+       pending line names one of them or a pending line of the
+       specification names other than one row.
+     - ``scripts/check_lists.tcl`` in ``.ci/run``, with one case of each
+       kind in ``tests/cases/lists/``.
+   * - R6
+     - moderate
+     - The pattern read a word after a write slower than the read bench's
+       worst read at ss.
+     - Not in this change.
+     - ``signoff/pending`` (``read_worst``).
+   * - R7
+     - moderate
+     - Footer and plate switched within 5 to 10 ps of each other, a few
+       picoseconds from the planted footer-on-plate fault.
+     - The footer's gate is BOOST_B itself and the plate follows two
+       inverters later, the first of them switching low in BOOST_B's edge.
+     - ``footer_lead``: BOOST_B below 0.35 V at least 20 ps before the plate
+       has fallen 5% of the supply, every write of columns 0 and 15, every
+       corner; the footer-on-plate fault.
+   * - R8
+     - moderate
+     - CI took 180 CPU-minutes against 165.
+     - The assist, write and assist_gain benches on the chain run one
+       transient pass a write, and their time steps are limited only in the
+       write window.
+     - the README's run-time table, from the clean-clone CI run.
+   * - D1
+     - moderate
+     - A 1.25 um Cboost was estimated by hand to dip 246 to 249 mV at
+       1.98 V with the high MIM corner, near the 250 mV bound.
+     - The Cboost was sized on the extracted column on the macro's timing,
+       where the dip is 117 to 188 mV with a 2.1 um square.
+     - ``nbl_dip`` at every corner (sf_hot has the high MIM corner),
+       ``macro_dip_most`` in the pattern at every corner.
+   * - D2
+     - lesser
+     - READ and WRITE settle near T1, so a read word line could start as a
+       runt after a write.
+     - The read word line's gate takes READ, one inverter after WE_R, which
+       settles before T1; WEN and BOOST_B come from T3 and T6.
+     - the pattern bench reads right after writes at every corner, with WEN
+       in every read (``wen_in_pattern_reads``); the read bench's reads
+       right after writes (``wen_in_reads``).
+   * - D3
+     - lesser
+     - The access latch is not reset in SLEEP, so a hot wake-up could start
+       a phantom write.
+     - Not changed: the power-up capacitors on ACTIVE and HOLD start the
+       latch at rest, and the wake bench wakes from a collapsed rail.
+     - wake bench at every corner (``wake_up``, ``retention``); a wake with
+       the latch preset set is not run.

@@ -80,31 +80,38 @@ sch::newrow
 # needs while WLEN still rises right after the decoder has settled.
 sch::inv MWRE LINE2_B READ_END 0.84 0.42 0.15 {light load on the T2 pair's middle node} {}
 sch::inv MWRI READ_END READ_END_B 1 0.5 0.15 {one gate input} {}
-sch::inv MWWI T7 T7_B 4 2 0.15 {three gate inputs, 30 um} {}
+sch::inv MWWI T7 T7_B 2 1 0.15 {three NAND3 inputs (MWW, MEN, MBN), 18.5 um} {}
 sch::nand MWR {T1 READ READ_END_B} WLEN_READ_B 4 6 {three in series, drives 16 um of output gate} {}
 # A write word line waits for T6, so that WEN, up from T3, has pulled the
 # driven bitline to ground before the boost fires at every corner.
 # T6 is the slow edge of a long-channel pair, so the write gates take it
 # through a buffer of their own.
 sch::inv MWD1 T6 T6_N 1 0.5 0.15 {light load on T6} {}
-sch::inv MWD2 T6_N T6_W 4 2 0.15 {with MWD1 and MWD3, sets the write delay after T6 that the write path was timed on} {}
-# The write word line and BOOST_B both take T6 from T6_D, four inverters on:
-# the footers turn off while the word line's NAND gates still switch, and
-# the two plate inverters of each write driver land the plate's fall on the
-# word line's rise.
+sch::inv MWD2 T6_N T6_W 2 1 0.15 {MWD3 and MBN, 4 um, and the wire to the boost row} {}
+# The write word line takes T6 from T6_D, two inverters after T6_W, and
+# BOOST_B from T6_W through a small NAND3 and two inverters: both have three
+# gates from T6_W, so the footers turn off while the word line's NAND gates
+# still switch, and the two plate inverters of each write driver land the
+# plate's fall on the word line's rise.
 sch::inv MWD3 T6_W T6_WN 1 0.5 0.15 {one gate input} {}
-sch::inv MWD4 T6_WN T6_D 4 2 0.15 {two NAND3 inputs (MWW, MBO), 24 um} {}
+sch::inv MWD4 T6_WN T6_D 2 1 0.15 {one NAND3 input, 10 um} {}
 sch::nand MWW {T6_D WRITE T7_B} WLEN_WRITE_B 4 6 {same as MWR} {}
 sch::nand MWO {WLEN_READ_B WLEN_WRITE_B} WLEN 8 8 {16 row NAND3 gates and the wire} {}
 sch::newrow
 
 # Tran-NBL boost, low over the write word-line window
-# BOOST_B falls one gate after T6_D, in step with WLEN_WRITE_B, so the footers
-# it drives are off two gates before the plates fall, and the plates fall as
-# the word line rises: the kick holds the driven bitline below ground while
-# the selected cell flips and pours its high node into it. BOOST_B rises
-# again one gate after T7, with the word line's end.
-sch::nand MBO {T6_D WRITE T7_B} BOOST_B 4 14 {16 footers and plate inverters, about 62 um of gate and the wire} {}
+# BOOST_B falls in step with WLEN_WRITE_B, so the footers it drives are off
+# two gates before the plates fall, and the plates fall as the word line
+# rises: the kick holds the driven bitline below ground while the selected
+# cell flips and pours its high node into it. BOOST_B rises again three gates
+# after T7_B, with the word line's end. The decision is a small NAND3, so
+# WRITE, T7_B and T6_W, which switch in every access, carry little gate; a
+# single strong NMOS gives BOOST_B its sharp fall. (A NAND3 of 14 um NMOS on
+# T6_D did the same at about 5 uW more at 50 MHz, and a 9 um one turned the
+# footers off too slowly at ff.)
+sch::nand MBN {T6_W WRITE T7_B} BOOST_N 1 1.5 {one inverter input, 6 um} {}
+sch::inv MBI BOOST_N BOOST 4 2 0.15 {MBD's 14 um} {}
+sch::inv MBD BOOST BOOST_B 4 10 0.15 {16 footers and plate inverters, about 62 um of gate and the wire; the 10 um NMOS turns the footers off in one sharp edge} {}
 sch::newrow
 
 # sense enable for reads
@@ -119,7 +126,7 @@ sch::newrow
 # so the driven bitline is at ground before BOOST_B turns the footer off. It
 # falls with the word line at T7, the two T8 pairs before the precharge returns,
 # so the pull-downs are off when it does.
-sch::nand MEN {T3 WRITE T7_B} WEN_B 3 3 {drives 12 um of output gate} {}
-sch::inv MEO WEN_B WEN 8 4 0.15 {16 write drivers and sense amplifiers, about 90 um of gate and the WEN strap} {}
+sch::nand MEN {T3 WRITE T7_B} WEN_B 3 3 {drives 9 um of output gate} {}
+sch::inv MEO WEN_B WEN 6 3 0.15 {16 write drivers and sense amplifiers, about 72 um of gate and the WEN strap} {}
 
 sch::write [lindex $argv 0]
