@@ -135,49 +135,87 @@ Read word line long after SAE
    The extra load on that node put SAE 22 ps later at ss, and the access time
    went from 2.927 to 2.959 ns.
 
-Write energy of the new driver (open)
+Write energy of the new driver
    With the boost before the trip, the average power at tt rose from 413.7 to
-   595.8 uW, over the 500 uW row. The write driver's select devices turn off
-   through 0.42 um pull-ups and a 0.42 um inverter NMOS, so the 3 um
-   pull-downs are still on when the precharge returns. 1 um pull-ups and a
-   1.5 um NMOS brought the power to 565.6 uW in a single run at tt, but the
-   next clean-clone CI run then read 166 bits wrong in the pattern at fs_cold
-   and failed two wake-ups there, so that change was taken out again without
-   its cause being found. The rest is capacitance: the device currents of
-   column 0 in the energy bench show PLATE_N (driving the 4/4 um footer
-   inverter and the plate inverter) and FOOT taking about 0.16 pJ a column
-   in each write, the select logic 0.13 pJ and the precharge 0.17 pJ.
-   Halving the PLATE_N and footer inverters let the bitline rise 8.6 mV
-   above ground at the trip at ff, and 2 um select devices 25 mV, so both
-   were dropped. WEN from T7, 2 um pull-downs alone and a slow WEN_B in the
-   sense amplifier gave 553 to 572 uW, each with the faster select turn-off.
-   The power row stays open until the boost drivers are made cheaper without
-   moving the kick at ff.
+   595.8 uW, over the 500 uW row: per-column footer and plate drivers, and
+   select devices that turned off through 0.42 um devices, so that the 3 um
+   pull-downs still conducted when the precharge returned. The footer now
+   sits on BOOST_B itself and the plate takes two small inverters, the
+   select NANDs have 0.84 um pull-ups and 1 um series pull-downs into a
+   1.5/1 um inverter, and the select lines are off before the precharge
+   returns. BOOST_B, first a NAND3 of 14 um NMOS on T6_D, WRITE and T7_B,
+   is now a 1/1.5 um NAND3 on T6_W and two inverters, the last with a 10 um
+   NMOS: WRITE, T6 and T7_B, which switch in every access, carry about
+   35 um less gate. Power bench at tt, extracted column, single ``signoff
+   sim`` runs: 519.7 uW with the select devices resized and a four-inverter
+   plate path, 507.3 uW with two plate inverters, 504.3 uW with 1 um select
+   pull-downs and a 6/3 um WEN driver, 493.9 uW with the small BOOST_B
+   NAND3 and 2/1 um drivers of T6_W and T7_B (commit 4f94e86). A 9 um
+   stack in the old NAND3 gave 498.9 uW but turned the footers off so slowly
+   at ff that the bitline floated 38 mV above ground at footer-off and the
+   dip fell to 28 mV, and a slow WEN_B in the sense amplifier (0.42/4 um
+   pull-up, so its SET and RESET foot stays off while SL and SLB recover
+   after a write) saved 0.09 pJ a write for 3.1 um of column width on the
+   schematic energy split; neither was kept.
 
-Boost before the bitline is down in the macro (open)
-   The assist benches drive WEN 0.4 ns before WLEN. In the macro WEN comes
-   from T4 and the write word line from T5, one pair later, and WEN's driver
-   carries 16 write drivers and 16 sense amplifiers, so the select devices
-   pull the bitline down only as the word line rises. In the energy bench at
-   tt, column 0's driven bitline was still at 1.79 V when BOOST_B passed
-   0.9 V, and went below ground only when WL5 was at 1.15 V. The kick is
-   then partly spent discharging the bitline. WEN from T3 gave about 0.15 ns
-   more lead with the read unchanged at ss (2.976 ns), but was not kept
-   without a check of the WEN glitch at fs_cold. The assist rows hold on the
-   benches' timing only until a bench takes WEN and WLEN from the chain.
+Boost before the bitline is down in the macro
+   In the macro WEN came from T4 and the write word line from T5, one pair
+   later, so the boost fired on a driven bitline still at 1.4 to 1.7 V and
+   the footer then left it floating: the pattern read 23 bits wrong at
+   fs_cold. WEN now comes from T3, three pairs before the write word line
+   (T6). In the pattern bench WEN leads the word line by 0.7 ns at ff to
+   1.5 ns at ss, and the driven bitline is within 30 mV of ground when the
+   footer turns off in every write of columns 0 and 15 at every corner
+   (``footer_off_level``). WEN stays below 1.6% of the supply in every read,
+   reads right after writes included (``wen_in_pattern_reads``,
+   ``wen_in_reads``).
+
+Footer off long before the kick
+   With BOOST_B one NAND3 after T6_W and four inverters to the plate, the
+   footer turned off 110 ps (ff) to 350 ps (ss) before the plate fell. The
+   driven bitline then floated up about 70 mV at ff before the kick (on
+   the extracted column, mostly charge that SLB, left near |Vtp| by the
+   PMOS isolation, bleeds back into the bitline, 37 uA falling to 7 uA in
+   a schematic probe of the isolation's current), and the kick, a
+   1.45 um Cboost landing 35 ps before the word line's midpoint, was
+   spent by the time the cell tripped: the bitline was 146 mV above ground
+   at the trip at ff on the assist bench. BOOST_B now switches with the
+   write word line's NAND, the plate follows two inverters later, the
+   first with a weak pull-up, so the footer leads the plate's 5% fall by
+   59 to 240 ps (pattern bench, every corner) and the plate falls on the
+   word line's rise.
+
+Kick spent before a fast trip
+   At ff the flipping cell pours its high node into the floating bitline,
+   about 150 uA for 60 ps through the access device. With two plate
+   inverters and BOOST_B from a 14 um NAND3 on T6_D, Cboost squares of 1.7
+   and 2.0 um left the bitline 29 mV above and 52 mV below ground at the
+   trip at ff on the assist bench, and 2.2 um put the peak dip at 207 mV at
+   ss. 2.1 um was kept, since the pattern's least dip at ff was 81.6 mV
+   with it. With BOOST_B from the small NAND3 and a 10 um NMOS inverter its
+   sharper edge deepens the kick: the assist bench keeps the bitline 63 mV
+   (ff), 125 mV (fs_cold) and 142 mV (ss) below ground at the trip, and the
+   pattern bench's peak dips are 135 to 217 mV over every corner (commit
+   4f94e86).
 
 Assist benches on ideal timing
    The assist, write and assist_gain benches drove PCH_B, WEN and WLEN from
-   ideal sources, WEN 0.4 ns before WLEN, and took BOOST_B from a boost delay
-   cell that the macro no longer has. They now clock the controller's
-   dlclkp gate and its 21 registers from CLK, and the timing chain drives
-   PCH_B, WLEN, SAE, WEN and BOOST_B into 16 columns with the macro's wire
-   estimates. WL0 is cut to 1.5 ns through PA0 where the chain's pulse is
-   longer. On this timing WEN leads WL0 by 0.96 ns at tt and 1.55 ns at ss,
-   and the plate falls as WL0 rises. At tt the driven bitline dips to about
-   -0.1 V as WL0 rises, and the selected cell then pulls it 25 mV above
-   ground by its trip, so nbl_trip and nbl_rise are missed at tt on the
-   macro's own timing.
+   ideal sources, WEN 0.4 ns before WLEN, and took BOOST_B from a boost
+   delay cell. They now run the timing chain from GCLK with the registers
+   and sixteen columns of load, so nbl_dip, nbl_trip, nbl_rise,
+   assisted_write and write_disturb are judged on the macro's own timing.
+   On the first driver of this change they missed nbl_trip and nbl_rise at
+   tt, ff, fs_cold and sf_hot (the notes above).
+
+Plate sag taken for the kick
+   In the first pattern runs of the new driver the plate of column 15 sagged
+   by more than 5% of the supply with VDDP at ff and sf_hot, about 300 ps
+   before the footer turned off, as the sixteen select lines switched, and
+   recovered. The write-path script took that sag for the kick and printed a
+   footer lead of -314 and -346 ps. The kick is now the plate's fall through
+   half the supply, and its 5% point the last fall through 5% of the supply
+   before that, with a test of a sag that recovers and one of a plate that
+   falls before the footer.
 
 Load column with the sense amplifier
    Adding each load column's sense amplifier to the 25 fF lump gave about
