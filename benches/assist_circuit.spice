@@ -1,5 +1,5 @@
 * Tran-NBL write circuit shared by the assist and write benches
-.option klu
+.option klu bypass=1
 .include ../spice/column.spice
 .include ../build/netlist/bitcell.spice
 .include ../build/netlist/precharge.spice
@@ -25,33 +25,33 @@ rsupply vdd_source VDD 1
 vperiphery vddp_source 0 {vdd}
 rperiphery vddp_source VDDP 1
 
-* One write of D = data into row 0 at the CLK edge from t_clock. The cycle
+* One write of D = data into row 0 at the GCLK edge from t_clock. The cycle
 * before was a read of the complement, so WE_R rises and every D_R flips at
-* that edge.
-.param r_source=500 t_edge=100p data=1 t_pulse=1.5n t_clock=0.2n
+* that edge. The run starts from the presets below (uic), and t_clock leaves
+* the nodes that are not preset time to settle first.
+.param r_source=500 t_edge=100p data=1 t_pulse=1.5n t_clock=0.5n
 .csparam supply={vdd}
 .csparam half={vdd/2}
 .csparam pulse={t_pulse}
 .csparam edge={t_edge}
-vclk clk_source 0 pwl(0 0 {t_clock} 0 {t_clock+t_edge} {vdd})
-rclk clk_source CLK {r_source}
+.csparam clock={t_clock}
+.csparam tenth={vdd/10}
+* first estimate of row driver 0's turn-off delay, from PA0's fall to WL0's
+* fall through half the supply; each write measures its own
+.param t_off=0.3n
+.csparam t_off={t_off}
+vclk gclk_source 0 pwl(0 0 {t_clock} 0 {t_clock+t_edge} {vdd})
+rclk gclk_source GCLK {r_source}
 vwe we_source 0 {vdd}
 rwe we_source WE {r_source}
 vdata data_source 0 {vdd*data}
 rdata data_source D {r_source}
-vaddress address_source 0 0
-raddress address_source A {r_source}
 vsleep sleep_source 0 0
 rsleep sleep_source SLEEP {r_source}
 
-* Clock gate and input registers of the controller, on VDD as in the macro.
-* The gate's enable is tied high, as CE is for this edge.
-xclock_gate CLK VDD 0 0 VDD VDD GCLK sky130_fd_sc_hd__dlclkp_1
+* Write and data registers of the controller, on VDD as in the macro, one
+* data register a column. The address registers drive nothing here.
 xwrite_register GCLK WE VDD 0 0 VDD VDD WE_R sky130_fd_sc_hd__dfrtp_1
-xaddress_register0 GCLK A VDD 0 0 VDD VDD A_R0 sky130_fd_sc_hd__dfrtp_1
-xaddress_register1 GCLK A VDD 0 0 VDD VDD A_R1 sky130_fd_sc_hd__dfrtp_1
-xaddress_register2 GCLK A VDD 0 0 VDD VDD A_R2 sky130_fd_sc_hd__dfrtp_1
-xaddress_register3 GCLK A VDD 0 0 VDD VDD A_R3 sky130_fd_sc_hd__dfrtp_1
 xdata_register0 GCLK D VDD 0 0 VDD VDD D_R0 sky130_fd_sc_hd__dfrtp_1
 xdata_register1 GCLK D VDD 0 0 VDD VDD D_R1 sky130_fd_sc_hd__dfrtp_1
 xdata_register2 GCLK D VDD 0 0 VDD VDD D_R2 sky130_fd_sc_hd__dfrtp_1
@@ -127,10 +127,6 @@ cwire_sae SAE 0 16f
 cwire_wen WEN 0 16f
 cwire_pa0 PA0 0 10f
 cwire_pb0 PB0 0 10f
-cwire_a_r0 A_R0 0 4f
-cwire_a_r1 A_R1 0 4f
-cwire_a_r2 A_R2 0 4f
-cwire_a_r3 A_R3 0 4f
 cwire_d_r0 D_R0 0 3f
 cwire_d_r1 D_R1 0 3f
 cwire_d_r2 D_R2 0 3f
@@ -164,15 +160,11 @@ cwire_wl13 WL13 0 12f
 cwire_wl14 WL14 0 12f
 cwire_wl15 WL15 0 12f
 
-* Registers: the slave latch holds the read cycle's WE_R = 0, A_R = 0 and
-* D_R = complement of the data, while the open master already passes the new
-* D. The chain's start latch is at rest. A DC solution can leave any of
-* these latches at its metastable point.
+* Registers: the slave latch holds the read cycle's WE_R = 0 and D_R =
+* complement of the data, while the open master already passes the new D.
+* The chain's start latch is at rest. A DC solution can leave any of these
+* latches at its metastable point.
 .ic v(xwrite_register.a_1108_47#)=0 v(xwrite_register.a_1283_21#)={vdd}
-.ic v(xaddress_register0.a_1108_47#)=0 v(xaddress_register0.a_1283_21#)={vdd}
-.ic v(xaddress_register1.a_1108_47#)=0 v(xaddress_register1.a_1283_21#)={vdd}
-.ic v(xaddress_register2.a_1108_47#)=0 v(xaddress_register2.a_1283_21#)={vdd}
-.ic v(xaddress_register3.a_1108_47#)=0 v(xaddress_register3.a_1283_21#)={vdd}
 .ic v(xdata_register0.a_1108_47#)={vdd*(1-data)} v(xdata_register0.a_1283_21#)={vdd*data}
 .ic v(xdata_register1.a_1108_47#)={vdd*(1-data)} v(xdata_register1.a_1283_21#)={vdd*data}
 .ic v(xdata_register2.a_1108_47#)={vdd*(1-data)} v(xdata_register2.a_1283_21#)={vdd*data}
@@ -191,10 +183,37 @@ cwire_wl15 WL15 0 12f
 .ic v(xdata_register15.a_1108_47#)={vdd*(1-data)} v(xdata_register15.a_1283_21#)={vdd*data}
 .ic v(xtiming_chain.active)=0 v(xtiming_chain.hold)={vdd}
 
+* Rest levels of the idle macro: a node not preset starts at 0 V. Supplies,
+* inputs and register outputs; the chain's outputs and its high nodes;
+* every row driver's WLB high, so no word line rises while the rails settle.
+.ic v(VDD)={vdd} v(VDDP)={vdd} v(WE)={vdd} v(D)={vdd*data} v(PA0)={vdd} v(PB0)={vdd}
+.ic v(WE_R)=0 v(D_R0)={vdd*(1-data)} v(D_R1)={vdd*(1-data)} v(D_R2)={vdd*(1-data)} v(D_R3)={vdd*(1-data)} v(D_R4)={vdd*(1-data)} v(D_R5)={vdd*(1-data)} v(D_R6)={vdd*(1-data)} v(D_R7)={vdd*(1-data)}
+.ic v(D_R8)={vdd*(1-data)} v(D_R9)={vdd*(1-data)} v(D_R10)={vdd*(1-data)} v(D_R11)={vdd*(1-data)} v(D_R12)={vdd*(1-data)} v(D_R13)={vdd*(1-data)} v(D_R14)={vdd*(1-data)} v(D_R15)={vdd*(1-data)}
+.ic v(PCH_B)=0 v(WLEN)=0 v(SAE)=0 v(WEN)=0 v(BOOST_B)={vdd}
+.ic v(xtiming_chain.gclk_d1)={vdd} v(xtiming_chain.gclk_db)={vdd} v(xtiming_chain.set_b)={vdd}
+.ic v(xtiming_chain.reset_b)={vdd} v(xtiming_chain.mrs_p)={vdd} v(xtiming_chain.read)={vdd}
+.ic v(xtiming_chain.line1_b)={vdd} v(xtiming_chain.line2_b)={vdd} v(xtiming_chain.line3_b)={vdd}
+.ic v(xtiming_chain.line4_b)={vdd} v(xtiming_chain.line5_b)={vdd} v(xtiming_chain.line6_b)={vdd}
+.ic v(xtiming_chain.line7_b)={vdd} v(xtiming_chain.line8_b)={vdd} v(xtiming_chain.line9_b)={vdd}
+.ic v(xtiming_chain.line10_b)={vdd} v(xtiming_chain.line11_b)={vdd} v(xtiming_chain.line12_b)={vdd}
+.ic v(xtiming_chain.active_b)={vdd} v(xtiming_chain.read_end_b)={vdd} v(xtiming_chain.t7_b)={vdd}
+.ic v(xtiming_chain.wlen_read_b)={vdd} v(xtiming_chain.t6_n)={vdd} v(xtiming_chain.t6_wn)={vdd}
+.ic v(xtiming_chain.wlen_write_b)={vdd} v(xtiming_chain.t6_b)={vdd} v(xtiming_chain.sae_b)={vdd}
+.ic v(xtiming_chain.wen_b)={vdd}
+.ic v(xrow_driver0.wlb)={vdd} v(xrow_driver1.wlb)={vdd} v(xrow_driver2.wlb)={vdd} v(xrow_driver3.wlb)={vdd}
+.ic v(xrow_driver4.wlb)={vdd} v(xrow_driver5.wlb)={vdd} v(xrow_driver6.wlb)={vdd} v(xrow_driver7.wlb)={vdd}
+.ic v(xrow_driver8.wlb)={vdd} v(xrow_driver9.wlb)={vdd} v(xrow_driver10.wlb)={vdd} v(xrow_driver11.wlb)={vdd}
+.ic v(xrow_driver12.wlb)={vdd} v(xrow_driver13.wlb)={vdd} v(xrow_driver14.wlb)={vdd} v(xrow_driver15.wlb)={vdd}
+
 * Every cell on WL0 and in the measured column starts with the complement of
 * the data. So the cells on the driven bitline (BLB for data 1, BL for data 0)
 * hold their high node where the dip reaches them. The sense amplifiers'
-* output latches start cleared.
+* output latches start cleared, the bitlines precharged, the plates high and
+* the select gates off.
+.ic v(xcolumn.bl)={vdd} v(xcolumn.blb)={vdd} v(xcolumn.xwrite_driver_plate)={vdd}
+.ic v(xcolumn.xwrite_driver_d_rb)={vdd*data} v(xcolumn.xwrite_driver_sel_n)={vdd} v(xcolumn.xwrite_driver_selb_n)={vdd}
+.ic v(xcolumn.xsense_amp_sl)={vdd} v(xcolumn.xsense_amp_slb)={vdd} v(xcolumn.xsense_amp_wen_b)={vdd}
+.ic v(xcolumn.xsense_amp_q_sa_n)={vdd}
 .ic v(xcolumn.sa_out)=0 v(xcolumn.sa_outb)={vdd}
 .ic v(xcolumn.q0)={vdd*(1-data)} v(xcolumn.qb0)={vdd*data}
 .ic v(xcolumn.q1)={vdd*(1-data)} v(xcolumn.qb1)={vdd*data}
@@ -227,3 +246,48 @@ cwire_wl15 WL15 0 12f
 .ic v(xload13.q)={vdd*(1-data)} v(xload13.qb)={vdd*data} v(xload13.sa_out)=0 v(xload13.sa_outb)={vdd}
 .ic v(xload14.q)={vdd*(1-data)} v(xload14.qb)={vdd*data} v(xload14.sa_out)=0 v(xload14.sa_outb)={vdd}
 .ic v(xload15.q)={vdd*(1-data)} v(xload15.qb)={vdd*data} v(xload15.sa_out)=0 v(xload15.sa_outb)={vdd}
+.ic v(xload1.bl)={vdd} v(xload1.blb)={vdd} v(xload1.xwrite_driver.plate)={vdd} v(xload1.xwrite_driver.d_rb)={vdd*data}
++ v(xload1.xwrite_driver.sel_n)={vdd} v(xload1.xwrite_driver.selb_n)={vdd} v(xload1.xsense_amp.sl)={vdd} v(xload1.xsense_amp.slb)={vdd}
++ v(xload1.xsense_amp.wen_b)={vdd} v(xload1.xsense_amp.q_sa_n)={vdd}
+.ic v(xload2.bl)={vdd} v(xload2.blb)={vdd} v(xload2.xwrite_driver.plate)={vdd} v(xload2.xwrite_driver.d_rb)={vdd*data}
++ v(xload2.xwrite_driver.sel_n)={vdd} v(xload2.xwrite_driver.selb_n)={vdd} v(xload2.xsense_amp.sl)={vdd} v(xload2.xsense_amp.slb)={vdd}
++ v(xload2.xsense_amp.wen_b)={vdd} v(xload2.xsense_amp.q_sa_n)={vdd}
+.ic v(xload3.bl)={vdd} v(xload3.blb)={vdd} v(xload3.xwrite_driver.plate)={vdd} v(xload3.xwrite_driver.d_rb)={vdd*data}
++ v(xload3.xwrite_driver.sel_n)={vdd} v(xload3.xwrite_driver.selb_n)={vdd} v(xload3.xsense_amp.sl)={vdd} v(xload3.xsense_amp.slb)={vdd}
++ v(xload3.xsense_amp.wen_b)={vdd} v(xload3.xsense_amp.q_sa_n)={vdd}
+.ic v(xload4.bl)={vdd} v(xload4.blb)={vdd} v(xload4.xwrite_driver.plate)={vdd} v(xload4.xwrite_driver.d_rb)={vdd*data}
++ v(xload4.xwrite_driver.sel_n)={vdd} v(xload4.xwrite_driver.selb_n)={vdd} v(xload4.xsense_amp.sl)={vdd} v(xload4.xsense_amp.slb)={vdd}
++ v(xload4.xsense_amp.wen_b)={vdd} v(xload4.xsense_amp.q_sa_n)={vdd}
+.ic v(xload5.bl)={vdd} v(xload5.blb)={vdd} v(xload5.xwrite_driver.plate)={vdd} v(xload5.xwrite_driver.d_rb)={vdd*data}
++ v(xload5.xwrite_driver.sel_n)={vdd} v(xload5.xwrite_driver.selb_n)={vdd} v(xload5.xsense_amp.sl)={vdd} v(xload5.xsense_amp.slb)={vdd}
++ v(xload5.xsense_amp.wen_b)={vdd} v(xload5.xsense_amp.q_sa_n)={vdd}
+.ic v(xload6.bl)={vdd} v(xload6.blb)={vdd} v(xload6.xwrite_driver.plate)={vdd} v(xload6.xwrite_driver.d_rb)={vdd*data}
++ v(xload6.xwrite_driver.sel_n)={vdd} v(xload6.xwrite_driver.selb_n)={vdd} v(xload6.xsense_amp.sl)={vdd} v(xload6.xsense_amp.slb)={vdd}
++ v(xload6.xsense_amp.wen_b)={vdd} v(xload6.xsense_amp.q_sa_n)={vdd}
+.ic v(xload7.bl)={vdd} v(xload7.blb)={vdd} v(xload7.xwrite_driver.plate)={vdd} v(xload7.xwrite_driver.d_rb)={vdd*data}
++ v(xload7.xwrite_driver.sel_n)={vdd} v(xload7.xwrite_driver.selb_n)={vdd} v(xload7.xsense_amp.sl)={vdd} v(xload7.xsense_amp.slb)={vdd}
++ v(xload7.xsense_amp.wen_b)={vdd} v(xload7.xsense_amp.q_sa_n)={vdd}
+.ic v(xload8.bl)={vdd} v(xload8.blb)={vdd} v(xload8.xwrite_driver.plate)={vdd} v(xload8.xwrite_driver.d_rb)={vdd*data}
++ v(xload8.xwrite_driver.sel_n)={vdd} v(xload8.xwrite_driver.selb_n)={vdd} v(xload8.xsense_amp.sl)={vdd} v(xload8.xsense_amp.slb)={vdd}
++ v(xload8.xsense_amp.wen_b)={vdd} v(xload8.xsense_amp.q_sa_n)={vdd}
+.ic v(xload9.bl)={vdd} v(xload9.blb)={vdd} v(xload9.xwrite_driver.plate)={vdd} v(xload9.xwrite_driver.d_rb)={vdd*data}
++ v(xload9.xwrite_driver.sel_n)={vdd} v(xload9.xwrite_driver.selb_n)={vdd} v(xload9.xsense_amp.sl)={vdd} v(xload9.xsense_amp.slb)={vdd}
++ v(xload9.xsense_amp.wen_b)={vdd} v(xload9.xsense_amp.q_sa_n)={vdd}
+.ic v(xload10.bl)={vdd} v(xload10.blb)={vdd} v(xload10.xwrite_driver.plate)={vdd} v(xload10.xwrite_driver.d_rb)={vdd*data}
++ v(xload10.xwrite_driver.sel_n)={vdd} v(xload10.xwrite_driver.selb_n)={vdd} v(xload10.xsense_amp.sl)={vdd} v(xload10.xsense_amp.slb)={vdd}
++ v(xload10.xsense_amp.wen_b)={vdd} v(xload10.xsense_amp.q_sa_n)={vdd}
+.ic v(xload11.bl)={vdd} v(xload11.blb)={vdd} v(xload11.xwrite_driver.plate)={vdd} v(xload11.xwrite_driver.d_rb)={vdd*data}
++ v(xload11.xwrite_driver.sel_n)={vdd} v(xload11.xwrite_driver.selb_n)={vdd} v(xload11.xsense_amp.sl)={vdd} v(xload11.xsense_amp.slb)={vdd}
++ v(xload11.xsense_amp.wen_b)={vdd} v(xload11.xsense_amp.q_sa_n)={vdd}
+.ic v(xload12.bl)={vdd} v(xload12.blb)={vdd} v(xload12.xwrite_driver.plate)={vdd} v(xload12.xwrite_driver.d_rb)={vdd*data}
++ v(xload12.xwrite_driver.sel_n)={vdd} v(xload12.xwrite_driver.selb_n)={vdd} v(xload12.xsense_amp.sl)={vdd} v(xload12.xsense_amp.slb)={vdd}
++ v(xload12.xsense_amp.wen_b)={vdd} v(xload12.xsense_amp.q_sa_n)={vdd}
+.ic v(xload13.bl)={vdd} v(xload13.blb)={vdd} v(xload13.xwrite_driver.plate)={vdd} v(xload13.xwrite_driver.d_rb)={vdd*data}
++ v(xload13.xwrite_driver.sel_n)={vdd} v(xload13.xwrite_driver.selb_n)={vdd} v(xload13.xsense_amp.sl)={vdd} v(xload13.xsense_amp.slb)={vdd}
++ v(xload13.xsense_amp.wen_b)={vdd} v(xload13.xsense_amp.q_sa_n)={vdd}
+.ic v(xload14.bl)={vdd} v(xload14.blb)={vdd} v(xload14.xwrite_driver.plate)={vdd} v(xload14.xwrite_driver.d_rb)={vdd*data}
++ v(xload14.xwrite_driver.sel_n)={vdd} v(xload14.xwrite_driver.selb_n)={vdd} v(xload14.xsense_amp.sl)={vdd} v(xload14.xsense_amp.slb)={vdd}
++ v(xload14.xsense_amp.wen_b)={vdd} v(xload14.xsense_amp.q_sa_n)={vdd}
+.ic v(xload15.bl)={vdd} v(xload15.blb)={vdd} v(xload15.xwrite_driver.plate)={vdd} v(xload15.xwrite_driver.d_rb)={vdd*data}
++ v(xload15.xwrite_driver.sel_n)={vdd} v(xload15.xwrite_driver.selb_n)={vdd} v(xload15.xsense_amp.sl)={vdd} v(xload15.xsense_amp.slb)={vdd}
++ v(xload15.xsense_amp.wen_b)={vdd} v(xload15.xsense_amp.q_sa_n)={vdd}

@@ -1,12 +1,31 @@
 * Control steps of the assist and write benches: the write of data 1, then
 * of data 0, each saving $nodes to {$waves}_one.txt and {$waves}_zero.txt.
 * The decks include these lines inside their .control blocks, with $step set
-* to the step limit; $nodes must hold v(wl0) and v(wlen). Each stop lands on
-* the first point past its level, so a crossing lies between the last two
-* points.
+* to the step limit; $nodes must hold v(wl0) and v(wlen).
+* Each stop lands on the first point past its level, so a crossing lies
+* between the last two points.
+*
+* Each write is a transient pass from the presets (uic) that stops as WL0
+* rises through half the supply and has PA0 fall t_pulse later, less row
+* driver 0's turn-off delay, from PA0's fall to WL0's fall through half the
+* supply. The first pass of a run sets PA0's fall at that stop, from the
+* estimate t_off. A PWL corner set during a run is no breakpoint, so the
+* solver steps across it, and the delay measured on such a pass is off by up
+* to about 10 ps with a 50 ps step limit. Every later pass therefore sets
+* PA0's fall before it starts, from the last pass's WL0 rise and delay, and
+* its corners are breakpoints. A pass whose WL0 falls while WLEN is still
+* high measures the delay; a pulse more than 2 ps off t_pulse runs the write
+* again, at most three passes a write. Where WLEN has fallen before WL0, the
+* chain has ended the pulse first, and the write stands as it is if the
+* pulse is no longer than t_pulse; a longer one runs again with PA0 falling
+* that much earlier.
+* Figures carried from pass to pass are shell variables, since each pass
+* makes a new plot and a vector stays in the plot it was made in.
 set wr_singlescale
 set wr_vecnames
 option numdgt=6
+set turn_off = "$&t_off"
+set preset = 0
 
 foreach data 1 0
   if $data = 1
@@ -18,67 +37,51 @@ foreach data 1 0
   end
   save $nodes
 
-  * Turn-off delay of row driver 0, once a run: PA0 falls once WL0 has
-  * settled high, while WLEN is still high, and the delay runs to WL0's fall
-  * at half the supply.
-  if $?turn_off = 0
-    alter @vpa0[pwl] = [ 0 $&supply 1 $&supply ]
-    stop when v(wl0) > $&wl_up
-    tran 10p 100n 0 $step
-    let pa0_fall = time[length(time) - 1] + 0.2n
-    delete all
-    stop when time > $&pa0_fall
-    resume
-    let pa0_fall = time[length(time) - 1]
-    let pa0_low = pa0_fall + edge
-    alter @vpa0[pwl] = [ 0 $&supply $&pa0_fall $&supply $&pa0_low 0 ]
-    delete all
-    stop when v(wl0) < $&half
-    resume
-    delete all
-    let last = length(time) - 1
-    let wl_fall = time[last - 1] + (half - v(wl0)[last - 1]) * (time[last] - time[last - 1]) / (v(wl0)[last] - v(wl0)[last - 1])
-    let delay = wl_fall - pa0_fall
-    set turn_off = "$&delay"
-    reset
-    save $nodes
-  end
-
-  * The write. PA0 falls t_pulse after WL0's rise, less the turn-off delay. A
-  * word line more than 2 ps off t_pulse (a short pulse cut before WL0 has
-  * settled) corrects the delay and runs the write again. Where WLEN is
-  * already low when WL0 falls, the chain has ended the pulse first, and the
-  * write stands as it is.
   set pass = 0
   repeat 3
-    if $pass = 1
-      reset
-      save $nodes
+    let pass = $pass + 1
+    set pass = "$&pass"
+    if $preset = 1
+      let pa0_fall = $wl_rise + pulse - $turn_off
+      let pa0_low = pa0_fall + edge
+      set pa0_fall = "$&pa0_fall"
+      alter @vpa0[pwl] = [ 0 $&supply $&pa0_fall $&supply $&pa0_low 0 ]
+    else
+      alter @vpa0[pwl] = [ 0 $&supply 1 $&supply ]
     end
-    set pass = 1
-    alter @vpa0[pwl] = [ 0 $&supply 1 $&supply ]
     stop when v(wl0) > $&half
-    tran 10p 100n 0 $step
+    tran 10p 100n 0 $step uic
+    delete all
     let last = length(time) - 1
     let wl_rise = time[last - 1] + (half - v(wl0)[last - 1]) * (time[last] - time[last - 1]) / (v(wl0)[last] - v(wl0)[last - 1])
-    let pa0_fall = wl_rise + pulse - $turn_off
-    let pa0_low = pa0_fall + edge
-    alter @vpa0[pwl] = [ 0 $&supply $&pa0_fall $&supply $&pa0_low 0 ]
-    delete all
+    if $preset = 0
+      let pa0_fall = wl_rise + pulse - $turn_off
+      let pa0_low = pa0_fall + edge
+      set pa0_fall = "$&pa0_fall"
+      alter @vpa0[pwl] = [ 0 $&supply $&pa0_fall $&supply $&pa0_low 0 ]
+    end
+    set wl_rise = "$&wl_rise"
     stop when v(wl0) < $&half
     resume
     delete all
     let last = length(time) - 1
     let wl_fall = time[last - 1] + (half - v(wl0)[last - 1]) * (time[last] - time[last - 1]) / (v(wl0)[last] - v(wl0)[last - 1])
+    let given = wl_fall - wl_rise
+    echo "WL0 pulse given:" $&given "s, pass" $pass "of data" $data
+    let error = given - pulse
+    set preset = 1
     if v(wlen)[last] < half
-      break
+      if error < 2p
+        break
+      end
+      let delay = $turn_off + error
+    else
+      let delay = wl_fall - $pa0_fall
+      if abs(error) < 2p
+        break
+      end
     end
-    let error = wl_fall - wl_rise - pulse
-    let delay = $turn_off + error
     set turn_off = "$&delay"
-    if abs(error) < 2p
-      break
-    end
   end
 
   * The run ends 0.3 ns after WLEN has fallen, so that BOOST_B is back and
