@@ -5,7 +5,6 @@
 xtiming_chain GCLK WE_R PCH_B WLEN SAE WEN BOOST_B VDDP 0 timing_chain
 cwire_boost_b BOOST_B 0 16f
 
-.csparam wl_up={0.98*vdd}
 .control
 set num_threads=1
 set nodes = ( v(vdd) v(wen) v(wlen) v(wl0) v(xcolumn.bl) v(xcolumn.blb) v(xcolumn.q0) v(xcolumn.qb0) )

@@ -27,14 +27,12 @@ rperiphery vddp_source VDDP 1
 
 * One write of D = data into row 0 at the GCLK edge from t_clock. The cycle
 * before was a read of the complement, so WE_R rises and every D_R flips at
-* that edge. The run starts from the presets below (uic), and t_clock leaves
-* the nodes that are not preset time to settle first.
-.param r_source=500 t_edge=100p data=1 t_pulse=1.5n t_clock=0.5n
+* that edge.
+.param r_source=500 t_edge=100p data=1 t_pulse=1.5n t_clock=0.2n
 .csparam supply={vdd}
 .csparam half={vdd/2}
 .csparam pulse={t_pulse}
 .csparam edge={t_edge}
-.csparam clock={t_clock}
 .csparam tenth={vdd/10}
 * first estimate of row driver 0's turn-off delay, from PA0's fall to WL0's
 * fall through half the supply; each write measures its own
@@ -183,9 +181,9 @@ cwire_wl15 WL15 0 12f
 .ic v(xdata_register15.a_1108_47#)={vdd*(1-data)} v(xdata_register15.a_1283_21#)={vdd*data}
 .ic v(xtiming_chain.active)=0 v(xtiming_chain.hold)={vdd}
 
-* Rest levels of the idle macro: a node not preset starts at 0 V. Supplies,
-* inputs and register outputs; the chain's outputs and its high nodes;
-* every row driver's WLB high, so no word line rises while the rails settle.
+* Rest levels of the idle macro, held through the DC solution: supplies,
+* inputs and register outputs, the chain's outputs and its high nodes, and
+* every row driver's WLB.
 .ic v(VDD)={vdd} v(VDDP)={vdd} v(WE)={vdd} v(D)={vdd*data} v(PA0)={vdd} v(PB0)={vdd}
 .ic v(WE_R)=0 v(D_R0)={vdd*(1-data)} v(D_R1)={vdd*(1-data)} v(D_R2)={vdd*(1-data)} v(D_R3)={vdd*(1-data)} v(D_R4)={vdd*(1-data)} v(D_R5)={vdd*(1-data)} v(D_R6)={vdd*(1-data)} v(D_R7)={vdd*(1-data)}
 .ic v(D_R8)={vdd*(1-data)} v(D_R9)={vdd*(1-data)} v(D_R10)={vdd*(1-data)} v(D_R11)={vdd*(1-data)} v(D_R12)={vdd*(1-data)} v(D_R13)={vdd*(1-data)} v(D_R14)={vdd*(1-data)} v(D_R15)={vdd*(1-data)}

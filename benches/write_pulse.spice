@@ -5,7 +5,7 @@
 * Each stop lands on the first point past its level, so a crossing lies
 * between the last two points.
 *
-* Each write is a transient pass from the presets (uic) that stops as WL0
+* Each write is a transient pass that stops as WL0
 * rises through half the supply and has PA0 fall t_pulse later, less row
 * driver 0's turn-off delay, from PA0's fall to WL0's fall through half the
 * supply. The first pass of a run sets PA0's fall at that stop, from the
@@ -17,8 +17,8 @@
 * high measures the delay; a pulse more than 2 ps off t_pulse runs the write
 * again, at most three passes a write. Where WLEN has fallen before WL0, the
 * chain has ended the pulse first, and the write stands as it is if the
-* pulse is no longer than t_pulse; a longer one runs again with PA0 falling
-* that much earlier.
+* pulse is no longer than t_pulse and PA0 fell after WL0, or within 2 ps of
+* it; otherwise it runs again with PA0's fall moved by the pulse's error.
 * Figures carried from pass to pass are shell variables, since each pass
 * makes a new plot and a vector stays in the plot it was made in.
 set wr_singlescale
@@ -50,7 +50,7 @@ foreach data 1 0
       alter @vpa0[pwl] = [ 0 $&supply 1 $&supply ]
     end
     stop when v(wl0) > $&half
-    tran 10p 100n 0 $step uic
+    tran 10p 100n 0 $step
     delete all
     let last = length(time) - 1
     let wl_rise = time[last - 1] + (half - v(wl0)[last - 1]) * (time[last] - time[last - 1]) / (v(wl0)[last] - v(wl0)[last - 1])
@@ -71,7 +71,8 @@ foreach data 1 0
     let error = given - pulse
     set preset = 1
     if v(wlen)[last] < half
-      if error < 2p
+      let chain_first = $pa0_fall gt wl_fall
+      if error lt 2p & (error gt -2p | chain_first)
         break
       end
       let delay = $turn_off + error

@@ -1,6 +1,5 @@
 * Write steps shared by the write benches: data 1, then data 0, with the
 * cells of the measured column, WEN and the word line saved
-.csparam wl_up={0.98*vdd}
 .control
 set num_threads=1
 set nodes = ( v(vdd) v(xcolumn.q0) v(xcolumn.qb0) v(xcolumn.q1) v(xcolumn.qb1)
