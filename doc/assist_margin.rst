@@ -82,9 +82,10 @@ The margin runs use the circuit of the write bench (``benches/assist_circuit.spi
 on the schematic column of ``benches/margin/assist_margin.toml``: the full
 column, 15 load columns on WL0 (a cell, precharge, write driver and sense
 amplifier each), the row drivers and the wire estimates. The write is timed
-as in the macro. CLK passes the controller's dlclkp clock gate and its
-21 input registers, and GCLK starts the timing chain, whose PCH_B, WLEN, SAE,
-WEN and BOOST_B each drive 16 columns. PA0 falls so that WL0 is high for
+as in the macro. GCLK, from a source through 500 ohm with a 100 ps edge,
+clocks the controller's write register and the 16 data registers and starts
+the timing chain, whose PCH_B, WLEN, SAE, WEN and BOOST_B each drive 16
+columns. PA0 falls so that WL0 is high for
 t_pulse after its rise, unless WLEN has ended the pulse first.
 ``benches/write.sp`` takes the columns' BOOST_B from the chain and
 ``benches/write_no_assist.sp`` holds it high through the bench's 500 ohm

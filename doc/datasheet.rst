@@ -238,8 +238,8 @@ Write assist
 
 The timing chain drops BOOST_B two gates before the write word line, so the
 Cboost plate falls as the selected word line rises. The assist bench times
-the write as the macro does, from CLK through the clock gate, the input
-registers and the chain, and there WEN leads WL0 by 0.73 ns at ff to
+the write as the macro does, from GCLK through the input registers and
+the chain, and there WEN leads WL0 by 0.73 ns at ff to
 1.52 ns at ss. The dip is 97 to 118 mV over the five corners, but the
 selected cell pulls the bitline back above ground before it trips at tt, ff,
 fs_cold and sf_hot (25, 197, 42 and 35 mV), so rows ``nbl_trip`` and

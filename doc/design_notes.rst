@@ -169,8 +169,9 @@ Boost before the bitline is down in the macro (open)
 Assist benches on ideal timing
    The assist, write and assist_gain benches drove PCH_B, WEN and WLEN from
    ideal sources, WEN 0.4 ns before WLEN, and took BOOST_B from a boost delay
-   cell that the macro no longer has. They now clock the controller's
-   dlclkp gate and its 21 registers from CLK, and the timing chain drives
+   cell that the macro no longer has. They then clocked the controller's
+   dlclkp gate and its 21 registers from CLK (now GCLK from a source and 17
+   registers, see below), and the timing chain drives
    PCH_B, WLEN, SAE, WEN and BOOST_B into 16 columns with the macro's wire
    estimates. WL0 is cut to 1.5 ns through PA0 where the chain's pulse is
    longer. On this timing WEN leads WL0 by 0.96 ns at tt and 1.55 ns at ss,
@@ -381,6 +382,92 @@ Time step against CPU time
    coarser step limit saved nothing there, so it keeps 50 ps. The whole CI
    run of commit bde0d22 then took 127 CPU minutes, against 146 and 155
    before.
+
+Assist benches on the chain's timing too slow for CI
+   With the chain, 21 registers and the clock gate, each write ran a
+   turn-off pass and then up to three writes, each from its own DC
+   solution, about seven transient passes a run. A write run took 67 s of
+   CPU at ss and 1.62 V, an assist run 31 s, and an assist_gain deck 185 s
+   at 1.05 V. PA0's fall was set during a run, and a PWL corner set during a
+   run is no breakpoint, so the solver stepped across it: with the write
+   bench's 50 ps step limit the turn-off delay so measured was off by up to
+   10 ps, the reruns did not converge, and WL0's pulse ended 1.494 to
+   1.512 ns at 1.05 V. Each ``tran`` also spends about 2.4 s setting up the
+   devices with mismatch before its first step, whatever the DC solution
+   costs. Now only the first pass of a run sets PA0's fall during the run;
+   every later pass sets it before it starts, from the last pass's WL0 rise
+   and delay, so its corners are breakpoints and the pulse lands within
+   2 ps (1.4984 to 1.5019 ns at ss and fs_cold). A run makes four or five passes, data 1
+   three and data 0 one or two, and no separate turn-off pass. Starting the
+   first pass's PA0 edge at a solved time point still left the second pass
+   4.7 ps off at ss, so the first pass's delay stays an estimate. GCLK comes
+   from a PWL source through 500 ohm with a 100 ps edge in place of the
+   clock gate, the four address registers, which drive nothing here, are
+   gone, and the decks use device bypass. assist_gain includes only the
+   kit's cells that the decks use, not the whole library (about 7 s a
+   deck). Removing the clock gate and address registers changes the order
+   of the mismatch draws, so the write figures are compared with the old
+   control steps on the new circuit (same draws). CPU seconds from
+   ``/usr/bin/time`` of ``signoff sim``, divided by the runs:
+
+   ====================================  ======  ======  ======
+   Bench                                 before  same    after
+                                                 draws
+   ====================================  ======  ======  ======
+   assist, a corner (5 corners)          31      -       26
+   write, a run (ss, fs_cold, 1.62 and
+   1.5 V, 2 samples each)                67      47      38
+   assist_gain, a sample (2 decks),
+   fs_cold 1.05 V, 2 samples             370     260     224
+   ====================================  ======  ======  ======
+
+   The assist figures, before and after (mV below ground for dip and trip,
+   ns for WEN's lead and WL0's pulse, worse write):
+
+   ========  ===============  ===============  ===============  ===============
+   Corner    nbl_dip_mv       nbl_trip_mv      wen_lead_ns      wl_pulse_ns
+   ========  ===============  ===============  ===============  ===============
+   tt        117.82, 118.59   116.82, 117.73   0.9520, 0.9531   1.3859, 1.3911
+   ss        168.20, 168.29   80.67, 80.03     1.5077, 1.5088   1.4989, 1.4985
+   ff        98.84, 102.23    51.63, 51.09     0.7173, 0.7131   1.1006, 1.1003
+   fs_cold   123.37, 123.22   101.79, 102.32   1.2214, 1.2201   1.5020, 1.5000
+   sf_hot    145.19, 144.30   87.58, 88.26     0.8165, 0.8163   1.2535, 1.2534
+   ========  ===============  ===============  ===============  ===============
+
+   nbl_rise_mv is 0 at every corner in both. The 3.4 mV of dip at ff and
+   the 5 ps of chain pulse at tt come from GCLK's source. Every write run
+   wrote and flipped nothing in both versions. On the same draws the flip
+   time after WL0's rise moved by at most 2.5 ps, WEN's lead by 1.4 ps and
+   the least held split by 0.3 mV. At fs_cold and 1.05 V both samples
+   wrote with the boost and did not without it (data 1) in both versions;
+   WEN's lead, 19.6 to 19.7 ns, moved by up to 5.6 ps and the flip time, 30 ns
+   after the clock, by up to 13 ps, while the old steps left WL0's pulse
+   1.4914 to 1.5063 ns against 1.4974 to 1.5003 ns. Most of the time saved
+   is the smaller circuit (the "same draws" column); the passes set before
+   they start save the rest and bring the pulse within 2 ps.
+
+   The write bench keeps its 50 ps step limit and the assist bench 20 ps.
+   ngspice takes the limit only from the ``tran`` line, and a resumed run
+   keeps it, so it cannot be eased outside the write window; a 50 ps limit
+   on the assist bench moved nbl_trip at ss by 18 mV.
+
+Data register shared by the load columns
+   One register for the 15 load columns' D_R, with their 45 fF of wire,
+   moved nbl_trip of the data 1 write at ss from 81.16 to 98.16 mV below
+   ground, and the data 0 write not at all: the register's slower rising
+   edge into 15 write drivers shifts the kick. Every column keeps its own
+   data register.
+
+Presets in place of the DC solution
+   Starting each pass from presets (``uic``) with the rails, latches,
+   bitlines, chain nodes and word-line drivers preset gave the same figures
+   at ss and fs_cold, but at ff nbl_dip moved from 98.8 to 116.5 mV. Nodes
+   that only leakage sets, the sense amplifiers' tail (1.61 V at ff, 1.17 V
+   after 0.2 ns from 0 V) and a stack node of the chain's reset gate, do not
+   settle before the clock, and the tail draws charge from the bitlines
+   (30 mV on BLB). At fs_cold and 1.05 V the assisted data 0 write then
+   failed on both samples. Presetting the tail to the supply moved the dip
+   at ff to 79.8 mV, the other way. The passes keep the DC solution.
 
 Layout
 ------

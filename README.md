@@ -203,16 +203,23 @@ such folders; their figures are single `signoff sim` runs.
 | pattern (40 cycles at 100 MHz, PD after a write) | 5 corners | 413 | 34 |
 | wake (t_R deck, collapsed-rail wake with 16 reads, four 1 us events) | 5 corners | 403 (ss) to 429 (tt) | 35 |
 | read (with reads right after writes) | 5 corners | 229 | 19 |
-| write, data 1 and data 0 | 240 | 4.6 | 19 |
+| write, data 1 and data 0, on the chain's timing | 240 | 38 | 154 |
 | column_read | 40 samples at fs_cold | 17 | 11.5 |
 | model (block decks, a 6-cycle whole-macro read, Icarus) | 5 corners | 152 (ss) to 183 (tt) | 14 |
 | power (50 MHz) | tt | 262 | 4.4 |
 | offset, offset_column | 200 and 5 | 1.3 and 5 | 4.6 |
-| faults (snm, assist twice, logic) | | | 4.4 |
+| faults (snm, assist twice at 5 corners, logic) | | | 8.5 |
 | leakage (100 us) | ff | 111 | 1.9 |
-| snm, assist, assist_gain | 200, 5 and 8 | 0.4, 10 and 10 | 3.8 |
+| snm, assist | 200 and 5 | 0.4 and 26 | 3.5 |
+| assist_gain (two decks a sample, 1.05 V) | 8 at fs_cold | 224 | 30 |
 | flow (stock OpenROAD flow on the controller, one thread) | once | 76 to 83 | 1.4 |
 | logic (Icarus, two runs of the controller bench) | once, no corners | 3 | 0.1 |
+
+The write, assist and assist_gain rows are single `signoff sim` runs on the
+chain's timing (doc/design_notes.rst, "Assist benches on the chain's
+timing too slow for CI"). At those costs the write bench alone takes about
+154 CPU minutes in CI and the three benches about 190, so a whole run no
+longer fits in 165 CPU minutes.
 
 The whole `.ci/run` of commit f30ba7b, with the build, the script tests and
 the bogsel sign-off (which stopped there, before signoff/column.toml, since
@@ -223,9 +230,10 @@ minutes on a 2-core machine.
 
 Every bench uses KLU, which gave the same waveforms as the
 default sparse solver at about twice the speed. The pattern and power
-benches limit the time step to 0.1 ns, the wake bench to 50 ns and the write
-bench to 50 ps. The pattern, read and power benches and the model's
-whole-macro decks also use device bypass, which saved about a fifth of their
+benches limit the time step to 0.1 ns, the wake bench to 50 ns, the write
+bench to 50 ps and the assist bench to 20 ps. The pattern, read, power,
+assist and write benches and the model's whole-macro decks also use device
+bypass, which saved about a fifth of their
 CPU time and moved the access time by at most 1 ps (doc/design_notes.rst,
 "Time step against CPU time"). Every whole-macro deck starts from its
 presets with `uic`. With 8 ngspice runs
