@@ -33,9 +33,9 @@ rperiphery vddp_source VDDP 1
 .csparam half={vdd/2}
 .csparam pulse={t_pulse}
 .csparam edge={t_edge}
-.csparam tenth={vdd/10}
 * first estimate of row driver 0's turn-off delay, from PA0's fall to WL0's
-* fall through half the supply; each write measures its own
+* fall through half the supply (0.27 to 0.32 ns at ss and fs_cold, 0.79 ns
+* at 1.05 V); each write measures its own
 .param t_off=0.3n
 .csparam t_off={t_off}
 vclk gclk_source 0 pwl(0 0 {t_clock} 0 {t_clock+t_edge} {vdd})

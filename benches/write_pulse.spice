@@ -5,10 +5,9 @@
 * Each stop lands on the first point past its level, so a crossing lies
 * between the last two points.
 *
-* Each write is a transient pass that stops as WL0
-* rises through half the supply and has PA0 fall t_pulse later, less row
-* driver 0's turn-off delay, from PA0's fall to WL0's fall through half the
-* supply. The first pass of a run sets PA0's fall at that stop, from the
+* Each write is a transient pass that stops as WL0 rises through half the
+* supply and has PA0 fall t_pulse later, less row driver 0's turn-off delay,
+* from PA0's fall to WL0's fall through half the supply. The first pass of a run sets PA0's fall at that stop, from the
 * estimate t_off. A PWL corner set during a run is no breakpoint, so the
 * solver steps across it, and the delay measured on such a pass is off by up
 * to about 10 ps with a 50 ps step limit. Every later pass therefore sets

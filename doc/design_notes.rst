@@ -397,8 +397,9 @@ Assist benches on the chain's timing too slow for CI
    costs. Now only the first pass of a run sets PA0's fall during the run;
    every later pass sets it before it starts, from the last pass's WL0 rise
    and delay, so its corners are breakpoints and the pulse lands within
-   2 ps (1.4984 to 1.5019 ns at ss and fs_cold). A run makes four or five passes, data 1
-   three and data 0 one or two, and no separate turn-off pass. Starting the
+   2 ps (1.4984 to 1.5019 ns at ss and fs_cold). A run makes four or five
+   passes, data 1 three and data 0 one or two, and no separate turn-off
+   pass. Starting the
    first pass's PA0 edge at a solved time point still left the second pass
    4.7 ps off at ss, so the first pass's delay stays an estimate. GCLK comes
    from a PWL source through 500 ohm with a 100 ps edge in place of the
