@@ -6,17 +6,24 @@
 .include ../build/netlist/write_driver.spice
 .include ../build/netlist/sense_amp.spice
 
-* One cell, precharge, write driver and sense amplifier of each other column
-* on WL0. These give 19.1 fF of bitline over a full swing at tt, with the
-* sense amplifier's isolation open, so the other 15 cells and the wire are
-* lumped to 8.5 fF to match the 27.6 fF of the drawn column.
+* One cell, precharge and write driver of each other column on WL0, and its
+* sense amplifier's WEN inverter with the foot it drives, the only part of
+* the amplifier that switches in a write. A cell, precharge, write driver and
+* sense amplifier give 19.1 fF of bitline over a full swing at tt with the
+* isolation open, the amplifier alone 15.7 fF, so with the amplifier's share
+* the other 15 cells and the wire are lumped to 24.2 fF to match the 27.6 fF
+* of the drawn column. Fewer devices: ngspice's set-up time of the kit's
+* devices grows faster than their number, and each of the 240 write runs in
+* CI pays it twice.
 .subckt load_column WL PCH_B D_R WEN BOOST_B SAE SLEEP VDDP VDD VSS
 xcell BL BLB WL VDD VSS Q QB bitcell
 xprecharge BL BLB PCH_B VDDP precharge
 xwrite_driver BL BLB D_R WEN BOOST_B VDDP VSS write_driver
-xsense_amp BL BLB SAE SLEEP Q_SA VDDP VDD VSS SA_OUT SA_OUTB WEN sense_amp
-cbitline_bl BL VSS 8.5f
-cbitline_blb BLB VSS 8.5f
+xmwenp WEN_B WEN VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)'
+xmwenn WEN_B WEN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)'
+xminvf INV_VSS WEN_B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad='2*0.29' as='2*0.29' pd='2*(2+0.29)' ps='2*(2+0.29)'
+cbitline_bl BL VSS 24.2f
+cbitline_blb BLB VSS 24.2f
 .ends load_column
 
 * supplies
@@ -51,21 +58,9 @@ rsleep sleep_source SLEEP {r_source}
 * data register a column. The address registers drive nothing here.
 xwrite_register GCLK WE VDD 0 0 VDD VDD WE_R sky130_fd_sc_hd__dfrtp_1
 xdata_register0 GCLK D VDD 0 0 VDD VDD D_R0 sky130_fd_sc_hd__dfrtp_1
-xdata_register1 GCLK D VDD 0 0 VDD VDD D_R1 sky130_fd_sc_hd__dfrtp_1
-xdata_register2 GCLK D VDD 0 0 VDD VDD D_R2 sky130_fd_sc_hd__dfrtp_1
-xdata_register3 GCLK D VDD 0 0 VDD VDD D_R3 sky130_fd_sc_hd__dfrtp_1
-xdata_register4 GCLK D VDD 0 0 VDD VDD D_R4 sky130_fd_sc_hd__dfrtp_1
-xdata_register5 GCLK D VDD 0 0 VDD VDD D_R5 sky130_fd_sc_hd__dfrtp_1
-xdata_register6 GCLK D VDD 0 0 VDD VDD D_R6 sky130_fd_sc_hd__dfrtp_1
-xdata_register7 GCLK D VDD 0 0 VDD VDD D_R7 sky130_fd_sc_hd__dfrtp_1
-xdata_register8 GCLK D VDD 0 0 VDD VDD D_R8 sky130_fd_sc_hd__dfrtp_1
-xdata_register9 GCLK D VDD 0 0 VDD VDD D_R9 sky130_fd_sc_hd__dfrtp_1
-xdata_register10 GCLK D VDD 0 0 VDD VDD D_R10 sky130_fd_sc_hd__dfrtp_1
-xdata_register11 GCLK D VDD 0 0 VDD VDD D_R11 sky130_fd_sc_hd__dfrtp_1
-xdata_register12 GCLK D VDD 0 0 VDD VDD D_R12 sky130_fd_sc_hd__dfrtp_1
-xdata_register13 GCLK D VDD 0 0 VDD VDD D_R13 sky130_fd_sc_hd__dfrtp_1
-xdata_register14 GCLK D VDD 0 0 VDD VDD D_R14 sky130_fd_sc_hd__dfrtp_1
-xdata_register15 GCLK D VDD 0 0 VDD VDD D_R15 sky130_fd_sc_hd__dfrtp_1
+* The 15 load columns take one four-drive register, whose D_RL edge
+* settles as the single registers' do (assist bench at ss and ff)
+xdata_register_load GCLK D VDD 0 0 VDD VDD D_RL sky130_fd_sc_hd__dfrtp_4
 
 * Predecoded row 0. The control steps hold PA0 high until WL0 has risen, then
 * let it fall so that WL0 is high for t_pulse.
@@ -101,21 +96,21 @@ xrow_driver15 PA_OTHER PB_OTHER WLEN SLEEP WL15 VDDP 0 row_driver
 * ones, so the decks instantiate the timing chain after this file.
 xcolumn WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + PCH_B D_R0 WEN BOOST_B SAE SLEEP Q_SA VDDP VDD 0 column
-xload1 WL0 PCH_B D_R1 WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
-xload2 WL0 PCH_B D_R2 WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
-xload3 WL0 PCH_B D_R3 WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
-xload4 WL0 PCH_B D_R4 WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
-xload5 WL0 PCH_B D_R5 WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
-xload6 WL0 PCH_B D_R6 WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
-xload7 WL0 PCH_B D_R7 WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
-xload8 WL0 PCH_B D_R8 WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
-xload9 WL0 PCH_B D_R9 WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
-xload10 WL0 PCH_B D_R10 WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
-xload11 WL0 PCH_B D_R11 WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
-xload12 WL0 PCH_B D_R12 WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
-xload13 WL0 PCH_B D_R13 WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
-xload14 WL0 PCH_B D_R14 WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
-xload15 WL0 PCH_B D_R15 WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
+xload1 WL0 PCH_B D_RL WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
+xload2 WL0 PCH_B D_RL WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
+xload3 WL0 PCH_B D_RL WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
+xload4 WL0 PCH_B D_RL WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
+xload5 WL0 PCH_B D_RL WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
+xload6 WL0 PCH_B D_RL WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
+xload7 WL0 PCH_B D_RL WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
+xload8 WL0 PCH_B D_RL WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
+xload9 WL0 PCH_B D_RL WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
+xload10 WL0 PCH_B D_RL WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
+xload11 WL0 PCH_B D_RL WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
+xload12 WL0 PCH_B D_RL WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
+xload13 WL0 PCH_B D_RL WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
+xload14 WL0 PCH_B D_RL WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
+xload15 WL0 PCH_B D_RL WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
 
 * wire estimates, as in the macro
 cwire_gclk GCLK 0 6f
@@ -126,21 +121,7 @@ cwire_wen WEN 0 16f
 cwire_pa0 PA0 0 10f
 cwire_pb0 PB0 0 10f
 cwire_d_r0 D_R0 0 3f
-cwire_d_r1 D_R1 0 3f
-cwire_d_r2 D_R2 0 3f
-cwire_d_r3 D_R3 0 3f
-cwire_d_r4 D_R4 0 3f
-cwire_d_r5 D_R5 0 3f
-cwire_d_r6 D_R6 0 3f
-cwire_d_r7 D_R7 0 3f
-cwire_d_r8 D_R8 0 3f
-cwire_d_r9 D_R9 0 3f
-cwire_d_r10 D_R10 0 3f
-cwire_d_r11 D_R11 0 3f
-cwire_d_r12 D_R12 0 3f
-cwire_d_r13 D_R13 0 3f
-cwire_d_r14 D_R14 0 3f
-cwire_d_r15 D_R15 0 3f
+cwire_d_rl D_RL 0 45f
 cwire_wl0 WL0 0 12f
 cwire_wl1 WL1 0 12f
 cwire_wl2 WL2 0 12f
@@ -164,29 +145,14 @@ cwire_wl15 WL15 0 12f
 * latches at its metastable point.
 .ic v(xwrite_register.a_1108_47#)=0 v(xwrite_register.a_1283_21#)={vdd}
 .ic v(xdata_register0.a_1108_47#)={vdd*(1-data)} v(xdata_register0.a_1283_21#)={vdd*data}
-.ic v(xdata_register1.a_1108_47#)={vdd*(1-data)} v(xdata_register1.a_1283_21#)={vdd*data}
-.ic v(xdata_register2.a_1108_47#)={vdd*(1-data)} v(xdata_register2.a_1283_21#)={vdd*data}
-.ic v(xdata_register3.a_1108_47#)={vdd*(1-data)} v(xdata_register3.a_1283_21#)={vdd*data}
-.ic v(xdata_register4.a_1108_47#)={vdd*(1-data)} v(xdata_register4.a_1283_21#)={vdd*data}
-.ic v(xdata_register5.a_1108_47#)={vdd*(1-data)} v(xdata_register5.a_1283_21#)={vdd*data}
-.ic v(xdata_register6.a_1108_47#)={vdd*(1-data)} v(xdata_register6.a_1283_21#)={vdd*data}
-.ic v(xdata_register7.a_1108_47#)={vdd*(1-data)} v(xdata_register7.a_1283_21#)={vdd*data}
-.ic v(xdata_register8.a_1108_47#)={vdd*(1-data)} v(xdata_register8.a_1283_21#)={vdd*data}
-.ic v(xdata_register9.a_1108_47#)={vdd*(1-data)} v(xdata_register9.a_1283_21#)={vdd*data}
-.ic v(xdata_register10.a_1108_47#)={vdd*(1-data)} v(xdata_register10.a_1283_21#)={vdd*data}
-.ic v(xdata_register11.a_1108_47#)={vdd*(1-data)} v(xdata_register11.a_1283_21#)={vdd*data}
-.ic v(xdata_register12.a_1108_47#)={vdd*(1-data)} v(xdata_register12.a_1283_21#)={vdd*data}
-.ic v(xdata_register13.a_1108_47#)={vdd*(1-data)} v(xdata_register13.a_1283_21#)={vdd*data}
-.ic v(xdata_register14.a_1108_47#)={vdd*(1-data)} v(xdata_register14.a_1283_21#)={vdd*data}
-.ic v(xdata_register15.a_1108_47#)={vdd*(1-data)} v(xdata_register15.a_1283_21#)={vdd*data}
+.ic v(xdata_register_load.a_1108_47#)={vdd*(1-data)} v(xdata_register_load.a_1283_21#)={vdd*data}
 .ic v(xtiming_chain.active)=0 v(xtiming_chain.hold)={vdd}
 
 * Rest levels of the idle macro, held through the DC solution: supplies,
 * inputs and register outputs, the chain's outputs and its high nodes, and
 * every row driver's WLB.
 .ic v(VDD)={vdd} v(VDDP)={vdd} v(WE)={vdd} v(D)={vdd*data} v(PA0)={vdd} v(PB0)={vdd}
-.ic v(WE_R)=0 v(D_R0)={vdd*(1-data)} v(D_R1)={vdd*(1-data)} v(D_R2)={vdd*(1-data)} v(D_R3)={vdd*(1-data)} v(D_R4)={vdd*(1-data)} v(D_R5)={vdd*(1-data)} v(D_R6)={vdd*(1-data)} v(D_R7)={vdd*(1-data)}
-.ic v(D_R8)={vdd*(1-data)} v(D_R9)={vdd*(1-data)} v(D_R10)={vdd*(1-data)} v(D_R11)={vdd*(1-data)} v(D_R12)={vdd*(1-data)} v(D_R13)={vdd*(1-data)} v(D_R14)={vdd*(1-data)} v(D_R15)={vdd*(1-data)}
+.ic v(WE_R)=0 v(D_R0)={vdd*(1-data)} v(D_RL)={vdd*(1-data)}
 .ic v(PCH_B)=0 v(WLEN)=0 v(SAE)=0 v(WEN)=0 v(BOOST_B)={vdd}
 .ic v(xtiming_chain.gclk_d1)={vdd} v(xtiming_chain.gclk_db)={vdd} v(xtiming_chain.set_b)={vdd}
 .ic v(xtiming_chain.reset_b)={vdd} v(xtiming_chain.mrs_p)={vdd} v(xtiming_chain.read)={vdd}
@@ -229,63 +195,63 @@ cwire_wl15 WL15 0 12f
 .ic v(xcolumn.q13)={vdd*(1-data)} v(xcolumn.qb13)={vdd*data}
 .ic v(xcolumn.q14)={vdd*(1-data)} v(xcolumn.qb14)={vdd*data}
 .ic v(xcolumn.q15)={vdd*(1-data)} v(xcolumn.qb15)={vdd*data}
-.ic v(xload1.q)={vdd*(1-data)} v(xload1.qb)={vdd*data} v(xload1.sa_out)=0 v(xload1.sa_outb)={vdd}
-.ic v(xload2.q)={vdd*(1-data)} v(xload2.qb)={vdd*data} v(xload2.sa_out)=0 v(xload2.sa_outb)={vdd}
-.ic v(xload3.q)={vdd*(1-data)} v(xload3.qb)={vdd*data} v(xload3.sa_out)=0 v(xload3.sa_outb)={vdd}
-.ic v(xload4.q)={vdd*(1-data)} v(xload4.qb)={vdd*data} v(xload4.sa_out)=0 v(xload4.sa_outb)={vdd}
-.ic v(xload5.q)={vdd*(1-data)} v(xload5.qb)={vdd*data} v(xload5.sa_out)=0 v(xload5.sa_outb)={vdd}
-.ic v(xload6.q)={vdd*(1-data)} v(xload6.qb)={vdd*data} v(xload6.sa_out)=0 v(xload6.sa_outb)={vdd}
-.ic v(xload7.q)={vdd*(1-data)} v(xload7.qb)={vdd*data} v(xload7.sa_out)=0 v(xload7.sa_outb)={vdd}
-.ic v(xload8.q)={vdd*(1-data)} v(xload8.qb)={vdd*data} v(xload8.sa_out)=0 v(xload8.sa_outb)={vdd}
-.ic v(xload9.q)={vdd*(1-data)} v(xload9.qb)={vdd*data} v(xload9.sa_out)=0 v(xload9.sa_outb)={vdd}
-.ic v(xload10.q)={vdd*(1-data)} v(xload10.qb)={vdd*data} v(xload10.sa_out)=0 v(xload10.sa_outb)={vdd}
-.ic v(xload11.q)={vdd*(1-data)} v(xload11.qb)={vdd*data} v(xload11.sa_out)=0 v(xload11.sa_outb)={vdd}
-.ic v(xload12.q)={vdd*(1-data)} v(xload12.qb)={vdd*data} v(xload12.sa_out)=0 v(xload12.sa_outb)={vdd}
-.ic v(xload13.q)={vdd*(1-data)} v(xload13.qb)={vdd*data} v(xload13.sa_out)=0 v(xload13.sa_outb)={vdd}
-.ic v(xload14.q)={vdd*(1-data)} v(xload14.qb)={vdd*data} v(xload14.sa_out)=0 v(xload14.sa_outb)={vdd}
-.ic v(xload15.q)={vdd*(1-data)} v(xload15.qb)={vdd*data} v(xload15.sa_out)=0 v(xload15.sa_outb)={vdd}
-.ic v(xload1.bl)={vdd} v(xload1.blb)={vdd} v(xload1.xwrite_driver.plate)={vdd} v(xload1.xwrite_driver.d_rb)={vdd*data}
-+ v(xload1.xwrite_driver.sel_n)={vdd} v(xload1.xwrite_driver.selb_n)={vdd} v(xload1.xsense_amp.sl)={vdd} v(xload1.xsense_amp.slb)={vdd}
-+ v(xload1.xsense_amp.wen_b)={vdd} v(xload1.xsense_amp.q_sa_n)={vdd}
-.ic v(xload2.bl)={vdd} v(xload2.blb)={vdd} v(xload2.xwrite_driver.plate)={vdd} v(xload2.xwrite_driver.d_rb)={vdd*data}
-+ v(xload2.xwrite_driver.sel_n)={vdd} v(xload2.xwrite_driver.selb_n)={vdd} v(xload2.xsense_amp.sl)={vdd} v(xload2.xsense_amp.slb)={vdd}
-+ v(xload2.xsense_amp.wen_b)={vdd} v(xload2.xsense_amp.q_sa_n)={vdd}
-.ic v(xload3.bl)={vdd} v(xload3.blb)={vdd} v(xload3.xwrite_driver.plate)={vdd} v(xload3.xwrite_driver.d_rb)={vdd*data}
-+ v(xload3.xwrite_driver.sel_n)={vdd} v(xload3.xwrite_driver.selb_n)={vdd} v(xload3.xsense_amp.sl)={vdd} v(xload3.xsense_amp.slb)={vdd}
-+ v(xload3.xsense_amp.wen_b)={vdd} v(xload3.xsense_amp.q_sa_n)={vdd}
-.ic v(xload4.bl)={vdd} v(xload4.blb)={vdd} v(xload4.xwrite_driver.plate)={vdd} v(xload4.xwrite_driver.d_rb)={vdd*data}
-+ v(xload4.xwrite_driver.sel_n)={vdd} v(xload4.xwrite_driver.selb_n)={vdd} v(xload4.xsense_amp.sl)={vdd} v(xload4.xsense_amp.slb)={vdd}
-+ v(xload4.xsense_amp.wen_b)={vdd} v(xload4.xsense_amp.q_sa_n)={vdd}
-.ic v(xload5.bl)={vdd} v(xload5.blb)={vdd} v(xload5.xwrite_driver.plate)={vdd} v(xload5.xwrite_driver.d_rb)={vdd*data}
-+ v(xload5.xwrite_driver.sel_n)={vdd} v(xload5.xwrite_driver.selb_n)={vdd} v(xload5.xsense_amp.sl)={vdd} v(xload5.xsense_amp.slb)={vdd}
-+ v(xload5.xsense_amp.wen_b)={vdd} v(xload5.xsense_amp.q_sa_n)={vdd}
-.ic v(xload6.bl)={vdd} v(xload6.blb)={vdd} v(xload6.xwrite_driver.plate)={vdd} v(xload6.xwrite_driver.d_rb)={vdd*data}
-+ v(xload6.xwrite_driver.sel_n)={vdd} v(xload6.xwrite_driver.selb_n)={vdd} v(xload6.xsense_amp.sl)={vdd} v(xload6.xsense_amp.slb)={vdd}
-+ v(xload6.xsense_amp.wen_b)={vdd} v(xload6.xsense_amp.q_sa_n)={vdd}
-.ic v(xload7.bl)={vdd} v(xload7.blb)={vdd} v(xload7.xwrite_driver.plate)={vdd} v(xload7.xwrite_driver.d_rb)={vdd*data}
-+ v(xload7.xwrite_driver.sel_n)={vdd} v(xload7.xwrite_driver.selb_n)={vdd} v(xload7.xsense_amp.sl)={vdd} v(xload7.xsense_amp.slb)={vdd}
-+ v(xload7.xsense_amp.wen_b)={vdd} v(xload7.xsense_amp.q_sa_n)={vdd}
-.ic v(xload8.bl)={vdd} v(xload8.blb)={vdd} v(xload8.xwrite_driver.plate)={vdd} v(xload8.xwrite_driver.d_rb)={vdd*data}
-+ v(xload8.xwrite_driver.sel_n)={vdd} v(xload8.xwrite_driver.selb_n)={vdd} v(xload8.xsense_amp.sl)={vdd} v(xload8.xsense_amp.slb)={vdd}
-+ v(xload8.xsense_amp.wen_b)={vdd} v(xload8.xsense_amp.q_sa_n)={vdd}
-.ic v(xload9.bl)={vdd} v(xload9.blb)={vdd} v(xload9.xwrite_driver.plate)={vdd} v(xload9.xwrite_driver.d_rb)={vdd*data}
-+ v(xload9.xwrite_driver.sel_n)={vdd} v(xload9.xwrite_driver.selb_n)={vdd} v(xload9.xsense_amp.sl)={vdd} v(xload9.xsense_amp.slb)={vdd}
-+ v(xload9.xsense_amp.wen_b)={vdd} v(xload9.xsense_amp.q_sa_n)={vdd}
-.ic v(xload10.bl)={vdd} v(xload10.blb)={vdd} v(xload10.xwrite_driver.plate)={vdd} v(xload10.xwrite_driver.d_rb)={vdd*data}
-+ v(xload10.xwrite_driver.sel_n)={vdd} v(xload10.xwrite_driver.selb_n)={vdd} v(xload10.xsense_amp.sl)={vdd} v(xload10.xsense_amp.slb)={vdd}
-+ v(xload10.xsense_amp.wen_b)={vdd} v(xload10.xsense_amp.q_sa_n)={vdd}
-.ic v(xload11.bl)={vdd} v(xload11.blb)={vdd} v(xload11.xwrite_driver.plate)={vdd} v(xload11.xwrite_driver.d_rb)={vdd*data}
-+ v(xload11.xwrite_driver.sel_n)={vdd} v(xload11.xwrite_driver.selb_n)={vdd} v(xload11.xsense_amp.sl)={vdd} v(xload11.xsense_amp.slb)={vdd}
-+ v(xload11.xsense_amp.wen_b)={vdd} v(xload11.xsense_amp.q_sa_n)={vdd}
-.ic v(xload12.bl)={vdd} v(xload12.blb)={vdd} v(xload12.xwrite_driver.plate)={vdd} v(xload12.xwrite_driver.d_rb)={vdd*data}
-+ v(xload12.xwrite_driver.sel_n)={vdd} v(xload12.xwrite_driver.selb_n)={vdd} v(xload12.xsense_amp.sl)={vdd} v(xload12.xsense_amp.slb)={vdd}
-+ v(xload12.xsense_amp.wen_b)={vdd} v(xload12.xsense_amp.q_sa_n)={vdd}
-.ic v(xload13.bl)={vdd} v(xload13.blb)={vdd} v(xload13.xwrite_driver.plate)={vdd} v(xload13.xwrite_driver.d_rb)={vdd*data}
-+ v(xload13.xwrite_driver.sel_n)={vdd} v(xload13.xwrite_driver.selb_n)={vdd} v(xload13.xsense_amp.sl)={vdd} v(xload13.xsense_amp.slb)={vdd}
-+ v(xload13.xsense_amp.wen_b)={vdd} v(xload13.xsense_amp.q_sa_n)={vdd}
-.ic v(xload14.bl)={vdd} v(xload14.blb)={vdd} v(xload14.xwrite_driver.plate)={vdd} v(xload14.xwrite_driver.d_rb)={vdd*data}
-+ v(xload14.xwrite_driver.sel_n)={vdd} v(xload14.xwrite_driver.selb_n)={vdd} v(xload14.xsense_amp.sl)={vdd} v(xload14.xsense_amp.slb)={vdd}
-+ v(xload14.xsense_amp.wen_b)={vdd} v(xload14.xsense_amp.q_sa_n)={vdd}
-.ic v(xload15.bl)={vdd} v(xload15.blb)={vdd} v(xload15.xwrite_driver.plate)={vdd} v(xload15.xwrite_driver.d_rb)={vdd*data}
-+ v(xload15.xwrite_driver.sel_n)={vdd} v(xload15.xwrite_driver.selb_n)={vdd} v(xload15.xsense_amp.sl)={vdd} v(xload15.xsense_amp.slb)={vdd}
-+ v(xload15.xsense_amp.wen_b)={vdd} v(xload15.xsense_amp.q_sa_n)={vdd}
+.ic v(xload1.q)={vdd*(1-data)} v(xload1.qb)={vdd*data}
+.ic v(xload2.q)={vdd*(1-data)} v(xload2.qb)={vdd*data}
+.ic v(xload3.q)={vdd*(1-data)} v(xload3.qb)={vdd*data}
+.ic v(xload4.q)={vdd*(1-data)} v(xload4.qb)={vdd*data}
+.ic v(xload5.q)={vdd*(1-data)} v(xload5.qb)={vdd*data}
+.ic v(xload6.q)={vdd*(1-data)} v(xload6.qb)={vdd*data}
+.ic v(xload7.q)={vdd*(1-data)} v(xload7.qb)={vdd*data}
+.ic v(xload8.q)={vdd*(1-data)} v(xload8.qb)={vdd*data}
+.ic v(xload9.q)={vdd*(1-data)} v(xload9.qb)={vdd*data}
+.ic v(xload10.q)={vdd*(1-data)} v(xload10.qb)={vdd*data}
+.ic v(xload11.q)={vdd*(1-data)} v(xload11.qb)={vdd*data}
+.ic v(xload12.q)={vdd*(1-data)} v(xload12.qb)={vdd*data}
+.ic v(xload13.q)={vdd*(1-data)} v(xload13.qb)={vdd*data}
+.ic v(xload14.q)={vdd*(1-data)} v(xload14.qb)={vdd*data}
+.ic v(xload15.q)={vdd*(1-data)} v(xload15.qb)={vdd*data}
+.ic 
++ v(xload1.xwrite_driver.sel_n)={vdd} v(xload1.xwrite_driver.selb_n)={vdd}
++ v(xload1.wen_b)={vdd}
+.ic 
++ v(xload2.xwrite_driver.sel_n)={vdd} v(xload2.xwrite_driver.selb_n)={vdd}
++ v(xload2.wen_b)={vdd}
+.ic 
++ v(xload3.xwrite_driver.sel_n)={vdd} v(xload3.xwrite_driver.selb_n)={vdd}
++ v(xload3.wen_b)={vdd}
+.ic 
++ v(xload4.xwrite_driver.sel_n)={vdd} v(xload4.xwrite_driver.selb_n)={vdd}
++ v(xload4.wen_b)={vdd}
+.ic 
++ v(xload5.xwrite_driver.sel_n)={vdd} v(xload5.xwrite_driver.selb_n)={vdd}
++ v(xload5.wen_b)={vdd}
+.ic 
++ v(xload6.xwrite_driver.sel_n)={vdd} v(xload6.xwrite_driver.selb_n)={vdd}
++ v(xload6.wen_b)={vdd}
+.ic 
++ v(xload7.xwrite_driver.sel_n)={vdd} v(xload7.xwrite_driver.selb_n)={vdd}
++ v(xload7.wen_b)={vdd}
+.ic 
++ v(xload8.xwrite_driver.sel_n)={vdd} v(xload8.xwrite_driver.selb_n)={vdd}
++ v(xload8.wen_b)={vdd}
+.ic 
++ v(xload9.xwrite_driver.sel_n)={vdd} v(xload9.xwrite_driver.selb_n)={vdd}
++ v(xload9.wen_b)={vdd}
+.ic 
++ v(xload10.xwrite_driver.sel_n)={vdd} v(xload10.xwrite_driver.selb_n)={vdd}
++ v(xload10.wen_b)={vdd}
+.ic 
++ v(xload11.xwrite_driver.sel_n)={vdd} v(xload11.xwrite_driver.selb_n)={vdd}
++ v(xload11.wen_b)={vdd}
+.ic 
++ v(xload12.xwrite_driver.sel_n)={vdd} v(xload12.xwrite_driver.selb_n)={vdd}
++ v(xload12.wen_b)={vdd}
+.ic 
++ v(xload13.xwrite_driver.sel_n)={vdd} v(xload13.xwrite_driver.selb_n)={vdd}
++ v(xload13.wen_b)={vdd}
+.ic 
++ v(xload14.xwrite_driver.sel_n)={vdd} v(xload14.xwrite_driver.selb_n)={vdd}
++ v(xload14.wen_b)={vdd}
+.ic 
++ v(xload15.xwrite_driver.sel_n)={vdd} v(xload15.xwrite_driver.selb_n)={vdd}
++ v(xload15.wen_b)={vdd}
