@@ -137,7 +137,7 @@ MARGIN_CONFIG   := benches/margin/assist_margin.toml
 MARGIN_SUPPLIES := 1.2 1.15 1.1
 MARGIN_PULSES   := 0.2 0.175 0.15 0.135 0.12 0.1
 MARGIN_JOBS     ?= 2
-assist-margin: netlists
+assist-margin: netlists layout
 	@mkdir -p build/margin
 	@rm -f build/margin/summary.txt
 	@for bench in assisted unassisted; do \

@@ -2,107 +2,89 @@ Write margin of the Tran-NBL assist
 ===================================
 
 In a write the driver pulls the bitline on the side of the new 0 to VNEG,
-which the footer holds at ground. The boost delay is one NAND2 of WLEN and
-WEN (6 um PMOS, 16 um NMOS), so BOOST_B falls one gate after WLEN, as the row
-decoder's NAND3 is one gate before the word line. In each write driver
-BOOST_B drives one local inverter (PLATE_N), which feeds two inverters of its
-own: a 4/4 um one for the footer's gate (FOOT) and a 1/2 um one for the
-Cboost plate. The footer's inverter is the faster, so the footer turns off
-as the plate starts to fall, and VNEG with the driven bitline is kicked below
-ground while the selected cell is still fighting the driver. The kick lasts
-until the cell's pull-up has charged it back, 0.1 to 0.2 ns at the nominal
-supplies, and the footer stays off until WLEN falls.
+which the footer holds at ground. WEN rises at T3 of the timing chain, three
+pairs before the write word line (T6), so the driven bitline is at ground
+well before the boost. BOOST_B comes from the chain, a small NAND3 of T6_W,
+WRITE and T7_B and two inverters, and falls with the write word line's NAND
+gate. In each write driver BOOST_B turns the footer off directly and pulls
+the Cboost plate down through two inverters (0.42/1.5 um, then 1/2 um), so
+the plate falls as the word line rises, 59 ps or more after the footer is
+off. The kick (Cboost a 2.1 um square) holds the driven bitline below ground
+while the selected cell flips and pours its high node into it. The footer
+stays off until BOOST_B rises with the end of the word line.
 
-The as-built design before this one took BOOST_B through two L = 0.5 um
-inverters and drove the footer from BOOST_B itself. BOOST_B then fell 0.27 to
-0.35 ns after the cell had flipped at fs_cold, and the same samples wrote
-with and without the boost. Moving BOOST_B earlier alone did not help,
-because the footer then turned off 0.22 ns before the plate fell on the
-extracted column and the bitline floated about 0.1 V above ground while the
-cell fought the driver (see Design notes, Boost after the cell has flipped).
+The drivers before this one took BOOST_B from a boost delay cell on WLEN and
+WEN, with WEN from T4 one pair before the word line; in the macro the boost
+then fired on a bitline still at 1.4 to 1.7 V (Design notes, Boost before
+the bitline is down in the macro). The steps from there to this driver, each
+with the figures that decided it, are in the Design notes (Footer off long
+before the kick, Kick spent before a fast trip).
 
 Timing on the extracted column
 ------------------------------
 
-One run without mismatch at each corner, with a copy of the assist bench's
-deck that also saves BOOST_B, PLATE_N, PLATE, FOOT and VNEG of the measured
-column (not kept), on the configuration ``signoff/bogsel.toml``. Times are
-those of the write of data 1, from the start of the run. WL0 and BOOST_B are
-taken at half the supply, the plate where it has fallen 5% of the supply,
-and the footer where its gate passes 0.5 V, near the NMOS threshold at -40 C.
+The assist bench (``benches/assist.sp``) times one write of data 1 and one
+of data 0 as the macro does, from GCLK through the registers and the chain
+into sixteen columns, on the extracted column. Figures of the clean-clone CI
+run of @@COMMIT@@, each the worse of the two writes:
 
-=========  ========  ==========  ===========  ===========  ========  ===========  ===========
-Corner     WL0 rise  BOOST_B     Plate falls  Footer off   Trip      Footer on    Plate rises
-=========  ========  ==========  ===========  ===========  ========  ===========  ===========
-tt         1.707 ns  1.629 ns    1.693 ns     1.712 ns     1.778 ns  3.402 ns     3.401 ns
-ss         1.754 ns  1.635 ns    1.735 ns     1.758 ns     1.857 ns  3.557 ns     3.553 ns
-ff         1.684 ns  1.625 ns    1.670 ns     1.688 ns     1.742 ns  3.331 ns     3.329 ns
-fs_cold    1.724 ns  1.636 ns    1.713 ns     1.733 ns     1.829 ns  3.467 ns     3.464 ns
-sf_hot     1.697 ns  1.623 ns    1.677 ns     1.697 ns     1.750 ns  3.368 ns     3.368 ns
-=========  ========  ==========  ===========  ===========  ========  ===========  ===========
+=========  ===========  ============  ==================  =====  ==================
+Corner     WEN leads    WL0 pulse     Peak dip, BLB / BL  Rise   Depth at the trip
+           WL0 by
+=========  ===========  ============  ==================  =====  ==================
+tt         0.891 ns     1.337 ns      184.7 / 178.2 mV    0 mV   169.4 mV
+ss         1.416 ns     1.499 ns      196.1 / 192.3 mV    0 mV   143.0 mV
+ff         0.675 ns     1.055 ns      159.2 / 156.9 mV    0 mV   60.9 mV
+fs_cold    1.143 ns     1.496 ns      177.7 / 172.1 mV    0 mV   123.5 mV
+sf_hot     0.764 ns     1.203 ns      182.8 / 175.0 mV    0 mV   159.7 mV
+=========  ===========  ============  ==================  =====  ==================
 
-The plate rises where it has risen 5% of the supply, and the footer is on
-where its gate passes 0.5 V. The trip is the sample nearest the crossing of
-the cell's nodes.
-
-At 1.05 V and fs_cold the same run gives WL0 at 2.232 ns, BOOST_B at 1.723 ns
-and the plate at 2.167 ns, so the plate still falls just before the word line
-rises. So the plate falls 11 to 19 ps before WL0 rises at every corner. The
-footer's gate passes 0.5 V 18 to 23 ps after the plate has started to fall,
-so a small part of the kick is still shunted. At the end of the pulse the
-footer comes back on 0 to 4 ps after the plate starts to rise, which is not
-yet the margin the design wants. A narrower plate PMOS (MB2P, now 1 um)
-would give it, and has not been tried.
-
-The assist bench (``signoff sim signoff/bogsel.toml assist --corner
-tt,ss,ff,fs_cold,sf_hot -j 2``, extracted column) gives these figures, each
-the worse of the writes of data 1 and 0. The trip is where the selected
-cell's nodes cross. The rise is the driven bitline's highest level above
-ground from WL0 rising to the trip, and 0 where it stays below ground.
-
-=========  ========  ================  =============  ==============
-Corner     Peak dip  Depth at trip     Rise           Below -80 mV
-=========  ========  ================  =============  ==============
-tt         173.4 mV  79.8 mV           0 mV           67 ps
-ss         204.1 mV  113.7 mV          0 mV           143 ps
-ff         135.9 mV  23.4 mV           0 mV           38 ps
-fs_cold    147.0 mV  31.1 mV           0 mV           70 ps
-sf_hot     208.1 mV  137.2 mV          0 mV           92 ps
-=========  ========  ================  =============  ==============
+The WL0 pulse is the chain's own where it is shorter than 1.5 ns (tt, ff,
+sf_hot) and cut through PA0 where it is longer. The depth at the trip is the
+driven bitline's level below ground where the selected cell's nodes cross;
+the bitline stays below -80 mV for 72 ps (ff) to 343 ps (ss).
 
 The rows nbl_dip (80 to 250 mV), nbl_trip (at least 0 mV below ground) and
-nbl_rise (at most 5 mV) judge the first three columns. The bitline is below
--80 mV for 38 to 143 ps only, so the datasheet's "for the rest of the
-word-line pulse" no longer holds.
+nbl_rise (at most 5 mV) judge the dip, the depth at the trip and the rise.
 
 How the margin is measured
 --------------------------
 
 The margin runs use the circuit of the write bench (``benches/assist_circuit.spice``)
 on the schematic column of ``benches/margin/assist_margin.toml``: the full
-column, 15 load columns on WL0 (a cell, precharge, write driver and sense
-amplifier each), the row drivers and the wire estimates. The write is timed
-as in the macro. GCLK, from a source through 500 ohm with a 100 ps edge,
-clocks the controller's write register and the 16 data registers and starts
-the timing chain, whose PCH_B, WLEN, SAE, WEN and BOOST_B each drive 16
-columns. PA0 falls so that WL0 is high for
-t_pulse after its rise, unless WLEN has ended the pulse first.
-``benches/write.sp`` takes the columns' BOOST_B from the chain and
-``benches/write_no_assist.sp`` holds it high through the bench's 500 ohm
-source, so the footer stays on and the plate stays high. There the chain's
-BOOST_B drives 16 write drivers of its own with their pull-downs off, placed
-last in the deck, so both decks hold the same devices in the same order up
-to them and time the write alike. We checked that a seed draws the same
-mismatch in both. After an operating point of each deck of the assist_gain
-run at fs_cold and 1.05 V, ngspice's ``show m : delvto`` gave the same
-threshold shift for every one of the 1940 MOSFETs that both decks hold,
-the extracted column among them, in sample 1, and sample 2 differed from sample 1 on
-1855 of them (the rest have no mismatch). Each run writes data 1 into cell 0 from
-Q = 0, then data 0 from Q = 1, and ``scripts/write_cells.tcl`` reports whether
-both writes took and when the cell's nodes crossed. A sample counts as
-written when both writes took. The flip time is that of the slowest sample,
-from the start of the run (CLK rises at 0.2 ns), and
-``scripts/write_timing.tcl`` prints WEN's lead over WL0 and the pulse given.
+column, 15 load columns on WL0 (a cell, precharge and write driver each, and
+the sense amplifier's WEN inverter with the foot it drives, with the rest of
+the bitline lumped so that each matches the drawn column's 27.6 fF), the row
+drivers and the wire estimates. The write is timed as in the macro. GCLK,
+from a source through 500 ohm with a 100 ps edge, clocks the write register,
+the measured column's data register and one four-drive data register for
+the load columns, and starts the timing chain, whose PCH_B, WLEN, SAE, WEN
+and BOOST_B each drive 16 columns. PA0 falls so that WL0 is high for t_pulse
+after its rise, unless WLEN has ended the pulse first. ``benches/write.sp``
+takes the columns' BOOST_B from the chain and ``benches/write_no_assist.sp``
+holds it high through the bench's 500 ohm source, so the footer stays on and
+the plate stays high. There the chain's BOOST_B drives what BOOST_B drives in
+16 write drivers (the footer's gate, the plate's two inverters and Cboost),
+placed last in the deck, so both decks hold the same devices in the same
+order up to them and time the write alike. On the earlier form of these
+decks, with one data register a column and whole drivers as dummies, a seed
+was checked to draw the same mismatch in both: after an operating point of
+each deck at fs_cold and 1.05 V, ngspice's ``show m : delvto`` gave the same
+threshold shift for every one of the 1940 MOSFETs that both decks held, in
+sample 1. The leaner decks keep the same order rule; that check was not
+rerun on them. Each run writes data 1 into cell 0 from Q = 0, then data 0
+from Q = 1, and ``scripts/write_cells.tcl`` reports whether both writes took
+and when the cell's nodes crossed. A sample counts as written when both
+writes took. The flip time is that of the slowest sample, from the start of
+the run (GCLK rises at 0.2 ns), and ``scripts/write_timing.tcl`` prints WEN's
+lead over WL0 and the pulse given.
+
+The load columns were trimmed to the parts that switch in a write because
+ngspice's set-up of the kit's devices grows faster than their number: on
+the assist bench at ss and ff the trimmed circuit gave dips within 1.1 mV,
+depths at the trip within 2.5 mV and WEN's lead within 1 ps of the full one,
+and two write samples at ss wrote at 1.62 and 1.5 V in both, at 12 CPU
+seconds a write run against about 140.
 
 ``make assist-margin`` runs 40 fixed-seed samples of both benches at
 fs_cold for each supply and pulse, each case about 470 CPU seconds, with the

@@ -202,66 +202,67 @@ together, so its share is parted by a second run (energy_split) with the
 column's leaves on their own supplies on the schematic column, with the
 drawn column's bitline wire. Figures in pJ, from single ``signoff sim
 benches/energy/energy.toml energy --corner tt`` and ``energy_split`` runs of
-this design.
+commit 99d984a.
 
 ===================================  ======  =======  ======
 Block                                Read    Write    Idle
 ===================================  ======  =======  ======
-Array and bitlines (precharge)       2.27    2.92     0.00
-Row decode and word lines            0.28    0.42     0.00
-Timing chain                         3.11    3.24     0.00
-Sense amplifiers                     1.47    1.34     0.00
-Write drivers with the boost         0.29    5.35     0.00
-Controller and clock gate            0.82    1.13     0.19
-Header and rail-good detector        0.02    0.00     0.00
-Total                                8.29    14.40    0.19
+Array and bitlines (precharge)       2.39    2.75     0.00
+Row decode and word lines            0.29    0.41     0.00
+Timing chain                         3.13    3.50     0.00
+Sense amplifiers                     1.38    1.43     0.00
+Write drivers with the boost         0.14    2.43     0.00
+Controller and clock gate            0.82    1.06     0.19
+Header and rail-good detector        -0.03   0.01     0.00
+Total                                8.14    11.59    0.19
 ===================================  ======  =======  ======
 
-The column's own figures are 3.77 pJ in a read and 8.94 pJ in a write on the
-drawn column, parted as 54, 7 and 39% (read) and 31, 54 and 15% (write)
-among precharge, write driver and sense amplifier by the schematic run.
-Alternating reads and writes at 50 MHz then take (8.29 + 14.40) / 2 pJ a
-cycle, 567 uW, and the power bench gives 565.6 uW for the same design, over
-the 500 uW of the specification. These runs were made with a faster select
-turn-off in the write driver that was taken out again (``doc/design_notes.rst``,
-Write energy of the new driver). The design as it stands gives 595.8 uW in
-the power bench, about 1.2 pJ more in each write. Before the boost and the read were reworked
-a read took 7.36 pJ and a write 9.37 pJ (413.7 uW). The write drivers'
-local boost inverters and select devices, sized to put the kick ahead of the
-trip at ff, cost most of the rise, and the wider sense amplifier and SAE
-driver of the faster read about 0.9 pJ a read. The average-power row is
-listed as missed in ``signoff/pending``. An idle cycle costs the
-controller's clock only.
+The column's own figures are 3.70 pJ in a read and 6.49 pJ in a write on the
+drawn column, parted as 59, 4 and 37% (read) and 40, 37 and 22% (write)
+among precharge, write driver and sense amplifier by the schematic run's
+VDDP meters; the array row holds the cells and the sense amplifiers' output
+stages on VDD. Alternating reads and writes at 50 MHz then take (8.14 +
+11.59) / 2 pJ a cycle, 493 uW, and the power bench gives 493.9 uW for the
+same circuit (a single run of commit 4f94e86), inside the 500 uW of the
+specification. Before this change the write took 14.40 pJ: the footer and
+plate drivers of each column, and select lines that still held the
+pull-downs on when the precharge returned, cost most of it. The sense
+amplifiers still follow the driven bitline in a write through their open
+isolation, about 1.4 pJ a write, and the timing chain is the largest block.
+An idle cycle costs the controller's clock only.
 
 Write assist
 ------------
 
-The timing chain drops BOOST_B two gates before the write word line, so the
-Cboost plate falls as the selected word line rises. The assist bench times
-the write as the macro does, from GCLK through the input registers and
-the chain, and there WEN leads WL0 by 0.73 ns at ff to
-1.52 ns at ss. The dip is 97 to 118 mV over the five corners, but the
-selected cell pulls the bitline back above ground before it trips at tt, ff,
-fs_cold and sf_hot (25, 197, 42 and 35 mV), so rows ``nbl_trip`` and
-``nbl_rise`` are met only at ss (46 mV below ground). The bitline is
-below -80 mV for at most 77 ps (none at ff and sf_hot), because the selected cell's pull-up
-charges it back. Measured with and without the boost at fs_cold, 40 seeds,
-on the schematic column (``make assist-margin``, ``doc/assist_margin.rst``):
+WEN rises at T3 of the timing chain, three pairs before the write word line,
+so the driven bitline is at ground well before the boost. BOOST_B falls with
+the write word line's NAND gate; in each column it turns the footer off
+directly and pulls the 2.1 um Cboost plate down through two inverters, so
+the plate falls as the word line rises. The kick then holds the driven
+bitline below ground while the selected cell flips and pours its high node
+into it. On the extracted column, in every write of columns 0 and 15 of the
+pattern bench at every corner (single ``signoff sim`` runs of commit
+4f94e86):
 
-=====================================  ==========  =============
-Figure                                 With boost  Without boost
-=====================================  ==========  =============
-Lowest supply, 1.5 ns pulse            1.2 V       1.2 V
-Shortest WLEN pulse at 1.62 V          0.15 ns     0.175 ns
-Slowest write at 1.2 V, 1.5 ns pulse   2.371 ns    2.691 ns
-=====================================  ==========  =============
+=============================================  ==================  ============
+Figure                                         Over the corners    Row
+=============================================  ==================  ============
+Peak dip of the driven bitline                 135 to 217 mV       80 to 250 mV
+Driven bitline when the footer turns off       -10 to 26 mV        at most 30
+Footer off before the plate has fallen 5%      59 to 240 ps        at least 20
+Plate down before the selected cell trips      107 to 179 ps       at least 0
+SEL and SELB when PCH_B falls                  at most 6.6 mV      at most 100
+WEN in any read, share of the supply           at most 1.6%        at most 10
+WEN's lead over the write word line            0.7 (ff) to 1.5 ns  none
+=============================================  ==================  ============
 
-So the assist makes a write about 0.3 ns faster at 1.2 V and lets it
-complete with a 14% shorter pulse at 1.62 V, but it does not lower the write
-Vmin. The kick's charge is spent before a weak cell near Vmin trips, and the
-footer is then off, so the bitline floats up. The row of our own that asks
-for every boosted sample to write at 1.05 V (``assist_gain``) is missed and
-listed in ``signoff/pending``.
+The assist bench, which times one write of each data from GCLK through the
+write and data registers and the chain into sixteen columns, gives the rows
+``nbl_dip``, ``nbl_trip`` and ``nbl_rise`` in the table of results. Measured
+with and without the boost at fs_cold, 40 seeds, on the schematic column
+(``make assist-margin``, ``doc/assist_margin.rst``):
+
+@@MARGIN@@
 
 Over-stress
 -----------

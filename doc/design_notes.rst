@@ -207,6 +207,44 @@ Assist benches on ideal timing
    On the first driver of this change they missed nbl_trip and nbl_rise at
    tt, ff, fs_cold and sf_hot (the notes above).
 
+Charge through the pull-downs after the precharge
+   The write driver's select lines must be off before PCH_B falls, or the
+   3 um pull-downs fight the precharge (R2 of the review of the write
+   timing: 57 to 74 fC a column). ``make select-charge`` runs four writes
+   at 100 MHz on the schematic column (``benches/select_charge.sp``, whose
+   data drive both bitlines of columns 0 and 15) and integrates both
+   pull-downs' drain currents from PCH_B falling through half the supply to
+   the end of each write's cycle (``scripts/select_charge.tcl``). The
+   largest charge of a column over the four writes, one run a corner of the
+   circuit of commit 4f94e86:
+
+   =========  ==============
+   Corner     Charge
+   =========  ==============
+   tt         2.3e-5 fC
+   ss         6.0e-9 fC
+   ff         2.5e-3 fC
+   fs_cold    1.3e-8 fC
+   sf_hot     1.9e-3 fC
+   =========  ==============
+
+   That is leakage only, against the 2 fC a column that the write path
+   allows. The pattern bench's ``select_off`` row keeps SEL and SELB below
+   100 mV when PCH_B falls in every write of columns 0 and 15 at every
+   corner (2.7 to 6.6 mV in the runs of commit 4f94e86).
+
+Other histories
+   Besides the pattern, a probe deck (not kept) ran a write right after the
+   wake-up, words of alternating columns (5555 and aaaa) into rows whose
+   cells held the complement, a write and read of the same row back to back,
+   an overwrite of that row with the complement, the first write after 50
+   idle cycles (500 ns) and a read of every word, on the extracted column.
+   At tt, ss and fs_cold on commit 4f94e86, and ff and sf_hot on the
+   driver before its last BOOST_B change, every word read back right (0 bit
+   errors), so no history was added to the pattern. The slowest read of
+   that deck at ss, 3.026 ns, is slower than the pattern's (2.999 ns), a
+   case of what ``read_worst`` on ``signoff/pending`` records.
+
 Plate sag taken for the kick
    In the first pattern runs of the new driver the plate of column 15 sagged
    by more than 5% of the supply with VDDP at ff and sf_hot, about 300 ps

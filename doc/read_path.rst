@@ -16,11 +16,12 @@ node drives an inverter with a low threshold (SET and RESET), which loads a
 static output latch (OUT, OUTB) through a stack footed by SAE. SLEEP clears
 OUT, and two inverters on VDD drive Q_SA from OUT.
 
-Writes keep their own taps. WEN rises at T4, the write word line runs from T5
-to T7, and BOOST_B follows WLEN through the boost delay as before. The
-pattern bench gave a write word line (``wl_write_ns``) of 2.92 ns at ss with
-the present chain (2.29 ns before). It has not been run at fs_cold, where it
-was 1.87 ns.
+Writes keep their own taps. WEN rises at T3, the write word line runs from
+T6 to T7, and BOOST_B falls from T6 through its own NAND3 and two inverters,
+in step with the write word line's NAND gate (``doc/assist_margin.rst``).
+The pattern bench gave a write word line (``wl_write_ns``) of 1.93 ns at ss
+and 1.55 ns at fs_cold (single ``signoff sim`` runs of commit 4f94e86,
+extracted column), against the 1.5 ns of ``write_pulse``.
 
 Timing
 ------

@@ -61,47 +61,55 @@ holds its request until READY is high. CLK should be held low in power-down.
 ## Results
 
 The figures below come from the `signoff run signoff/bogsel.toml` step of one
-`.ci/run` in a clean clone of commit f30ba7b (started 07:58 UTC on
-2026-12-25), read from that run's values.csv. Later commits change only
-documents and the pending list. That run ended SIGNOFF FAIL: the pattern at fs_cold, the average
-power and assist_gain missed their rows. All three are now listed in
-`signoff/pending`, so the same run of this commit ends SIGNOFF OPEN, not
-PASS. The column is drawn and extracted (capacitance only) and stands in
-every bench that uses the macro or its column. The decoder, timing chain,
-power gate and controller are schematics (the controller as the kit's
-standard-cell transistors), and the snm and offset benches simulate the
-bitcell and the sense amplifier schematics alone. The four faults of
-`signoff/bogsel.toml` were caught in that run.
+`.ci/run` in a clean clone of commit @@CICOMMIT@@, read from that run's
+values.csv. That run ended SIGNOFF OPEN: every row of the specification and
+of our own is met, and the open items are those of `signoff/pending` (the
+assist's Vmin at fs_cold, the read bench against the slowest read of the
+pattern, the rail-good detector's current with VDDP parked, and a planted
+fault that no row catches any more). The column is drawn and extracted
+(capacitance only) and stands in every bench that uses the macro or its
+column. The decoder, timing chain, power gate and controller are schematics
+(the controller as the kit's standard-cell transistors), and the snm and
+offset benches simulate the bitcell and the sense amplifier schematics
+alone. The assist, write and assist_gain benches time each write as the
+macro does, from GCLK through the registers and the timing chain into
+sixteen columns.
 
 | Row | Limit | tt | Worst over its corners | Status |
 |---|---|---|---|---|
 | function_typical, pattern bit errors | 0 bits | 0 | 0 (tt) | met |
-| function, pattern bit errors | 0 bits | 0 | 23 (fs_cold) | missed, on signoff/pending |
-| access_time, CLK to valid Q | at most 5 ns | 1.85 ns | 2.98 ns (ss) | met |
-| access_time_stretch | at most 3 ns (stretch) | 1.85 ns | 2.98 ns (ss) | met |
-| read_snm, 40 seeds a corner, 1.62 V | at least 120 mV | 371 mV | 263.7 mV (sf_hot) | met |
-| nbl_dip, worse of BL and BLB | 80 to 250 mV | 191.8 mV | 141.4 (ff) to 225.7 mV (ss) | met |
-| nbl_trip (own), below ground at the trip | at least 0 mV | 105.6 mV | 29.7 mV (ff) | met |
+| function, pattern bit errors | 0 bits | 0 | 0 at every corner | met |
+| access_time, CLK to valid Q | at most 5 ns | 1.86 ns | 2.97 ns (ss) | met |
+| access_time_stretch | at most 3 ns (stretch) | 1.86 ns | 2.97 ns (ss) | met |
+| read_snm, 40 seeds a corner, 1.62 V | at least 120 mV | 338.0 mV | 263.7 mV (sf_hot) | met |
+| nbl_dip, the side nearer a bound | 80 to 250 mV | 184.7 mV | 156.9 (ff) to 196.1 mV (ss) | met |
+| nbl_trip (own), below ground at the trip | at least 0 mV | 169.4 mV | 60.9 mV (ff) | met |
 | nbl_rise (own), above ground before the trip | at most 5 mV | 0 mV | 0 mV | met |
 | assisted_write, 40 seeds at ss and fs_cold | every sample written | | 80 of 80 | met |
 | write_disturb, 40 seeds at ff and sf_hot | 0 cells | | 0 in 80 | met |
 | assisted_write_1v5, 40 seeds at 1.5 V | every sample written (stretch) | | 80 of 80 | met |
-| assist_gain (own), 8 seeds, fs_cold, 1.05 V | every sample written | | 6 of 8 (5 of 8 plain) | missed, on signoff/pending |
-| wake_up, PD falling to first correct read | at most 20 ns | 16.76 ns | 18.15 ns (ss) | met |
+| assist_gain (own), 8 seeds, fs_cold, 1.05 V | every sample written | | 8 of 8 (5 of 8 plain) | met |
+| macro_dip_least, macro_dip_most (own), pattern | 80 to 250 mV | 177.2 to 216.6 mV | 135.4 (ff) to 216.6 mV (tt) | met |
+| footer_off_level (own), pattern | at most 30 mV | -9.4 mV | 26.3 mV (ff) | met |
+| footer_lead (own), pattern | at least 20 ps | 111.7 ps | 58.8 ps (ff) | met |
+| plate_before_trip (own), pattern | at least 0 ps | 131.2 ps | 106.6 ps (sf_hot) | met |
+| select_off (own), pattern | at most 100 mV | 1.4 mV | 6.6 mV (sf_hot) | met |
+| wen_in_pattern_reads, wen_in_reads (own) | at most 10% | 1.47, 0.99% | 1.56% (ff), 1.04% (sf_hot) | met |
+| wake_up, PD falling to first correct read | at most 20 ns | 16.76 ns | 18.18 ns (ss) | met |
 | wake_bits, wake_ready (own) | 0 | 0 | 0 at every corner | met |
 | rail_good_trip (own) | 80 to 92% of VDD | 84.8% | 82.9 (sf_hot) to 87.4% (fs_cold) | met |
-| wake_droop (own) | at most 50 mV | 37.4 mV | 43.8 mV (sf_hot) | met |
+| wake_droop (own) | at most 50 mV | 36.7 mV | 43.0 mV (sf_hot) | met |
 | pd_leakage, ff, 1.98 V, 85 C | at most 5 uA | | 2.93 uA (ff) | met |
-| average_power, 50 MHz, tt | at most 500 uW | 595.8 uW | 595.8 uW | missed, on signoff/pending |
-| model_access, model against transistors | at most 15% | 0.66% | 1.40% (ss) | met |
+| average_power, 50 MHz, tt | at most 500 uW | 493.9 uW | 493.9 uW | met |
+| model_access, model against transistors | at most 15% | 0.50% | 0.92% (ff) | met |
 | logic_bench, logic_reset | 0 | 0 | | met |
 | flow_setup, flow_hold, slow and fast | at least 0 ns | 2.59, 0.130 ns | | met |
 | flow_violations | 0 | 0 | | met |
-| read_split (own), smallest split at SAE | at least 100 mV | 437 mV | 391 mV (fs_cold) | met |
+| read_split (own), smallest split at SAE | at least 100 mV | 507 mV | 448 mV (fs_cold) | met |
 | read_bits, power_bits (own) | 0 bits | 0 | 0 | met |
 | sense_offset (own), 40 seeds a corner | sigma at most 15 mV | 10.38 mV | 10.38 mV (tt) | met |
-| sense_offset_drawn (own), drawn amplifier | at most 20 mV | 1.5 mV | 2.5 mV (ss) | met |
-| write_pulse (own), at ss and fs_cold | at least 1.5 ns | | 2.38 ns (fs_cold) | met |
+| sense_offset_drawn (own), drawn amplifier | at most 20 mV | 1.5 mV | 2.5 mV (ss, fs_cold) | met |
+| write_pulse (own), at ss and fs_cold | at least 1.5 ns | | 1.555 ns (fs_cold) | met |
 | column_read (own), 40 seeds at fs_cold | 0 bits | | 0 in 40 | met |
 
 The datasheet is `doc/datasheet.rst`. `doc/model.rst` gives the model and
@@ -109,9 +117,8 @@ its equations, `doc/controller.rst` the controller and its bench, and
 `doc/flow.rst` the flow.
 
 The read path on the extracted column, with the time of each stage after
-CLK, is in `doc/read_path.rst`. The 3 ns stretch access time is missed at ss
-because the sense amplifier's output latch is slow on the drawn column, as
-that page explains. The assist's benefit measured without it is in
+CLK, is in `doc/read_path.rst`. The write path on the macro's own timing and
+the assist's margin with and without the boost are in
 `doc/assist_margin.rst`, and the crossings of the supply, temperature and
 passive ranges in `doc/crossings.rst`.
 
@@ -193,40 +200,36 @@ last line is the verdict, and only `SIGNOFF PASS` means signed off.
 ## Run time
 
 The table gives the wall time of each bench's runs in the clean-clone CI
-run of commit f30ba7b, from the times its run folders were written. Every
-ngspice run takes one core, so this is close to its CPU time, with eight
-runs side by side. The command benches (wake, model, flow, logic) keep no
-such folders; their figures are single `signoff sim` runs.
+run of commit @@RTCOMMIT@@, from the times its run folders were written.
+Every ngspice run takes one core, so this is close to its CPU time, with
+eight runs side by side. The command benches (wake, model, flow, logic,
+assist_gain) keep such folders too.
 
 | Bench | Runs in CI | Seconds of one run | CPU minutes in CI, about |
 |---|---|---|---|
-| pattern (40 cycles at 100 MHz, PD after a write) | 5 corners | 413 | 34 |
-| wake (t_R deck, collapsed-rail wake with 16 reads, four 1 us events) | 5 corners | 403 (ss) to 429 (tt) | 35 |
-| read (with reads right after writes) | 5 corners | 229 | 19 |
-| write, data 1 and data 0, on the chain's timing | 240 | 38 | 154 |
-| column_read | 40 samples at fs_cold | 17 | 11.5 |
-| model (block decks, a 6-cycle whole-macro read, Icarus) | 5 corners | 152 (ss) to 183 (tt) | 14 |
-| power (50 MHz) | tt | 262 | 4.4 |
-| offset, offset_column | 200 and 5 | 1.3 and 5 | 4.6 |
-| faults (snm, assist twice at 5 corners, logic) | | | 8.5 |
-| leakage (100 us) | ff | 111 | 1.9 |
-| snm, assist | 200 and 5 | 0.4 and 26 | 3.5 |
-| assist_gain (two decks a sample, 1.05 V) | 8 at fs_cold | 224 | 30 |
-| flow (stock OpenROAD flow on the controller, one thread) | once | 76 to 83 | 1.4 |
-| logic (Icarus, two runs of the controller bench) | once, no corners | 3 | 0.1 |
+| write, data 1 and data 0 on the chain's timing | 240 | 15.3 | 61 |
+| pattern (40 cycles at 100 MHz, PD after a write) | 5 corners | 521 | 43 |
+| wake (t_R deck, collapsed-rail wake with 16 reads, four 1 us events) | 5 corners | 491 | 41 |
+| read (with reads right after writes) | 5 corners | 289 | 24 |
+| column_read | 40 samples at fs_cold | 34 | 23 |
+| assist_gain (two write decks a seed at 1.05 V) | 8 samples | 138 | 18 |
+| model (block decks, a 6-cycle whole-macro read, Icarus) | 5 corners | 202 | 17 |
+| offset, offset_column | 200 and 5 | 1.9 and 8.5 | 6.9 |
+| power (50 MHz) | tt | 339 | 5.7 |
+| leakage (100 us) | ff | 135 | 2.3 |
+| snm, assist | 200 and 5 | 0.6 and 16 | 3.3 |
+| flow (stock OpenROAD flow on the controller, one thread) | once | 85 | 1.4 |
+| logic (Icarus, two runs of the controller bench) | once, no corners | 1 | 0.0 |
 
-The write, assist and assist_gain rows are single `signoff sim` runs on the
-chain's timing (doc/design_notes.rst, "Assist benches on the chain's
-timing too slow for CI"). At those costs the write bench alone takes about
-154 CPU minutes in CI and the three benches about 190, so a whole run no
-longer fits in 165 CPU minutes.
-
-The whole `.ci/run` of commit f30ba7b, with the build, the script tests and
-the bogsel sign-off (which stopped there, before signoff/column.toml, since
-it failed), took 8315 s of user and 331 s of system CPU time (144 CPU
-minutes) and 1119 s on the 8-core machine. The column configuration adds
-under a minute, so a whole run stays inside 165 CPU minutes, about 75
-minutes on a 2-core machine.
+The whole `.ci/run` of that commit, with the build, the script tests, the
+bogsel sign-off and its four faults, and the column configuration, took
+@@RTUSER@@ s of user and @@RTSYS@@ s of system CPU time (@@RTMIN@@ CPU minutes) and
+@@RTWALL@@ s on the 8-core machine. That is over the 165 CPU minutes that CI
+may take: the write benches on the macro's own timing carry the timing
+chain, the registers and sixteen columns of load in each of their 240 runs,
+and ngspice's set-up of the kit's devices, which grows faster than their
+number, costs most of each run. The run-time budget is not met by this
+design.
 
 Every bench uses KLU, which gave the same waveforms as the
 default sparse solver at about twice the speed. The pattern and power
