@@ -255,6 +255,19 @@ Plate sag taken for the kick
    before that, with a test of a sag that recovers and one of a plate that
    falls before the footer.
 
+Set-up time of the write benches
+   On the macro's timing a write run first took about 140 CPU seconds, of
+   which about 72 s went into ngspice's set-up of the kit's devices before
+   the first step, paid again after the ``reset`` between the writes of data
+   1 and data 0. That set-up grows faster than the number of devices: an
+   operating point of 200 bare ``nfet_01v8`` instances took 0.7 s, of 800
+   14 s, of 16 blocks of 100 50 s, with and without mismatch. Trimming the
+   load columns' sense amplifiers to their WEN inverter and foot, and the 15
+   load columns' data registers to one four-drive register, brought the
+   set-up to about 21 s and a write run to about 12 s alone or 15 s with
+   eight runs side by side. The 240 write runs of CI still take about 61
+   CPU minutes, and CI as a whole about 213 (clean-clone run of 99d984a).
+
 Load column with the sense amplifier
    Adding each load column's sense amplifier to the 25 fF lump gave about
    44 fF of bitline. With its isolation open the sense amplifier alone shows

@@ -423,8 +423,11 @@ that plan alone and working cases by hand and in small decks (rows D1 to D3).
      - 595.8 uW at tt against 500: boost drivers, the crowbar of R2, the
        sense amplifiers open to the bitlines in writes and SAE.
      - The footer inverter and the per-column boost drivers are gone (the
-       footer sits on BOOST_B, the plate takes two small inverters), and
-       the crowbar of R2 is gone.
+       footer sits on BOOST_B, the plate takes two small inverters), the
+       crowbar of R2 is gone, and BOOST_B's decision is a small NAND3: 493.9
+       uW at tt. The sense amplifiers' isolation still opens in writes
+       (about 1.4 pJ a write); closing it is part of the next change, with
+       the amplifier's own isolation enable.
      - power bench (``average_power``); ``make energy`` for the table in
        the datasheet.
    * - R5
@@ -454,10 +457,13 @@ that plan alone and working cases by hand and in small decks (rows D1 to D3).
    * - R8
      - moderate
      - CI took 180 CPU-minutes against 165.
-     - The assist, write and assist_gain benches on the chain run one
-       transient pass a write, and their time steps are limited only in the
-       write window.
-     - the README's run-time table, from the clean-clone CI run.
+     - Not met. The write benches on the macro's timing carry the chain, the
+       registers and sixteen columns of load in each of their 240 runs; their
+       load columns were trimmed to the parts that switch in a write, which
+       cut a run from about 140 to about 15 CPU seconds, but CI still took
+       about 213 CPU minutes.
+     - the README's run-time table, from the clean-clone CI run; the
+       closing note of this change.
    * - D1
      - moderate
      - A 1.25 um Cboost was estimated by hand to dip 246 to 249 mV at
