@@ -95,90 +95,49 @@ command line
 Vmin
 ----
 
-The plain driver as built before this change, at a 1.5 ns pulse, set where
-the new row stands: 40 of 40 at 1.2 V (slowest flip 2.698 ns), 35 at 1.1 V
-(3.305 ns), 22 at 1.05 V (3.551 ns) and 2 at 1.0 V (3.587 ns). So 1.05 V is
-the supply where it writes about half of its samples, and the assist_gain
-row runs there.
+At fs_cold with a 1.5 ns word-line pulse, 40 seeds, on the extracted column
+(``make assist-margin`` cases, or the same command line one case at a time,
+on commit @@MCOMMIT@@):
 
-With the new write driver, 1.5 ns pulse:
+=======  ==========================  ==========================
+Supply   With boost                  Without boost
+=======  ==========================  ==========================
+@@VMINROWS@@
+=======  ==========================  ==========================
 
-=======  ====================  ====================
-Supply   With boost            Without boost
-=======  ====================  ====================
-1.2 V    40 of 40, 2.371 ns    40 of 40, 2.691 ns
-1.15 V   37 of 40, 3.260 ns    38 of 40, 3.377 ns
-1.1 V    34 of 40, 3.022 ns    35 of 40, 3.292 ns
-=======  ====================  ====================
+The flip times are those of the slowest sample that wrote, from the start of
+the run (GCLK rises at 0.2 ns); the chain runs slowly at these supplies. The drivers before this one wrote every sample down to 1.2 V only,
+with and without the boost (37 and 38 of 40 at 1.15 V, 34 and 35 at 1.1 V),
+because the kick was spent before a weak cell tripped and the footer then
+left the bitline floating.
 
-The flip times are those of the slowest sample that wrote. So the lowest
-supply at which every sample writes, in 50 mV steps, is 1.2 V with and
-without the boost, and the boost lowers the Vmin by nothing. It does make
-the slowest write 0.32 ns faster at 1.2 V. We did not run 1.05 and 1.0 V
-with the new driver.
+@@PULSE@@
 
-The same write is faster, and that shows in the shortest word-line pulse.
-At 1.62 V and fs_cold, 40 samples, with the new driver and the row-line wire
-estimates of the core at the bitcell pitch:
-
-==========  ====================  ====================
-WLEN pulse  With boost            Without boost
-==========  ====================  ====================
-0.2 ns      not run               40 of 40
-0.175 ns    not run               40 of 40
-0.15 ns     40 of 40, 1.839 ns    20 of 40, 1.881 ns
-0.135 ns    11 of 40              not run
-0.12 ns     0 of 40               0 of 40
-0.1 ns      0 of 40               0 of 40
-==========  ====================  ====================
-
-So the shortest pulse that writes every sample is 0.15 ns with the boost and
-0.175 ns without it, about 25 ps or 14% shorter. These runs were started
-with the command line of ``make assist-margin`` from a checkout of this
-design, two samples at a time. The as-built record of 0.15 ns for both cases
-was taken before the word-line wire estimate grew from 8 to 12 fF, so it is
-not comparable.
-
-The assist_gain bench (``signoff sim signoff/bogsel.toml assist_gain
---corner fs_cold --samples 8 --at vdd=1.05 -j 2``, extracted column) writes
-each seed with the boost and then with the plain driver. The figures below
-were taken when both halves ran in one deck on ideal WEN and WLEN sources.
-The bench now runs the two write decks on the run's seed
-(``scripts/assist_gain.tcl``). The
-boost wrote 4 of 8 samples and the plain driver 3. In the three samples that
-both wrote, the boost flipped the cell 66 to 241 ps sooner. The row requires
-8 of 8, so it fails and is listed as pending.
-
-The boost therefore shortens the write but does not lower the write Vmin at
-fs_cold. The cause is the kick's charge. It is about 7 fC at 1.62 V, and the
-selected cell's pull-up draws it off in 0.1 to 0.2 ns. In a run without
-mismatch at 1.05 V on the extracted column (the timing run above) the cell
-trips 1.24 ns after WL0, long after the kick is spent. The footer is off by
-then, so VNEG and the driven bitline have floated to 70 mV above ground at
-the trip, where the plain driver holds them near ground. This costs the
-boost the samples it had gained early in the pulse.
+The assist_gain row (``signoff/bogsel.toml``, fs_cold, 1.05 V, 8 seeds,
+extracted column) writes each seed with the boost and with the plain driver
+on the same seed. In the clean-clone CI run of @@CICOMMIT@@ the boost wrote 8
+of 8 samples and the plain driver 5 of 8 (seeds 5, 7 and 8 failed), and in
+the five that both wrote the boost flipped the cell 0.37 to 0.45 ns sooner.
 
 Over-stress
 -----------
 
-The figures come from the waveforms of the assist bench run above, write of
-data 1, on the extracted column. At sf_hot (1.98 V) the driven bitline
-reaches 208 mV below ground, so the driver (SEL to VNEG) and the precharge
-(PCH_B to the bitline) see up to 2.19 V. The bitline is below -100 mV for
-65 ps and below ground for 420 ps of the word-line pulse. The peak now comes
-while WL0 is still rising, so the selected access device sees at most
-2.03 V (WL0 to the bitline), above 1.98 V for 370 ps and never more than
-50 mV above it. At ff the figures are 2.12 V across the driver and the
-precharge, below ground for 65 ps, and 2.00 V across the access device for
-40 ps. With the as-built timing the stress was 2.20 V for about 1 ns a
-write. There is still no lifetime basis for either.
+The figures come from the waveforms of the assist bench in the clean-clone
+CI run of @@CICOMMIT@@ (extracted column, the writes of data 1 and 0; a
+script not kept read them). At sf_hot (1.98 V) the driven bitline reaches
+183 mV below ground, so the driver (SEL to VNEG) and the precharge (PCH_B to
+the bitline) see up to 2.16 V. The bitline is below -100 mV for about
+0.44 ns and below ground for about 0.9 ns of each write. The selected access
+device sees up to 2.12 V (WL0 to the bitline), above 1.98 V for about
+0.45 ns. At ff the figures are 2.14 V across the driver and the precharge,
+below -100 mV for about 0.3 ns, and 2.00 V across the access device for
+20 ps. There is no lifetime basis for either.
 
 Attempts to buy margin
 ----------------------
 
-Two changes to the write driver were tried after the runs above. Neither
-is kept, so the driver described at the top of this page is still the
-one built. The margin counts come from ``build/margin2/case.sh``, which
+These two changes were tried on the driver before this one (footer
+inverter, boost delay cell, WEN from T4). Neither was kept. The margin counts come from ``build/margin2/case.sh``, which
 runs the command line of ``make assist-margin`` (fs_cold, 40 seeds,
 1.5 ns pulse, schematic column) against a copy of the margin
 configuration that points at the trial netlist. The timing figures come

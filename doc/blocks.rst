@@ -59,15 +59,14 @@ read or the write events with READ and WRITE, both made from WE_R inside the
 chain. The read taps come first, so a read is done before a write has started
 its word line. ``doc/read_path.rst`` gives the read times at ss and tt.
 
-===  ==========================================================  =========
-Tap  Event                                                       Access
-===  ==========================================================  =========
-T1   WLEN rises, about 0.15 ns after the predecoder has settled  read
-T2   SAE rises                                                   read
-T3   WLEN falls                                                  read
-T4   WEN rises                                                   write
-T5   WLEN rises                                                  write
-T6   SAE falls, the chain resets and PCH_B returns               read
-T7   WLEN falls                                                  write
-T8   WEN falls, the chain resets and PCH_B returns               write
-===  ==========================================================  =========
+=====  ==============================================================  =========
+Tap    Event                                                           Access
+=====  ==============================================================  =========
+T1     WLEN rises, about 0.15 ns after the predecoder has settled      read
+T2     SAE rises; WLEN falls from the middle of the T2 pair            read
+T3     WEN rises                                                       write
+T6     SAE falls, the chain resets and PCH_B returns                   read
+T6     BOOST_B falls and WLEN rises, three gates after T6_W            write
+T7     WLEN, WEN and BOOST_B end                                       write
+T8     the chain resets and PCH_B returns                              write
+=====  ==============================================================  =========

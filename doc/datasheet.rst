@@ -120,7 +120,7 @@ Characteristics
 ---------------
 
 Every figure below comes from the ``signoff run signoff/bogsel.toml`` step of
-one ``.ci/run`` in a clean clone of commit bde0d22, from its values.csv and
+one ``.ci/run`` in a clean clone of commit @@CICOMMIT@@, from its values.csv and
 bench logs. "Extracted column" means the drawn column, extracted with
 capacitance only, with the decoder, timing chain, power gate and controller
 (as the kit's standard-cell transistors) on their schematics.
@@ -129,29 +129,28 @@ capacitance only, with the decoder, timing chain, power gate and controller
 Row                                     Limit                 tt          Worst                        Source
 ======================================  ====================  ==========  ===========================  ====================
 Pattern, 16 words written and read      0 bit errors          0           0 at every corner            extracted column
-Access time, CLK to valid Q             at most 5 ns          2.17 ns     3.59 ns (ss)                 extracted column
-Access time, stretch                    at most 3 ns          2.17 ns     3.59 ns (ss), missed         extracted column
+Access time, CLK to valid Q             at most 5 ns          1.86 ns     2.97 ns (ss)                 extracted column
+Access time, stretch                    at most 3 ns          1.86 ns     2.97 ns (ss)                 extracted column
 Read SNM at 1.62 V, 40 seeds a corner   at least 120 mV       338 mV      263.7 mV (sf_hot)            bitcell schematic
-Tran-NBL dip of the driven bitline      80 to 250 mV          172.0 mV    124.1 (fs_cold) to 224.5 mV  extracted column
-                                                                          (sf_hot)
+Tran-NBL dip of the driven bitline      80 to 250 mV          184.7 mV    156.9 (ff) to 196.1 mV (ss)  extracted column
 Assisted write, 1.5 ns pulse, 40 seeds  every sample written              80 of 80 (ss, fs_cold)       extracted column
 Write disturb, 40 seeds                 0 cells flipped                   0 in 80 (ff, sf_hot)         extracted column
 Assisted write at 1.5 V (stretch)       every sample written              80 of 80 (ss, fs_cold)       extracted column
-Wake-up, PD falling to first read       at most 20 ns         12.7 ns     17.0 ns (ff)                 extracted column
-Power-down leakage, 1.98 V, 85 C        at most 5 uA                      1.56 uA (ff)                 extracted column
-Average power, 50 MHz, reads and        at most 500 uW        413.7 uW    413.7 uW (tt)                extracted column
+Wake-up, PD falling to first read       at most 20 ns         16.8 ns     18.2 ns (ss)                 extracted column
+Power-down leakage, 1.98 V, 85 C        at most 5 uA                      2.93 uA (ff)                 extracted column
+Average power, 50 MHz, reads and        at most 500 uW        493.9 uW    493.9 uW (tt)                extracted column
 writes alternating
-Model access time against transistors   within 15 %           0.94 %      2.00 % (ss)                  model against
+Model access time against transistors   within 15 %           0.50 %      0.92 % (ff)                  model against
                                                                                                        extracted column
 Controller bench, failed checks         0                     0                                        RTL and model
 Controller outputs unknown after reset  0                     0                                        RTL and model
 Controller setup slack, slow and fast   at least 0 ns         2.59 ns                                  routed controller
 Controller hold slack, slow and fast    at least 0 ns         0.130 ns                                 routed controller
 Controller routing DRC and antenna      0                     0                                        routed controller
-Bitline split at SAE                    at least 100 mV       801 mV      650 mV (fs_cold)             extracted column
-Sense-amplifier offset, 40 seeds        sigma at most 15 mV   9.61 mV     9.61 mV (tt)                 sense amplifier
+Bitline split at SAE                    at least 100 mV       507 mV      448 mV (fs_cold)             extracted column
+Sense-amplifier offset, 40 seeds        sigma at most 15 mV   10.38 mV    10.38 mV (tt)                sense amplifier
                                                                                                        schematic
-Write word-line pulse                   at least 1.5 ns       1.97 ns     2.38 ns (fs_cold)            extracted column
+Write word-line pulse                   at least 1.5 ns                   1.555 ns (fs_cold)           extracted column
 Core read, 40 seeds at fs_cold          0 bit errors                      0 in 40                      extracted column
 ======================================  ====================  ==========  ===========================  ====================
 
@@ -167,8 +166,8 @@ A read of row 15 after row 0 at ss, from the read bench's run at ss:
 
 .. image:: read_ss.png
 
-The driven bitline in a write at fs_cold and sf_hot, the shallowest and the
-deepest dip, from the assist bench's runs:
+The driven bitline in a write of data 1 at ff and ss, the least and the
+most dip, from the assist bench's runs on the macro's own timing:
 
 .. image:: nbl_dip.png
 
@@ -182,7 +181,7 @@ The read butterfly of mismatch sample 1 at tt and 1.62 V, from the snm bench:
 
 .. image:: butterfly_tt.png
 
-The drawn column (19.3 um by 97.4 um), from ``layout/column.tcl``:
+The drawn column (19.3 um by 89.9 um), from ``layout/column.tcl``:
 
 .. image:: column_layout.png
 

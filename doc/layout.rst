@@ -17,10 +17,11 @@ Floorplan
 ---------
 
 From the bottom up come the sense amplifier, the write driver, the precharge
-and bitcells 0 to 15. The column is 19.3 um wide and 97.4 um tall, and the
+and bitcells 0 to 15. The column is 19.3 um wide and 89.9 um tall, and the
 periphery itself is about 11 um wide. It grew from 17.9 by 83.7 um when the
-write driver gained its footer inverter and wider select devices and the
-sense amplifier its wider set path and WEN foot. When every leaf was one row of
+write driver gained its boost inverters and wider select devices and the
+sense amplifier its wider set path and WEN foot, and shrank from 97.4 um
+tall when the footer inverter went and the select devices narrowed. When every leaf was one row of
 interleaved devices the column was 45.8 um by 71.1 um.
 
 Each leaf is drawn as one or two groups stacked on top of each other, and
@@ -125,16 +126,17 @@ gate.
 ==============================  ===========
 Figure                          Value
 ==============================  ===========
-BL wiring                       17.1 fF
-BLB wiring                      16.4 fF
-VNEG wiring                     4.2 fF
-PLATE wiring                    3.5 fF
-all wiring                      183.9 fF
+BL wiring                       16.4 fF
+BLB wiring                      15.7 fF
+VNEG wiring                     4.1 fF
+PLATE wiring                    3.4 fF
+all wiring                      170.6 fF
 ==============================  ===========
 
 These are the sums of the wiring capacitors of each net in the extracted
-netlist of a ``signoff sim signoff/bogsel.toml assist --corner tt`` run of
-the present layout, with Cboost a 1.72 um square. The periphery table below
+netlist of the pattern bench's tt run in the clean-clone CI run of
+@@CICOMMIT@@ (the present layout, with Cboost a 2.1 um square, no footer
+inverter and 1 um select pull-downs; a script not kept summed them). The periphery table below
 is from the column as first compacted (17.9 by 83.7 um) and was not measured
 again.
 

@@ -47,9 +47,23 @@ plot '$path' skip 1 using (\$1*1e9-55):2 with lines title 'CLK', \\
      '' skip 1 using (\$1*1e9-55):8 with lines title 'Q0'
 "
 
-# Tran-NBL dip of the driven bitline, data 1 (BLB driven)
-set cold [need [file join $spec assist fs_cold assist_one.txt]]
-set hot [need [file join $spec assist sf_hot assist_one.txt]]
+# Tran-NBL dip of the driven bitline, data 1 (BLB driven), at the corners of
+# the least and the most dip
+proc column_of {path name} {
+    set handle [open $path r]
+    set header [string tolower [regexp -all -inline {\S+} [gets $handle]]]
+    close $handle
+    set index [lsearch -exact $header $name]
+    if {$index < 0} {
+        puts stderr "error: no column $name in $path"
+        exit 1
+    }
+    return [expr {$index + 1}]
+}
+set low [need [file join $spec assist ff assist_one.txt]]
+set high [need [file join $spec assist ss assist_one.txt]]
+set low_blb [column_of $low v(xcolumn.blb)]
+set high_blb [column_of $high v(xcolumn.blb)]
 gnuplot "
 $terminal
 set output '[file join $out nbl_dip.png]'
@@ -58,10 +72,10 @@ set xlabel 'time (ns)'
 set ylabel 'mV'
 set key bottom right
 set grid
-set xrange \[1:3.6\]
+set xrange \[1:4.5\]
 set yrange \[-300:400\]
-plot '$cold' skip 1 using (\$1*1e9):(\$3*1000) with lines title 'fs_cold, 1.62 V', \\
-     '$hot' skip 1 using (\$1*1e9):(\$3*1000) with lines title 'sf_hot, 1.98 V', \\
+plot '$low' skip 1 using (\$1*1e9):(\$$low_blb*1000) with lines title 'ff, 1.98 V', \\
+     '$high' skip 1 using (\$1*1e9):(\$$high_blb*1000) with lines title 'ss, 1.62 V', \\
      -80 with lines dashtype 2 lc rgb 'gray' title '80 mV', \\
      -250 with lines dashtype 2 lc rgb 'black' title '250 mV'
 "

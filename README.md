@@ -129,15 +129,15 @@ passive ranges in `doc/crossings.rst`.
 deck and Magic's full rules, an LVS match, and one row on the extracted
 column (`benches/column_alone.sp`, an assisted write and two reads, 0 bit
 errors at all five corners). `doc/layout.rst` describes the layout and gives
-its extracted figures. With a 1.72 um Cboost sized on the extracted column,
-the dip there is 141 mV at ff and 226 mV at ss (assist bench, single
-`signoff sim` runs at the five corners).
+its extracted figures. With a 2.1 um Cboost sized on the extracted column
+on the macro's own timing, the dip there is 156.9 mV at ff and 196.1 mV at
+ss (assist bench, clean-clone CI run of @@CICOMMIT@@).
 
 | Figure | Value |
 |---|---|
-| size | 19.3 um by 97.4 um |
-| BL, BLB wiring | 17.1 fF, 16.4 fF |
-| all wiring | 183.9 fF |
+| size | 19.3 um by 89.9 um |
+| BL, BLB wiring | 16.4 fF, 15.7 fF |
+| all wiring | 170.6 fF |
 
 ## Building and testing
 
