@@ -96,13 +96,15 @@ Vmin
 ----
 
 At fs_cold with a 1.5 ns word-line pulse, 40 seeds, on the extracted column
-(``make assist-margin`` cases, or the same command line one case at a time,
-on commit @@MCOMMIT@@):
+(the command line of ``make assist-margin``, one case at a time, on commit
+1504537):
 
 =======  ==========================  ==========================
 Supply   With boost                  Without boost
 =======  ==========================  ==========================
-@@VMINROWS@@
+1.2 V    40 of 40, 9.653 ns          40 of 40, 9.853 ns
+1.15 V   40 of 40, 13.286 ns         39 of 40, 13.716 ns
+1.1 V    40 of 40, 20.052 ns         37 of 40, 20.324 ns
 =======  ==========================  ==========================
 
 The flip times are those of the slowest sample that wrote, from the start of
@@ -111,7 +113,19 @@ with and without the boost (37 and 38 of 40 at 1.15 V, 34 and 35 at 1.1 V),
 because the kick was spent before a weak cell tripped and the footer then
 left the bitline floating.
 
-@@PULSE@@
+So with the boost every sample writes down to 1.1 V at least, where the
+plain driver on the same seeds misses 3 of 40 (1 of 40 at 1.15 V), and the
+boost writes 0.2 to 0.4 ns sooner. 1.05 V is covered by the assist_gain row
+below; lower supplies were not run.
+
+The sweep of shorter word-line pulses at 1.62 V could not be run on the
+chain's timing. The bench cuts WL0 by dropping PA0 a row driver's turn-off
+delay ahead of the pulse's end, and for a pulse shorter than that delay PA0
+falls before WL0 has risen: at 0.15 ns the first runs ended with WL0 never
+rising, so those cases were stopped and give no figure. The shortest pulse
+that writes every sample is therefore not measured for this driver; the
+drivers before it wrote every sample with 0.15 ns (boost) and 0.175 ns
+(plain) on the benches' ideal timing.
 
 The assist_gain row (``signoff/bogsel.toml``, fs_cold, 1.05 V, 8 seeds,
 extracted column) writes each seed with the boost and with the plain driver

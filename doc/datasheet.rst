@@ -261,7 +261,19 @@ write and data registers and the chain into sixteen columns, gives the rows
 with and without the boost at fs_cold, 40 seeds, on the schematic column
 (``make assist-margin``, ``doc/assist_margin.rst``):
 
-@@MARGIN@@
+=====================================  ==========  =============
+Figure                                 With boost  Without boost
+=====================================  ==========  =============
+Samples written at 1.2 V, 1.5 ns       40 of 40    40 of 40
+Samples written at 1.15 V, 1.5 ns      40 of 40    39 of 40
+Samples written at 1.1 V, 1.5 ns       40 of 40    37 of 40
+Samples written at 1.05 V (8 seeds)    8 of 8      5 of 8
+=====================================  ==========  =============
+
+So the boost lowers the write Vmin at fs_cold from 1.2 V to 1.1 V or below.
+The 1.05 V line is the assist_gain row of the clean-clone CI run. The
+shortest word-line pulse that writes every sample was not measured on the
+macro's timing (``doc/assist_margin.rst``).
 
 Over-stress
 -----------
