@@ -26,7 +26,7 @@ Timing on the extracted column
 The assist bench (``benches/assist.sp``) times one write of data 1 and one
 of data 0 as the macro does, from GCLK through the registers and the chain
 into sixteen columns, on the extracted column. Figures of the clean-clone CI
-run of @@COMMIT@@, each the worse of the two writes:
+run of 8a15692, each the worse of the two writes:
 
 =========  ===========  ============  ==================  =====  ==================
 Corner     WEN leads    WL0 pulse     Peak dip, BLB / BL  Rise   Depth at the trip
@@ -129,7 +129,7 @@ drivers before it wrote every sample with 0.15 ns (boost) and 0.175 ns
 
 The assist_gain row (``signoff/bogsel.toml``, fs_cold, 1.05 V, 8 seeds,
 extracted column) writes each seed with the boost and with the plain driver
-on the same seed. In the clean-clone CI run of @@CICOMMIT@@ the boost wrote 8
+on the same seed. In the clean-clone CI run of 8a15692 the boost wrote 8
 of 8 samples and the plain driver 5 of 8 (seeds 5, 7 and 8 failed), and in
 the five that both wrote the boost flipped the cell 0.37 to 0.45 ns sooner.
 
@@ -137,7 +137,7 @@ Over-stress
 -----------
 
 The figures come from the waveforms of the assist bench in the clean-clone
-CI run of @@CICOMMIT@@ (extracted column, the writes of data 1 and 0; a
+CI run of 8a15692 (extracted column, the writes of data 1 and 0; a
 script not kept read them). At sf_hot (1.98 V) the driven bitline reaches
 183 mV below ground, so the driver (SEL to VNEG) and the precharge (PCH_B to
 the bitline) see up to 2.16 V. The bitline is below -100 mV for about

@@ -120,7 +120,7 @@ Characteristics
 ---------------
 
 Every figure below comes from the ``signoff run signoff/bogsel.toml`` step of
-one ``.ci/run`` in a clean clone of commit @@CICOMMIT@@, from its values.csv and
+one ``.ci/run`` in a clean clone of commit 8a15692, from its values.csv and
 bench logs. "Extracted column" means the drawn column, extracted with
 capacitance only, with the decoder, timing chain, power gate and controller
 (as the kit's standard-cell transistors) on their schematics.

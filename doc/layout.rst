@@ -135,7 +135,7 @@ all wiring                      170.6 fF
 
 These are the sums of the wiring capacitors of each net in the extracted
 netlist of the pattern bench's tt run in the clean-clone CI run of
-@@CICOMMIT@@ (the present layout, with Cboost a 2.1 um square, no footer
+8a15692 (the present layout, with Cboost a 2.1 um square, no footer
 inverter and 1 um select pull-downs; a script not kept summed them). The periphery table below
 is from the column as first compacted (17.9 by 83.7 um) and was not measured
 again.

@@ -61,8 +61,9 @@ holds its request until READY is high. CLK should be held low in power-down.
 ## Results
 
 The figures below come from the `signoff run signoff/bogsel.toml` step of one
-`.ci/run` in a clean clone of commit @@CICOMMIT@@, read from that run's
-values.csv. That run ended SIGNOFF OPEN: every row of the specification and
+`.ci/run` in a clean clone of commit 8a15692, read from that run's
+values.csv. Later commits change only documents, the datasheet's plots and
+the script that draws them. That run ended SIGNOFF OPEN: every row of the specification and
 of our own is met, and the open items are those of `signoff/pending` (the
 assist's Vmin at fs_cold, the read bench against the slowest read of the
 pattern, the rail-good detector's current with VDDP parked, and a planted
@@ -131,7 +132,7 @@ column (`benches/column_alone.sp`, an assisted write and two reads, 0 bit
 errors at all five corners). `doc/layout.rst` describes the layout and gives
 its extracted figures. With a 2.1 um Cboost sized on the extracted column
 on the macro's own timing, the dip there is 156.9 mV at ff and 196.1 mV at
-ss (assist bench, clean-clone CI run of @@CICOMMIT@@).
+ss (assist bench, clean-clone CI run of 8a15692).
 
 | Figure | Value |
 |---|---|
@@ -200,31 +201,31 @@ last line is the verdict, and only `SIGNOFF PASS` means signed off.
 ## Run time
 
 The table gives the wall time of each bench's runs in the clean-clone CI
-run of commit @@RTCOMMIT@@, from the times its run folders were written.
+run of commit 8a15692, from the times its run folders were written.
 Every ngspice run takes one core, so this is close to its CPU time, with
 eight runs side by side. The command benches (wake, model, flow, logic,
 assist_gain) keep such folders too.
 
 | Bench | Runs in CI | Seconds of one run | CPU minutes in CI, about |
 |---|---|---|---|
-| write, data 1 and data 0 on the chain's timing | 240 | 15.3 | 61 |
-| pattern (40 cycles at 100 MHz, PD after a write) | 5 corners | 521 | 43 |
-| wake (t_R deck, collapsed-rail wake with 16 reads, four 1 us events) | 5 corners | 491 | 41 |
-| read (with reads right after writes) | 5 corners | 289 | 24 |
-| column_read | 40 samples at fs_cold | 34 | 23 |
-| assist_gain (two write decks a seed at 1.05 V) | 8 samples | 138 | 18 |
-| model (block decks, a 6-cycle whole-macro read, Icarus) | 5 corners | 202 | 17 |
-| offset, offset_column | 200 and 5 | 1.9 and 8.5 | 6.9 |
-| power (50 MHz) | tt | 339 | 5.7 |
-| leakage (100 us) | ff | 135 | 2.3 |
-| snm, assist | 200 and 5 | 0.6 and 16 | 3.3 |
-| flow (stock OpenROAD flow on the controller, one thread) | once | 85 | 1.4 |
+| write, data 1 and data 0 on the chain's timing | 240 | 12.2 | 49 |
+| wake (t_R deck, collapsed-rail wake with 16 reads, four 1 us events) | 5 corners | 412 | 34 |
+| pattern (40 cycles at 100 MHz, PD after a write) | 5 corners | 399 | 33 |
+| read (with reads right after writes) | 5 corners | 215 | 18 |
+| model (block decks, a 6-cycle whole-macro read, Icarus) | 5 corners | 156 | 13 |
+| column_read | 40 samples at fs_cold | 17 | 11.5 |
+| assist_gain (two write decks a seed at 1.05 V) | 8 samples | 83 | 11 |
+| power (50 MHz) | tt | 282 | 4.7 |
+| offset, offset_column | 200 and 5 | 1.2 and 3.9 | 4.3 |
+| leakage (100 us) | ff | 120 | 2.0 |
+| snm, assist | 200 and 5 | 0.4 and 10.5 | 2.1 |
+| flow (stock OpenROAD flow on the controller, one thread) | once | 64 | 1.1 |
 | logic (Icarus, two runs of the controller bench) | once, no corners | 1 | 0.0 |
 
 The whole `.ci/run` of that commit, with the build, the script tests, the
 bogsel sign-off and its four faults, and the column configuration, took
-@@RTUSER@@ s of user and @@RTSYS@@ s of system CPU time (@@RTMIN@@ CPU minutes) and
-@@RTWALL@@ s on the 8-core machine. That is over the 165 CPU minutes that CI
+10,797 s of user and 341 s of system CPU time (186 CPU minutes) and
+1,441 s on the 8-core machine. That is over the 165 CPU minutes that CI
 may take: the write benches on the macro's own timing carry the timing
 chain, the registers and sixteen columns of load in each of their 240 runs,
 and ngspice's set-up of the kit's devices, which grows faster than their
