@@ -264,9 +264,9 @@ Set-up time of the write benches
    14 s, of 16 blocks of 100 50 s, with and without mismatch. Trimming the
    load columns' sense amplifiers to their WEN inverter and foot, and the 15
    load columns' data registers to one four-drive register, brought the
-   set-up to about 21 s and a write run to about 12 s alone or 15 s with
-   eight runs side by side. The 240 write runs of CI still take about 61
-   CPU minutes, and CI as a whole about 213 (clean-clone run of 99d984a).
+   set-up to about 21 s and a write run to about 12 s. The 240 write runs of
+   CI still take about 49
+   CPU minutes, and CI as a whole about 186 (clean-clone run of 8a15692).
 
 Load column with the sense amplifier
    Adding each load column's sense amplifier to the 25 fF lump gave about

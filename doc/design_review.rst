@@ -460,8 +460,8 @@ that plan alone and working cases by hand and in small decks (rows D1 to D3).
      - Not met. The write benches on the macro's timing carry the chain, the
        registers and sixteen columns of load in each of their 240 runs; their
        load columns were trimmed to the parts that switch in a write, which
-       cut a run from about 140 to about 15 CPU seconds, but CI still took
-       about 213 CPU minutes.
+       cut a run from about 140 to about 12 CPU seconds, but CI still took
+       186 CPU minutes (clean-clone run of 8a15692).
      - the README's run-time table, from the clean-clone CI run; the
        closing note of this change.
    * - D1
