@@ -8,7 +8,8 @@
 
 * One cell, precharge and write driver of each other column on WL0, and its
 * sense amplifier's WEN inverter with the foot it drives, the only part of
-* the amplifier that switches in a write. A cell, precharge, write driver and
+* the amplifier that switches in a write (sizes held to the amplifier's by
+* tests/test_bench_copies.tcl). A cell, precharge, write driver and
 * sense amplifier give 19.1 fF of bitline over a full swing at tt with the
 * isolation open, the amplifier alone 15.7 fF, so with the amplifier's share
 * the other 15 cells and the wire are lumped to 24.2 fF to match the 27.6 fF
@@ -58,8 +59,11 @@ rsleep sleep_source SLEEP {r_source}
 * data register a column. The address registers drive nothing here.
 xwrite_register GCLK WE VDD 0 0 VDD VDD WE_R sky130_fd_sc_hd__dfrtp_1
 xdata_register0 GCLK D VDD 0 0 VDD VDD D_R0 sky130_fd_sc_hd__dfrtp_1
-* The 15 load columns take one four-drive register, whose D_RL edge
-* settles as the single registers' do (assist bench at ss and ff)
+* The 15 load columns take one four-drive register, not one register each:
+* fewer devices to set up. Against one register a column it moved the assist
+* bench's dip by at most 1.1 mV and the depth at the trip by at most 2.5 mV at
+* ss and ff (together with the trimmed sense amplifiers); the D_RL edge itself
+* was not compared.
 xdata_register_load GCLK D VDD 0 0 VDD VDD D_RL sky130_fd_sc_hd__dfrtp_4
 
 * Predecoded row 0. The control steps hold PA0 high until WL0 has risen, then

@@ -5,7 +5,8 @@
 * the same mismatch in both. Its BOOST_B output drives what BOOST_B drives in
 * each of 16 write drivers, the footer's gate and the plate's two inverters
 * with Cboost's plate load, so its timing is that of the assisted write. The
-* dummies come last, and their draws with them.
+* dummies come last, and their draws with them. tests/test_bench_copies.tcl
+* holds their sizes to the write driver's.
 xtiming_chain GCLK WE_R PCH_B WLEN SAE WEN BOOST_CHAIN VDDP 0 timing_chain
 cwire_boost_b BOOST_CHAIN 0 16f
 vboost_b boost_b_source 0 {vdd}

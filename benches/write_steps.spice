@@ -15,7 +15,7 @@ set waves = write
 
 * scripts/write_cells.tcl decides written and flipped, and interpolates the
 * flip time, which moved by 0.3 ps between a 10 ps and a 50 ps step limit at
-* fs_cold. scripts/write_timing.tcl takes WEN's lead and the word-line pulse.
+* fs_cold. scripts/write_timing.tcl takes WEN's head start and the word-line pulse.
 set step = 50p
 .include write_pulse.spice
 .endc

@@ -27,7 +27,7 @@ C {lab_pin.sym} 20 -280 0 0 {name=l5 lab=D_RB}
 C {lab_pin.sym} -20 -250 0 0 {name=l6 lab=D_R}
 C {lab_pin.sym} 20 -220 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -250 0 1 {name=l8 lab=VSS}
-T {BLB side select, WEN and D_R. WEN leads the word line by three chain pairs,
+T {BLB side select, WEN and D_R. WEN rises three chain pairs before the word line,
 so the select needs no speed: 1 um NAND pull-downs and 0.84 um pull-ups, and
 a 1.5/1 inverter on the 3 um pull-down, equal rise and fall, so the select is
 off well before the precharge returns.} 160 -480 0 0 0.2 0.2 {}

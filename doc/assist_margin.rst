@@ -29,7 +29,7 @@ into sixteen columns, on the extracted column. Figures of the clean-clone CI
 run of 8a15692, each the worse of the two writes:
 
 =========  ===========  ============  ==================  =====  ==================
-Corner     WEN leads    WL0 pulse     Peak dip, BLB / BL  Rise   Depth at the trip
+Corner     WEN ahead    WL0 pulse     Peak dip, BLB / BL  Rise   Depth at the trip
            WL0 by
 =========  ===========  ============  ==================  =====  ==================
 tt         0.891 ns     1.337 ns      184.7 / 178.2 mV    0 mV   169.4 mV
@@ -76,13 +76,13 @@ rerun on them. Each run writes data 1 into cell 0 from Q = 0, then data 0
 from Q = 1, and ``scripts/write_cells.tcl`` reports whether both writes took
 and when the cell's nodes crossed. A sample counts as written when both
 writes took. The flip time is that of the slowest sample, from the start of
-the run (GCLK rises at 0.2 ns), and ``scripts/write_timing.tcl`` prints WEN's
-lead over WL0 and the pulse given.
+the run (GCLK rises at 0.2 ns), and ``scripts/write_timing.tcl`` prints how
+far WEN rises ahead of WL0 and the pulse given.
 
 The load columns were trimmed to the parts that switch in a write because
 ngspice's set-up of the kit's devices grows faster than their number: on
 the assist bench at ss and ff the trimmed circuit gave dips within 1.1 mV,
-depths at the trip within 2.5 mV and WEN's lead within 1 ps of the full one,
+depths at the trip within 2.5 mV and WEN's head start within 1 ps of the full one,
 and two write samples at ss wrote at 1.62 and 1.5 V in both, at 12 CPU
 seconds a write run against about 140.
 

@@ -252,7 +252,7 @@ Footer off before the plate has fallen 5%      59 to 240 ps        at least 20
 Plate down before the selected cell trips      107 to 179 ps       at least 0
 SEL and SELB when PCH_B falls                  at most 6.6 mV      at most 100
 WEN in any read, share of the supply           at most 1.6%        at most 10
-WEN's lead over the write word line            0.7 (ff) to 1.5 ns  none
+WEN's head start over the write word line            0.7 (ff) to 1.5 ns  none
 =============================================  ==================  ============
 
 The assist bench, which times one write of each data from GCLK through the

@@ -163,7 +163,7 @@ Boost before the bitline is down in the macro
    later, so the boost fired on a driven bitline still at 1.4 to 1.7 V and
    the footer then left it floating: the pattern read 23 bits wrong at
    fs_cold. WEN now comes from T3, three pairs before the write word line
-   (T6). In the pattern bench WEN leads the word line by 0.7 ns at ff to
+   (T6). In the pattern bench WEN rises ahead of the word line by 0.7 ns at ff to
    1.5 ns at ss, and the driven bitline is within 30 mV of ground when the
    footer turns off in every write of columns 0 and 15 at every corner
    (``footer_off_level``). WEN stays below 1.6% of the supply in every read,
@@ -181,7 +181,7 @@ Footer off long before the kick
    spent by the time the cell tripped: the bitline was 146 mV above ground
    at the trip at ff on the assist bench. BOOST_B now switches with the
    write word line's NAND, the plate follows two inverters later, the
-   first with a weak pull-up, so the footer leads the plate's 5% fall by
+   first with a weak pull-up, so the footer is off ahead of the plate's 5% fall by
    59 to 240 ps (pattern bench, every corner) and the plate falls on the
    word line's rise.
 
@@ -250,7 +250,7 @@ Plate sag taken for the kick
    by more than 5% of the supply with VDDP at ff and sf_hot, about 300 ps
    before the footer turned off, as the sixteen select lines switched, and
    recovered. The write-path script took that sag for the kick and printed a
-   footer lead of -314 and -346 ps. The kick is now the plate's fall through
+   footer head start of -314 and -346 ps. The kick is now the plate's fall through
    half the supply, and its 5% point the last fall through 5% of the supply
    before that, with a test of a sag that recovers and one of a plate that
    falls before the footer.
@@ -511,7 +511,7 @@ Assist benches on the chain's timing too slow for CI
    ====================================  ======  ======  ======
 
    The assist figures, before and after (mV below ground for dip and trip,
-   ns for WEN's lead and WL0's pulse, worse write):
+   ns for WEN's head start and WL0's pulse, worse write):
 
    ========  ===============  ===============  ===============  ===============
    Corner    nbl_dip_mv       nbl_trip_mv      wen_lead_ns      wl_pulse_ns
@@ -526,10 +526,10 @@ Assist benches on the chain's timing too slow for CI
    nbl_rise_mv is 0 at every corner in both. The 3.4 mV of dip at ff and
    the 5 ps of chain pulse at tt come from GCLK's source. Every write run
    wrote and flipped nothing in both versions. On the same draws the flip
-   time after WL0's rise moved by at most 2.5 ps, WEN's lead by 1.4 ps and
+   time after WL0's rise moved by at most 2.5 ps, WEN's head start by 1.4 ps and
    the least held split by 0.3 mV. At fs_cold and 1.05 V both samples
    wrote with the boost and did not without it (data 1) in both versions;
-   WEN's lead, 19.6 to 19.7 ns, moved by up to 5.6 ps and the flip time, 30 ns
+   WEN's head start, 19.6 to 19.7 ns, moved by up to 5.6 ps and the flip time, 30 ns
    after the clock, by up to 13 ps, while the old steps left WL0's pulse
    1.4914 to 1.5063 ns against 1.4974 to 1.5003 ns. Most of the time saved
    is the smaller circuit (the "same draws" column); the passes set before

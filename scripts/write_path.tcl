@@ -42,7 +42,7 @@ proc first_crossing {rows column level direction {after ""}} {
     return ""
 }
 
-# A lead as words: "12.0 ps before" or "3.0 ps after"
+# A head start as words: "12.0 ps before" or "3.0 ps after"
 proc signed {value unit ahead behind} {
     if {$value >= 0} { return [format "%.1f %s %s" $value $unit $ahead] }
     return [format "%.1f %s %s" [expr {-$value}] $unit $behind]
@@ -189,7 +189,7 @@ if {$foot ne ""} {
             set selb [expr {1000.0 * [vectors::value_at $window $index($column,selb) $precharge]}]
 
             # A cell that does not flip is the circuit's failure, not the
-            # measure's: it is named, and the lead is then printed with no number
+            # measure's: it is named, and the head start is then printed with no number
             # so that its row fails while the other rows of the run still count.
             if {$trip eq ""} {
                 set trip_text "the cell does not flip"

@@ -1,10 +1,10 @@
-# WEN's lead over the word line and the word-line pulse of the write benches
+# How far WEN rises ahead of the word line, and the word-line pulse, in the write benches
 # usage: tclsh scripts/write_timing.tcl [-prefix NAME] [ONE_WAVES ZERO_WAVES]
 #   NAME: printed before every figure as NAME_, for a second write in one run
 #   ONE_WAVES, ZERO_WAVES: time, v(vdd), v(wen) and v(wl0) among any other
 #   columns, for the write of data 1 and of data 0 (default write_one.txt and
 #   write_zero.txt in $SIGNOFF_DIR)
-# Edges are taken at half the supply. The lead runs from WEN's first rise to
+# Edges are taken at half the supply. The head start runs from WEN's first rise to
 # WL0's first rise, and is negative where WEN rises later. The pulse runs from
 # that rise to WL0's next fall. The plain names take the least of both writes.
 
@@ -31,7 +31,7 @@ proc first_edge {rows column level direction after} {
     return ""
 }
 
-# Lead and pulse of one write, ns
+# Head start and pulse of one write, ns
 proc write_timing {path} {
     set rows [vectors::read_waves $path {v(vdd) v(wen) v(wl0)}]
     set half [expr {[lindex $rows end 1] / 2.0}]

@@ -94,12 +94,12 @@ test "columns in the other order give the same worst" {
     expect {[regexp {column 0, data 1 on BLB: dip 120\.0} $output]} "column 0 now has the 120 mV dip: $output"
 }
 
-test "a footer that turns off after the plate falls gives a negative lead" {
+test "a footer that turns off after the plate falls gives a negative head start" {
     set map {xcolumn0.xwrite_driver_foot) xcolumn0.xwrite_driver_plate) xcolumn0.xwrite_driver_plate) xcolumn0.xwrite_driver_foot)}
     lassign [run_foot $vectors [variant $folder/late_foot $map]] code output
     expect {$code == 0} "exit $code: $output"
-    set lead [figure $output foot_lead_ps]
-    expect {$lead ne "" && $lead < -200.0} "foot_lead_ps $lead in $output"
+    set ahead [figure $output foot_lead_ps]
+    expect {$ahead ne "" && $ahead < -200.0} "foot_lead_ps $ahead in $output"
     expect {[regexp {column 0, data 1 on BLB: .* footer off 216\.4 ps after the plate's 5% fall} $output]} "no late footer in $output"
 }
 
@@ -129,13 +129,13 @@ test "a sag of the plate that recovers before the kick is not the kick" {
     expect_answers $output $::answers
 }
 
-test "a plate that falls through half the supply before the footer turns off gives a negative lead" {
+test "a plate that falls through half the supply before the footer turns off gives a negative head start" {
     # column 15's plate is down at 0.5 V from 15.8 to 15.9 ns
     set path [set_at $folder/early v(xbogsel.xcore.xcolumn15.xwrite_driver_plate) {1.580000e-08 1.590000e-08} 5.000000e-01]
     lassign [run_foot $vectors $path] code output
     expect {$code == 0} "exit $code: $output"
-    set lead [figure $output foot_lead_ps]
-    expect {$lead ne "" && $lead < -500.0} "foot_lead_ps $lead in $output"
+    set ahead [figure $output foot_lead_ps]
+    expect {$ahead ne "" && $ahead < -500.0} "foot_lead_ps $ahead in $output"
 }
 
 test "WEN in the reads in the other order gives the same worst" {
@@ -176,7 +176,7 @@ test "the folder comes from SIGNOFF_DIR" {
     expect_answers $output $::answers
 }
 
-test "a cell that does not flip leaves the lead with no number" {
+test "a cell that does not flip leaves the head start with no number" {
     set map {xcolumn0.q0) xcolumn0.qb0) xcolumn0.qb0) xcolumn0.q0)}
     lassign [run_foot $vectors [variant $folder/no_flip $map]] code output
     expect {$code == 0} "exit $code: $output"

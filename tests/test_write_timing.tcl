@@ -1,9 +1,9 @@
 source [file join [file dirname [info script]] testing.tcl]
 
 # The cases are piecewise linear at 1.62 V, edges at 0.81 V:
-#   one.txt:      WEN 1.1, WL0 2.1 to 3.8 ns, lead 1.0, pulse 1.7
-#   zero.txt:     WEN 1.3, WL0 2.1 to 3.1 ns, lead 0.8, pulse 1.0
-#   late_wen.txt: WEN 2.3, WL0 1.6 to 3.8 ns, lead -0.7, pulse 2.2
+#   one.txt:      WEN 1.1, WL0 2.1 to 3.8 ns, head start 1.0, pulse 1.7
+#   zero.txt:     WEN 1.3, WL0 2.1 to 3.1 ns, head start 0.8, pulse 1.0
+#   late_wen.txt: WEN 2.3, WL0 1.6 to 3.8 ns, head start -0.7, pulse 2.2
 set cases [file join $root tests cases write_timing]
 
 proc near {output name value} {
@@ -11,7 +11,7 @@ proc near {output name value} {
     expect {$got ne "" && abs($got - $value) < 0.001} "$name is '$got', want $value"
 }
 
-test "lead and pulse of both writes" {
+test "head start and pulse of both writes" {
     lassign [run_script scripts/write_timing.tcl $cases/one.txt $cases/zero.txt] code output
     expect {$code == 0} "exit $code: $output"
     near $output wen_lead_one_ns 1.0
@@ -31,7 +31,7 @@ test "the least is taken with the files in the other order" {
     near $output wl_pulse_ns 1.0
 }
 
-test "least lead and least pulse from different writes, with a negative lead" {
+test "least head start and least pulse from different writes, with a negative head start" {
     lassign [run_script scripts/write_timing.tcl $cases/one.txt $cases/late_wen.txt] code output
     expect {$code == 0} "exit $code: $output"
     near $output wen_lead_zero_ns -0.7
