@@ -63,7 +63,8 @@ holds its request until READY is high. CLK should be held low in power-down.
 The figures below come from the `signoff run signoff/bogsel.toml` step of one
 `.ci/run` in a clean clone of commit 8a15692, read from that run's
 values.csv. Later commits change only documents, the datasheet's plots and
-the script that draws them. That run ended SIGNOFF OPEN: every row of the specification and
+the script that draws them, comments, one new script test, and remove a
+probe deck that nothing ran. That run ended SIGNOFF OPEN: every row of the specification and
 of our own is met, and the open items are those of `signoff/pending` (the
 assist's Vmin at fs_cold, the read bench against the slowest read of the
 pattern, the rail-good detector's current with VDDP parked, and a planted
