@@ -14,6 +14,7 @@ CTRL_SPICE := build/netlist/bogsel_ctrl.spice
 VECTORS    := $(wildcard benches/*.vec benches/model/*.vec)
 STIMULI    := $(VECTORS:.vec=_stimulus.spice)
 GENERATED  := spice/bogsel.spice spice/bogsel_metered.spice $(STIMULI)
+KIT_CELL_USERS := $(wildcard benches/*.sp benches/*.spice benches/model/*.sp)
 
 .PHONY: all netlists generated schematics synth layout plots pattern logic unit signoff test clean crossings assist-margin flow energy select-charge
 
@@ -112,6 +113,7 @@ test: netlists synth generated layout
 	$(MAKE) unit
 	@echo "Pending (signoff/pending):" && cat signoff/pending
 	tclsh scripts/check_lists.tcl
+	tclsh scripts/kit_cells.tcl signoff/cells/sky130_fd_sc_hd.toml $(CTRL_SPICE) $(KIT_CELL_USERS)
 	$(MAKE) signoff
 
 # Crossings of the ranges, outside CI: each block's shortest bench once at each

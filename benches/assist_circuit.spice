@@ -147,9 +147,9 @@ cwire_wl15 WL15 0 12f
 * complement of the data, while the open master already passes the new D.
 * The chain's start latch is at rest. A DC solution can leave any of these
 * latches at its metastable point.
-.ic v(xwrite_register.a_1108_47#)=0 v(xwrite_register.a_1283_21#)={vdd}
-.ic v(xdata_register0.a_1108_47#)={vdd*(1-data)} v(xdata_register0.a_1283_21#)={vdd*data}
-.ic v(xdata_register_load.a_1108_47#)={vdd*(1-data)} v(xdata_register_load.a_1283_21#)={vdd*data}
+.ic v(xwrite_register.a_1108_47)=0 v(xwrite_register.a_1283_21)={vdd}
+.ic v(xdata_register0.a_1108_47)={vdd*(1-data)} v(xdata_register0.a_1283_21)={vdd*data}
+.ic v(xdata_register_load.a_1108_47)={vdd*(1-data)} v(xdata_register_load.a_1283_21)={vdd*data}
 .ic v(xtiming_chain.active)=0 v(xtiming_chain.hold)={vdd}
 
 * Rest levels of the idle macro, held through the DC solution: supplies,

@@ -10,7 +10,6 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_COR
 set root [file normalize [pwd]]
 set run $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
-set cell_spice [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 set cell_verilog [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
 
 # Full-swing capacitance of one extracted bitline, fF
@@ -24,15 +23,13 @@ decks::write_text [file join $run cells_without_column.spice] [decks::without $n
 # Writes a bench deck into its own folder of the run, with the run's header
 # and cells and the given .param values in place of the deck's own
 proc assemble {name deck cells params} {
-    global root run netlist_cells cell_spice env
+    global root run netlist_cells env
     set folder [file join $run $name]
     file mkdir $folder
     set lines [decks::expand $deck $root $netlist_cells]
     set body [decks::set_params [lrange $lines 1 end] $params]
+    decks::require_kit_cells $body $netlist_cells
     set text "[lindex $lines 0]\n.include $env(SIGNOFF_HEADER)\n.include $cells\n"
-    if {[string match -nocase "*sky130_fd_sc_hd__*" [join $body \n]]} {
-        append text ".include $cell_spice\n"
-    }
     append text [join $body \n]\n
     decks::write_text [file join $folder run.sp] $text
     decks::write_text [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1\n"

@@ -64,6 +64,19 @@ proc decks::expand {path root cells} {
     return $lines
 }
 
+# The kit's standard cells that deck lines instantiate must come from the
+# run's own netlist, where they are their layouts as extracted; a cell that
+# the run does not carry fails rather than falling back on the kit's netlist
+proc decks::require_kit_cells {lines cells} {
+    set names [lsort -unique [regexp -all -inline {sky130_fd_sc_hd__[a-z0-9_]+} [string tolower [join $lines \n]]]]
+    set missing {}
+    foreach name $names {
+        if {$name ni $cells} { lappend missing $name }
+    }
+    if {[llength $missing] > 0} { model::fail "the run's netlist has no [join $missing {, }]" }
+    return $names
+}
+
 # Lines with the values of .param names replaced; each name must be found
 proc decks::set_params {lines params} {
     set used {}

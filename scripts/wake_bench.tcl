@@ -5,12 +5,11 @@ source [file join [file dirname [info script]] model_params.tcl]
 source [file join [file dirname [info script]] model_decks.tcl]
 source [file join [file dirname [info script]] vectors.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD PDK_ROOT} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
     if {![info exists env($name)] || $env($name) eq ""} { model::fail "$name is not set" }
 }
 set root [file normalize [pwd]]
 set run $env(SIGNOFF_DIR)
-set cell_spice [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 set netlist_cells [decks::subckts [decks::read_text $env(SIGNOFF_NETLIST)]]
 
 # VDDP_OK is placed this long after the CLK falling edge that it just misses, ns
@@ -18,11 +17,11 @@ set ok_after_edge 1.0
 
 # Deck lines with the run's header and cells, written into a folder of the run
 proc assemble {folder lines} {
-    global env cell_spice
+    global env netlist_cells
     file mkdir $folder
     set text "[lindex $lines 0]\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
     set body [lrange $lines 1 end]
-    if {[string match -nocase "*sky130_fd_sc_hd__*" [join $body \n]]} { append text ".include $cell_spice\n" }
+    decks::require_kit_cells $body $netlist_cells
     append text [join $body \n]\n
     decks::write_text [file join $folder run.sp] $text
     decks::write_text [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1\n"
@@ -146,8 +145,8 @@ set end [lsearch -regexp $macro {^\s*\.control}]
 
 set preset [list \
     "* sleep state of the controller" \
-    ".ic v(xbogsel.SLEEP)={vdd} v(xbogsel.xctrl.$sleep_cell.a_891_413#)={vdd}" \
-    "+ v(xbogsel.xctrl.$sleep_cell.a_1059_315#)=0 v(xbogsel.xctrl.[string tolower $hdr_input])=0"]
+    ".ic v(xbogsel.SLEEP)={vdd} v(xbogsel.xctrl.$sleep_cell.a_891_413)={vdd}" \
+    "+ v(xbogsel.xctrl.$sleep_cell.a_1059_315)=0 v(xbogsel.xctrl.[string tolower $hdr_input])=0"]
 set macro [linsert $macro $end {*}$preset]
 set folder [file join $run macro]
 assemble $folder $macro

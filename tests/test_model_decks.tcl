@@ -64,5 +64,17 @@ test "a parameter that the deck lacks fails" {
     expect {$code != 0 && [string match "*no .param t_hold*" $output]} "exit $code: $output"
 }
 
+test "kit cells that the run carries pass, in either case" {
+    set lines [list "xa A 0 0 VDD VDD Y sky130_fd_sc_hd__inv_1" "xb C D 0 0 VDD VDD Q SKY130_FD_SC_HD__DFRTP_1"]
+    set got [result "puts \[decks::require_kit_cells [list $lines] {column sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__inv_1}\]"]
+    expect {$got eq "sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__inv_1"} "got '$got'"
+}
+
+test "a kit cell that the run does not carry fails and is named" {
+    set lines [list "xa A 0 0 VDD VDD Y sky130_fd_sc_hd__inv_1" "xb A 0 0 VDD VDD Y sky130_fd_sc_hd__inv_2"]
+    lassign [call "decks::require_kit_cells [list $lines] {sky130_fd_sc_hd__inv_1}"] code output
+    expect {$code != 0 && [string match "*no sky130_fd_sc_hd__inv_2\n*" "$output\n"] && ![string match "*inv_1*" $output]} "exit $code: $output"
+}
+
 file delete -force $folder
 exit [report]

@@ -1,0 +1,3 @@
+* Deck with no standard cell
+r1 a 0 1k
+.end
