@@ -7,22 +7,23 @@
 .include ../build/netlist/sense_amp.spice
 
 * One cell, precharge and write driver of each other column on WL0, and its
-* sense amplifier's WEN inverter with the foot it drives, the only part of
-* the amplifier that switches in a write (sizes held to the amplifier's by
-* tests/test_bench_copies.tcl). A cell, precharge, write driver and
-* sense amplifier give 19.1 fF of bitline over a full swing at tt with the
-* isolation open, the amplifier alone 15.7 fF, so with the amplifier's share
-* the other 15 cells and the wire are lumped to 24.2 fF to match the 27.6 fF
-* of the drawn column. Fewer devices: ngspice's set-up time of the kit's
-* devices grows faster than their number, and each of the 240 write runs in
-* CI pays it twice.
-.subckt load_column WL PCH_B D_R WEN BOOST_B SAE SLEEP VDDP VDD VSS
+* sense amplifier's WPH inverter with the foot it drives, the only part of the
+* amplifier that switches in a write besides what follows the bitline (sizes
+* held to the amplifier's by tests/test_bench_copies.tcl). A cell, precharge,
+* write driver and sense amplifier gave 19.1 fF of bitline over a full swing
+* at tt with the isolation open, the amplifier alone 15.7 fF, so with the
+* amplifier's share the other 15 cells and the wire are lumped to 24.2 fF to
+* match the 27.6 fF of the drawn column (figures of the column as drawn before
+* WPH took the amplifier's set and reset inverters off their rails in writes).
+* Fewer devices: ngspice's set-up time of the kit's devices grows faster than
+* their number, and each of the 240 write runs in CI pays it twice.
+.subckt load_column WL PCH_B D_R WEN BOOST_B SAE WPH SLEEP VDDP VDD VSS
 xcell BL BLB WL VDD VSS Q QB bitcell
 xprecharge BL BLB PCH_B VDDP precharge
 xwrite_driver BL BLB D_R WEN BOOST_B VDDP VSS write_driver
-xmwenp WEN_B WEN VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)'
-xmwenn WEN_B WEN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)'
-xminvf INV_VSS WEN_B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad='2*0.29' as='2*0.29' pd='2*(2+0.29)' ps='2*(2+0.29)'
+xmwenp WPH_B WPH VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad='2*0.29' as='2*0.29' pd='2*(2+0.29)' ps='2*(2+0.29)'
+xmwenn WPH_B WPH VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)'
+xminvf INV_VSS WPH_B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad='1*0.29' as='1*0.29' pd='2*(1+0.29)' ps='2*(1+0.29)'
 cbitline_bl BL VSS 24.2f
 cbitline_blb BLB VSS 24.2f
 .ends load_column
@@ -55,8 +56,11 @@ rdata data_source D {r_source}
 vsleep sleep_source 0 0
 rsleep sleep_source SLEEP {r_source}
 
-* Write and data registers of the controller, on VDD as in the macro, one
-* data register a column. The address registers drive nothing here.
+* Write, replica and data registers of the controller, on VDD as in the
+* macro, one data register a column. The address registers drive nothing
+* here. TOGGLE flips at the edge, as at every access. The data registers take
+* GCLK here; in the macro their clock gate of their own passes the same edge
+* of a write.
 xwrite_register GCLK WE VDD 0 0 VDD VDD WE_R sky130_fd_sc_hd__dfrtp_1
 xdata_register0 GCLK D VDD 0 0 VDD VDD D_R0 sky130_fd_sc_hd__dfrtp_1
 * The 15 load columns take one four-drive register, not one register each:
@@ -99,28 +103,39 @@ xrow_driver15 PA_OTHER PB_OTHER WLEN SLEEP WL15 VDDP 0 row_driver
 * is the chain's output in the assisted decks and a held level in the plain
 * ones, so the decks instantiate the timing chain after this file.
 xcolumn WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B D_R0 WEN BOOST_B SAE SLEEP Q_SA VDDP VDD 0 column
-xload1 WL0 PCH_B D_RL WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
-xload2 WL0 PCH_B D_RL WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
-xload3 WL0 PCH_B D_RL WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
-xload4 WL0 PCH_B D_RL WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
-xload5 WL0 PCH_B D_RL WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
-xload6 WL0 PCH_B D_RL WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
-xload7 WL0 PCH_B D_RL WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
-xload8 WL0 PCH_B D_RL WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
-xload9 WL0 PCH_B D_RL WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
-xload10 WL0 PCH_B D_RL WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
-xload11 WL0 PCH_B D_RL WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
-xload12 WL0 PCH_B D_RL WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
-xload13 WL0 PCH_B D_RL WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
-xload14 WL0 PCH_B D_RL WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
-xload15 WL0 PCH_B D_RL WEN BOOST_B SAE SLEEP VDDP VDD 0 load_column
++ PCH_B D_R0 WEN BOOST_B SAE WPH SLEEP Q_SA VDDP VDD 0 column
+xload1 WL0 PCH_B D_RL WEN BOOST_B SAE WPH SLEEP VDDP VDD 0 load_column
+xload2 WL0 PCH_B D_RL WEN BOOST_B SAE WPH SLEEP VDDP VDD 0 load_column
+xload3 WL0 PCH_B D_RL WEN BOOST_B SAE WPH SLEEP VDDP VDD 0 load_column
+xload4 WL0 PCH_B D_RL WEN BOOST_B SAE WPH SLEEP VDDP VDD 0 load_column
+xload5 WL0 PCH_B D_RL WEN BOOST_B SAE WPH SLEEP VDDP VDD 0 load_column
+xload6 WL0 PCH_B D_RL WEN BOOST_B SAE WPH SLEEP VDDP VDD 0 load_column
+xload7 WL0 PCH_B D_RL WEN BOOST_B SAE WPH SLEEP VDDP VDD 0 load_column
+xload8 WL0 PCH_B D_RL WEN BOOST_B SAE WPH SLEEP VDDP VDD 0 load_column
+xload9 WL0 PCH_B D_RL WEN BOOST_B SAE WPH SLEEP VDDP VDD 0 load_column
+xload10 WL0 PCH_B D_RL WEN BOOST_B SAE WPH SLEEP VDDP VDD 0 load_column
+xload11 WL0 PCH_B D_RL WEN BOOST_B SAE WPH SLEEP VDDP VDD 0 load_column
+xload12 WL0 PCH_B D_RL WEN BOOST_B SAE WPH SLEEP VDDP VDD 0 load_column
+xload13 WL0 PCH_B D_RL WEN BOOST_B SAE WPH SLEEP VDDP VDD 0 load_column
+xload14 WL0 PCH_B D_RL WEN BOOST_B SAE WPH SLEEP VDDP VDD 0 load_column
+xload15 WL0 PCH_B D_RL WEN BOOST_B SAE WPH SLEEP VDDP VDD 0 load_column
+
+* The inverted write register and the replica register come after the
+* columns, so that adding them left the mismatch draws of the devices above
+* as they were
+xwrite_inverter WE 0 0 VDD VDD WE_N sky130_fd_sc_hd__clkinv_1
+xwrite_register_b GCLK WE_N VDD 0 0 VDD VDD WEB_R sky130_fd_sc_hd__dfrtp_1
+xtoggle_register GCLK TOGGLE_D VDD 0 0 VDD VDD TOGGLE sky130_fd_sc_hd__dfrtp_1
+xtoggle_inverter TOGGLE 0 0 VDD VDD TOGGLE_D sky130_fd_sc_hd__clkinv_1
 
 * wire estimates, as in the macro
 cwire_gclk GCLK 0 6f
+cwire_toggle TOGGLE 0 4f
+cwire_toggle_pd TOGGLE_PD 0 10f
 cwire_wlen WLEN 0 14f
 cwire_pch_b PCH_B 0 16f
 cwire_sae SAE 0 16f
+cwire_wph WPH 0 16f
 cwire_wen WEN 0 16f
 cwire_pa0 PA0 0 10f
 cwire_pb0 PB0 0 10f
@@ -148,6 +163,8 @@ cwire_wl15 WL15 0 12f
 * The chain's start latch is at rest. A DC solution can leave any of these
 * latches at its metastable point.
 .ic v(xwrite_register.a_1108_47)=0 v(xwrite_register.a_1283_21)={vdd}
+.ic v(xwrite_register_b.a_1108_47)={vdd} v(xwrite_register_b.a_1283_21)=0
+.ic v(xtoggle_register.a_1108_47)=0 v(xtoggle_register.a_1283_21)={vdd}
 .ic v(xdata_register0.a_1108_47)={vdd*(1-data)} v(xdata_register0.a_1283_21)={vdd*data}
 .ic v(xdata_register_load.a_1108_47)={vdd*(1-data)} v(xdata_register_load.a_1283_21)={vdd*data}
 .ic v(xtiming_chain.active)=0 v(xtiming_chain.hold)={vdd}
@@ -156,8 +173,8 @@ cwire_wl15 WL15 0 12f
 * inputs and register outputs, the chain's outputs and its high nodes, and
 * every row driver's WLB.
 .ic v(VDD)={vdd} v(VDDP)={vdd} v(WE)={vdd} v(D)={vdd*data} v(PA0)={vdd} v(PB0)={vdd}
-.ic v(WE_R)=0 v(D_R0)={vdd*(1-data)} v(D_RL)={vdd*(1-data)}
-.ic v(PCH_B)=0 v(WLEN)=0 v(SAE)=0 v(WEN)=0 v(BOOST_B)={vdd}
+.ic v(WE_R)=0 v(WEB_R)={vdd} v(WE_N)=0 v(D_R0)={vdd*(1-data)} v(D_RL)={vdd*(1-data)} v(TOGGLE)=0 v(TOGGLE_D)={vdd}
+.ic v(PCH_B)=0 v(WLEN)=0 v(SAE)=0 v(WPH)=0 v(WEN)=0 v(BOOST_B)={vdd}
 .ic v(xtiming_chain.gclk_d1)={vdd} v(xtiming_chain.gclk_db)={vdd} v(xtiming_chain.set_b)={vdd}
 .ic v(xtiming_chain.reset_b)={vdd} v(xtiming_chain.mrs_p)={vdd} v(xtiming_chain.read)={vdd}
 .ic v(xtiming_chain.line1_b)={vdd} v(xtiming_chain.line2_b)={vdd} v(xtiming_chain.line3_b)={vdd}
@@ -167,7 +184,7 @@ cwire_wl15 WL15 0 12f
 .ic v(xtiming_chain.active_b)={vdd} v(xtiming_chain.read_end_b)={vdd} v(xtiming_chain.t7_b)={vdd}
 .ic v(xtiming_chain.wlen_read_b)={vdd} v(xtiming_chain.t6_n)={vdd} v(xtiming_chain.t6_wn)={vdd}
 .ic v(xtiming_chain.wlen_write_b)={vdd} v(xtiming_chain.t6_b)={vdd} v(xtiming_chain.sae_b)={vdd}
-.ic v(xtiming_chain.wen_b)={vdd}
+.ic v(xtiming_chain.wen_b)={vdd} v(xtiming_chain.wph_b)={vdd}
 .ic v(xrow_driver0.wlb)={vdd} v(xrow_driver1.wlb)={vdd} v(xrow_driver2.wlb)={vdd} v(xrow_driver3.wlb)={vdd}
 .ic v(xrow_driver4.wlb)={vdd} v(xrow_driver5.wlb)={vdd} v(xrow_driver6.wlb)={vdd} v(xrow_driver7.wlb)={vdd}
 .ic v(xrow_driver8.wlb)={vdd} v(xrow_driver9.wlb)={vdd} v(xrow_driver10.wlb)={vdd} v(xrow_driver11.wlb)={vdd}
@@ -180,7 +197,7 @@ cwire_wl15 WL15 0 12f
 * the select gates off.
 .ic v(xcolumn.bl)={vdd} v(xcolumn.blb)={vdd} v(xcolumn.xwrite_driver_plate)={vdd}
 .ic v(xcolumn.xwrite_driver_d_rb)={vdd*data} v(xcolumn.xwrite_driver_sel_n)={vdd} v(xcolumn.xwrite_driver_selb_n)={vdd}
-.ic v(xcolumn.xsense_amp_sl)={vdd} v(xcolumn.xsense_amp_slb)={vdd} v(xcolumn.xsense_amp_wen_b)={vdd}
+.ic v(xcolumn.xsense_amp_sl)={vdd} v(xcolumn.xsense_amp_slb)={vdd} v(xcolumn.xsense_amp_wph_b)={vdd}
 .ic v(xcolumn.xsense_amp_q_sa_n)={vdd}
 .ic v(xcolumn.sa_out)=0 v(xcolumn.sa_outb)={vdd}
 .ic v(xcolumn.q0)={vdd*(1-data)} v(xcolumn.qb0)={vdd*data}
@@ -214,48 +231,18 @@ cwire_wl15 WL15 0 12f
 .ic v(xload13.q)={vdd*(1-data)} v(xload13.qb)={vdd*data}
 .ic v(xload14.q)={vdd*(1-data)} v(xload14.qb)={vdd*data}
 .ic v(xload15.q)={vdd*(1-data)} v(xload15.qb)={vdd*data}
-.ic 
-+ v(xload1.xwrite_driver.sel_n)={vdd} v(xload1.xwrite_driver.selb_n)={vdd}
-+ v(xload1.wen_b)={vdd}
-.ic 
-+ v(xload2.xwrite_driver.sel_n)={vdd} v(xload2.xwrite_driver.selb_n)={vdd}
-+ v(xload2.wen_b)={vdd}
-.ic 
-+ v(xload3.xwrite_driver.sel_n)={vdd} v(xload3.xwrite_driver.selb_n)={vdd}
-+ v(xload3.wen_b)={vdd}
-.ic 
-+ v(xload4.xwrite_driver.sel_n)={vdd} v(xload4.xwrite_driver.selb_n)={vdd}
-+ v(xload4.wen_b)={vdd}
-.ic 
-+ v(xload5.xwrite_driver.sel_n)={vdd} v(xload5.xwrite_driver.selb_n)={vdd}
-+ v(xload5.wen_b)={vdd}
-.ic 
-+ v(xload6.xwrite_driver.sel_n)={vdd} v(xload6.xwrite_driver.selb_n)={vdd}
-+ v(xload6.wen_b)={vdd}
-.ic 
-+ v(xload7.xwrite_driver.sel_n)={vdd} v(xload7.xwrite_driver.selb_n)={vdd}
-+ v(xload7.wen_b)={vdd}
-.ic 
-+ v(xload8.xwrite_driver.sel_n)={vdd} v(xload8.xwrite_driver.selb_n)={vdd}
-+ v(xload8.wen_b)={vdd}
-.ic 
-+ v(xload9.xwrite_driver.sel_n)={vdd} v(xload9.xwrite_driver.selb_n)={vdd}
-+ v(xload9.wen_b)={vdd}
-.ic 
-+ v(xload10.xwrite_driver.sel_n)={vdd} v(xload10.xwrite_driver.selb_n)={vdd}
-+ v(xload10.wen_b)={vdd}
-.ic 
-+ v(xload11.xwrite_driver.sel_n)={vdd} v(xload11.xwrite_driver.selb_n)={vdd}
-+ v(xload11.wen_b)={vdd}
-.ic 
-+ v(xload12.xwrite_driver.sel_n)={vdd} v(xload12.xwrite_driver.selb_n)={vdd}
-+ v(xload12.wen_b)={vdd}
-.ic 
-+ v(xload13.xwrite_driver.sel_n)={vdd} v(xload13.xwrite_driver.selb_n)={vdd}
-+ v(xload13.wen_b)={vdd}
-.ic 
-+ v(xload14.xwrite_driver.sel_n)={vdd} v(xload14.xwrite_driver.selb_n)={vdd}
-+ v(xload14.wen_b)={vdd}
-.ic 
-+ v(xload15.xwrite_driver.sel_n)={vdd} v(xload15.xwrite_driver.selb_n)={vdd}
-+ v(xload15.wen_b)={vdd}
+.ic v(xload1.xwrite_driver.sel_n)={vdd} v(xload1.xwrite_driver.selb_n)={vdd} v(xload1.wph_b)={vdd}
+.ic v(xload2.xwrite_driver.sel_n)={vdd} v(xload2.xwrite_driver.selb_n)={vdd} v(xload2.wph_b)={vdd}
+.ic v(xload3.xwrite_driver.sel_n)={vdd} v(xload3.xwrite_driver.selb_n)={vdd} v(xload3.wph_b)={vdd}
+.ic v(xload4.xwrite_driver.sel_n)={vdd} v(xload4.xwrite_driver.selb_n)={vdd} v(xload4.wph_b)={vdd}
+.ic v(xload5.xwrite_driver.sel_n)={vdd} v(xload5.xwrite_driver.selb_n)={vdd} v(xload5.wph_b)={vdd}
+.ic v(xload6.xwrite_driver.sel_n)={vdd} v(xload6.xwrite_driver.selb_n)={vdd} v(xload6.wph_b)={vdd}
+.ic v(xload7.xwrite_driver.sel_n)={vdd} v(xload7.xwrite_driver.selb_n)={vdd} v(xload7.wph_b)={vdd}
+.ic v(xload8.xwrite_driver.sel_n)={vdd} v(xload8.xwrite_driver.selb_n)={vdd} v(xload8.wph_b)={vdd}
+.ic v(xload9.xwrite_driver.sel_n)={vdd} v(xload9.xwrite_driver.selb_n)={vdd} v(xload9.wph_b)={vdd}
+.ic v(xload10.xwrite_driver.sel_n)={vdd} v(xload10.xwrite_driver.selb_n)={vdd} v(xload10.wph_b)={vdd}
+.ic v(xload11.xwrite_driver.sel_n)={vdd} v(xload11.xwrite_driver.selb_n)={vdd} v(xload11.wph_b)={vdd}
+.ic v(xload12.xwrite_driver.sel_n)={vdd} v(xload12.xwrite_driver.selb_n)={vdd} v(xload12.wph_b)={vdd}
+.ic v(xload13.xwrite_driver.sel_n)={vdd} v(xload13.xwrite_driver.selb_n)={vdd} v(xload13.wph_b)={vdd}
+.ic v(xload14.xwrite_driver.sel_n)={vdd} v(xload14.xwrite_driver.selb_n)={vdd} v(xload14.wph_b)={vdd}
+.ic v(xload15.xwrite_driver.sel_n)={vdd} v(xload15.xwrite_driver.selb_n)={vdd} v(xload15.wph_b)={vdd}

@@ -9,7 +9,8 @@ rperiphery vddp_source VDDP 1
 
 * Write row 15 from 1.5 ns to 3.0 ns, read row 15 at 5.2 ns and row 0 at 9.2 ns,
 * with SAE 0.25 ns after each read word line.
-* BOOST_B falls 0.6 ns into the write.
+* BOOST_B falls 0.6 ns into the write. WPH is high from before WEN until
+* the precharge is back, as the timing chain holds it.
 .param r_source=500 t_edge=100p
 vpch_b pch_b_source 0 pwl(0 0 1n 0 {1n+t_edge} {vdd} 3.4n {vdd} {3.4n+t_edge} 0
 + 5n 0 {5n+t_edge} {vdd} 7.2n {vdd} {7.2n+t_edge} 0
@@ -31,12 +32,14 @@ rwl_idle wl_idle_source WL_IDLE {r_source}
 vsae sae_source 0 pwl(0 0 5.45n 0 {5.45n+t_edge} {vdd} 7n {vdd} {7n+t_edge} 0
 + 9.45n 0 {9.45n+t_edge} {vdd} 11n {vdd} {11n+t_edge} 0)
 rsae sae_source SAE {r_source}
+vwph wph_source 0 pwl(0 0 1.05n 0 {1.05n+t_edge} {vdd} 3.6n {vdd} {3.6n+t_edge} 0)
+rwph wph_source WPH {r_source}
 vsleep sleep_source 0 0
 rsleep sleep_source SLEEP {r_source}
 
 xcolumn WL0 WL_IDLE WL_IDLE WL_IDLE WL_IDLE WL_IDLE WL_IDLE WL_IDLE WL_IDLE WL_IDLE
 + WL_IDLE WL_IDLE WL_IDLE WL_IDLE WL_IDLE WL15
-+ PCH_B D_R WEN BOOST_B SAE SLEEP Q_SA VDDP VDD 0 column
++ PCH_B D_R WEN BOOST_B SAE WPH SLEEP Q_SA VDDP VDD 0 column
 
 * Q_SA drives the macro's isolation gate
 xload_q Q_SA 0 0 0 VDD VDD iso_q sky130_fd_sc_hd__lpflow_inputiso0p_1

@@ -7,11 +7,22 @@
 
 * The pins drive the core directly: CLK is GCLK, A and D are A_R and D_R,
 * WE is WE_R and PD is SLEEP, and Q0..Q15 are the sense amplifiers' Q_SA.
+* TOGGLE comes from the controller's own kind of register, flipping at
+* every edge, and WEB_R, the inverted write register, from an inverter of WE,
+* since the pins here settle half a cycle before the edge.
 .subckt core_bench CLK A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 WE PD
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
-xcore CLK A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 WE PD
+xtoggle_register CLK TOGGLE_D VDD VSS VSS VDD VDD TOGGLE sky130_fd_sc_hd__dfrtp_1
+xtoggle_inverter TOGGLE VSS VSS VDD VDD TOGGLE_D sky130_fd_sc_hd__clkinv_1
+cwire_toggle TOGGLE VSS 4f
+xwe_inverter WE VSS VSS VDD VDD WEB sky130_fd_sc_hd__inv_1
+xcore CLK A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 WE WEB TOGGLE PD
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VDD VSS bogsel_core
 .ends core_bench
+
+* The replica register starts at 0, as the controller leaves it after a wake
+.ic v(xbogsel.xtoggle_register.a_1108_47)=0 v(xbogsel.xtoggle_register.a_1283_21)={vdd}
+.ic v(xbogsel.TOGGLE)=0 v(xbogsel.TOGGLE_D)={vdd}
 
 vsupply vdd_source 0 {vdd}
 rsupply vdd_source VDD 1

@@ -31,8 +31,8 @@ module logic_tb;
     int failures = 0;
     int checks = 0;
     int reset_unknowns = 0;
-    logic [7:0] unknown_outputs = '0;
-    string output_names [8] = '{"Q", "READY", "GCLK", "A_R", "D_R", "WE_R", "SLEEP", "HDR_B"};
+    logic [9:0] unknown_outputs = '0;
+    string output_names [10] = '{"Q", "READY", "GCLK", "A_R", "D_R", "WE_R", "WEB_R", "TOGGLE", "SLEEP", "HDR_B"};
 
     logic [15:0] memory [16];
     logic        armed = 1'b0;
@@ -374,13 +374,14 @@ module logic_tb;
 
     // Controller outputs after the power-down reset
     task automatic reset_check();
-        logic [7:0] unknown;
+        logic [9:0] unknown;
         unknown = {!known(dut.ctrl.Q), !known(dut.ctrl.READY), !known(dut.ctrl.GCLK),
                    !known(dut.ctrl.A_R), !known(dut.ctrl.D_R), !known(dut.ctrl.WE_R),
-                   !known(dut.ctrl.SLEEP), !known(dut.ctrl.HDR_B)};
+                   !known(dut.ctrl.WEB_R), !known(dut.ctrl.TOGGLE), !known(dut.ctrl.SLEEP),
+                   !known(dut.ctrl.HDR_B)};
         foreach (unknown[bit_index])
             if (unknown[bit_index] && !unknown_outputs[bit_index])
-                $display("%t reset: %s unknown", $realtime, output_names[7 - bit_index]);
+                $display("%t reset: %s unknown", $realtime, output_names[9 - bit_index]);
         unknown_outputs |= unknown;
     endtask
 

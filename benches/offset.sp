@@ -8,10 +8,10 @@ vsupply vdd_source 0 {vdd}
 rsupply vdd_source VDD 1
 rperiphery VDD VDDP 1
 
-* reads only, so WEN stays low
-vwen WEN_SOURCE 0 0
-rwen WEN_SOURCE WEN {rsource}
-xsense_amp BL BLB SAE SLEEP Q_SA VDDP VDD 0 SA_OUT SA_OUTB WEN sense_amp
+* reads only, so WPH stays low
+vwph WPH_SOURCE 0 0
+rwph WPH_SOURCE WPH {rsource}
+xsense_amp BL BLB SAE SLEEP Q_SA VDDP VDD 0 SA_OUT SA_OUTB WPH sense_amp
 
 * bitline load
 * The schematic column's 28 fF bitline (16 cells, precharge, write driver and

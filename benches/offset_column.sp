@@ -21,11 +21,13 @@ vdata data_source 0 0
 rdata data_source D_R {rsource}
 vwen wen_source 0 0
 rwen wen_source WEN {rsource}
+vwph wph_source 0 0
+rwph wph_source WPH {rsource}
 vboost boost_source 0 {vdd}
 rboost boost_source BOOST_B {rsource}
 xcolumn WL_OFF WL_OFF WL_OFF WL_OFF WL_OFF WL_OFF WL_OFF WL_OFF WL_OFF WL_OFF
 + WL_OFF WL_OFF WL_OFF WL_OFF WL_OFF WL_OFF
-+ PCH_B D_R WEN BOOST_B SAE SLEEP Q_SA VDDP VDD 0 column
++ PCH_B D_R WEN BOOST_B SAE WPH SLEEP Q_SA VDDP VDD 0 column
 .ic v(xcolumn.BL)={vdd - max(-split, 0) / 1000} v(xcolumn.BLB)={vdd - max(split, 0) / 1000}
 
 * cells, half of each data so that their leakage does not favour a side

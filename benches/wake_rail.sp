@@ -14,7 +14,7 @@ vhdr_b HDR_B 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 vsleep SLEEP 0 {vdd}
 vlow LOW 0 0
 xpower_gate HDR_B VDDP VDDP_OK VDD 0 power_gate
-xcore LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW SLEEP
+xcore LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW SLEEP
 + Q_SA0 Q_SA1 Q_SA2 Q_SA3 Q_SA4 Q_SA5 Q_SA6 Q_SA7 Q_SA8 Q_SA9 Q_SA10 Q_SA11 Q_SA12 Q_SA13 Q_SA14 Q_SA15
 + VDDP VDD 0 bogsel_core
 

@@ -15,7 +15,7 @@ C {iopin.sym} -400 -220 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -400 -190 0 0 {name=p8 lab=VSS}
 C {iopin.sym} -400 -160 0 0 {name=p9 lab=OUT}
 C {iopin.sym} -400 -130 0 0 {name=p10 lab=OUTB}
-C {ipin.sym} -400 -100 0 0 {name=p11 lab=WEN}
+C {ipin.sym} -400 -100 0 0 {name=p11 lab=WPH}
 T {isolation, on while SAE is low
 1.5 um, so that SL follows BL closely up to SAE} -40 -440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -350 0 0 {name=MISO W=1.5 L=0.15 nf=1 mult=1
@@ -72,35 +72,37 @@ C {lab_pin.sym} 120 50 0 1 {name=l28 lab=VSS}
 T {Each latch node drives one inverter with a low threshold, so the common-mode
 fall of the latch as SAE rises does not reach the output latch.
 1.26/1.0 um drive the 3 um stack gate and about 4.5 fF of drawn wire.} 400 -480 0 0 0.2 0.2 {}
-T {WEN cuts the NMOS side of the set and reset inverters, because during a write the driven
-bitline holds SL or SLB near the PMOS threshold (about 0.8 V), where an inverter would draw
-crowbar current. Its output then rises, which the SAE foot of the stacks ignores. The read
-edge of SET and RESET comes from the PMOS, so the cut adds nothing to the read path.} 400 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 760 -450 0 0 {name=MWENP W=0.42 L=0.15 nf=1 mult=1
-ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'"
+T {WPH, high through a write until the precharge is back, takes both rails of the
+set and reset inverters away: the driven bitline brings SL or SLB down to the
+PMOS threshold through the open isolation, where an inverter would draw
+crowbar current or raise its output and load the output latch's foot. WPH_B
+is their supply and their foot's gate. The read edge of SET and RESET comes
+through MWENP, the supply's pull-up, 2 um for the one inverter that switches.} 400 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 760 -450 0 0 {name=MWENP W=2 L=0.15 nf=1 mult=1
+ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 -480 0 0 {name=l105 lab=VDDP}
-C {lab_pin.sym} 740 -450 0 0 {name=l106 lab=WEN}
-C {lab_pin.sym} 780 -420 0 0 {name=l107 lab=WEN_B}
+C {lab_pin.sym} 740 -450 0 0 {name=l106 lab=WPH}
+C {lab_pin.sym} 780 -420 0 0 {name=l107 lab=WPH_B}
 C {lab_pin.sym} 780 -450 0 1 {name=l108 lab=VDDP}
 C {sky130_fd_pr/nfet_01v8.sym} 760 -350 0 0 {name=MWENN W=0.42 L=0.15 nf=1 mult=1
 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 -380 0 0 {name=l109 lab=WEN_B}
-C {lab_pin.sym} 740 -350 0 0 {name=l110 lab=WEN}
+C {lab_pin.sym} 780 -380 0 0 {name=l109 lab=WPH_B}
+C {lab_pin.sym} 740 -350 0 0 {name=l110 lab=WPH}
 C {lab_pin.sym} 780 -320 0 0 {name=l111 lab=VSS}
 C {lab_pin.sym} 780 -350 0 1 {name=l112 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 920 -350 0 0 {name=MINVF W=2 L=0.15 nf=1 mult=1
-ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 920 -350 0 0 {name=MINVF W=1 L=0.15 nf=1 mult=1
+ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 940 -380 0 0 {name=l113 lab=INV_VSS}
-C {lab_pin.sym} 900 -350 0 0 {name=l114 lab=WEN_B}
+C {lab_pin.sym} 900 -350 0 0 {name=l114 lab=WPH_B}
 C {lab_pin.sym} 940 -320 0 0 {name=l115 lab=VSS}
 C {lab_pin.sym} 940 -350 0 1 {name=l116 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 440 -350 0 0 {name=MRSTP W=1.26 L=0.15 nf=1 mult=1
 ad="'1.26*0.29'" as="'1.26*0.29'" pd="'2*(1.26+0.29)'" ps="'2*(1.26+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 460 -380 0 0 {name=l29 lab=VDDP}
+C {lab_pin.sym} 460 -380 0 0 {name=l29 lab=WPH_B}
 C {lab_pin.sym} 420 -350 0 0 {name=l30 lab=SL}
 C {lab_pin.sym} 460 -320 0 0 {name=l31 lab=RESET}
 C {lab_pin.sym} 460 -350 0 1 {name=l32 lab=VDDP}
@@ -114,7 +116,7 @@ C {lab_pin.sym} 460 -250 0 1 {name=l36 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -350 0 0 {name=MSETP W=1.26 L=0.15 nf=1 mult=1
 ad="'1.26*0.29'" as="'1.26*0.29'" pd="'2*(1.26+0.29)'" ps="'2*(1.26+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -380 0 0 {name=l37 lab=VDDP}
+C {lab_pin.sym} 620 -380 0 0 {name=l37 lab=WPH_B}
 C {lab_pin.sym} 580 -350 0 0 {name=l38 lab=SLB}
 C {lab_pin.sym} 620 -320 0 0 {name=l39 lab=SET}
 C {lab_pin.sym} 620 -350 0 1 {name=l40 lab=VDDP}

@@ -176,10 +176,11 @@ C {lab_pin.sym} 780 200 0 0 {name=l82 lab=PLATE_N}
 C {lab_pin.sym} 820 230 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 820 200 0 1 {name=l84 lab=VSS}
 T {Cboost, top plate on VNEG. On the extracted column, on the macro's own
-timing, a 2.1 um square puts the dip at 117 to 188 mV and leaves the
-bitline at least 78 mV below ground at the trip (assist bench at ff, tt
-and ss); 1.45 um left it 146 mV above ground at the trip at ff, where the
-flipping cell pours most charge into the bitline.} 940 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 150 0 0 {name=CBOOST W=2.1 L=2.1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+timing, a 2.0 um square puts the dip at 113 mV at ss with the low MIM corner
+and 242 mV at ff with the high one (assist bench), inside 80 to 250 mV; 2.1 um
+gave 252 mV there once the sense amplifiers' set and reset inverters were
+taken off their rails in writes. 1.45 um left the bitline 146 mV above ground
+at the trip at ff, where the flipping cell pours most charge into it.} 940 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 150 0 0 {name=CBOOST W=2.0 L=2.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 980 120 0 0 {name=l85 lab=VNEG}
 C {lab_pin.sym} 980 180 0 0 {name=l86 lab=PLATE}

@@ -10,7 +10,7 @@ set_clock_uncertainty 0.1 [get_clocks clk]
 
 # Ports
 set_input_delay $io_delay -clock clk [get_ports {CE WE A[*] D[*] PD Q_SA[*] VDDP_OK}]
-set_output_delay $io_delay -clock clk [get_ports {Q[*] READY A_R[*] D_R[*] WE_R SLEEP HDR_B}]
+set_output_delay $io_delay -clock clk [get_ports {Q[*] READY A_R[*] D_R[*] WE_R WEB_R TOGGLE SLEEP HDR_B}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {CE WE A[*] D[*] PD Q_SA[*] VDDP_OK}]
 set_load 0.02 [all_outputs]
 

@@ -39,15 +39,11 @@ set stack {xsense_amp xwrite_driver xprecharge}
 set spine_x(BL) -0.7
 set spine_x(VSS) -3.7
 set spine_x(VDDP) -4.7
-# WEN reaches the write isolation of the sense amplifier on its own strap,
-# right of the boost capacitor's metal3.
-set spine_x(WEN) 11.0
 set spine_width(BL) 0.34
 set spine_width(BLB) 0.34
 set spine_width(VSS) 0.4
 set spine_width(VDD) 0.4
 set spine_width(VDDP) 0.6
-set spine_width(WEN) 0.34
 
 # Column nets labelled besides the ports
 set named_nets {BL BLB SA_OUT SA_OUTB}

@@ -38,6 +38,7 @@ module bogsel_core_model #(
     input  logic [3:0]  A_R,
     input  logic [15:0] D_R,
     input  logic        WE_R,
+    input  logic        TOGGLE,
     input  logic        SLEEP,
     input  logic        HDR_B,
     output logic [15:0] Q_SA,
@@ -86,6 +87,11 @@ module bogsel_core_model #(
     // up until the access ends.
     logic busy = 1'b0;
 
+    // The chain starts its line only once TOGGLE has flipped, so an access
+    // whose edge did not flip it never opens a word line
+    logic toggled = 1'b0;
+    always @(TOGGLE) toggled = 1'b1;
+
     always @(posedge GCLK) begin
         if (busy) begin
             $display("%t bogsel_core_model: GCLK rose during an access", $realtime);
@@ -101,7 +107,9 @@ module bogsel_core_model #(
         data = D_R;
         write = WE_R;
         busy = 1'b1;
-        fault_rail = (vddp < VDDP_OK_V) || SLEEP;
+        fault_rail = (vddp < VDDP_OK_V) || SLEEP || !toggled;
+        if (!toggled) $display("%t bogsel_core_model: GCLK without a flip of TOGGLE", $realtime);
+        toggled = 1'b0;
         fork
             repeat (int'(T_ACCESS_END_NS / STEP_NS)) begin
                 #(STEP_NS);
@@ -125,7 +133,7 @@ module bogsel_core_model #(
             end
         join
         if (fault_rail) begin
-            $display("%t bogsel_core_model: access with VDDP at %.2f V or SLEEP high", $realtime, vddp);
+            $display("%t bogsel_core_model: access with VDDP at %.2f V, SLEEP high or no TOGGLE flip", $realtime, vddp);
             if (!write) Q_SA = 'x;
             else if (!$isunknown(row)) cells[row] = 'x;
             else for (int r = 0; r < 16; r++) cells[r] = 'x;

@@ -41,13 +41,14 @@ module bogsel_model #(
     logic        gclk, gclk_late;
     logic [3:0]  a_r;
     logic [15:0] d_r, q_sa, q_iso;
-    logic        we_r, sleep, hdr_b, vddp_ok;
+    logic        we_r, web_r, toggle, sleep, hdr_b, vddp_ok;
     real         vddp, split_mv, dip_mv;
 
     bogsel_ctrl ctrl (
         .CLK(CLK), .CE(CE), .WE(WE), .A(A), .D(D), .PD(PD),
         .Q_SA(q_sa), .VDDP_OK(vddp_ok), .Q(q_iso), .READY(READY),
-        .GCLK(gclk), .A_R(a_r), .D_R(d_r), .WE_R(we_r), .SLEEP(sleep), .HDR_B(hdr_b)
+        .GCLK(gclk), .A_R(a_r), .D_R(d_r), .WE_R(we_r), .WEB_R(web_r), .TOGGLE(toggle),
+        .SLEEP(sleep), .HDR_B(hdr_b)
     );
 
     // clock gate and register delay ahead of the core
@@ -60,7 +61,7 @@ module bogsel_model #(
         .T_WL_WRITE_START_NS(T_WL_WRITE_START_NS), .T_WL_WRITE_NS(T_WL_WRITE_NS),
         .T_FLIP_NS(T_FLIP_NS), .NBL_DIP_MV(NBL_DIP_MV), .T_ACCESS_END_NS(T_ACCESS_END_NS)
     ) core (
-        .GCLK(gclk_late), .A_R(a_r), .D_R(d_r), .WE_R(we_r), .SLEEP(sleep), .HDR_B(hdr_b),
+        .GCLK(gclk_late), .A_R(a_r), .D_R(d_r), .WE_R(we_r), .TOGGLE(toggle), .SLEEP(sleep), .HDR_B(hdr_b),
         .Q_SA(q_sa), .VDDP_OK(vddp_ok), .vddp(vddp), .split_mv(split_mv), .dip_mv(dip_mv)
     );
 

@@ -22,6 +22,8 @@ module bogsel_ctrl (
     output logic [3:0]  A_R,
     output logic [15:0] D_R,
     output logic        WE_R,
+    output logic        WEB_R,
+    output logic        TOGGLE,
     output logic        SLEEP,
     output logic        HDR_B
 );
@@ -50,10 +52,24 @@ module bogsel_ctrl (
     assign awake  = ~SLEEP | vddp_ok_s;
     assign enable = CE & ~PD & awake;
 
-    sky130_fd_sc_hd__dlclkp_1 clock_gate (
+    // The two-drive gate keeps GCLK's edge near 0.4 ns at ss into six
+    // registers' clock pins and the timing chain. The one-drive gate gave
+    // about 1.2 ns there with all 22 registers on GCLK, too slow for the
+    // chain's start pulse.
+    sky130_fd_sc_hd__dlclkp_2 clock_gate (
         .CLK  (CLK),
         .GATE (enable),
         .GCLK (GCLK)
+    );
+
+    // The data registers take their own clock, passed on accepted writes only,
+    // so that reads do not clock sixteen more registers
+    logic gclk_write;
+
+    sky130_fd_sc_hd__dlclkp_1 write_clock_gate (
+        .CLK  (CLK),
+        .GATE (enable & WE),
+        .GCLK (gclk_write)
     );
 
     // Input registers, loaded on accepted edges only
@@ -61,16 +77,34 @@ module bogsel_ctrl (
     // Their reset is released on the CLK falling edge that samples VDDP_OK
     // high, half a cycle before the first access of a wake. A reset released
     // by SLEEP itself would still hold them at that edge.
+    // WE is registered twice, true and inverted, so that the timing chain sees
+    // when it has settled: exactly one of WE_R and WEB_R is high once both
+    // are. Both clear to 0, which the chain reads as not yet settled.
     always_ff @(posedge GCLK or negedge awake)
         if (!awake) begin
-            A_R  <= '0;
-            D_R  <= '0;
-            WE_R <= 1'b0;
+            A_R   <= '0;
+            WE_R  <= 1'b0;
+            WEB_R <= 1'b0;
         end else begin
-            A_R  <= A;
-            D_R  <= D;
-            WE_R <= WE;
+            A_R   <= A;
+            WE_R  <= WE;
+            WEB_R <= ~WE;
         end
+
+    always_ff @(posedge gclk_write or negedge awake)
+        if (!awake)
+            D_R <= '0;
+        else
+            D_R <= D;
+
+    // Replica of the input registers: a register of the same kind that flips
+    // at every accepted edge, so that the timing chain can wait for the
+    // registers' real clock-to-output delay before it opens a word line
+    always_ff @(posedge GCLK or negedge awake)
+        if (!awake)
+            TOGGLE <= 1'b0;
+        else
+            TOGGLE <= ~TOGGLE;
 
     // Output isolation
     for (genvar i = 0; i < 16; i++) begin : isolation

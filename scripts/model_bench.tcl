@@ -43,13 +43,13 @@ proc block {name deck cells params figures} {
 
 set full $env(SIGNOFF_NETLIST)
 set lumped [file join $run cells_without_column.spice]
-set column_figures {c_pch_b_ff c_wen_ff c_boost_b_ff c_wl_ff c_sae_ff t_flip_ns wl_to_sae_ns split_mv
+set column_figures {c_pch_b_ff c_wen_ff c_boost_b_ff c_wl_ff c_sae_ff c_wph_ff t_flip_ns wl_to_sae_ns split_mv
     t_q_sa_rise_ns t_q_sa_fall_ns q_sa_rise_ns q_sa_fall_ns}
 
 # Column loads at typical read timing
 set loads [block column_loads benches/model/column.sp $full {} $column_figures]
 set chain_params {}
-foreach pin {wl pch_b sae wen boost_b} {
+foreach pin {wl pch_b sae wph wen boost_b} {
     set load [dict get $loads c_${pin}_ff]
     if {$load <= 0} { model::fail "the column's $pin pin draws no charge" }
     dict set chain_params c_$pin [format %.4ff $load]

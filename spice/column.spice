@@ -1,6 +1,6 @@
 * Bogsel column: 16 bitcells, precharge, write driver and sense amplifier
 .subckt column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B D_R WEN BOOST_B SAE SLEEP Q_SA VDDP VDD VSS
++ PCH_B D_R WEN BOOST_B SAE WPH SLEEP Q_SA VDDP VDD VSS
 
 * array
 xcell0 BL BLB WL0 VDD VSS Q0 QB0 bitcell
@@ -23,5 +23,5 @@ xcell15 BL BLB WL15 VDD VSS Q15 QB15 bitcell
 * periphery
 xprecharge BL BLB PCH_B VDDP precharge
 xwrite_driver BL BLB D_R WEN BOOST_B VDDP VSS write_driver
-xsense_amp BL BLB SAE SLEEP Q_SA VDDP VDD VSS SA_OUT SA_OUTB WEN sense_amp
+xsense_amp BL BLB SAE SLEEP Q_SA VDDP VDD VSS SA_OUT SA_OUTB WPH sense_amp
 .ends column

@@ -1,6 +1,6 @@
 # Tests that the write benches' trimmed copies of leaf devices keep the sizes
 # of the leaves they stand for: the BOOST_B dummies of the plain write deck
-# against the write driver, and each load column's WEN inverter and foot
+# against the write driver, and each load column's WPH inverter and foot
 # against the sense amplifier. A leaf resized without its copy fails here.
 source [file join [file dirname [info script]] testing.tcl]
 
@@ -38,7 +38,7 @@ test "the plain deck's BOOST_B dummies match the write driver" {
     }
 }
 
-test "the load column's WEN inverter and foot match the sense amplifier" {
+test "the load column's WPH inverter and foot match the sense amplifier" {
     foreach {instance name} {xmwenp MWENP xmwenn MWENN xminvf MINVF} {
         same assist_circuit.spice $instance sense_amp $name
     }

@@ -12,11 +12,12 @@
 .csparam vhigh={0.9*vdd}
 
 * Each column is its load on the periphery: the pin capacitances that the
-* column block measures, passed in as c_wl, c_pch_b, c_sae, c_wen and c_boost_b.
+* column block measures, passed in as c_wl, c_pch_b, c_sae, c_wph, c_wen and
+* c_boost_b.
 * Q_SA is held low, as a cleared sense amplifier leaves it.
-.param c_wl=2f c_pch_b=5f c_sae=5f c_wen=5f c_boost_b=5f
+.param c_wl=2f c_pch_b=5f c_sae=5f c_wph=5f c_wen=5f c_boost_b=5f
 .subckt column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B D_R WEN BOOST_B SAE SLEEP Q_SA VDDP VDD VSS
++ PCH_B D_R WEN BOOST_B SAE WPH SLEEP Q_SA VDDP VDD VSS
 cwl0 WL0 VSS {c_wl}
 cwl1 WL1 VSS {c_wl}
 cwl2 WL2 VSS {c_wl}
@@ -35,6 +36,7 @@ cwl14 WL14 VSS {c_wl}
 cwl15 WL15 VSS {c_wl}
 cpch_b PCH_B VSS {c_pch_b}
 csae SAE VSS {c_sae}
+cwph WPH VSS {c_wph}
 cwen WEN VSS {c_wen}
 cboost_b BOOST_B VSS {c_boost_b}
 cdata D_R VSS 1f

@@ -40,11 +40,13 @@ vwl0 WL0 0 pwl(0 0 {t_read2} 0 {t_read2+t_wl_edge} {vdd} {t_off2} {vdd} {t_off2+
 vwl_idle WL_IDLE 0 0
 vsae SAE 0 pwl(0 0 {t_sae1} 0 {t_sae1+t_sae_edge} {vdd} {t_sae1+t_sae_width} {vdd} {t_sae1+t_sae_width+t_sae_edge} 0
 + {t_sae2} 0 {t_sae2+t_sae_edge} {vdd} {t_sae2+t_sae_width} {vdd} {t_sae2+t_sae_width+t_sae_edge} 0)
+* WPH is high through the write until the precharge is back
+vwph WPH 0 pwl(0 0 1.9n 0 {1.9n+t_edge} {vdd} 6.2n {vdd} {6.2n+t_edge} 0)
 vsleep SLEEP 0 0
 
 xcolumn WL0 WL_IDLE WL_IDLE WL_IDLE WL_IDLE WL_IDLE WL_IDLE WL_IDLE WL_IDLE WL_IDLE
 + WL_IDLE WL_IDLE WL_IDLE WL_IDLE WL_IDLE WL15
-+ PCH_B D_R WEN BOOST_B SAE SLEEP Q_SA VDDP VDD 0 column
++ PCH_B D_R WEN BOOST_B SAE WPH SLEEP Q_SA VDDP VDD 0 column
 
 * Q_SA drives the isolation gate of the controller and its wire
 xiso Q_SA 0 0 0 VDD VDD iso_q sky130_fd_sc_hd__lpflow_inputiso0p_1
@@ -72,7 +74,7 @@ cwire_q_sa Q_SA 0 3f
 .control
 set num_threads=1
 save v(WL15) v(WL0) v(SAE) v(Q_SA) v(xcolumn.bl) v(xcolumn.blb) v(xcolumn.q15)
-save i(vpch_b) i(vwen) i(vboost_b) i(vwl15) i(vsae)
+save i(vpch_b) i(vwen) i(vboost_b) i(vwl15) i(vsae) i(vwph)
 tran 5p 20n
 
 * pin loads, charge of one edge over the swing
@@ -81,16 +83,19 @@ meas tran q_wen integ i(vwen) from=2n to=3n
 meas tran q_boost_b integ i(vboost_b) from=3.6n to=4.6n
 meas tran q_wl integ i(vwl15) from=$&t_read1 to=$&t_off1
 meas tran q_sae integ i(vsae) from=$&t_sae1_start to=$&t_sae1_end
+meas tran q_wph integ i(vwph) from=1.9n to=2.9n
 let c_pch_b_ff = abs(q_pch_b) / $&vsupply * 1e15
 let c_wen_ff = abs(q_wen) / $&vsupply * 1e15
 let c_boost_b_ff = abs(q_boost_b) / $&vsupply * 1e15
 let c_wl_ff = abs(q_wl) / $&vsupply * 1e15
 let c_sae_ff = abs(q_sae) / $&vsupply * 1e15
+let c_wph_ff = abs(q_wph) / $&vsupply * 1e15
 echo "c_pch_b_ff = $&c_pch_b_ff"
 echo "c_wen_ff = $&c_wen_ff"
 echo "c_boost_b_ff = $&c_boost_b_ff"
 echo "c_wl_ff = $&c_wl_ff"
 echo "c_sae_ff = $&c_sae_ff"
+echo "c_wph_ff = $&c_wph_ff"
 
 * write: word line to the cell's trip
 meas tran t_wl_write when v(WL15)=$&vhalf rise=1

@@ -6,7 +6,6 @@ source [file join [file dirname [info script]] schgen.tcl]
 # pulling SAE onto the word line (one minimum pair let one sample in 40 fire
 # 0.05 ns after WL).
 set segments {
-    T1 {0.33}
     T2 {0.2}
     T3 {0.15}
     T4 {0.15}
@@ -18,8 +17,8 @@ set segments {
 
 sch::begin
 sch::note {Access timing from GCLK rising}
-sch::pins ipin {GCLK WE_R}
-sch::pins opin {PCH_B WLEN SAE WEN BOOST_B}
+sch::pins ipin {GCLK TOGGLE WE_R WEB_R}
+sch::pins opin {PCH_B WLEN SAE WPH WEN BOOST_B TOGGLE_PD}
 sch::pins iopin {VDDP VSS}
 
 # rising-edge pulse
@@ -41,14 +40,70 @@ sch::inv MWI READ WRITE 2 1 0.15 {three gate inputs, 17 um} {}
 
 # The latch must come up cleared when VDDP returns, or it runs a stray access
 # while the rail ramps. Gate capacitance holds ACTIVE down and lifts HOLD with VDDP.
-sch::nfet MUA 2 1 VSS ACTIVE VSS {about 17 fF, holds ACTIVE low while VDDP ramps}
-sch::pfet MUH 2 1 VDDP HOLD VDDP {about 17 fF, lifts HOLD with VDDP}
+sch::nfet MUA 2 0.5 VSS ACTIVE VSS {about 9 fF, holds ACTIVE low while VDDP ramps}
+sch::pfet MUH 2 0.5 VDDP HOLD VDDP {about 9 fF, lifts HOLD with VDDP}
+sch::newrow
+
+# Replica of one address bit's path through the predecoder, from a register
+# of the address registers' kind in the controller, with the same gates and
+# loads. TOGGLE flips at every access, so TOGGLE_PD settles with the slowest
+# PA and PB. TOGGLE_PD is a pin only so that the level above gives it the
+# predecoder outputs' wire estimate.
+sch::inv MRI TOGGLE TOGGLE_B 1 0.5 0.15 {as MI0 of the predecoder} {}
+sch::pfet MRLD1 2 0.15 VDDP TOGGLE VDDP {two NAND inputs that A_R0 also drives}
+sch::nfet MRLD2 2 0.15 VSS TOGGLE VSS {same as MRLD1}
+sch::nand MRG {VDDP TOGGLE_B} TOGGLE_PD_B 1 1 {as MPAG1, with the switching input at the foot} {}
+sch::pfet MRLD3 1 0.15 VDDP TOGGLE_B VDDP {the other NAND input on A_B0}
+sch::nfet MRLD4 1 0.15 VSS TOGGLE_B VSS {same as MRLD3}
+sch::inv MRO TOGGLE_PD_B TOGGLE_PD 2 1 0.15 {as MPAO1} {}
+sch::pfet MRLD5 1.6 0.15 VDDP TOGGLE_PD VDDP {with the latch, T1 gate and MRN, four row NAND3 PMOS inputs}
+sch::nfet MRLD6 3.1 0.15 VSS TOGGLE_PD VSS {with the latch, T1 gate and MRN, four row NAND3 NMOS inputs}
+sch::inv MRN TOGGLE_PD TOGGLE_PD_N 1 0.5 0.15 {two T1 gate inputs, 3 um} {}
+sch::newrow
+
+# TOGGLE_PD as it stood when the access began: a latch, open while the chain
+# is at rest and closed by ACTIVE, which rises long before TOGGLE_PD can move
+sch::pfet MRL1P1 0.42 0.15 MRL1_p TOGGLE_PD VDDP {minimum, one inverter load}
+sch::pfet MRL1P2 0.42 0.15 REF_B ACTIVE MRL1_p {}
+sch::nfet MRL1N2 0.42 0.15 REF_B ACTIVE_B MRL1_n {}
+sch::nfet MRL1N1 0.42 0.15 MRL1_n TOGGLE_PD VSS {}
+sch::inv MRLI REF_B REF 0.42 0.42 0.15 {keeper and two gate inputs} {}
+sch::pfet MRL2P1 0.42 0.15 MRL2_p REF VDDP {keeper, minimum}
+sch::pfet MRL2P2 0.42 0.15 REF_B ACTIVE_B MRL2_p {}
+sch::nfet MRL2N2 0.42 0.15 REF_B ACTIVE MRL2_n {}
+sch::nfet MRL2N1 0.42 0.15 MRL2_n REF VSS {}
+sch::newrow
+
+# T1 starts the line once ACTIVE is set and TOGGLE_PD has moved away from
+# REF, that is once every register and predecoder output has settled.
+# LINE1_B = not (ACTIVE and (TOGGLE_PD xor REF))
+sch::pfet MT1PA 1 0.15 LINE1_B ACTIVE VDDP {clears the line as ACTIVE falls}
+sch::pfet MT1P1 1 0.15 MT1_h TOGGLE_PD_N VDDP {equal and high}
+sch::pfet MT1P2 1 0.15 LINE1_B REF_B MT1_h {}
+sch::pfet MT1P3 1 0.15 MT1_l TOGGLE_PD VDDP {equal and low}
+sch::pfet MT1P4 1 0.15 LINE1_B REF MT1_l {}
+sch::nfet MT1NA 2 0.15 LINE1_B ACTIVE MT1_x {three in series, drives 7 um of NOR gate}
+sch::nfet MT1N1 2 0.15 MT1_x TOGGLE_PD MT1_a {TOGGLE_PD rose}
+sch::nfet MT1N2 2 0.15 MT1_a REF_B VSS {}
+sch::nfet MT1N3 2 0.15 MT1_x TOGGLE_PD_N MT1_b {TOGGLE_PD fell}
+sch::nfet MT1N4 2 0.15 MT1_b REF VSS {}
+# WE_R and WEB_R settle to opposite levels, so T1 also waits until they
+# differ: a register that mismatch slows far beyond the replica, as one did at
+# 1.05 V, then delays the access instead of letting a stale READ open a read
+# word line in a write. WE_OK_B = not (WE_R xor WEB_R)
+sch::inv MWB WEB_R WEB_N 0.84 0.42 0.15 {one AOI input} {}
+sch::aoi22 MWK WE_R WEB_N READ WEB_R WE_OK_B 2 1 {one NOR input, 7 um} {}
+# T1 = not (LINE1_B or WE_OK_B)
+sch::pfet MT1IP1 4 0.15 MT1I_p WE_OK_B VDDP {two in series, the T2 pair and the read word line's NAND3, about 11 um}
+sch::pfet MT1IP2 4 0.15 T1 LINE1_B MT1I_p {}
+sch::nfet MT1IN1 1 0.15 T1 LINE1_B VSS {clears T1 as the line clears}
+sch::nfet MT1IN2 1 0.15 T1 WE_OK_B VSS {}
 sch::newrow
 
 # Each pair is slow on the leading edge (weak NMOS, then weak PMOS) and fast on
 # the trailing edge, so the line clears in a fraction of its delay once ACTIVE falls.
-set node ACTIVE
-set pair 0
+set node T1
+set pair 1
 foreach {tap lengths} $segments {
     set count [llength $lengths]
     set i 0
@@ -67,7 +122,7 @@ sch::newrow
 
 # bitline precharge off for the whole access
 sch::inv MPC1 ACTIVE ACTIVE_B 2 1 0.15 {drives the output stage} {}
-sch::inv MPC2 ACTIVE_B PCH_B 8 4 0.15 {48 precharge gates and wire} {}
+sch::inv MPC2 ACTIVE_B PCH_B 4 2 0.15 {48 precharge gates and wire} {}
 sch::newrow
 
 # word-line enable, T1 to T2 for a read and T6 to T7 for a write
@@ -96,7 +151,7 @@ sch::inv MWD2 T6_N T6_W 2 1 0.15 {MWD3 and MBN, 4 um, and the wire to the boost 
 sch::inv MWD3 T6_W T6_WN 1 0.5 0.15 {one gate input} {}
 sch::inv MWD4 T6_WN T6_D 2 1 0.15 {one NAND3 input, 10 um} {}
 sch::nand MWW {T6_D WRITE T7_B} WLEN_WRITE_B 4 6 {same as MWR} {}
-sch::nand MWO {WLEN_READ_B WLEN_WRITE_B} WLEN 8 8 {16 row NAND3 gates and the wire} {}
+sch::nand MWO {WLEN_READ_B WLEN_WRITE_B} WLEN 6 6 {16 row NAND3 gates and the wire} {}
 sch::newrow
 
 # Tran-NBL boost, low over the write word-line window
@@ -117,7 +172,18 @@ sch::newrow
 # sense enable for reads
 sch::inv MSI T6 T6_B 1 0.5 0.15 {one gate input} {}
 sch::nand MSN {T2 READ T6_B} SAE_B 4 6 {three in series, drives 36 um of output gate} {}
-sch::inv MSO SAE_B SAE 24 12 0.15 {16 sense amplifiers, about 130 um of gate and the row wire} {}
+sch::inv MSO SAE_B SAE 12 6 0.15 {16 sense amplifiers, about 130 um of gate and the row wire} {}
+sch::newrow
+
+# write phase for the sense amplifiers
+# WPH cuts the PMOS of each amplifier's set and reset inverters from T1 of a
+# write until after the line clears, so the driven bitline, which reaches SL
+# or SLB through the open isolation, does not swing them. T1 comes after WRITE
+# has settled, so a read right after a write does not raise WPH on a stale
+# WRITE. The weak NMOS of MWPO lets WPH fall only once the precharge, which
+# returns with the line's clearing, has lifted the bitline.
+sch::nand MWPN {WRITE T1} WPH_B 1 1 {one inverter input} {}
+sch::inv MWPO WPH_B WPH 4 0.42 0.15 {16 headers, 32 um of gate and the row wire; the weak NMOS slows the fall} {}
 sch::newrow
 
 # write enable, T3 to T7
@@ -127,6 +193,6 @@ sch::newrow
 # falls with the word line at T7, the two T8 pairs before the precharge returns,
 # so the pull-downs are off when it does.
 sch::nand MEN {T3 WRITE T7_B} WEN_B 3 3 {drives 9 um of output gate} {}
-sch::inv MEO WEN_B WEN 6 3 0.15 {16 write drivers and sense amplifiers, about 72 um of gate and the WEN strap} {}
+sch::inv MEO WEN_B WEN 4 2 0.15 {16 write drivers, about 60 um of gate and the WEN wire} {}
 
 sch::write [lindex $argv 0]
