@@ -16,7 +16,9 @@ xload Q 0 0 VDD VDD load sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save v(Q_SA) v(Q)
-tran 2p 7n
+* The step is held to 20 ps: with a free step, ngspice stopped one run at
+* sf_hot with a time step too small at the very last point (7 ns).
+tran 2p 7n 0 20p
 meas tran t_in_rise when v(Q_SA)=$&vhalf rise=1
 meas tran t_out_rise when v(Q)=$&vhalf rise=1
 meas tran t_in_fall when v(Q_SA)=$&vhalf fall=1

@@ -16,8 +16,12 @@ sch::nfet MNDA 1.5 0.15 DEC2 PA VSS ""
 sch::newrow
 
 # word-line driver
-sch::pfet MPW 3 0.15 WL WLB VDDP {32 access gates and 8 fF of wire}
-sch::nfet MNW 1.5 0.15 WL WLB VSS {fast word-line fall ends the pulse}
+# A read word line is short at sf_hot (slow PMOS, fast NMOS): with 3 and
+# 1.5 um it peaked at 89% of VDDP there. With 4 and 3 um it reaches 95% and
+# its width at half the supply is unchanged, so a read swings the bitlines no
+# further.
+sch::pfet MPW 4 0.15 WL WLB VDDP {32 access gates and 8 fF of wire, full level within a short read pulse}
+sch::nfet MNW 3 0.15 WL WLB VSS {fast word-line fall ends the pulse as the faster rise lengthens it}
 sch::newrow
 
 # power-down clamp

@@ -130,9 +130,8 @@ sch::newrow
 # T2, because its end passes more gates than SAE. It then falls close to SAE.
 # The split at SAE is all the latch uses, and a longer word line would only
 # swing the bitline further.
-# T1 must follow READ by a margin, or a write after a read opens its row early.
-# READ enters the last gate but one, so that T1 can be placed as late as READ
-# needs while WLEN still rises right after the decoder has settled.
+# T1 must follow READ, or a write after a read opens its row early: READ enters
+# MWK, so T1 waits for it as well as for WE_R and WEB_R.
 sch::inv MWRE LINE2_B READ_END 0.84 0.42 0.15 {light load on the T2 pair's middle node} {}
 sch::inv MWRI READ_END READ_END_B 1 0.5 0.15 {one gate input} {}
 sch::inv MWWI T7 T7_B 2 1 0.15 {three NAND3 inputs (MWW, MEN, MBN), 18.5 um} {}
