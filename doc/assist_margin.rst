@@ -8,8 +8,8 @@ well before the boost. BOOST_B comes from the chain, a small NAND3 of T6_W,
 WRITE and T7_B and two inverters, and falls with the write word line's NAND
 gate. In each write driver BOOST_B turns the footer off directly and pulls
 the Cboost plate down through two inverters (0.42/1.5 um, then 1/2 um), so
-the plate falls as the word line rises, 59 ps or more after the footer is
-off. The kick (Cboost a 2.1 um square) holds the driven bitline below ground
+the plate falls as the word line rises, 55 ps or more after the footer is
+off. The kick (Cboost a 2.0 um square) holds the driven bitline below ground
 while the selected cell flips and pours its high node into it. The footer
 stays off until BOOST_B rises with the end of the word line.
 
@@ -26,23 +26,26 @@ Timing on the extracted column
 The assist bench (``benches/assist.sp``) times one write of data 1 and one
 of data 0 as the macro does, from GCLK through the registers and the chain
 into sixteen columns, on the extracted column. Figures of the clean-clone CI
-run of 8a15692, each the worse of the two writes:
+run of 54c40d2, each the worse of the two writes:
 
 =========  ===========  ============  ==================  =====  ==================
 Corner     WEN ahead    WL0 pulse     Peak dip, BLB / BL  Rise   Depth at the trip
            WL0 by
 =========  ===========  ============  ==================  =====  ==================
-tt         0.891 ns     1.337 ns      184.7 / 178.2 mV    0 mV   169.4 mV
-ss         1.416 ns     1.499 ns      196.1 / 192.3 mV    0 mV   143.0 mV
-ff         0.675 ns     1.055 ns      159.2 / 156.9 mV    0 mV   60.9 mV
-fs_cold    1.143 ns     1.496 ns      177.7 / 172.1 mV    0 mV   123.5 mV
-sf_hot     0.764 ns     1.203 ns      182.8 / 175.0 mV    0 mV   159.7 mV
+tt         0.893 ns     1.323 ns      196.8 / 191.5 mV    0 mV   165.6 mV
+ss         1.417 ns     1.499 ns      175.5 / 172.7 mV    0 mV   148.0 mV
+ff         0.675 ns     1.049 ns      177.4 / 171.7 mV    0 mV   62.4 mV
+fs_cold    1.150 ns     1.485 ns      183.3 / 178.5 mV    0 mV   108.5 mV
+sf_hot     0.764 ns     1.192 ns      186.5 / 181.0 mV    0 mV   180.7 mV
 =========  ===========  ============  ==================  =====  ==================
 
 The WL0 pulse is the chain's own where it is shorter than 1.5 ns (tt, ff,
-sf_hot) and cut through PA0 where it is longer. The depth at the trip is the
+sf_hot, and the write of data 1 at fs_cold) and cut through PA0 where it is
+longer. The pattern bench gives the macro's own write pulse at fs_cold as
+1.542 ns (``write_pulse``), and the assist bench, with its trimmed load
+columns, 1.485 ns; the difference was not looked into. The depth at the trip is the
 driven bitline's level below ground where the selected cell's nodes cross;
-the bitline stays below -80 mV for 72 ps (ff) to 343 ps (ss).
+the bitline stays below -80 mV for 76 ps (ff) to 325 ps (ss).
 
 The rows nbl_dip (80 to 250 mV), nbl_trip (at least 0 mV below ground) and
 nbl_rise (at most 5 mV) judge the dip, the depth at the trip and the rise.
@@ -53,13 +56,15 @@ How the margin is measured
 The margin runs use the circuit of the write bench (``benches/assist_circuit.spice``)
 on the schematic column of ``benches/margin/assist_margin.toml``: the full
 column, 15 load columns on WL0 (a cell, precharge and write driver each, and
-the sense amplifier's WEN inverter with the foot it drives, with the rest of
+the sense amplifier's WPH inverter with the foot it drives, with the rest of
 the bitline lumped so that each matches the drawn column's 27.6 fF), the row
 drivers and the wire estimates. The write is timed as in the macro. GCLK,
-from a source through 500 ohm with a 100 ps edge, clocks the write register,
-the measured column's data register and one four-drive data register for
-the load columns, and starts the timing chain, whose PCH_B, WLEN, SAE, WEN
-and BOOST_B each drive 16 columns. PA0 falls so that WL0 is high for t_pulse
+from a source through 500 ohm with a 100 ps edge, clocks the write registers
+(WE_R and WEB_R), the TOGGLE register, the measured column's data register
+and one four-drive data register for the load columns, and starts the
+timing chain, whose PCH_B, WLEN, SAE, WPH, WEN and BOOST_B each drive 16
+columns. In the macro the data registers take a clock gate of their own,
+which passes the same edge of a write. PA0 falls so that WL0 is high for t_pulse
 after its rise, unless WLEN has ended the pulse first. ``benches/write.sp``
 takes the columns' BOOST_B from the chain and ``benches/write_no_assist.sp``
 holds it high through the bench's 500 ohm source, so the footer stays on and
@@ -97,7 +102,10 @@ Vmin
 
 At fs_cold with a 1.5 ns word-line pulse, 40 seeds, on the extracted column
 (the command line of ``make assist-margin``, one case at a time, on commit
-1504537):
+1504537, with the circuit of that commit: the chain's T1 one pair after its
+start latch, the sense amplifiers' inverters cut at their foot only and a
+2.1 um Cboost, with the controller's cells from the kit's plain netlists;
+not run again on the present circuit):
 
 =======  ==========================  ==========================
 Supply   With boost                  Without boost

@@ -20,27 +20,45 @@ Signal                  Kind         Function
 ``awake``               gate         ``~SLEEP | vddp_ok_s``, the access condition and the
                                      active-low reset of the input registers
 ``enable``              gate         ``CE & ~PD & awake``, latched by the clock gate while CLK is low
-``GCLK``                dlclkp       CLK passed on accepted edges only
-``A_R``, ``D_R``,       dfrtp        request loaded on GCLK, cleared while ``awake`` is low
-``WE_R``
+``GCLK``                dlclkp_2     CLK passed on accepted edges only
+``gclk_write``          dlclkp_1     CLK passed on accepted writes only (``enable & WE``)
+``A_R``, ``WE_R``,      dfrtp        request loaded on GCLK, cleared while ``awake`` is low
+``WEB_R``
+``D_R``                 dfrtp        write data loaded on ``gclk_write``, cleared while
+                                     ``awake`` is low
+``TOGGLE``              dfrtp        flips on GCLK, cleared while ``awake`` is low
 ``HDR_B``               gate         ``SLEEP & PD``, high turns the VDDP header off
 ``READY``               gate         ``~SLEEP``
 ``Q``                   inputiso0p   Q_SA forced to 0 while SLEEP is high
 ======================  ===========  ==============================================================
 
-The synthesised netlist has 46 cells (741 um2 at tt): 21 dfrtp_1, one dfrtn_1,
-one dfxtp_1, the dlclkp_1 clock gate, 16 lpflow_inputiso0p_1 and six small
-gates.
+The synthesised netlist has 52 cells (827 um2 at tt): 23 dfrtp_1, one dfrtn_1,
+one dfxtp_1, the dlclkp_2 and dlclkp_1 clock gates, 16 lpflow_inputiso0p_1 and
+nine small gates.
 
 Operation
 ---------
 
 While the macro is awake, ``enable`` follows CE and PD during the low phase
 of CLK, and the dlclkp latch holds it through the high phase. An edge with CE
-high and PD low gives a GCLK pulse, which loads A_R, D_R and WE_R and starts
-the timing chain. An idle edge (CE low) gives no GCLK, so the input registers
-keep the last request and the core does nothing whatever A, D and WE carry.
-Q holds the last read through every idle edge and write.
+high and PD low gives a GCLK pulse, which loads A_R, WE_R and WEB_R, flips
+TOGGLE and starts the timing chain; with WE high it also gives a pulse on
+``gclk_write``, which loads D_R. A read leaves D_R at the last written data,
+which the write drivers ignore while WEN is low, and saves the sixteen data
+registers' clock and their master latches' following of D. An idle edge (CE
+low) gives neither, so the input registers keep the last request and the core
+does nothing whatever A, D and WE carry. Q holds the last read through every
+idle edge and write.
+
+TOGGLE is a register of the same cell and clock as A_R and WE_R, so the
+timing chain can wait for the registers' real clock-to-output delay: it runs
+TOGGLE through a replica of one predecoder path and starts its delay line
+only once that has moved. WEB_R holds the inverse of WE, and the chain also
+waits until WE_R and WEB_R differ, so a write register slower than TOGGLE
+(one was 3.5 ns slower at 1.05 V with mismatch) delays the access instead of
+leaving READ stale. WE reaches the write clock gate's latch, which closes at
+CLK rising, and the registers behind GCLK, so it needs the same setup to CLK
+as CE.
 
 Power-down and wake-up
 ----------------------
@@ -70,8 +88,9 @@ Reset
 
 PD held high for two CLK edges from power-on is the reset. The first edge
 sets SLEEP, HDR_B rises with it and clears ``vddp_ok_s``, and ``awake`` falls
-and clears A_R, D_R and WE_R, so every output of the controller is known from
-then on.
+and clears A_R, D_R, WE_R, WEB_R and TOGGLE, so every output of the controller
+is known from then on. The timing chain is at rest then, so TOGGLE's clear
+only moves the chain's copy of TOGGLE_PD.
 
 The input registers are released when ``vddp_ok_s`` rises on a CLK falling
 edge, half a cycle before the edge that serves the first request of a wake.
@@ -112,9 +131,9 @@ exits non-zero.
 The testbench owns CLK at 100 MHz. Requests change 3 ns after a rising edge,
 and Q and READY are taken 0.5 ns before each rising edge. It checks:
 
-- after the reset, each of Q, READY, GCLK, A_R, D_R, WE_R, SLEEP and HDR_B at
-  3 ns and 7.5 ns after the second edge, each counted once in
-  ``reset_unknowns`` if any bit is unknown at either time
+- after the reset, each of Q, READY, GCLK, A_R, D_R, WE_R, WEB_R, TOGGLE,
+  SLEEP and HDR_B at 3 ns and 7.5 ns after the second edge, each counted
+  once in ``reset_unknowns`` if any bit is unknown at either time
 - writes and back-to-back reads of every word, in several orders and with
   several data patterns, and alternating reads and writes
 - idle edges with other A, D and WE on the bus, after a read and after a

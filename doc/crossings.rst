@@ -125,6 +125,43 @@ and falling 4.1 mV/us after 100 us.
 Every figure that was measured meets its row. The 3 ns stretch access time is
 missed at ss_hot (3.24 ns) and ss_passive_low (3.60 ns), as it is at ss.
 
+The table above comes from earlier circuits. On commit 54c40d2 (the chain
+started by the replica of the address path, the sense amplifiers' inverters
+off their rails in writes, a 2.0 um Cboost, and the controller's cells as
+their layouts extract), single runs of ``make
+build/crossings/CORNER/BENCH.log`` gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - ss_hot
+     - ss_passive_low
+     - ff_passive_high
+   * - assist, nbl_dip_mv (80 to 250)
+     - not run
+     - 105.3
+     - 241.7
+   * - assist, nbl_trip_mv (at least 0)
+     - not run
+     - 98.1
+     - 178.1
+   * - read, t_access_ns (at most 5)
+     - 3.18
+     - 3.39
+     - not run
+   * - read, split_mv at SAE (at least 100)
+     - 326
+     - 490
+     - not run
+
+The dip at ff_passive_high is 8 mV inside the 250 mV bound, the least
+margin of any dip measured; ff (low MIM) gives 177.4 mV and sf_hot (high
+MIM, slow PMOS) 186.5 mV in the clean-clone CI run of 54c40d2, so the
+pairing of fast transistors with the high MIM corner is the one that sets
+the upper side of Cboost. The stretch row is missed at both ss crossings,
+as at ss. The other crossings and benches were not run again.
+
 Misses and runs not made
 ------------------------
 

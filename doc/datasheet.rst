@@ -29,8 +29,10 @@ A[3:0]    in         word address, sampled with CE
 D[15:0]   in         write data, sampled with CE and WE
 PD        in         power-down request, sampled at CLK rising; held high for
                      two CLK edges at power-on it is also the reset
-Q[15:0]   out        read data, valid t_access after CLK and held until the next
-                     read; 0 while asleep and after wake-up until the first read
+Q[15:0]   out        read data, valid t_access after CLK (measured with one
+                     sky130_fd_sc_hd__inv_1 on each Q and no wire) and held
+                     until the next read; 0 while asleep and after wake-up
+                     until the first read
 READY     out        high while the macro is awake and can serve a request
 VDD, VSS  supply     1.62 to 1.98 V
 ========  =========  ===========================================================
@@ -59,6 +61,8 @@ the edge and then holds until the next read. A write leaves Q unchanged.
 
 Inputs must be set up before the CLK rising edge and held briefly after it,
 as for the input registers (sky130_fd_sc_hd flip-flops behind the clock gate).
+WE needs the same setup as CE, not only a register's: with CE it enables the
+data registers' own clock gate, whose latch closes at the rising edge.
 The read and write word-line pulses, the sense enable and the boost are timed
 inside the macro from GCLK, so the cycle only needs to be long enough for the
 access and the precharge (10 ns is used throughout, 100 MHz).
@@ -120,39 +124,46 @@ Characteristics
 ---------------
 
 Every figure below comes from the ``signoff run signoff/bogsel.toml`` step of
-one ``.ci/run`` in a clean clone of commit 8a15692, from its values.csv and
+one ``.ci/run`` in a clean clone of commit 54c40d2, from its values.csv and
 bench logs. "Extracted column" means the drawn column, extracted with
-capacitance only, with the decoder, timing chain, power gate and controller
-(as the kit's standard-cell transistors) on their schematics.
+capacitance only, with the controller's standard cells as their layouts in
+the kit extract (junction areas and the cells' wiring) and the decoder,
+timing chain and power gate on their schematics. Each Q and READY drives one
+sky130_fd_sc_hd__inv_1 and no wire, and the inputs come through 500 ohm with
+0.1 ns edges.
 
 ======================================  ====================  ==========  ===========================  ====================
 Row                                     Limit                 tt          Worst                        Source
 ======================================  ====================  ==========  ===========================  ====================
 Pattern, 16 words written and read      0 bit errors          0           0 at every corner            extracted column
-Access time, CLK to valid Q             at most 5 ns          1.86 ns     2.97 ns (ss)                 extracted column
-Access time, stretch                    at most 3 ns          1.86 ns     2.97 ns (ss)                 extracted column
+Access time, CLK to valid Q             at most 5 ns          2.09 ns     3.39 ns (ss)                 extracted column
+Access time, stretch                    at most 3 ns          2.09 ns     3.39 ns (ss), missed         extracted column
 Read SNM at 1.62 V, 40 seeds a corner   at least 120 mV       338 mV      263.7 mV (sf_hot)            bitcell schematic
-Tran-NBL dip of the driven bitline      80 to 250 mV          184.7 mV    156.9 (ff) to 196.1 mV (ss)  extracted column
+Tran-NBL dip of the driven bitline      80 to 250 mV          196.8 mV    175.5 (ss) to 196.8 mV (tt)  extracted column
 Assisted write, 1.5 ns pulse, 40 seeds  every sample written              80 of 80 (ss, fs_cold)       extracted column
 Write disturb, 40 seeds                 0 cells flipped                   0 in 80 (ff, sf_hot)         extracted column
 Assisted write at 1.5 V (stretch)       every sample written              80 of 80 (ss, fs_cold)       extracted column
-Wake-up, PD falling to first read       at most 20 ns         16.8 ns     18.2 ns (ss)                 extracted column
+Wake-up, PD falling to first read       at most 20 ns         17.0 ns     18.6 ns (ss)                 extracted column
 Power-down leakage, 1.98 V, 85 C        at most 5 uA                      2.93 uA (ff)                 extracted column
-Average power, 50 MHz, reads and        at most 500 uW        493.9 uW    493.9 uW (tt)                extracted column
+Average power, 50 MHz, reads and        at most 500 uW        498.3 uW    498.3 uW (tt)                extracted column
 writes alternating
-Model access time against transistors   within 15 %           0.50 %      0.92 % (ff)                  model against
+Model access time against transistors   within 15 %           0.42 %      1.13 % (ss)                  model against
                                                                                                        extracted column
 Controller bench, failed checks         0                     0                                        RTL and model
 Controller outputs unknown after reset  0                     0                                        RTL and model
-Controller setup slack, slow and fast   at least 0 ns         2.59 ns                                  routed controller
-Controller hold slack, slow and fast    at least 0 ns         0.130 ns                                 routed controller
+Controller setup slack, slow and fast   at least 0 ns         2.31 ns                                  routed controller
+Controller hold slack, slow and fast    at least 0 ns         0.161 ns                                 routed controller
 Controller routing DRC and antenna      0                     0                                        routed controller
-Bitline split at SAE                    at least 100 mV       507 mV      448 mV (fs_cold)             extracted column
-Sense-amplifier offset, 40 seeds        sigma at most 15 mV   10.38 mV    10.38 mV (tt)                sense amplifier
+Bitline split at SAE                    at least 100 mV       446 mV      359 mV (fs_cold)             extracted column
+Sense-amplifier offset, 40 seeds        sigma at most 15 mV   10.33 mV    10.33 mV (tt)                sense amplifier
                                                                                                        schematic
-Write word-line pulse                   at least 1.5 ns                   1.555 ns (fs_cold)           extracted column
+Write word-line pulse                   at least 1.5 ns                   1.542 ns (fs_cold)           extracted column
 Core read, 40 seeds at fs_cold          0 bit errors                      0 in 40                      extracted column
 ======================================  ====================  ==========  ===========================  ====================
+
+The stretch access row is missed at ss only (3.39 ns in the read bench,
+3.46 ns in the pattern); the other corners read in 2.59 ns (fs_cold) or
+less. The power bench's five reads all return the right word.
 
 The controller rows come from Icarus and from the kit's stock OpenROAD flow
 at its slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners
@@ -181,12 +192,14 @@ The read butterfly of mismatch sample 1 at tt and 1.62 V, from the snm bench:
 
 .. image:: butterfly_tt.png
 
-The drawn column (19.3 um by 89.9 um), from ``layout/column.tcl``:
+The drawn column (19.4 um by 90.4 um), from ``layout/column.tcl``:
 
 .. image:: column_layout.png
 
 ``make plots`` draws the first four from the run folders of the last
 ``make signoff`` (``scripts/plots.tcl``, gnuplot) and the layout with KLayout.
+The pictures here were drawn by that script from the run folders of the
+clean-clone CI run of 54c40d2.
 
 Energy of an access
 -------------------
@@ -199,36 +212,36 @@ idle cycle of four alternating reads and writes and two idle cycles. The
 column's supply feeds its precharge, write driver and sense amplifier
 together, so its share is parted by a second run (energy_split) with the
 column's leaves on their own supplies on the schematic column, with the
-drawn column's bitline wire. Figures in pJ, from single ``signoff sim
-benches/energy/energy.toml energy --corner tt`` and ``energy_split`` runs of
-commit 99d984a.
+drawn column's bitline wire. Figures in pJ, from single ``make energy`` runs
+(``energy`` and ``energy_split`` at tt) of commit 54c40d2, with the
+controller's cells as their layouts extract.
 
 ===================================  ======  =======  ======
 Block                                Read    Write    Idle
 ===================================  ======  =======  ======
-Array and bitlines (precharge)       2.39    2.75     0.00
-Row decode and word lines            0.29    0.41     0.00
-Timing chain                         3.13    3.50     0.00
-Sense amplifiers                     1.38    1.43     0.00
-Write drivers with the boost         0.14    2.43     0.00
-Controller and clock gate            0.82    1.06     0.19
-Header and rail-good detector        -0.03   0.01     0.00
-Total                                8.14    11.59    0.19
+Array and bitlines (precharge)       2.22    2.74     0.01
+Row decode and word lines            0.30    0.43     0.00
+Timing chain                         2.97    3.60     0.00
+Sense amplifiers                     1.34    0.57     0.00
+Write drivers with the boost         0.00    2.54     0.00
+Controller and clock gates           0.99    2.17     0.40
+Header and rail-good detector        0.01    0.03     -0.01
+Total                                7.87    12.07    0.40
 ===================================  ======  =======  ======
 
-The column's own figures are 3.70 pJ in a read and 6.49 pJ in a write on the
-drawn column, parted as 59, 4 and 37% (read) and 40, 37 and 22% (write)
+The column's own figures are 3.33 pJ in a read and 5.73 pJ in a write on the
+drawn column, parted as 60, 0 and 40% (read) and 46, 44 and 10% (write)
 among precharge, write driver and sense amplifier by the schematic run's
 VDDP meters; the array row holds the cells and the sense amplifiers' output
-stages on VDD. Alternating reads and writes at 50 MHz then take (8.14 +
-11.59) / 2 pJ a cycle, 493 uW, and the power bench gives 493.9 uW for the
-same circuit (a single run of commit 4f94e86), inside the 500 uW of the
-specification. Before this change the write took 14.40 pJ: the footer and
-plate drivers of each column, and select lines that still held the
-pull-downs on when the precharge returned, cost most of it. The sense
-amplifiers still follow the driven bitline in a write through their open
-isolation, about 1.4 pJ a write, and the timing chain is the largest block.
-An idle cycle costs the controller's clock only.
+stages on VDD. Alternating reads and writes at 50 MHz then take (7.87 +
+12.07) / 2 pJ a cycle, 499 uW, and the power bench gives 498.3 uW for the
+same circuit (clean-clone CI run of 54c40d2), inside the 500 uW of the
+specification. The controller takes 2.17 pJ in a write against 0.99 pJ in a
+read, because the sixteen data registers are clocked on writes only. WPH
+keeps the sense amplifiers' set and reset inverters off their rails through
+a write, so an amplifier no longer charges SET or RESET from the driven
+bitline. The timing chain is the largest block in a read. An idle cycle
+costs the controller's clock only.
 
 Write assist
 ------------
@@ -236,23 +249,24 @@ Write assist
 WEN rises at T3 of the timing chain, three pairs before the write word line,
 so the driven bitline is at ground well before the boost. BOOST_B falls with
 the write word line's NAND gate; in each column it turns the footer off
-directly and pulls the 2.1 um Cboost plate down through two inverters, so
+directly and pulls the 2.0 um Cboost plate down through two inverters, so
 the plate falls as the word line rises. The kick then holds the driven
 bitline below ground while the selected cell flips and pours its high node
 into it. On the extracted column, in every write of columns 0 and 15 of the
-pattern bench at every corner (single ``signoff sim`` runs of commit
-4f94e86):
+pattern bench at every corner (clean-clone CI run of 54c40d2; WEN's head
+start from the assist bench of that run):
 
 =============================================  ==================  ============
 Figure                                         Over the corners    Row
 =============================================  ==================  ============
-Peak dip of the driven bitline                 135 to 217 mV       80 to 250 mV
-Driven bitline when the footer turns off       -10 to 26 mV        at most 30
-Footer off before the plate has fallen 5%      59 to 240 ps        at least 20
-Plate down before the selected cell trips      107 to 179 ps       at least 0
-SEL and SELB when PCH_B falls                  at most 6.6 mV      at most 100
-WEN in any read, share of the supply           at most 1.6%        at most 10
-WEN's head start over the write word line            0.7 (ff) to 1.5 ns  none
+Peak dip of the driven bitline                 151 to 242 mV       80 to 250 mV
+Driven bitline when the footer turns off       -14 to 6 mV         at most 30
+Footer off before the plate has fallen 5%      55 to 239 ps        at least 20
+Plate down before the selected cell trips      102 to 162 ps       at least 0
+SEL and SELB when PCH_B falls                  at most 7.4 mV      at most 100
+WEN in any read, share of the supply           at most 0.4%        at most 10
+WEN's head start over the write word line      0.68 (ff) to 1.42   none
+                                               ns (ss)
 =============================================  ==================  ============
 
 The assist bench, which times one write of each data from GCLK through the
@@ -267,27 +281,29 @@ Figure                                 With boost  Without boost
 Samples written at 1.2 V, 1.5 ns       40 of 40    40 of 40
 Samples written at 1.15 V, 1.5 ns      40 of 40    39 of 40
 Samples written at 1.1 V, 1.5 ns       40 of 40    37 of 40
-Samples written at 1.05 V (8 seeds)    8 of 8      5 of 8
+Samples written at 1.05 V (8 seeds)    8 of 8      4 of 8
 =====================================  ==========  =============
 
 So the boost lowers the write Vmin at fs_cold from 1.2 V to 1.1 V or below.
-The 1.05 V line is the assist_gain row of the clean-clone CI run. The
+The 1.05 V line is the assist_gain row of the clean-clone CI run of 54c40d2.
+The lines at 1.2 to 1.1 V come from commit 1504537, on the circuit of that
+time (the chain's T1 one pair after its start latch, a 2.1 um Cboost, the
+controller on the kit's plain cell netlists), and were not run again. The
 shortest word-line pulse that writes every sample was not measured on the
 macro's timing (``doc/assist_margin.rst``).
 
 Over-stress
 -----------
 
-At the 1.98 V corners the driven bitline goes up to about 225 mV below
-ground, so the write driver (SEL to VNEG) and the precharge (PCH_B to the
-bitline) see up to about 2.2 V, some 0.22 V over the supply. The bitline is
-below -100 mV for under 0.1 ns and below ground for about 0.4 ns of each
-write. The peak comes while the word line is still rising, so the selected
-access device sees at most about 2.03 V. The effect on device lifetime has
-not been characterized. The figures come from the assist bench on the
-extracted column (``doc/assist_margin.rst``, Over-stress), and were taken with
-a 1.58 um Cboost, whose dip at sf_hot was about 20 mV shallower than that
-of the present 1.72 um one.
+At the 1.98 V corners the driven bitline goes up to 242 mV below ground (the
+pattern bench at sf_hot, clean-clone CI run of 54c40d2), so the write driver
+(SEL to VNEG) and the precharge (PCH_B to the bitline) see up to about
+2.22 V, some 0.24 V over the supply. In that run's assist bench the bitline
+stays below -80 mV for 76 ps (ff) to 325 ps (ss) of each write. On the
+earlier circuit of the clean-clone CI run of 8a15692 (2.1 um Cboost), the
+selected access device saw up to 2.12 V at sf_hot, above 1.98 V for about
+0.45 ns (``doc/assist_margin.rst``, Over-stress); that was not measured
+again. The effect on device lifetime has not been characterized.
 
 Not characterized
 -----------------
@@ -296,10 +312,12 @@ Not characterized
   benches use a 10 ns cycle.
 - Noise: ngspice's devices are silent in transient, and no noise analysis
   of the sense amplifier has been run beyond the offset bench.
-- The decoder, timing chain, power gate and controller are simulated from
-  their schematics and the kit's standard-cell netlists, which carry no
-  junction areas, so they simulate somewhat fast. Only the column is drawn
-  and extracted, with capacitance only.
+- The controller's standard cells are simulated as their own layouts in the
+  kit extract, with junction areas and the cells' internal wiring
+  (capacitance only), but without the controller's routing between them.
+  The decoder, timing chain and power gate are simulated from their
+  schematics with estimated wire loads. Only the column is drawn and
+  extracted, with capacitance only.
 - Leakage away from ff is known only from single runs of 1 ms of power-down
   outside CI (0.0077 uA at tt, 0.028 uA at ss and 85 C, ``doc/crossings.rst``).
 - Retention below 1.62 V.

@@ -174,7 +174,7 @@ Footer off long before the kick
    With BOOST_B one NAND3 after T6_W and four inverters to the plate, the
    footer turned off 110 ps (ff) to 350 ps (ss) before the plate fell. The
    driven bitline then floated up about 70 mV at ff before the kick (on
-   the extracted column, mostly charge that SLB, left near |Vtp| by the
+   the extracted column, mostly charge that SLB, left near the PMOS threshold by the
    PMOS isolation, bleeds back into the bitline, 37 uA falling to 7 uA in
    a schematic probe of the isolation's current), and the kick, a
    1.45 um Cboost landing 35 ps before the word line's midpoint, was
@@ -280,6 +280,27 @@ Chain at 1.05 V
    write steps' 30 ns limit then ended the run before WL0 rose. The limit is
    now 100 ns, and a run stops waiting for WLEN 2 ns after WL0 has fallen.
 
+Read word line short at sf_hot
+   With T1 a sharp edge from the trigger NOR, the read word line (T1 to the
+   middle of the T2 pair) is shortest at sf_hot, where the word-line
+   driver's PMOS is slow and the end path's NMOS fast. In the model's chain
+   block there it peaked at 89% of VDDP, so its 10 to 90% rise, which the
+   model replays as a ramp, could not be measured and model_access failed
+   at sf_hot in the clean-clone CI run of d3920ef. A long PMOS in the end
+   path (READ_END) kept the word line up 0.04 ns longer and reached 96%, but
+   the power bench at tt rose from 497.5 to 502.9 uW; a 4 um driver PMOS
+   alone reached 97% and gave 501.4 uW. The driver now has a 4 um PMOS and
+   a 3 um NMOS: the word line reaches 95% at sf_hot, its width at half the
+   supply stays 0.18 ns there, and the power bench gave 498.3 uW (single
+   ``signoff sim`` runs).
+
+Model output deck stopped at its last point
+   After that change the model's output block (Q_SA through the isolation
+   cell to Q) stopped at sf_hot with a time step too small at 7 ns, its last
+   point, although only the Q_SA edge it takes from the column block had
+   moved, by a fraction of a picosecond. Its step is now held to 20 ps,
+   which moved its Q delays by at most 1.1 ps.
+
 Column
 ------
 
@@ -357,6 +378,75 @@ No write reached the model's array
    neither part had an unknown bit, so every write was dropped and every
    later read gave X (1262 failed checks). Testing the two parts apart,
    ``!($isunknown(row) || $isunknown(data))``, gives 0 failures.
+
+Reads that raced the registers
+   The whole-macro benches ran the controller's cells from the kit's plain
+   netlists, which carry no junction areas and no wiring. Simulated as their
+   layouts extract, the cells took 0.48 ns from CLK to GCLK and 0.56 ns from
+   GCLK to A_R0 at tt, against 0.36 and 0.34 ns. T1 was then a fixed
+   inverter pair after the chain's start latch, so WLEN rose 0.13 (tt) to
+   0.32 ns (ss) before the predecoder had settled: the previous row's word
+   line reached 1.5 to 1.6 V in a read at tt, ss and fs_cold, and after a
+   write READ had not settled at T1, so no read word line opened. The
+   pattern, once it read a row right after a write and read neighbouring
+   rows in turn, read 67 bits wrong at tt and 149 at ss and fs_cold (single
+   ``signoff sim`` runs). The registers' hvt PMOS slow down more at ss than
+   the chain's devices, so a longer pair would not have tracked them. A
+   trial that passed GCLK to the chain through a dlygate4sd1_1 and a buf_2
+   read every word right at ss with an access time of 3.77 ns; it located
+   the cause and was not kept. The chain now waits for the registers
+   themselves: TOGGLE, a dfrtp_1 on GCLK like A_R, flips at every accepted
+   edge and runs through a replica of one address bit's predecoder path,
+   and T1 fires once that replica's output differs from its value latched
+   at the start of the access (``doc/controller.rst``, ``doc/read_path.rst``).
+
+GCLK edge too slow for the chain's start pulse
+   With TOGGLE added, the dlclkp_1 clock gate drove 22 registers and the
+   chain, and gave a 1.2 ns GCLK edge at ss. In the wake bench's deck of
+   1 us power-downs at ss (``wake_held``) the chain's access latch then did
+   not set in one access. The 16 data registers now take a clock
+   gate of their own (``gclk_write``, passed on accepted writes only), and
+   GCLK comes from a dlclkp_2 with seven registers (A_R, WE_R, WEB_R and
+   TOGGLE) and the chain on it.
+
+Write register late at 1.05 V
+   In the assist_gain deck at 1.05 V, one mismatch sample's WE register
+   settled 3.5 ns after TOGGLE, so T1 fired with READ still high from the
+   read before and a read word line opened in a write. WE is now also
+   registered inverted (WEB_R), and T1 waits until WE_R and WEB_R differ, so
+   a slow write register delays the access instead.
+
+Power over the limit once the reads drove Q
+   With the extracted cells and reads that returned the right word, the
+   power bench gave 551 uW at tt. The energy bench put 1.86 pJ a read in the
+   controller (0.82 before), and each sense amplifier took about 63 fJ in
+   every write: its isolation stayed open, SL or SLB followed the driven
+   bitline down, and the set or reset inverter charged its output. The data
+   registers' own clock gate took about 25 uW off. Three ways to keep the
+   sense amplifier quiet in a write were tried on the drawn column. A
+   separate isolation signal, closed through the write, left 503 uW but
+   deepened the dip at ff with the high MIM corner to 255 mV with the
+   2.1 um Cboost. A PMOS header over the set and reset inverters, off in a
+   write, gave 490.5 uW, but it changed the column's devices and so every
+   mismatch draw of the column, and assist_gain then missed its sample 1,
+   whose cell needs a 2.6 um Cboost at 1.05 V. The kept variant drives the
+   former WEN inverter from WPH (T1 of a write until the precharge is
+   back), so its output is the supply of the set and reset inverters and
+   the gate of their foot; with smaller SAE, PCH_B, WEN and WLEN drivers
+   and a 2.0 um Cboost the clean-clone CI run of d3920ef gave 497.5 uW
+   with every read right, and that of 54c40d2, with the row driver of Read
+   word line short at sf_hot, 498.3 uW.
+
+assist_gain turns on the column's draws
+   The row writes eight mismatch samples at fs_cold and 1.05 V. At that
+   supply a boosted write succeeds in about 85 to 95% of samples: in
+   development runs with more seeds the earlier column wrote 19 of 20 and
+   the header variant above 15 of 18. Changing Cboost between 1.8 and
+   2.1 um did not change which samples wrote, but any change of a device in
+   the drawn column draws new mismatch for every sample, so a layout change
+   can pass or fail the row on which eight draws it gets. The write benches
+   instance new devices after the columns so that the columns keep their
+   draws.
 
 Benches
 -------

@@ -489,3 +489,116 @@ that plan alone and working cases by hand and in small decks (rows D1 to D3).
        latch at rest, and the wake bench wakes from a collapsed rail.
      - wake bench at every corner (``wake_up``, ``retention``); a wake with
        the latch preset set is not run.
+
+Review of the read timing against the registers' real delay
+-----------------------------------------------------------
+
+With the controller's cells simulated as their layouts extract, reads raced
+the address and write registers (row T0), and the documents gave access
+figures of the fast cells (row T6). Two changes of the plan, the
+replica of the address path that starts the chain and the power they cost
+back, were each reviewed before the design work by reading the
+specification and that change of the plan alone and working cases by hand
+and in small block decks (rows T1 to T5 and P1 to P5). The figures of the
+last column come from the clean-clone CI run of 54c40d2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 30 20
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T0
+     - serious
+     - With the cells as extracted, WLEN rose before the predecoder and READ
+       settled; reads returned the old word at tt, ss and fs_cold.
+     - T1 waits for a register through a replica of the predecoder path.
+     - pattern, every corner.
+   * - T1
+     - serious
+     - TOGGLE flips in every access, so the replica takes its rising and
+       falling edges in turn. The review's block decks put the faster edge
+       0.03 to 0.06 ns ahead without mismatch and up to 0.13 ns ahead in 20
+       mismatch seeds at ss.
+     - The replica's margin was not trimmed below that: WLEN rises 0.18 (ff)
+       to 0.38 ns (ss) after the last predecoder output in development runs
+       without mismatch (``doc/read_path.rst``). A 40-seed run of the address
+       path against the replica with mismatch has not been run.
+     - pattern at every corner (nominal devices); column_read with mismatch
+       in the column only.
+   * - T2
+     - serious
+     - The replica adds about its own delay to every read, at ss the
+       slowest corner.
+     - Taken: the access time is 3.39 ns at ss in the read bench and
+       3.46 ns in the pattern, inside the 5 ns row; the 3 ns stretch is
+       missed.
+     - ``access_time`` (read and pattern benches).
+   * - T3
+     - moderate
+     - A transparent latch in place of the registers would start the chain
+       sooner and win back the stretch row.
+     - Not taken: the change keeps to the timing of the chain and adds no
+       other feature.
+     - the stretch row stays printed as missed.
+   * - T4
+     - moderate
+     - A power-up with the access latch set (ACTIVE high) leaves the chain
+       waiting for a TOGGLE move that only the first access gives.
+     - The access latch's power-up capacitors start it at rest, as before.
+     - wake bench from a collapsed rail at every corner (``wake_up``,
+       ``wake_bits``); a power-up with ACTIVE preset high is not run.
+   * - T5
+     - moderate
+     - Four more registers and the replica on the write benches' 240 runs
+       add CPU time to a CI that was already over its 165 CPU minutes.
+     - The write benches instance the new parts after the columns; the time
+       is recorded.
+     - the README's run-time table.
+   * - T6
+     - moderate
+     - The documents gave 1.86 and 2.97 ns and a met stretch row from cells
+       simulated fast; at ss the cells as extracted read in over 3 ns.
+     - Figures from runs on extracted cells; stretch written as missed.
+     - README, datasheet.
+   * - P1
+     - serious
+     - With the reads right, the power bench gave 551 uW at tt.
+     - The data registers' own clock gate, the sense amplifiers off their
+       rails through a write (WPH), smaller chain drivers.
+     - ``average_power``: 498.3 uW with every read right.
+   * - P2
+     - serious
+     - A separate clock gate for D_R whose enable differs from GCLK's at the
+       wake-up edge writes stale data.
+     - The same enable net, ANDed with WE.
+     - logic bench, writes held through a wake-up (``logic_bench``).
+   * - P3
+     - serious
+     - With the sense amplifiers' isolation closed in writes, the assist
+       bench's dip reached 252 mV (sf_hot) and 255 mV (ff) with a 2.1 um
+       Cboost, and fast transistors with the high MIM corner, which no
+       sign-off corner pairs, go further.
+     - The isolation stays open (WPH cuts the inverters' rails instead) and
+       Cboost is a 2.0 um square.
+     - ``nbl_dip`` at every corner; ``macro_dip_most`` in the pattern;
+       the passive crossings gave 105.3 to 241.7 mV in single runs of
+       54c40d2 (``doc/crossings.rst``).
+   * - P4
+     - moderate
+     - An isolation pulse on a separate row line in a read right after a
+       write would add a glitch to the read's split.
+     - WPH comes from T1 of a write only and ends with the precharge, so a
+       read sees no pulse.
+     - read and pattern benches, reads right after writes
+       (``wen_in_reads``, ``wen_in_pattern_reads``).
+   * - P5
+     - moderate
+     - WE is sampled by the GCLK and by the write clock gate, so a WE that
+       moves near CLK could load D_R and not WE_R, or the reverse.
+     - WE needs the same setup as CE, stated in the datasheet and the
+       controller's constraints (2 ns input delay).
+     - the flow's setup and hold rows (``flow_setup``, ``flow_hold``).

@@ -17,11 +17,14 @@ Floorplan
 ---------
 
 From the bottom up come the sense amplifier, the write driver, the precharge
-and bitcells 0 to 15. The column is 19.3 um wide and 89.9 um tall, and the
+and bitcells 0 to 15. The column is 19.4 um wide and 90.4 um tall, and the
 periphery itself is about 11 um wide. It grew from 17.9 by 83.7 um when the
 write driver gained its boost inverters and wider select devices and the
 sense amplifier its wider set path and WEN foot, and shrank from 97.4 um
-tall when the footer inverter went and the select devices narrowed. When every leaf was one row of
+tall when the footer inverter went and the select devices narrowed. It grew
+from 89.9 um when the sense amplifier's inverter that now takes WPH widened
+its PMOS from 0.42 to 2 um; WEN no longer reaches the sense amplifier, so
+its metal3 strap there went. When every leaf was one row of
 interleaved devices the column was 45.8 um by 71.1 um.
 
 Each leaf is drawn as one or two groups stacked on top of each other, and
@@ -104,7 +107,7 @@ Item             Value
 cell             ``column``
 layout           ``build/layout/column.gds`` (no ``mag_path`` needed)
 schematic        ``build/netlist/column_lvs.spice`` (``make layout`` writes it)
-ports            WL0..WL15 PCH_B D_R WEN BOOST_B SAE SLEEP Q_SA VDDP VDD VSS
+ports            WL0..WL15 PCH_B D_R WEN BOOST_B SAE WPH SLEEP Q_SA VDDP VDD VSS
 labelled nets    every port, BL, BLB, Q0..Q15, QB0..QB15, SA_OUT, SA_OUTB
 inner nets       leaf nets as ``xwrite_driver_vneg``, ``xsense_amp_sl`` and so on
 ===============  ==============================================================
@@ -126,17 +129,17 @@ gate.
 ==============================  ===========
 Figure                          Value
 ==============================  ===========
-BL wiring                       16.4 fF
-BLB wiring                      15.7 fF
-VNEG wiring                     4.1 fF
+BL wiring                       17.6 fF
+BLB wiring                      17.0 fF
+VNEG wiring                     4.0 fF
 PLATE wiring                    3.4 fF
-all wiring                      170.6 fF
+all wiring                      171.4 fF
 ==============================  ===========
 
 These are the sums of the wiring capacitors of each net in the extracted
 netlist of the pattern bench's tt run in the clean-clone CI run of
-8a15692 (the present layout, with Cboost a 2.1 um square, no footer
-inverter and 1 um select pull-downs; a script not kept summed them). The periphery table below
+54c40d2 (the present layout, with Cboost a 2.0 um square; a script not kept
+summed them). The periphery table below
 is from the column as first compacted (17.9 by 83.7 um) and was not measured
 again.
 

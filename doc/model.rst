@@ -57,26 +57,27 @@ Parameters
 
 The model bench writes every parameter of a corner into ``model_params.txt``
 of its run folder and passes them to Icarus. The defaults in the model are
-the tt values.
+the tt values of the clean-clone CI run of 54c40d2, given below, with the
+controller's cells as their layouts extract.
 
 ===================  =================================  ===============  ==========
 Parameter            Meaning                            Block deck       tt
 ===================  =================================  ===============  ==========
-T_GCLK_NS            CLK to GCLK                        chain            0.361 ns
-T_WL_NS              GCLK to read word line             chain            0.787 ns
-T_SAE_NS             GCLK to SAE                        chain            1.026 ns
-T_WL_WRITE_START_NS  GCLK to write word line            chain            1.351 ns
-T_WL_WRITE_NS        write word-line pulse              chain            1.949 ns
-T_ACCESS_END_NS      GCLK to the end of SAE or write    chain            3.300 ns
-T_Q_SA_NS            SAE to Q_SA, slower edge           column           0.680 ns
-I_CELL_UA            read current (split, C_BL)         column           94.6 uA
+T_GCLK_NS            CLK to GCLK                        chain            0.223 ns
+T_WL_NS              GCLK to read word line             chain            1.072 ns
+T_SAE_NS             GCLK to SAE                        chain            1.232 ns
+T_WL_WRITE_START_NS  GCLK to write word line            chain            2.299 ns
+T_WL_WRITE_NS        write word-line pulse              chain            1.311 ns
+T_ACCESS_END_NS      GCLK to the end of SAE or write    chain            3.610 ns
+T_Q_SA_NS            SAE to Q_SA, slower edge           column           0.442 ns
+I_CELL_UA            read current (split, C_BL)         column           81.4 uA
 T_FLIP_NS            write word line to cell trip       column           0.099 ns
-T_Q_NS               Q_SA to Q, slower edge             output           0.127 ns
-NBL_DIP_MV           Tran-NBL dip                       assist           172.0 mV
-TAU_ON_NS            VDDP rise, 10 to 90% over ln 9     wake             0.203 ns
-VDDP_OK_V            rail-good threshold (see below)    wake             1.799 V
-T_DETECT_NS          detector trip to VDDP_OK           wake             0.325 ns
-TAU_OFF_US           VDDP decay over 990 ns             wake             311 us
+T_Q_NS               Q_SA to Q, slower edge             output           0.145 ns
+NBL_DIP_MV           Tran-NBL dip                       assist           196.8 mV
+TAU_ON_NS            VDDP rise, 10 to 90% over ln 9     wake             0.116 ns
+VDDP_OK_V            rail-good threshold (see below)    wake             1.796 V
+T_DETECT_NS          detector trip to VDDP_OK           wake             0.107 ns
+TAU_OFF_US           VDDP decay over 990 ns             wake             198 us
 C_BL_FF              bitline capacitance                fixed            27.6 fF
 SPLIT_MIN_MV         six sigma of offset                fixed            60 mV
 ===================  =================================  ===============  ==========
@@ -93,7 +94,8 @@ Model bench
 ``scripts/model_bench.tcl`` is the command of the ``model`` bench in
 ``signoff/bogsel.toml``, which signoff runs once at each corner. It builds
 each block deck from ``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST`` (with the
-extracted column) and the kit's standard cells, and drops any include of
+extracted column and the kit's standard cells as their layouts extract), and
+fails where a deck needs a kit cell that the run does not give. It drops any include of
 ours that defines a cell of the run, so that the run's cells stand in for
 it. The decks are in ``benches/model/``:
 
@@ -145,35 +147,35 @@ either the model or the transistors makes the bench exit non-zero.
 Results
 -------
 
-Single ``signoff sim signoff/bogsel.toml model --corner X`` runs, with the
-extracted column and the other blocks on their schematics, made before the
-whole-macro decks used device bypass (the README gives the figures of the
-last CI run):
+The model bench's runs in the clean-clone CI run of 54c40d2, with the
+extracted column, the controller's cells as their layouts extract and the
+other blocks on their schematics (the CPU time from the times each run
+folder was written):
 
 =========  ==========  ============  =========  ========  =========  ======
 Corner     Model (ns)  ngspice (ns)  Error (%)  Dip (mV)  Wake (ns)  CPU s
 =========  ==========  ============  =========  ========  =========  ======
-tt         2.194       2.168         1.19       172.0     12.69      218
-ss         3.662       3.589         2.04       161.5     14.16      193
-ff         1.651       1.650         0.07       155.5     12.15      181
-fs_cold    2.686       2.670         0.60       124.1     13.19      193
-sf_hot     1.948       1.921         1.40       224.5     12.45      191
+tt         2.042       2.033         0.42       196.8     12.54      191
+ss         3.353       3.316         1.13       175.5     13.85      203
+ff         1.507       1.518         0.75       177.4     12.01      189
+fs_cold    2.510       2.509         0.04       183.3     13.01      211
+sf_hot     1.783       1.787         0.24       186.5     12.28      206
 =========  ==========  ============  =========  ========  =========  ======
 
-The five runs took 975 CPU seconds in all, two runs side by side. About half
-of each run is the short whole-macro read, and most of the rest is the chain
-block (the controller's standard cells and the kit's cell netlist) and the
-wake block (the whole core). The ngspice access times agree within 10 ps with
-``t_access_ns`` of the read bench (2.177 ns at tt, 3.592 ns at ss and 2.678
-ns at fs_cold in the read path page), which times every read of a longer
-sequence. The model is slower than the transistors at every corner, by 1 to
-73 ps. It gives every bit the slower edge of Q_SA and of Q, and its chain
-times come from a deck in which each column is a lumped load.
+About half of each run is the short whole-macro read, and most of the rest
+is the chain block (the controller's standard cells with their extracted
+wiring) and the wake block (the whole core). The ngspice access times come
+within 81 ps of ``t_access_ns`` of the read bench (2.091 ns at tt, 3.394 ns
+at ss and 2.590 ns at fs_cold in the read path page), which times every read
+of a longer sequence. The model is within 37 ps of the transistors at every
+corner, slower at tt, ss and fs_cold and faster at ff and sf_hot. It gives
+every bit the slower edge of Q_SA and of Q, and its chain times come from a
+deck in which each column is a lumped load.
 
 The dip equals ``nbl_dip_mv`` of the assist bench at each corner, as the
-same deck and measure are used. The model's wake-up time is 12.2 to 14.2 ns
-against 12.7 to 17.0 ns for the transistors in the wake bench. VDDP barely
-decays in the model's 1 us of power-down (the decay time constant is 2.9 us
-at ff, 51 us at sf_hot and 310 to 1350 us at the other corners), so the
+same deck and measure are used. The model's wake-up time is 12.0 to 13.9 ns
+against 16.7 to 18.6 ns for the transistors in the wake bench. VDDP barely
+decays in the model's 1 us of power-down (the decay time constant is 2.1 us
+at ff, 32 us at sf_hot and 198 to 949 us at the other corners), so the
 model's wake-up is set mostly by the clock edges. It is printed for
 reference and has no row.

@@ -3,12 +3,14 @@ Read path
 
 A read starts at the CLK rising edge. The clock gate passes it as GCLK, the
 address registers load A_R, and the predecoder and the row NAND3 select one
-word line. The timing chain raises WLEN for a read at its tap T1, which is
-placed so that WLEN rises 0.12 to 0.16 ns after the last predecoder output.
-The 16 cells of the row pull one line of each bitline pair down, and T2 fires
-SAE while the split is a few hundred millivolts. The read word line ends from
-the middle of the T2 pair, so it falls 0.06 to 0.10 ns after SAE over
-the corners, and T6 ends SAE once the output latch has loaded. Q_SA leaves the
+word line. The timing chain raises WLEN for a read at T1, which fires once
+the chain's replica of one address bit's predecoder path has moved and WE_R
+and WEB_R differ, so that WLEN rises 0.18 (ff) to 0.38 ns (ss) after the
+last predecoder output (below). The 16 cells of the row pull one line of
+each bitline pair down, and T2 fires SAE while the split is a few hundred
+millivolts. The read word line ends from the middle of the T2 pair, so it
+falls 0.01 (ss) to 0.06 ns (fs_cold) after SAE in the model's chain block
+over the corners, and T6 ends SAE once the output latch has loaded. Q_SA leaves the
 sense amplifier on VDD and reaches Q through the controller's isolation cell.
 
 The sense amplifier is a PMOS-isolated latch with an NMOS tail. Each latch
@@ -99,66 +101,80 @@ the amplifier of the extracted column, with nominal devices, and gives its
 systematic offset (below). The two add up to at most 66 mV against the
 100 mV of the read_split row.
 
-We place T2 so that the least split is more than six times that budget
-(455 mV at fs_cold). A redrawn core with more bitline capacitance, or a chain
-that tracks the cell a little worse at a skewed corner, then still leaves
-well over 100 mV. The
+We place T2 so that the least split is several times that budget (359 mV
+at fs_cold, over five times 66 mV, in the clean-clone CI run of 54c40d2). A
+redrawn core with more bitline capacitance, or a chain that tracks the cell
+a little worse at a skewed corner, then still leaves well over 100 mV. The
 chain tracks the cell worst at fs_cold, which is the corner of least split
 on the extracted column, so fs_cold sets the tap.
 
 T1 has two limits. WLEN must rise after the predecoder outputs have settled,
-or the previous row's word line opens briefly and spoils the split. READ must
-also have settled before T1, or a write after a read opens its row before WEN
-(see the design notes). Both signals come from the controller's registers, so
-the chain tracks them only as well as its inverter pairs track a dfxtp_1. The
-margins below come from development runs of a shortened copy of the read
-bench (wake-up, reads of rows 0 and 15, a write of row 7 and its read back)
-with the chain's taps saved, which is not kept in the repository. The last
-column is ``split_mv`` of the read bench itself. All figures are from the
-schematics with estimated wire loads.
+or the previous row's word line opens with the new one and spoils the split.
+READ must also have settled before T1, or a read right after a write opens
+no word line, and a write after a read opens its row before WEN. Both come
+from the controller's registers, whose delay from GCLK the chain's own
+inverters do not track: the registers' hvt PMOS slow down more at ss than
+the chain's devices, and simulated as their layouts extract the cells took
+0.56 ns from GCLK to A_R0 at tt. So T1 waits for the registers themselves.
+TOGGLE, a dfrtp_1 on GCLK like A_R, flips at every accepted edge and runs
+through a replica of one address bit's path through the predecoder, with the
+same gates and loads, to TOGGLE_PD. A latch keeps TOGGLE_PD as it stood when
+the chain's start latch (ACTIVE) set, and T1 is ACTIVE and (TOGGLE_PD xor
+REF), gated also by WE_R and WEB_R differing, with READ in that gate
+(``doc/controller.rst``).
+
+The margins below come from development runs of a deck that is not kept in
+the repository (the read bench's wake-up, reads of rows 0 and 1, a write of
+row 7 and its read back, a write of row 1, then reads of rows 0, 15 and 14),
+with the chain's nodes saved, on commit 54c40d2 with the controller's cells
+as their layouts extract. Each figure is the least over that deck's reads,
+from GCLK rising, at half the supply. The last column is ``split_mv`` of the
+read bench in the clean-clone CI run of 54c40d2. The other rows' word lines
+stayed below 5 mV in every access.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - READ settled to T1 (ns)
      - Last predecoder output to WLEN (ns)
+     - READ settled to WLEN, read after a write (ns)
      - Smallest split at SAE (mV)
    * - tt
-     - 0.099
-     - 0.143
-     - 292
-   * - ss
-     - 0.097
-     - 0.159
+     - 0.236
+     - 0.365
      - 446
+   * - ss
+     - 0.383
+     - 0.564
+     - 490
    * - ff
-     - 0.084
-     - 0.115
-     - 293
+     - 0.178
+     - 0.294
+     - 501
    * - fs_cold
-     - 0.107
-     - 0.155
-     - 427
+     - 0.298
+     - 0.453
+     - 359
    * - sf_hot
-     - 0.129
-     - 0.163
-     - 310
+     - 0.220
+     - 0.319
+     - 579
 
-The least margin is at ff. Note that the kit's standard-cell netlists carry no
-junction areas, so the registers simulate somewhat fast and the real margins
-are smaller than these. The drawn column adds bitline capacitance, which
-lowers the split at SAE at every corner, so these margins and the split are
-checked again on the extracted column.
+The least margin is at ff. The replica takes its rising and falling edges in
+turn, so the margin differs from one access to the next by some tens of
+picoseconds; with mismatch between the replica and the slowest address
+path it is not measured (``doc/design_review.rst``, T1).
 
 On the extracted column
 -----------------------
 
-The drawn column is now 19.3 um wide. Single ``signoff sim
-signoff/bogsel.toml read --corner X`` runs of the read bench gave these
-times after CLK (ns), from the extracted column with the rest of the macro on
-its schematics. "Before" is the column as first drawn, from the same kind of
-runs, when the bench had no read after a write.
+The drawn column is 19.4 um wide. The read bench's timed read (row 15 right
+after row 0, with the opposite data) in the clean-clone CI run of 54c40d2
+gave these times after CLK (ns), from the extracted column with the
+controller's cells as their layouts extract and the decoder, chain and power
+gate on their schematics, one inv_1 on each Q. "Before" is the earlier chain
+(T1 a fixed inverter pair after its start latch) with the controller on the
+kit's plain cell netlists, from the same kind of run.
 
 .. list-table::
    :header-rows: 1
@@ -170,51 +186,55 @@ runs, when the bench had no read after a write.
      - tt
    * - GCLK
      - 0.567
-     - 0.567
+     - 0.350
      - 0.361
-     - 0.361
+     - 0.223
    * - A_R
-     - 1.244
      - 1.220
-     - 0.699
+     - 1.147
      - 0.706
+     - 0.672
    * - WL
-     - 1.856
      - 1.868
+     - 2.085
      - 1.141
-     - 1.141
+     - 1.291
    * - SAE
-     - 2.250
      - 2.193
-     - 1.384
+     - 2.380
      - 1.328
+     - 1.455
    * - Q_SA
-     - 3.432
      - 2.800
-     - 2.074
+     - 3.110
      - 1.722
+     - 1.915
    * - Q
-     - 3.589
      - 2.935
-     - 2.169
+     - 3.293
      - 1.813
+     - 2.033
    * - t_access_ns (slowest bit)
-     - 3.592
      - 2.967
-     - 2.177
+     - 3.394
      - 1.853
+     - 2.091
    * - split at SAE, bit 0 (mV)
-     - not kept
      - 585
-     - not kept
+     - 490
      - 533
+     - 458
    * - smallest split at SAE (mV)
-     - 817
      - 571
-     - 792
+     - 490
      - 508
+     - 446
 
-The other corners gave these figures in the same kind of run.
+GCLK comes sooner than before because its clock gate is now a dlclkp_2
+that carries seven registers instead of 21 (the data registers take a clock
+gate of their own); A_R comes 0.45 ns (tt) and 0.80 ns (ss) after GCLK. The
+word line comes later: the chain waits for the replica. The other corners
+gave these figures in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -223,39 +243,33 @@ The other corners gave these figures in the same kind of run.
      - t_access_ns
      - smallest split at SAE (mV)
    * - fs_cold
-     - 2.266
-     - 455
+     - 2.590
+     - 359
    * - sf_hot
-     - 1.629
-     - 596
+     - 1.835
+     - 579
    * - ff
-     - 1.447
-     - 506
+     - 1.592
+     - 501
 
-So the access time meets the 3 ns stretch at every corner, with 33 ps to
-spare at ss. Most of the gain is SAE to Q_SA, which fell from 1.18 to
-0.61 ns at ss. The read after a write to another row with the opposite data
-(a write of row 15 and a read of row 0, then a write of row 0 and a read of
-row 15) is now part of the bench. The core read with mismatch (``signoff sim
-signoff/bogsel.toml column_read --corner fs_cold --samples 40``) read every
-bit right in all 40 samples. The model bench gave an access-time error of
-0.04% at tt and 1.3% at ss in single runs, made with MTAIL still left of the
-latch (see the offset below).
+So the access time meets the 5 ns row at every corner, with 1.6 ns to spare
+at ss, and misses the 3 ns stretch at ss (3.394 ns), the only corner over
+it. The replica adds its own delay after the registers to every read. The
+read after a write to another row with the opposite data (a write of row 15
+and a read of row 0, then a write of row 0 and a read of row 15) is part of
+the bench, and the pattern reads a row right after its write, another row
+right after a write and neighbouring rows in turn. The core read with
+mismatch (``column_read``, 40 samples at fs_cold) read every bit right. The
+model bench gave an access-time error of 0.42% at tt and 1.13% at ss in the
+same run.
 
-Note that the read bench still does not hold the slowest read. A single
-``signoff sim signoff/bogsel.toml pattern --corner ss`` run, also made with
-MTAIL left of the latch, gave 0 bit errors and an access time of 3.013 ns for
-its first read (row 3, right after the write of row 15, Q rising from 0).
-That is 54 ps above the read bench on the same layout and over the 3 ns
-stretch, while its other reads took 2.99 ns or less. Every rising bit of
-that read crossed at the same time, so the cause is common to the columns
-(the chain, the decoder or the supplies after 16 writes) rather than the
-data of one column. It has not been run down.
-
-The read word line falls 0.06 ns (sf_hot) to 0.10 ns (fs_cold) after SAE,
-and the lowest bitline in the timed read stays at 0.87 V (ss and fs_cold)
-to 0.99 V (sf_hot). With the word line ended from T2 itself it fell 0.48 ns
-after SAE at ss and the bitline went down to 0.04 V.
+Note that the read bench still does not hold the slowest read. In the same
+run the pattern bench at ss read its slowest word in 3.461 ns, 67 ps after
+the read bench. Every rising bit of such a read crossed at the same time in
+the earlier runs where it was looked at, so the cause is common to the
+columns (the chain, the decoder or the supplies after a run of writes)
+rather than the data of one column. It has not been run down
+(``signoff/pending``, ``read_worst``).
 
 Sense amplifier sizes
 ~~~~~~~~~~~~~~~~~~~~~
@@ -320,12 +334,13 @@ the smaller split. The table gives each new size and its reason.
      - drive Q_SA to the controller's isolation cell
    * - MWENP, MWENN
      - new
-     - 0.42, 0.42
-     - WEN_B for the inverter foot
+     - 2, 0.42
+     - WPH_B, the supply of the set and reset inverters and the gate of
+       their foot; 2 um for the one inverter that switches in a read
    * - MINVF
      - new
-     - 2
-     - NMOS foot of the set and reset inverters, off while WEN is high
+     - 1
+     - NMOS foot of the set and reset inverters, off while WPH is high
 
 MQ2P is off in power-down, so the wider device adds about 1.5 uA at ff and
 85 C to the leakage of 16 columns (57 nA/um). A single ``signoff sim
@@ -335,9 +350,10 @@ against 1.56 uA before and the 5 uA of the specification. In the
 timing chain, T2 went from 0.3 to 0.2 um weak devices, the SAE gates from a
 3/3 NAND3 and a 12/6 inverter to 4/6 and 24/12 (see the design notes, Slow
 sense-enable edge), and a 0.84/0.42 inverter (MWRE) takes the read word
-line's end from the middle of the T2 pair. The WEN driver went from 6/3 to
-10/5 and its NAND3 from 2/2 to 3/3, because WEN now also reaches the sense
-amplifiers on its own metal3 strap.
+line's end from the middle of the T2 pair. When WPH took the sense
+amplifiers' inverters off their rails in writes, the SAE inverter went back
+to 12/6, the WEN driver to 4/2 with its NAND3 at 3/3 (WEN no longer reaches
+the sense amplifiers), and WPH came from a 1/1 NAND2 and a 4/0.42 inverter.
 
 The latch pair now sits under the isolation pair with the same centre, with
 a tail column of its own on each side. MRSTN and MSETN sit beside them in
@@ -393,12 +409,15 @@ Writes
 ~~~~~~
 
 During a write the driven bitline holds SL or SLB near the PMOS threshold,
-because the isolation device cannot pass below it. WEN now turns off the
-NMOS foot (MINVF) of the set and reset inverters, so the inverter on the
-driven side has no path to ground and its output rises slowly instead of
-drawing crowbar current. In the column alone at fs_cold, 1.6 ns after WEN
-rose, SLB was at 0.83 V, the foot at 7 mV and SET at 0.25 V. The isolation
-devices stay on during writes, so the undriven bitline is still held through
-the latch's pull-up. A WEN-gated device in series with the isolation was
-tried first and slowed the read (see the design notes, Write isolation in
-series with the read isolation).
+because the isolation device cannot pass below it. WPH, high from T1 of a
+write until the precharge is back, drives the former WEN inverter (MWENP,
+MWENN), whose output WPH_B is the supply of the set and reset inverters and
+the gate of their NMOS foot (MINVF). In a write both rails of those
+inverters are then cut, so the inverter on the driven side neither draws
+crowbar current nor charges its output. Earlier only the foot was cut, by
+WEN, and each amplifier still took about 63 fJ a write charging SET or
+RESET (see the design notes, Power over the limit once the reads drove Q).
+The isolation devices stay on during writes, so the undriven bitline is
+still held through the latch's pull-up. A WEN-gated device in series with
+the isolation was tried first and slowed the read (see the design notes,
+Write isolation in series with the read isolation).

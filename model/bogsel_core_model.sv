@@ -7,32 +7,33 @@
 
 `timescale 1ns / 1ps
 
-// Defaults are the tt figures of the model bench (signoff sim
-// signoff/bogsel.toml model --corner tt, model_params.txt of its run).
+// Defaults are the tt figures of the model bench (model_params.txt of its tt
+// run in the clean-clone CI run of 54c40d2, the controller's cells as their
+// layouts extract).
 module bogsel_core_model #(
     // supply and rail
     parameter real VDD          = 1.80,    // V
-    parameter real VDDP_OK_V    = 1.7986,  // rail-good threshold for the rise below, V
-    parameter real TAU_ON_NS    = 0.2034,  // header on: VDDP rise time constant
-    parameter real TAU_OFF_US   = 311.2,   // header off: VDDP decay time constant
-    parameter real T_DETECT_NS  = 0.3253,  // detector delay once VDDP crosses its threshold
+    parameter real VDDP_OK_V    = 1.7959,  // rail-good threshold for the rise below, V
+    parameter real TAU_ON_NS    = 0.1156,  // header on: VDDP rise time constant
+    parameter real TAU_OFF_US   = 198.3,   // header off: VDDP decay time constant
+    parameter real T_DETECT_NS  = 0.1073,  // detector delay once VDDP crosses its threshold
 
     // read, from GCLK rising
-    parameter real T_WL_NS      = 0.7871,  // word line at half supply
-    parameter real T_SAE_NS     = 1.0264,  // sense enable at half supply
-    parameter real T_Q_SA_NS    = 0.6803,  // SAE to Q_SA, slower edge
-    parameter real I_CELL_UA    = 94.58,   // read current of the selected cell
+    parameter real T_WL_NS      = 1.0720,  // word line at half supply
+    parameter real T_SAE_NS     = 1.2321,  // sense enable at half supply
+    parameter real T_Q_SA_NS    = 0.4417,  // SAE to Q_SA, slower edge
+    parameter real I_CELL_UA    = 81.37,   // read current of the selected cell
     parameter real C_BL_FF      = 27.6,    // bitline, extracted, full swing
     parameter real SPLIT_MIN_MV = 60.0,    // six sigma of sense-amplifier offset
 
     // write, from GCLK rising
-    parameter real T_WL_WRITE_START_NS = 1.3508,  // write word line at half supply
-    parameter real T_WL_WRITE_NS = 1.949,  // write word-line pulse
-    parameter real T_FLIP_NS     = 0.0992, // word line high until the cell trips
-    parameter real NBL_DIP_MV    = 172.03, // Tran-NBL dip of the driven bitline
+    parameter real T_WL_WRITE_START_NS = 2.2991,  // write word line at half supply
+    parameter real T_WL_WRITE_NS = 1.3108,  // write word-line pulse
+    parameter real T_FLIP_NS     = 0.0988, // word line high until the cell trips
+    parameter real NBL_DIP_MV    = 196.79, // Tran-NBL dip of the driven bitline
 
     // an access needs VDDP up from GCLK rising to here
-    parameter real T_ACCESS_END_NS = 3.2997
+    parameter real T_ACCESS_END_NS = 3.6099
 ) (
     input  logic        GCLK,
     input  logic [3:0]  A_R,

@@ -7,26 +7,26 @@
 // Defaults are the tt figures of the model bench, as in bogsel_core_model.
 module bogsel_model #(
     // macro
-    parameter real T_GCLK_NS = 0.3609,  // CLK rising to GCLK rising
-    parameter real T_Q_NS    = 0.1271,  // Q_SA to Q through isolation and load, slower edge
+    parameter real T_GCLK_NS = 0.2234,  // CLK rising to GCLK rising
+    parameter real T_Q_NS    = 0.1454,  // Q_SA to Q through isolation and load, slower edge
 
     // core, as in bogsel_core_model
     parameter real VDD                 = 1.80,
-    parameter real VDDP_OK_V           = 1.7986,
-    parameter real TAU_ON_NS           = 0.2034,
-    parameter real TAU_OFF_US          = 311.2,
-    parameter real T_DETECT_NS         = 0.3253,
-    parameter real T_WL_NS             = 0.7871,
-    parameter real T_SAE_NS            = 1.0264,
-    parameter real T_Q_SA_NS           = 0.6803,
-    parameter real I_CELL_UA           = 94.58,
+    parameter real VDDP_OK_V           = 1.7959,
+    parameter real TAU_ON_NS           = 0.1156,
+    parameter real TAU_OFF_US          = 198.3,
+    parameter real T_DETECT_NS         = 0.1073,
+    parameter real T_WL_NS             = 1.0720,
+    parameter real T_SAE_NS            = 1.2321,
+    parameter real T_Q_SA_NS           = 0.4417,
+    parameter real I_CELL_UA           = 81.37,
     parameter real C_BL_FF             = 27.6,
     parameter real SPLIT_MIN_MV        = 60.0,
-    parameter real T_WL_WRITE_START_NS = 1.3508,
-    parameter real T_WL_WRITE_NS       = 1.949,
-    parameter real T_FLIP_NS           = 0.0992,
-    parameter real NBL_DIP_MV          = 172.03,
-    parameter real T_ACCESS_END_NS     = 3.2997
+    parameter real T_WL_WRITE_START_NS = 2.2991,
+    parameter real T_WL_WRITE_NS       = 1.3108,
+    parameter real T_FLIP_NS           = 0.0988,
+    parameter real NBL_DIP_MV          = 196.79,
+    parameter real T_ACCESS_END_NS     = 3.6099
 ) (
     input  logic        CLK,
     input  logic        CE,
