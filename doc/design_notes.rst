@@ -425,8 +425,8 @@ Power over the limit once the reads drove Q
    registers' own clock gate took about 25 uW off. Three ways to keep the
    sense amplifier quiet in a write were tried on the drawn column. A
    separate isolation signal, closed through the write, left 503 uW but
-   deepened the dip at ff with the high MIM corner to 255 mV with the
-   2.1 um Cboost. A PMOS header over the set and reset inverters, off in a
+   deepened the assist bench's dip to 252 mV (sf_hot) and 255 mV (ff) with
+   the 2.1 um Cboost. A PMOS header over the set and reset inverters, off in a
    write, gave 490.5 uW, but it changed the column's devices and so every
    mismatch draw of the column, and assist_gain then missed its sample 1,
    whose cell needs a 2.6 um Cboost at 1.05 V. The kept variant drives the
