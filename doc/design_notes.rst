@@ -292,7 +292,11 @@ Read word line short at sf_hot
    alone reached 97% and gave 501.4 uW. The driver now has a 4 um PMOS and
    a 3 um NMOS: the word line reaches 95% at sf_hot, its width at half the
    supply stays 0.18 ns there, and the power bench gave 498.3 uW (single
-   ``signoff sim`` runs).
+   ``signoff sim`` runs). The cost is elsewhere: the read's split at SAE at
+   ss grew from 406 to 490 mV, and the faster write word line deepened the
+   pattern's deepest dip at sf_hot from 226.7 to 241.6 mV
+   (``macro_dip_most``, at most 250 mV; clean-clone CI runs of d3920ef and
+   54c40d2).
 
 Model output deck stopped at its last point
    After that change the model's output block (Q_SA through the isolation

@@ -18,8 +18,9 @@ sch::newrow
 # word-line driver
 # A read word line is short at sf_hot (slow PMOS, fast NMOS): with 3 and
 # 1.5 um it peaked at 89% of VDDP there. With 4 and 3 um it reaches 95% and
-# its width at half the supply is unchanged, so a read swings the bitlines no
-# further.
+# its width at half the supply there is unchanged (0.18 ns). Elsewhere the
+# higher word line swings the bitlines further (split at SAE at ss 406 ->
+# 490 mV) and the power bench at tt rose by 0.8 uW.
 sch::pfet MPW 4 0.15 WL WLB VDDP {32 access gates and 8 fF of wire, full level within a short read pulse}
 sch::nfet MNW 3 0.15 WL WLB VSS {fast word-line fall ends the pulse as the faster rise lengthens it}
 sch::newrow
