@@ -13,7 +13,7 @@ NETLISTS   := $(LEAVES:%=build/netlist/%.spice)
 CTRL_SPICE := build/netlist/bogsel_ctrl.spice
 VECTORS    := $(wildcard benches/*.vec benches/model/*.vec)
 STIMULI    := $(VECTORS:.vec=_stimulus.spice)
-GENERATED  := spice/bogsel.spice spice/bogsel_metered.spice $(STIMULI)
+GENERATED  := spice/bogsel.spice spice/bogsel_metered.spice benches/power.vec $(STIMULI)
 KIT_CELL_USERS := $(wildcard benches/*.sp benches/*.spice benches/model/*.sp)
 
 .PHONY: all netlists generated schematics synth layout plots pattern logic unit signoff test clean crossings assist-margin flow energy select-charge
@@ -72,6 +72,10 @@ generated: $(GENERATED)
 
 spice/bogsel.spice spice/bogsel_metered.spice: scripts/gen_macro.tcl
 	tclsh $< spice/bogsel.spice spice/bogsel_metered.spice
+
+# The power bench's random traffic: seed 1, sixteen write-read pairs
+benches/power.vec: scripts/gen_traffic.tcl
+	tclsh $< 1 16 $@
 
 benches/%_stimulus.spice: benches/%.vec scripts/gen_stimulus.tcl scripts/vectors.tcl
 	tclsh scripts/gen_stimulus.tcl $< $@

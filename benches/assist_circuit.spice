@@ -21,7 +21,7 @@
 xcell BL BLB WL VDD VSS Q QB bitcell
 xprecharge BL BLB PCH_B VDDP precharge
 xwrite_driver BL BLB D_R WEN BOOST_B VDDP VSS write_driver
-xmwenp WPH_B WPH VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad='2*0.29' as='2*0.29' pd='2*(2+0.29)' ps='2*(2+0.29)'
+xmwenp WPH_B WPH VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 nf=1 ad='1.26*0.29' as='1.26*0.29' pd='2*(1.26+0.29)' ps='2*(1.26+0.29)'
 xmwenn WPH_B WPH VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)'
 xminvf INV_VSS WPH_B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad='1*0.29' as='1*0.29' pd='2*(1+0.29)' ps='2*(1+0.29)'
 cbitline_bl BL VSS 24.2f

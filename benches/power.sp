@@ -1,4 +1,4 @@
-* Bogsel average power at 50 MHz, alternating reads and writes
+* Bogsel average power at 50 MHz, writes and reads alternating on random traffic
 .include harness.spice
 .include power_stimulus.spice
 .csparam t_stop=t_stop

@@ -71,15 +71,17 @@ C {lab_pin.sym} 120 80 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 120 50 0 1 {name=l28 lab=VSS}
 T {Each latch node drives one inverter with a low threshold, so the common-mode
 fall of the latch as SAE rises does not reach the output latch.
-1.26/1.0 um drive the 3 um stack gate and about 4.5 fF of drawn wire.} 400 -480 0 0 0.2 0.2 {}
+0.84/1.0 um drive the 3 um stack gate and about 4.5 fF of drawn wire, which
+is enough against the output latch's 0.84 um keepers.} 400 -480 0 0 0.2 0.2 {}
 T {WPH, high through a write until the precharge is back, takes both rails of the
 set and reset inverters away: the driven bitline brings SL or SLB down to the
 PMOS threshold through the open isolation, where an inverter would draw
 crowbar current or raise its output and load the output latch's foot. WPH_B
 is their supply and their foot's gate. The read edge of SET and RESET comes
-through MWENP, the supply's pull-up, 2 um for the one inverter that switches.} 400 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 760 -450 0 0 {name=MWENP W=2 L=0.15 nf=1 mult=1
-ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'"
+through MWENP, the supply's pull-up. WPH_B is charged again after every
+write, so MWENP is 1.26 um, enough for the one inverter that switches.} 400 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 760 -450 0 0 {name=MWENP W=1.26 L=0.15 nf=1 mult=1
+ad="'1.26*0.29'" as="'1.26*0.29'" pd="'2*(1.26+0.29)'" ps="'2*(1.26+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 -480 0 0 {name=l105 lab=VDDP}
 C {lab_pin.sym} 740 -450 0 0 {name=l106 lab=WPH}
@@ -99,8 +101,8 @@ C {lab_pin.sym} 940 -380 0 0 {name=l113 lab=INV_VSS}
 C {lab_pin.sym} 900 -350 0 0 {name=l114 lab=WPH_B}
 C {lab_pin.sym} 940 -320 0 0 {name=l115 lab=VSS}
 C {lab_pin.sym} 940 -350 0 1 {name=l116 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 440 -350 0 0 {name=MRSTP W=1.26 L=0.15 nf=1 mult=1
-ad="'1.26*0.29'" as="'1.26*0.29'" pd="'2*(1.26+0.29)'" ps="'2*(1.26+0.29)'"
+C {sky130_fd_pr/pfet_01v8.sym} 440 -350 0 0 {name=MRSTP W=0.84 L=0.15 nf=1 mult=1
+ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 -380 0 0 {name=l29 lab=WPH_B}
 C {lab_pin.sym} 420 -350 0 0 {name=l30 lab=SL}
@@ -113,8 +115,8 @@ C {lab_pin.sym} 460 -280 0 0 {name=l33 lab=RESET}
 C {lab_pin.sym} 420 -250 0 0 {name=l34 lab=SL}
 C {lab_pin.sym} 460 -220 0 0 {name=l35 lab=INV_VSS}
 C {lab_pin.sym} 460 -250 0 1 {name=l36 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -350 0 0 {name=MSETP W=1.26 L=0.15 nf=1 mult=1
-ad="'1.26*0.29'" as="'1.26*0.29'" pd="'2*(1.26+0.29)'" ps="'2*(1.26+0.29)'"
+C {sky130_fd_pr/pfet_01v8.sym} 600 -350 0 0 {name=MSETP W=0.84 L=0.15 nf=1 mult=1
+ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -380 0 0 {name=l37 lab=WPH_B}
 C {lab_pin.sym} 580 -350 0 0 {name=l38 lab=SLB}
@@ -128,9 +130,11 @@ C {lab_pin.sym} 580 -250 0 0 {name=l42 lab=SLB}
 C {lab_pin.sym} 620 -220 0 0 {name=l43 lab=INV_VSS}
 C {lab_pin.sym} 620 -250 0 1 {name=l44 lab=VSS}
 T {output latch, loaded only while SAE is high
-2 um pull-ups drive SA_OUT and its 7 fF of drawn wire} 400 -150 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 440 -50 0 0 {name=MOP W=2 L=0.15 nf=1 mult=1
-ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'"
+0.84 um pull-ups: every read that changes the bit
+flips the latch against them, and they still lift
+SA_OUT and its 7 fF of drawn wire} 400 -150 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 440 -50 0 0 {name=MOP W=0.84 L=0.15 nf=1 mult=1
+ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 -80 0 0 {name=l45 lab=VDDP}
 C {lab_pin.sym} 420 -50 0 0 {name=l46 lab=OUTB}
@@ -143,8 +147,8 @@ C {lab_pin.sym} 460 20 0 0 {name=l49 lab=OUT}
 C {lab_pin.sym} 420 50 0 0 {name=l50 lab=OUTB}
 C {lab_pin.sym} 460 80 0 0 {name=l51 lab=VSS}
 C {lab_pin.sym} 460 50 0 1 {name=l52 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -50 0 0 {name=MOPB W=2 L=0.15 nf=1 mult=1
-ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'"
+C {sky130_fd_pr/pfet_01v8.sym} 600 -50 0 0 {name=MOPB W=0.84 L=0.15 nf=1 mult=1
+ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -80 0 0 {name=l53 lab=VDDP}
 C {lab_pin.sym} 580 -50 0 0 {name=l54 lab=OUT}
@@ -160,7 +164,7 @@ C {lab_pin.sym} 620 50 0 1 {name=l60 lab=VSS}
 T {The set and reset stacks share one SAE foot, since only one of them conducts,
 which saves 3 um of SAE gate in every amplifier.} 760 -220 0 0 0.2 0.2 {}
 T {set: BL read high
-3 um, so the stack overrides a 2 um pull-up quickly} 760 -150 0 0 0.3 0.3 {}
+3 um, so the stack overrides a 0.84 um pull-up quickly} 760 -150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -50 0 0 {name=MSET1 W=3 L=0.15 nf=1 mult=1
 ad="'3*0.29'" as="'3*0.29'" pd="'2*(3+0.29)'" ps="'2*(3+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -193,9 +197,9 @@ C {lab_pin.sym} 1220 -20 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 1220 -50 0 1 {name=l80 lab=VSS}
 T {Output buffer on VDD. OUT is held low in power-down, so Q_SA is a driven 0
 there and never floats while VDDP is off.
-Sized so that Q_SA follows OUT in about 0.13 ns at ss (extracted column alone).} 1160 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MQ1P W=1.26 L=0.15 nf=1 mult=1
-ad="'1.26*0.29'" as="'1.26*0.29'" pd="'2*(1.26+0.29)'" ps="'2*(1.26+0.29)'"
+A 0.84 um MQ1P keeps the load on OUT light.} 1160 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MQ1P W=0.84 L=0.15 nf=1 mult=1
+ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=l81 lab=VDD}
 C {lab_pin.sym} 1180 200 0 0 {name=l82 lab=OUT}

@@ -359,6 +359,62 @@ Dip near the top of the window
    A 1.2 um square Cboost gave 116 to 223 mV across the corners. A 1.15 um
    square centres the window, with 109 mV at fs_cold and 212 mV at sf_hot.
 
+Power over random traffic
+   The power bench first ran one fixed sequence, reads of rows 0 to 3 in
+   order and writes of four words to rows 5 to 8, and gave 498.3 uW at tt.
+   Random rows, data and contents cost more. With sixteen write-read pairs
+   typed out by ``scripts/gen_traffic.tcl`` the same circuit took 508.0 uW
+   on seed 1 and 508.2 uW on seed 2 (single ``signoff sim`` runs at tt).
+   Most of the difference is in the sense amplifiers' output latches. A
+   read that changes a bit flips that column's latch against its keeper,
+   and with 2 um keepers and 3 um set and reset stacks the extracted column
+   drew about 60 fC from VDDP in such a read, about 20 fC of it while the
+   stack fought the keeper (the model's column block at tt, pins driven from
+   ideal sources). Random data change eight bits a read, the fixed sequence
+   fewer than six.
+
+   A change of any NMOS width in the drawn sense amplifier reorders the
+   extracted column's devices, so every mismatch sample draws anew (see
+   assist_gain turns on the column's draws). The PMOS widths below kept the
+   order. Power bench at tt on seed 1, single ``signoff sim`` runs:
+
+   ==========================================================  ========
+   Sizes (um)                                                  Power
+   ==========================================================  ========
+   as before                                                   508.0 uW
+   keepers 1                                                   502.1 uW
+   keepers 1, MWENP 1.26                                       500.2 uW
+   keepers 1, stacks and SAE foot 2 (NMOS)                     498.7 uW
+   the same and isolation 1                                    495.8 uW
+   keepers 1, isolation 1, MWENP 1.26                          497.8 uW
+   the same and stacks and SAE foot 2 (NMOS)                   493.7 uW
+   kept set below, with WEN pull-ups 0.42                      491.4 uW
+   kept set below, with set and reset pull-ups 1.26            496.9 uW
+   kept set below                                              494.4 uW
+   ==========================================================  ========
+
+   Three of these were left out. With 2 um stacks and SAE foot, 0.84 um
+   keepers and a 1.26 um MWENP, assist_gain wrote 7 of its 8 samples at
+   fs_cold and 1.05 V on the reordered draws. Isolation devices of 1 um
+   deepened the assist bench's dip by 9 mV at sf_hot and ff (195.7 and
+   186.9 mV), where the pattern's deepest dip stood at 241.6 mV against
+   250 mV. WEN pull-ups of 0.42 um in the select NANDs turned the select
+   off late, so the pattern's select line at the precharge's return rose to
+   79.6 mV at ss (7.4 mV before, limit 100 mV).
+
+   The kept set is all PMOS in the column: keepers (MOP, MOPB) 0.84 um,
+   set and reset inverter pull-ups (MSETP, MRSTP) 0.84 um, MWENP 1.26 um
+   and MQ1P 0.84 um. In the timing chain the SAE inverter is 10/5 um and its
+   NAND3 3/4.5 um. Seeds 2 and 3 gave 494.2 and 497.0 uW. With the set and
+   reset pull-ups at 1.26 um seed 3 gave 499.7 uW, so they stay at 0.84 um,
+   although they take the pattern's deepest dip at sf_hot from 241.9 to
+   247.6 mV (at most 250 mV). That figure moves by a few millivolts with any
+   change of the write's timing: 242.9 mV with the SAE driver as before.
+   The cost is read time: the output latch now rises through a weaker
+   keeper, and the read bench at ss gave @RSS@ ns against 3.39 ns. The model's chain block at tt
+   put the write word line at 2.258 ns after GCLK, 41 ps earlier than
+   before; the smaller NAND3 also loads READ less.
+
 Controller
 ----------
 

@@ -602,3 +602,9 @@ last column come from the clean-clone CI run of 54c40d2.
      - WE needs the same setup as CE, stated in the datasheet and the
        controller's constraints (2 ns input delay).
      - the flow's setup and hold rows (``flow_setup``, ``flow_hold``).
+   * - P6
+     - moderate
+     - Random traffic took 508.0 uW at tt; the fixed sequence changed fewer
+       output-latch bits.
+     - Weaker output-latch keepers, WPH_B pull-up and SAE driver.
+     - ``average_power`` on random traffic.

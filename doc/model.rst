@@ -64,20 +64,20 @@ controller's cells as their layouts extract.
 Parameter            Meaning                            Block deck       tt
 ===================  =================================  ===============  ==========
 T_GCLK_NS            CLK to GCLK                        chain            0.223 ns
-T_WL_NS              GCLK to read word line             chain            1.072 ns
+T_WL_NS              GCLK to read word line             chain            1.071 ns
 T_SAE_NS             GCLK to SAE                        chain            1.232 ns
-T_WL_WRITE_START_NS  GCLK to write word line            chain            2.299 ns
-T_WL_WRITE_NS        write word-line pulse              chain            1.311 ns
-T_ACCESS_END_NS      GCLK to the end of SAE or write    chain            3.610 ns
-T_Q_SA_NS            SAE to Q_SA, slower edge           column           0.442 ns
-I_CELL_UA            read current (split, C_BL)         column           81.4 uA
+T_WL_WRITE_START_NS  GCLK to write word line            chain            2.258 ns
+T_WL_WRITE_NS        write word-line pulse              chain            1.324 ns
+T_ACCESS_END_NS      GCLK to the end of SAE or write    chain            3.582 ns
+T_Q_SA_NS            SAE to Q_SA, slower edge           column           0.537 ns
+I_CELL_UA            read current (split, C_BL)         column           82.2 uA
 T_FLIP_NS            write word line to cell trip       column           0.099 ns
-T_Q_NS               Q_SA to Q, slower edge             output           0.145 ns
-NBL_DIP_MV           Tran-NBL dip                       assist           196.8 mV
-TAU_ON_NS            VDDP rise, 10 to 90% over ln 9     wake             0.116 ns
+T_Q_NS               Q_SA to Q, slower edge             output           0.149 ns
+NBL_DIP_MV           Tran-NBL dip                       assist           195.4 mV
+TAU_ON_NS            VDDP rise, 10 to 90% over ln 9     wake             0.115 ns
 VDDP_OK_V            rail-good threshold (see below)    wake             1.796 V
 T_DETECT_NS          detector trip to VDDP_OK           wake             0.107 ns
-TAU_OFF_US           VDDP decay over 990 ns             wake             198 us
+TAU_OFF_US           VDDP decay over 990 ns             wake             219 us
 C_BL_FF              bitline capacitance                fixed            27.6 fF
 SPLIT_MIN_MV         six sigma of offset                fixed            60 mV
 ===================  =================================  ===============  ==========

@@ -302,8 +302,9 @@ the smaller split. The table gives each new size and its reason.
      - as MLN
    * - MSETP, MRSTP
      - 0.42
-     - 1.26
-     - drive the 3 um stack gate and about 4.5 fF of drawn wire
+     - 0.84
+     - drive the 3 um stack gate and about 4.5 fF of drawn wire against a
+       0.84 um keeper
    * - MSETN, MRSTN
      - 0.84
      - 1.0
@@ -311,32 +312,34 @@ the smaller split. The table gives each new size and its reason.
    * - MSET1, MRST1
      - 0.84
      - 3
-     - override a 2 um output-latch PMOS quickly
+     - override the 0.84 um output-latch PMOS quickly
    * - MLOAD
      - two of 0.84 (MSET2, MRST2)
      - one of 3
      - one SAE foot for both stacks, since only one conducts
    * - MOP, MOPB
      - 0.42
-     - 2
-     - drive SA_OUT and its 7 fF of drawn wire
+     - 0.84
+     - weak keepers, since every read that changes the bit flips the latch
+       against one of them; they still lift SA_OUT and its 7 fF of wire
    * - MCLR
      - 0.84
      - 0.42
      - a static clear, and less load on OUT
    * - MQ1P, MQ1N
      - 0.42, 0.42
-     - 1.26, 1.26
-     - drive the second stage and Q_SA_N wire
+     - 0.84, 1.26
+     - drive the second stage and Q_SA_N wire, with a light load on OUT
    * - MQ2P, MQ2N
      - 0.84, 0.42
      - 2.5, 1
      - drive Q_SA to the controller's isolation cell
    * - MWENP, MWENN
      - new
-     - 2, 0.42
+     - 1.26, 0.42
      - WPH_B, the supply of the set and reset inverters and the gate of
-       their foot; 2 um for the one inverter that switches in a read
+       their foot, charged again after every write; 1.26 um for the one
+       inverter that switches in a read
    * - MINVF
      - new
      - 1
@@ -354,6 +357,8 @@ line's end from the middle of the T2 pair. When WPH took the sense
 amplifiers' inverters off their rails in writes, the SAE inverter went back
 to 12/6, the WEN driver to 4/2 with its NAND3 at 3/3 (WEN no longer reaches
 the sense amplifiers), and WPH came from a 1/1 NAND2 and a 4/0.42 inverter.
+For the average power over random traffic the SAE inverter is now 10/5 and
+its NAND3 3/4.5 (see the design notes, Power over random traffic).
 
 The latch pair now sits under the isolation pair with the same centre, with
 a tail column of its own on each side. MRSTN and MSETN sit beside them in

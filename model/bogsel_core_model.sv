@@ -13,27 +13,27 @@
 module bogsel_core_model #(
     // supply and rail
     parameter real VDD          = 1.80,    // V
-    parameter real VDDP_OK_V    = 1.7959,  // rail-good threshold for the rise below, V
-    parameter real TAU_ON_NS    = 0.1156,  // header on: VDDP rise time constant
-    parameter real TAU_OFF_US   = 198.3,   // header off: VDDP decay time constant
-    parameter real T_DETECT_NS  = 0.1073,  // detector delay once VDDP crosses its threshold
+    parameter real VDDP_OK_V    = 1.7961,  // rail-good threshold for the rise below, V
+    parameter real TAU_ON_NS    = 0.1145,  // header on: VDDP rise time constant
+    parameter real TAU_OFF_US   = 219.1,   // header off: VDDP decay time constant
+    parameter real T_DETECT_NS  = 0.1074,  // detector delay once VDDP crosses its threshold
 
     // read, from GCLK rising
-    parameter real T_WL_NS      = 1.0720,  // word line at half supply
-    parameter real T_SAE_NS     = 1.2321,  // sense enable at half supply
-    parameter real T_Q_SA_NS    = 0.4417,  // SAE to Q_SA, slower edge
-    parameter real I_CELL_UA    = 81.37,   // read current of the selected cell
+    parameter real T_WL_NS      = 1.0715,  // word line at half supply
+    parameter real T_SAE_NS     = 1.2316,  // sense enable at half supply
+    parameter real T_Q_SA_NS    = 0.5375,  // SAE to Q_SA, slower edge
+    parameter real I_CELL_UA    = 82.20,   // read current of the selected cell
     parameter real C_BL_FF      = 27.6,    // bitline, extracted, full swing
     parameter real SPLIT_MIN_MV = 60.0,    // six sigma of sense-amplifier offset
 
     // write, from GCLK rising
-    parameter real T_WL_WRITE_START_NS = 2.2991,  // write word line at half supply
-    parameter real T_WL_WRITE_NS = 1.3108,  // write word-line pulse
+    parameter real T_WL_WRITE_START_NS = 2.2584,  // write word line at half supply
+    parameter real T_WL_WRITE_NS = 1.3239,  // write word-line pulse
     parameter real T_FLIP_NS     = 0.0988, // word line high until the cell trips
-    parameter real NBL_DIP_MV    = 196.79, // Tran-NBL dip of the driven bitline
+    parameter real NBL_DIP_MV    = 195.38, // Tran-NBL dip of the driven bitline
 
     // an access needs VDDP up from GCLK rising to here
-    parameter real T_ACCESS_END_NS = 3.6099
+    parameter real T_ACCESS_END_NS = 3.5823
 ) (
     input  logic        GCLK,
     input  logic [3:0]  A_R,

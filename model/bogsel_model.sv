@@ -8,25 +8,25 @@
 module bogsel_model #(
     // macro
     parameter real T_GCLK_NS = 0.2234,  // CLK rising to GCLK rising
-    parameter real T_Q_NS    = 0.1454,  // Q_SA to Q through isolation and load, slower edge
+    parameter real T_Q_NS    = 0.1488,  // Q_SA to Q through isolation and load, slower edge
 
     // core, as in bogsel_core_model
     parameter real VDD                 = 1.80,
-    parameter real VDDP_OK_V           = 1.7959,
-    parameter real TAU_ON_NS           = 0.1156,
-    parameter real TAU_OFF_US          = 198.3,
-    parameter real T_DETECT_NS         = 0.1073,
-    parameter real T_WL_NS             = 1.0720,
-    parameter real T_SAE_NS            = 1.2321,
-    parameter real T_Q_SA_NS           = 0.4417,
-    parameter real I_CELL_UA           = 81.37,
+    parameter real VDDP_OK_V           = 1.7961,
+    parameter real TAU_ON_NS           = 0.1145,
+    parameter real TAU_OFF_US          = 219.1,
+    parameter real T_DETECT_NS         = 0.1074,
+    parameter real T_WL_NS             = 1.0715,
+    parameter real T_SAE_NS            = 1.2316,
+    parameter real T_Q_SA_NS           = 0.5375,
+    parameter real I_CELL_UA           = 82.20,
     parameter real C_BL_FF             = 27.6,
     parameter real SPLIT_MIN_MV        = 60.0,
-    parameter real T_WL_WRITE_START_NS = 2.2991,
-    parameter real T_WL_WRITE_NS       = 1.3108,
+    parameter real T_WL_WRITE_START_NS = 2.2584,
+    parameter real T_WL_WRITE_NS       = 1.3239,
     parameter real T_FLIP_NS           = 0.0988,
-    parameter real NBL_DIP_MV          = 196.79,
-    parameter real T_ACCESS_END_NS     = 3.6099
+    parameter real NBL_DIP_MV          = 195.38,
+    parameter real T_ACCESS_END_NS     = 3.5823
 ) (
     input  logic        CLK,
     input  logic        CE,

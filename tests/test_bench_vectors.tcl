@@ -76,4 +76,61 @@ test "a write with no preset and a kept bit are found" {
     expect {[lsearch -glob $problems "column 0 never sees a rise"] >= 0} [join $problems "; "]
 }
 
+# Power bench traffic: alternating writes and reads over random contents
+proc traffic_problems {path} {
+    set table [vectors::read $path]
+    set problems {}
+    if {[llength [dict keys [dict get $table presets]]] != 16} { lappend problems "not every word is preset" }
+    lassign [vectors::window $table $path] from to
+    set ops {}
+    set rows {}
+    set words {}
+    foreach cycle [dict get $table cycles] {
+        set rise [dict get $cycle rise]
+        if {$rise < $from || $rise >= $to} continue
+        lappend ops [dict get $cycle op]
+        lappend rows [dict get $cycle addr]
+        if {[dict get $cycle op] eq "W"} { lappend words [dict get $cycle data] }
+    }
+    if {[llength $ops] < 32} { lappend problems "[llength $ops] accesses in the window" }
+    for {set i 0} {$i < [llength $ops]} {incr i} {
+        set want [expr {$i % 2 ? "R" : "W"}]
+        if {[lindex $ops $i] ne $want} { lappend problems "access $i is [lindex $ops $i], not $want"; break }
+    }
+    if {[llength [lsort -unique $rows]] < 8} { lappend problems "only [llength [lsort -unique $rows]] rows" }
+    if {[llength [lsort -unique $words]] < [llength $words]} { lappend problems "a written word repeats" }
+    return $problems
+}
+
+test "the power bench alternates writes and reads over random rows, data and contents" {
+    set problems [traffic_problems [file join $root benches power.vec]]
+    expect {[llength $problems] == 0} [join $problems "; "]
+}
+
+test "the power bench's table is what its generator types out" {
+    set folder [scratch]
+    lassign [run_script scripts/gen_traffic.tcl 1 16 $folder/power.vec] code output
+    expect {$code == 0} "gen_traffic.tcl failed: $output"
+    set handle [open $folder/power.vec]; set made [read $handle]; close $handle
+    set handle [open [file join $root benches power.vec]]; set kept [read $handle]; close $handle
+    expect {$made eq $kept} "benches/power.vec differs from gen_traffic.tcl 1 16"
+}
+
+test "another seed gives other traffic, and a bad count fails" {
+    set folder [scratch]
+    lassign [run_script scripts/gen_traffic.tcl 2 16 $folder/other.vec] code output
+    expect {$code == 0} "gen_traffic.tcl failed: $output"
+    set handle [open $folder/other.vec]; set other [read $handle]; close $handle
+    set handle [open [file join $root benches power.vec]]; set kept [read $handle]; close $handle
+    expect {$other ne $kept} "seeds 1 and 2 gave the same table"
+    expect {[llength [traffic_problems $folder/other.vec]] == 0} [join [traffic_problems $folder/other.vec] "; "]
+    lassign [run_script scripts/gen_traffic.tcl 1 zero $folder/bad.vec] code output
+    expect {$code != 0} "a pair count of zero was accepted"
+}
+
+test "a table that reads twice in a row is found" {
+    set problems [traffic_problems [file join $root tests cases traffic_two_reads.vec]]
+    expect {[lsearch -glob $problems "access * is R, not W"] >= 0} [join $problems "; "]
+}
+
 exit [report]
