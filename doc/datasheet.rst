@@ -31,8 +31,9 @@ PD        in         power-down request, sampled at CLK rising; held high for
                      two CLK edges at power-on it is also the reset
 Q[15:0]   out        read data, valid t_access after CLK (measured with one
                      sky130_fd_sc_hd__inv_1 on each Q and no wire) and held
-                     until the next read; 0 while asleep and after wake-up
-                     until the first read
+                     until the next read; 0 while asleep; after wake-up and
+                     until the first read it is not defined (it can show the
+                     sense amplifiers' earlier state)
 READY     out        high while the macro is awake and can serve a request
 VDD, VSS  supply     1.62 to 1.98 V
 ========  =========  ===========================================================

@@ -352,8 +352,10 @@ Systematic offset of the drawn amplifier
 Sense-amplifier output latch at its midpoint
    An operating point can leave the static output latch balanced, which draws
    about 256 uA through the Q_SA buffer on VDD. The column benches preset the
-   latch with ``.ic``. In the macro the first PD edges assert SLEEP, which
-   clears it.
+   latch with ``.ic``. In the macro the first PD edges assert SLEEP, whose
+   clear is one 0.42 um NMOS against the latch's pull-up on VDDP. At ss and
+   85 C, with 2 um pull-ups, two latches kept a 1 through the power-on reset
+   with VDDP up, so Q is not defined after a wake-up until the first read.
 
 Dip near the top of the window
    A 1.2 um square Cboost gave 116 to 223 mV across the corners. A 1.15 um

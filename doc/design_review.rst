@@ -608,3 +608,9 @@ last column come from the clean-clone CI run of 54c40d2.
        output-latch bits.
      - Weaker output-latch keepers, WPH_B pull-up and SAE driver.
      - ``average_power`` on random traffic.
+   * - Q1
+     - minor
+     - The pin tables promised Q = 0 after wake-up, but at ss and 85 C two
+       output latches kept a 1 through the power-on reset.
+     - Q is documented as not defined until the first read after a wake-up.
+     - README and datasheet pin tables, ``doc/model.rst``.

@@ -52,6 +52,11 @@ soon as VDDP drops below it. An access with VDDP below the threshold, or
 with SLEEP high, before ``T_ACCESS_END_NS`` leaves X in Q_SA or in the row
 written, so a controller fault shows up as X.
 
+The model clears Q_SA when SLEEP rises, so it gives 0 on Q after a wake-up
+until the first read. The circuit's output latches can keep earlier data
+through a power-down, so Q before the first read after a wake-up is not to
+be relied on.
+
 Parameters
 ----------
 

@@ -81,7 +81,8 @@ module bogsel_core_model #(
     always @(posedge above) #(T_DETECT_NS) VDDP_OK = above;
     always @(negedge above) VDDP_OK = 1'b0;
 
-    // Sense amplifiers are cleared by SLEEP
+    // Q_SA cleared by SLEEP. The circuit's output latches can keep earlier
+    // data through a power-down, so Q is not defined until the first read.
     always @(posedge SLEEP) Q_SA = '0;
 
     // One access a GCLK rising edge. The rail must be up at the edge and stay

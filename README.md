@@ -55,7 +55,7 @@ access, so idle edges start nothing. Block ports are listed in
 | A[3:0] | in | word address |
 | D[15:0] | in | write data |
 | PD | in | power-down request, sampled at CLK rising; held high for two CLK edges at power-on it is also the reset |
-| Q[15:0] | out | read data, held until the next read; 0 while asleep and after wake-up until the first read |
+| Q[15:0] | out | read data, held until the next read; 0 while asleep; after wake-up and until the first read it is not defined (it can show the sense amplifiers' earlier state) |
 | READY | out | high while the macro is awake |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
