@@ -125,7 +125,7 @@ Characteristics
 ---------------
 
 Every figure below comes from the ``signoff run signoff/bogsel.toml`` step of
-one ``.ci/run`` in a clean clone of commit 54c40d2, from its values.csv and
+one ``.ci/run`` in a clean clone of commit ac8d876, from its values.csv and
 bench logs. "Extracted column" means the drawn column, extracted with
 capacitance only, with the controller's standard cells as their layouts in
 the kit extract (junction areas and the cells' wiring) and the decoder,
@@ -137,28 +137,29 @@ sky130_fd_sc_hd__inv_1 and no wire, and the inputs come through 500 ohm with
 Row                                     Limit                 tt          Worst                        Source
 ======================================  ====================  ==========  ===========================  ====================
 Pattern, 16 words written and read      0 bit errors          0           0 at every corner            extracted column
-Access time, CLK to valid Q             at most 5 ns          2.09 ns     3.39 ns (ss)                 extracted column
-Access time, stretch                    at most 3 ns          2.09 ns     3.39 ns (ss), missed         extracted column
+Access time, CLK to valid Q             at most 5 ns          2.19 ns     3.58 ns (ss)                 extracted column
+Access time, stretch                    at most 3 ns          2.19 ns     3.58 ns (ss), missed         extracted column
 Read SNM at 1.62 V, 40 seeds a corner   at least 120 mV       338 mV      263.7 mV (sf_hot)            bitcell schematic
-Tran-NBL dip of the driven bitline      80 to 250 mV          196.8 mV    175.5 (ss) to 196.8 mV (tt)  extracted column
+Tran-NBL dip of the driven bitline      80 to 250 mV          195.4 mV    171.9 (ff) to 195.4 mV (tt)  extracted column
 Assisted write, 1.5 ns pulse, 40 seeds  every sample written              80 of 80 (ss, fs_cold)       extracted column
 Write disturb, 40 seeds                 0 cells flipped                   0 in 80 (ff, sf_hot)         extracted column
 Assisted write at 1.5 V (stretch)       every sample written              80 of 80 (ss, fs_cold)       extracted column
-Wake-up, PD falling to first read       at most 20 ns         17.0 ns     18.6 ns (ss)                 extracted column
+Wake-up, PD falling to first read       at most 20 ns         17.2 ns     18.9 ns (ss)                 extracted column
 Power-down leakage, 1.98 V, 85 C        at most 5 uA                      2.93 uA (ff)                 extracted column
-Average power, 50 MHz, reads and        at most 500 uW        498.3 uW    498.3 uW (tt)                extracted column
-writes alternating
-Model access time against transistors   within 15 %           0.42 %      1.13 % (ss)                  model against
+Average power, 50 MHz, writes and       at most 500 uW        494.4 uW    494.4 uW (tt)                extracted column
+reads alternating, mean over random
+traffic
+Model access time against transistors   within 15 %           0.46 %      1.87 % (ss)                  model against
                                                                                                        extracted column
 Controller bench, failed checks         0                     0                                        RTL and model
 Controller outputs unknown after reset  0                     0                                        RTL and model
 Controller setup slack, slow and fast   at least 0 ns         2.31 ns                                  routed controller
 Controller hold slack, slow and fast    at least 0 ns         0.161 ns                                 routed controller
 Controller routing DRC and antenna      0                     0                                        routed controller
-Bitline split at SAE                    at least 100 mV       446 mV      359 mV (fs_cold)             extracted column
+Bitline split at SAE                    at least 100 mV       445 mV      353 mV (fs_cold)             extracted column
 Sense-amplifier offset, 40 seeds        sigma at most 15 mV   10.33 mV    10.33 mV (tt)                sense amplifier
                                                                                                        schematic
-Write word-line pulse                   at least 1.5 ns                   1.542 ns (fs_cold)           extracted column
+Write word-line pulse                   at least 1.5 ns                   1.547 ns (fs_cold)           extracted column
 Core read, 40 seeds at fs_cold          0 bit errors                      0 in 40                      extracted column
 ======================================  ====================  ==========  ===========================  ====================
 
@@ -254,18 +255,18 @@ directly and pulls the 2.0 um Cboost plate down through two inverters, so
 the plate falls as the word line rises. The kick then holds the driven
 bitline below ground while the selected cell flips and pours its high node
 into it. On the extracted column, in every write of columns 0 and 15 of the
-pattern bench at every corner (clean-clone CI run of 54c40d2; WEN's head
+pattern bench at every corner (clean-clone CI run of ac8d876; WEN's head
 start from the assist bench of that run):
 
 =============================================  ==================  ============
 Figure                                         Over the corners    Row
 =============================================  ==================  ============
-Peak dip of the driven bitline                 151 to 242 mV       80 to 250 mV
-Driven bitline when the footer turns off       -14 to 6 mV         at most 30
-Footer off before the plate has fallen 5%      55 to 239 ps        at least 20
-Plate down before the selected cell trips      102 to 162 ps       at least 0
-SEL and SELB when PCH_B falls                  at most 7.4 mV      at most 100
-WEN in any read, share of the supply           at most 0.4%        at most 10
+Peak dip of the driven bitline                 148 to 248 mV       80 to 250 mV
+Driven bitline when the footer turns off       -15 to 7 mV         at most 30
+Footer off before the plate has fallen 5%      57 to 240 ps        at least 20
+Plate down before the selected cell trips      105 to 156 ps       at least 0
+SEL and SELB when PCH_B falls                  at most 12.7 mV     at most 100
+WEN in any read, share of the supply           at most 0.2%        at most 10
 WEN's head start over the write word line      0.68 (ff) to 1.42   none
                                                ns (ss)
 =============================================  ==================  ============
@@ -286,7 +287,7 @@ Samples written at 1.05 V (8 seeds)    8 of 8      4 of 8
 =====================================  ==========  =============
 
 So the boost lowers the write Vmin at fs_cold from 1.2 V to 1.1 V or below.
-The 1.05 V line is the assist_gain row of the clean-clone CI run of 54c40d2.
+The 1.05 V line is the assist_gain row of the clean-clone CI run of ac8d876.
 The lines at 1.2 to 1.1 V come from commit 1504537, on the circuit of that
 time (the chain's T1 one pair after its start latch, a 2.1 um Cboost, the
 controller on the kit's plain cell netlists), and were not run again. The
@@ -296,11 +297,11 @@ macro's timing (``doc/assist_margin.rst``).
 Over-stress
 -----------
 
-At the 1.98 V corners the driven bitline goes up to 242 mV below ground (the
-pattern bench at sf_hot, clean-clone CI run of 54c40d2), so the write driver
+At the 1.98 V corners the driven bitline goes up to 248 mV below ground (the
+pattern bench at sf_hot, clean-clone CI run of ac8d876), so the write driver
 (SEL to VNEG) and the precharge (PCH_B to the bitline) see up to about
-2.22 V, some 0.24 V over the supply. In that run's assist bench the bitline
-stays below -80 mV for 76 ps (ff) to 325 ps (ss) of each write. On the
+2.23 V, some 0.25 V over the supply. In that run's assist bench the bitline
+stays below -80 mV for 77 ps (ff) to 326 ps (ss) of each write. On the
 earlier circuit of the clean-clone CI run of 8a15692 (2.1 um Cboost), the
 selected access device saw up to 2.12 V at sf_hot, above 1.98 V for about
 0.45 ns (``doc/assist_margin.rst``, Over-stress); that was not measured

@@ -413,9 +413,10 @@ Power over random traffic
    247.6 mV (at most 250 mV). That figure moves by a few millivolts with any
    change of the write's timing: 242.9 mV with the SAE driver as before.
    The cost is read time: the output latch now rises through a weaker
-   keeper, and the read bench at ss gave @RSS@ ns against 3.39 ns. The model's chain block at tt
-   put the write word line at 2.258 ns after GCLK, 41 ps earlier than
-   before; the smaller NAND3 also loads READ less.
+   keeper, and the read bench at ss gave 3.58 ns against 3.39 ns
+   (clean-clone CI runs of ac8d876 and 54c40d2). The model's chain block
+   at tt put the write word line at 2.258 ns after GCLK, 41 ps earlier
+   than before; the smaller NAND3 also loads READ less.
 
 Controller
 ----------

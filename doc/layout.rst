@@ -133,13 +133,12 @@ BL wiring                       17.6 fF
 BLB wiring                      17.0 fF
 VNEG wiring                     4.0 fF
 PLATE wiring                    3.4 fF
-all wiring                      171.4 fF
+all wiring                      170.5 fF
 ==============================  ===========
 
 These are the sums of the wiring capacitors of each net in the extracted
-netlist of the pattern bench's tt run in the clean-clone CI run of
-54c40d2 (the present layout, with Cboost a 2.0 um square; a script not kept
-summed them). The periphery table below
+netlist that ``signoff extract`` gives for the layout of commit ac8d876
+(Cboost a 2.0 um square; a script not kept summed them). The periphery table below
 is from the column as first compacted (17.9 by 83.7 um) and was not measured
 again.
 

@@ -62,7 +62,7 @@ Parameters
 
 The model bench writes every parameter of a corner into ``model_params.txt``
 of its run folder and passes them to Icarus. The defaults in the model are
-the tt values of the clean-clone CI run of 54c40d2, given below, with the
+the tt values of the clean-clone CI run of ac8d876, given below, with the
 controller's cells as their layouts extract.
 
 ===================  =================================  ===============  ==========
@@ -152,7 +152,7 @@ either the model or the transistors makes the bench exit non-zero.
 Results
 -------
 
-The model bench's runs in the clean-clone CI run of 54c40d2, with the
+The model bench's runs in the clean-clone CI run of ac8d876, with the
 extracted column, the controller's cells as their layouts extract and the
 other blocks on their schematics (the CPU time from the times each run
 folder was written):
@@ -160,27 +160,27 @@ folder was written):
 =========  ==========  ============  =========  ========  =========  ======
 Corner     Model (ns)  ngspice (ns)  Error (%)  Dip (mV)  Wake (ns)  CPU s
 =========  ==========  ============  =========  ========  =========  ======
-tt         2.042       2.033         0.42       196.8     12.54      191
-ss         3.353       3.316         1.13       175.5     13.85      203
-ff         1.507       1.518         0.75       177.4     12.01      189
-fs_cold    2.510       2.509         0.04       183.3     13.01      211
-sf_hot     1.783       1.787         0.24       186.5     12.28      206
+tt         2.141       2.131         0.46       195.4     12.64      284
+ss         3.561       3.496         1.87       176.0     14.06      273
+ff         1.566       1.581         0.97       171.9     12.07      279
+fs_cold    2.642       2.641         0.03       187.7     13.14      305
+sf_hot     1.862       1.846         0.86       186.2     12.36      290
 =========  ==========  ============  =========  ========  =========  ======
 
 About half of each run is the short whole-macro read, and most of the rest
 is the chain block (the controller's standard cells with their extracted
 wiring) and the wake block (the whole core). The ngspice access times come
-within 81 ps of ``t_access_ns`` of the read bench (2.091 ns at tt, 3.394 ns
-at ss and 2.590 ns at fs_cold in the read path page), which times every read
-of a longer sequence. The model is within 37 ps of the transistors at every
-corner, slower at tt, ss and fs_cold and faster at ff and sf_hot. It gives
-every bit the slower edge of Q_SA and of Q, and its chain times come from a
-deck in which each column is a lumped load.
+within 85 ps of ``t_access_ns`` of the read bench (2.191 ns at tt, 3.580 ns
+at ss and 2.717 ns at fs_cold in the same run), which times every read of a
+longer sequence. The model is within 66 ps of the transistors at every
+corner, slower except at ff. It gives every bit the slower edge of Q_SA and
+of Q, and its chain times come from a deck in which each column is a lumped
+load.
 
 The dip equals ``nbl_dip_mv`` of the assist bench at each corner, as the
-same deck and measure are used. The model's wake-up time is 12.0 to 13.9 ns
-against 16.7 to 18.6 ns for the transistors in the wake bench. VDDP barely
-decays in the model's 1 us of power-down (the decay time constant is 2.1 us
-at ff, 32 us at sf_hot and 198 to 949 us at the other corners), so the
+same deck and measure are used. The model's wake-up time is 12.1 to 14.1 ns
+against 16.8 to 18.9 ns for the transistors in the wake bench. VDDP barely
+decays in the model's 1 us of power-down (the decay time constant is 2.4 us
+at ff, 38 us at sf_hot and 219 to 938 us at the other corners), so the
 model's wake-up is set mostly by the clock edges. It is printed for
 reference and has no row.

@@ -65,11 +65,11 @@ holds its request until READY is high. CLK should be held low in power-down.
 ## Results
 
 The figures below come from the `signoff run signoff/bogsel.toml` step of one
-`.ci/run` in a clean clone of commit 54c40d2, read from that run's
-values.csv. Later commits change only documents, the datasheet's pictures,
-the pending list's text and the model's default parameters, which are now
-that run's tt figures (the model bench passes every parameter itself; the
-logic bench and the script tests, which use the defaults, pass with them).
+`.ci/run` in a clean clone of commit ac8d876, read from that run's
+values.csv. Later commits change only documents and the pending list's
+text. The model's default parameters are that run's tt figures (the model
+bench passes every parameter itself; the logic bench and the script tests,
+which use the defaults, pass with them).
 That run ended SIGNOFF OPEN: every row of the specification and of our
 own that gates is met, and the open items are those of `signoff/pending`
 (the assist's Vmin at fs_cold, the read bench against the slowest read of
@@ -90,43 +90,45 @@ sixteen columns.
 |---|---|---|---|---|
 | function_typical, pattern bit errors | 0 bits | 0 | 0 (tt) | met |
 | function, pattern bit errors | 0 bits | 0 | 0 at every corner | met |
-| access_time, CLK to valid Q | at most 5 ns | 2.09 ns | 3.39 ns (ss) | met |
-| access_time_stretch | at most 3 ns (stretch) | 2.09 ns | 3.39 ns (ss) | missed at ss |
+| access_time, CLK to valid Q | at most 5 ns | 2.19 ns | 3.58 ns (ss) | met |
+| access_time_stretch | at most 3 ns (stretch) | 2.19 ns | 3.58 ns (ss) | missed at ss |
 | read_snm, 40 seeds a corner, 1.62 V | at least 120 mV | 338.0 mV | 263.7 mV (sf_hot) | met |
-| nbl_dip, the side nearer a bound | 80 to 250 mV | 196.8 mV | 175.5 (ss) to 196.8 mV (tt) | met |
-| nbl_trip (own), below ground at the trip | at least 0 mV | 165.6 mV | 62.4 mV (ff) | met |
+| nbl_dip, the side nearer a bound | 80 to 250 mV | 195.4 mV | 171.9 (ff) to 195.4 mV (tt) | met |
+| nbl_trip (own), below ground at the trip | at least 0 mV | 167.0 mV | 61.3 mV (ff) | met |
 | nbl_rise (own), above ground before the trip | at most 5 mV | 0 mV | 0 mV | met |
 | assisted_write, 40 seeds at ss and fs_cold | every sample written | | 80 of 80 | met |
 | write_disturb, 40 seeds at ff and sf_hot | 0 cells | | 0 in 80 | met |
 | assisted_write_1v5, 40 seeds at 1.5 V | every sample written (stretch) | | 80 of 80 | met |
 | assist_gain (own), 8 seeds, fs_cold, 1.05 V | every sample written | | 8 of 8 (4 of 8 plain) | met |
-| macro_dip_least, macro_dip_most (own), pattern | 80 to 250 mV | 182.0 to 229.0 mV | 151.3 (ff) to 241.6 mV (sf_hot) | met |
-| footer_off_level (own), pattern | at most 30 mV | -10.6 mV | 5.6 mV (ff) | met |
-| footer_lead (own), pattern | at least 20 ps | 114.3 ps | 55.3 ps (ff) | met |
-| plate_before_trip (own), pattern | at least 0 ps | 136.6 ps | 102.4 ps (sf_hot) | met |
-| select_off (own), pattern | at most 100 mV | 2.9 mV | 7.4 mV (sf_hot) | met |
-| wen_in_pattern_reads, wen_in_reads (own) | at most 10% | 0.21, 0.29% | 0.29% (ff), 0.38% (ff) | met |
-| wake_up, PD falling to first correct read | at most 20 ns | 17.05 ns | 18.65 ns (ss) | met |
+| macro_dip_least, macro_dip_most (own), pattern | 80 to 250 mV | 165.3 to 226.7 mV | 147.8 (fs_cold) to 247.6 mV (sf_hot) | met |
+| footer_off_level (own), pattern | at most 30 mV | -11.8 mV | 6.8 mV (ff) | met |
+| footer_lead (own), pattern | at least 20 ps | 112.6 ps | 56.6 ps (ff) | met |
+| plate_before_trip (own), pattern | at least 0 ps | 125.7 ps | 104.9 ps (sf_hot) | met |
+| select_off (own), pattern | at most 100 mV | 12.7 mV | 12.7 mV (tt) | met |
+| wen_in_pattern_reads, wen_in_reads (own) | at most 10% | 0.10, 0.13% | 0.14% (ff), 0.18% (ff) | met |
+| wake_up, PD falling to first correct read | at most 20 ns | 17.15 ns | 18.86 ns (ss) | met |
 | wake_bits, wake_ready (own) | 0 | 0 | 0 at every corner | met |
 | rail_good_trip (own) | 80 to 92% of VDD | 84.8% | 82.9 (sf_hot) to 87.4% (fs_cold) | met |
-| wake_droop (own) | at most 50 mV | 36.7 mV | 43.1 mV (sf_hot) | met |
+| wake_droop (own) | at most 50 mV | 36.5 mV | 42.9 mV (sf_hot) | met |
 | pd_leakage, ff, 1.98 V, 85 C | at most 5 uA | | 2.93 uA (ff) | met |
-| average_power, 50 MHz, tt | at most 500 uW | 498.3 uW | 498.3 uW | met |
-| model_access, model against transistors | at most 15% | 0.42% | 1.13% (ss) | met |
+| average_power, 50 MHz, tt, mean over random traffic | at most 500 uW | 494.4 uW | 494.4 uW | met |
+| model_access, model against transistors | at most 15% | 0.46% | 1.87% (ss) | met |
 | logic_bench, logic_reset | 0 | 0 | | met |
 | flow_setup, flow_hold, slow and fast | at least 0 ns | 2.31, 0.161 ns | | met |
 | flow_violations | 0 | 0 | | met |
-| read_split (own), smallest split at SAE | at least 100 mV | 446 mV | 359 mV (fs_cold) | met |
+| read_split (own), smallest split at SAE | at least 100 mV | 445 mV | 353 mV (fs_cold) | met |
 | read_bits, power_bits (own) | 0 bits | 0 | 0 | met |
 | sense_offset (own), 40 seeds a corner | sigma at most 15 mV | 10.33 mV | 10.33 mV (tt) | met |
 | sense_offset_drawn (own), drawn amplifier | at most 20 mV | 2.5 mV | 3.5 mV (ss, fs_cold) | met |
-| write_pulse (own), at ss and fs_cold | at least 1.5 ns | | 1.542 ns (fs_cold) | met |
+| write_pulse (own), at ss and fs_cold | at least 1.5 ns | | 1.547 ns (fs_cold) | met |
 | column_read (own), 40 seeds at fs_cold | 0 bits | | 0 in 40 | met |
 
-The power bench's reads all return the right word (power_bits), and its
-figure includes driving Q. The pattern at ss reads its slowest word in
-3.46 ns, 67 ps after the read bench's worst read (`read_worst` in
-`signoff/pending`).
+The power bench runs sixteen write-read pairs of random traffic (rows, data
+and the array's contents drawn by `scripts/gen_traffic.tcl`, seed 1), its
+reads all return the right word (power_bits), and its figure includes
+driving Q. Seeds 2 and 3 gave 494.2 and 497.0 uW (single `signoff sim`
+runs). The pattern at ss reads its slowest word in 3.66 ns, 78 ps after the
+read bench's worst read (`read_worst` in `signoff/pending`).
 
 The datasheet is `doc/datasheet.rst`. `doc/model.rst` gives the model and
 its equations, `doc/controller.rst` the controller and its bench, and
@@ -146,14 +148,14 @@ deck and Magic's full rules, an LVS match, and one row on the extracted
 column (`benches/column_alone.sp`, an assisted write and two reads, 0 bit
 errors at all five corners). `doc/layout.rst` describes the layout and gives
 its extracted figures. With a 2.0 um Cboost sized on the extracted column
-on the macro's own timing, the dip there is 175.5 mV at ss and 196.8 mV at
-tt (assist bench, clean-clone CI run of 54c40d2).
+on the macro's own timing, the dip there is 171.9 mV at ff and 195.4 mV at
+tt (assist bench, clean-clone CI run of ac8d876).
 
 | Figure | Value |
 |---|---|
 | size | 19.4 um by 90.4 um (the GDS bounding box) |
 | BL, BLB wiring | 17.6 fF, 17.0 fF |
-| all wiring | 171.4 fF |
+| all wiring | 170.5 fF |
 
 ## Building and testing
 
@@ -216,36 +218,37 @@ last line is the verdict, and only `SIGNOFF PASS` means signed off.
 ## Run time
 
 The table gives the wall time of each bench's runs in the clean-clone CI
-run of commit 54c40d2, from the times its run folders were written.
+run of commit ac8d876, from the times its run folders were written.
 Every ngspice run takes one core, so this is close to its CPU time, with
 eight runs side by side. The command benches (wake, model, flow, logic,
 assist_gain) keep such folders too.
 
 | Bench | Runs in CI | Seconds of one run | CPU minutes in CI, about |
 |---|---|---|---|
-| write, data 1 and data 0 on the chain's timing | 240 | 18.8 | 75 |
-| pattern (40 cycles at 100 MHz, reads right after writes, PD after a write) | 5 corners | 613 | 51 |
-| wake (t_R deck, collapsed-rail wake with 16 reads, four 1 us events) | 5 corners | 508 | 42 |
-| read (with reads right after writes) | 5 corners | 313 | 26 |
-| model (block decks, a 6-cycle whole-macro read, Icarus) | 5 corners | 200 | 17 |
-| column_read | 40 samples at fs_cold | 21 | 14 |
-| assist_gain (two write decks a seed at 1.05 V) | 8 samples | 103 | 14 |
-| power (50 MHz) | tt | 342 | 5.7 |
-| offset, offset_column | 200 and 5 | 1.5 and 6.0 | 5.4 |
-| leakage (100 us) | ff | 151 | 2.5 |
-| snm, assist | 200 and 5 | 0.5 and 25 | 3.8 |
-| flow (stock OpenROAD flow on the controller, one thread) | once | 74 | 1.2 |
+| write, data 1 and data 0 on the chain's timing | 240 | 27.6 | 110 |
+| pattern (40 cycles at 100 MHz, reads right after writes, PD after a write) | 5 corners | 696 | 58 |
+| wake (t_R deck, collapsed-rail wake with 16 reads, four 1 us events) | 5 corners | 727 | 61 |
+| read (with reads right after writes) | 5 corners | 354 | 30 |
+| model (block decks, a 6-cycle whole-macro read, Icarus) | 5 corners | 286 | 24 |
+| column_read | 40 samples at fs_cold | 32 | 22 |
+| assist_gain (two write decks a seed at 1.05 V) | 8 samples | 195 | 26 |
+| power (50 MHz, 16 random write-read pairs) | tt | 1076 | 18 |
+| offset, offset_column | 200 and 5 | 1.9 and 7.8 | 6.8 |
+| leakage (100 us) | ff | 247 | 4.1 |
+| snm, assist | 200 and 5 | 0.6 and 27 | 4.1 |
+| flow (stock OpenROAD flow on the controller, one thread) | once | 87 | 1.5 |
 | logic (Icarus, two runs of the controller bench) | once, no corners | 1 | 0.0 |
 
 The whole `.ci/run` of that commit, with the build, the script tests, the
 bogsel sign-off and its four faults, and the column configuration, took
-15,260 s of user and 444 s of system CPU time (262 CPU minutes) and
-2,035 s (34 minutes) on the 8-core machine. That is well over the 165 CPU
-minutes that CI may take, and on two cores it would take over two hours: the
-run-time budget is not met by this design. Against the 186 CPU minutes of
-the run of 8a15692, the controller's cells now carry their extracted
-junctions and wiring, two more registers, two inverters and the chain's
-replica stand in every write run, and the pattern has two more reads. Most of a write run is ngspice's set-up of the kit's devices (the
+21,742 s of user and 550 s of system CPU time (372 CPU minutes) and
+2,981 s (50 minutes) on the 8-core machine. That is well over the 165 CPU
+minutes that CI may take, and on two cores it would take over three hours:
+the run-time budget is not met by this design. The run of 54c40d2 took
+262 CPU minutes. Every bench's runs took 1.1 to 1.9 times as long as there,
+also those of benches that later commits did not change (write, wake,
+leakage), so most of the difference is the machine; the power bench now
+simulates 790 ns of random traffic where it simulated 390 ns. Most of a write run is ngspice's set-up of the kit's devices (the
 expansion of its netlist), which grows faster than their number; in a
 development profile of one write deck (not kept), the kit cells' 777
 extracted wiring capacitors took about a third of that expansion.
