@@ -214,32 +214,36 @@ idle cycle of four alternating reads and writes and two idle cycles. The
 column's supply feeds its precharge, write driver and sense amplifier
 together, so its share is parted by a second run (energy_split) with the
 column's leaves on their own supplies on the schematic column, with the
-drawn column's bitline wire. Figures in pJ, from single ``make energy`` runs
-(``energy`` and ``energy_split`` at tt) of commit 54c40d2, with the
-controller's cells as their layouts extract.
+drawn column's bitline wire. Figures in pJ, from single runs of the two
+benches of ``make energy`` (``energy`` and ``energy_split`` at tt) on commit
+ac8d876, with the controller's cells as their layouts extract.
 
 ===================================  ======  =======  ======
 Block                                Read    Write    Idle
 ===================================  ======  =======  ======
-Array and bitlines (precharge)       2.22    2.74     0.01
+Array and bitlines (precharge)       2.24    2.73     0.00
 Row decode and word lines            0.30    0.43     0.00
-Timing chain                         2.97    3.60     0.00
-Sense amplifiers                     1.34    0.57     0.00
+Timing chain                         2.89    3.53     0.00
+Sense amplifiers                     1.14    0.48     0.00
 Write drivers with the boost         0.00    2.54     0.00
-Controller and clock gates           0.99    2.17     0.40
-Header and rail-good detector        0.01    0.03     -0.01
-Total                                7.87    12.07    0.40
+Controller and clock gates           1.00    2.17     0.40
+Header and rail-good detector        -0.01   0.02     0.00
+Total                                7.57    11.91    0.41
 ===================================  ======  =======  ======
 
-The column's own figures are 3.33 pJ in a read and 5.73 pJ in a write on the
-drawn column, parted as 60, 0 and 40% (read) and 46, 44 and 10% (write)
+The column's own figures are 3.15 pJ in a read and 5.65 pJ in a write on the
+drawn column, parted as 64, 0 and 36% (read) and 46, 45 and 9% (write)
 among precharge, write driver and sense amplifier by the schematic run's
 VDDP meters; the array row holds the cells and the sense amplifiers' output
-stages on VDD. Alternating reads and writes at 50 MHz then take (7.87 +
-12.07) / 2 pJ a cycle, 499 uW, and the power bench gives 498.3 uW for the
-same circuit (clean-clone CI run of 54c40d2), inside the 500 uW of the
-specification. The controller takes 2.17 pJ in a write against 0.99 pJ in a
-read, because the sixteen data registers are clocked on writes only. WPH
+stages on VDD. The energy bench's fixed sequence at 50 MHz then takes
+(7.57 + 11.91) / 2 pJ a cycle, 487 uW. Random traffic costs more, because
+random data change more bits of Q a read, and each changed bit flips that
+column's output latch: the average power, the mean over the power bench's
+sixteen random write-read pairs, is 494.4 uW (clean-clone CI run of
+ac8d876), inside the 500 uW of the specification, and seeds 2 and 3 of the
+same generator gave 494.2 and 497.0 uW. The controller takes 2.17 pJ in a
+write against 1.00 pJ in a read, because the sixteen data registers are
+clocked on writes only. WPH
 keeps the sense amplifiers' set and reset inverters off their rails through
 a write, so an amplifier no longer charges SET or RESET from the driven
 bitline. The timing chain is the largest block in a read. An idle cycle
