@@ -107,25 +107,34 @@ test "the power bench alternates writes and reads over random rows, data and con
     expect {[llength $problems] == 0} [join $problems "; "]
 }
 
-test "the power bench's table is what its generator types out" {
-    set folder [scratch]
-    lassign [run_script scripts/gen_traffic.tcl 1 16 $folder/power.vec] code output
-    expect {$code == 0} "gen_traffic.tcl failed: $output"
-    set handle [open $folder/power.vec]; set made [read $handle]; close $handle
-    set handle [open [file join $root benches power.vec]]; set kept [read $handle]; close $handle
-    expect {$made eq $kept} "benches/power.vec differs from gen_traffic.tcl 1 16"
+proc text_of {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
 }
 
-test "another seed gives other traffic, and a bad count fails" {
-    set folder [scratch]
-    lassign [run_script scripts/gen_traffic.tcl 2 16 $folder/other.vec] code output
+# Table typed out by the traffic generator for a seed, as text
+proc traffic {seed path} {
+    lassign [run_script scripts/gen_traffic.tcl $seed 16 $path] code output
     expect {$code == 0} "gen_traffic.tcl failed: $output"
-    set handle [open $folder/other.vec]; set other [read $handle]; close $handle
-    set handle [open [file join $root benches power.vec]]; set kept [read $handle]; close $handle
-    expect {$other ne $kept} "seeds 1 and 2 gave the same table"
+    return [text_of $path]
+}
+
+test "the power bench's table is what its generator types out" {
+    set made [traffic 1 [scratch]/power.vec]
+    expect {$made eq [text_of [file join $root benches power.vec]]} "benches/power.vec differs from gen_traffic.tcl 1 16"
+}
+
+test "another seed gives other traffic, and a bad pair count fails" {
+    set folder [scratch]
+    set other [traffic 2 $folder/other.vec]
+    expect {$other ne [text_of [file join $root benches power.vec]]} "seeds 1 and 2 gave the same table"
     expect {[llength [traffic_problems $folder/other.vec]] == 0} [join [traffic_problems $folder/other.vec] "; "]
-    lassign [run_script scripts/gen_traffic.tcl 1 zero $folder/bad.vec] code output
-    expect {$code != 0} "a pair count of zero was accepted"
+    foreach pairs {0 zero} {
+        lassign [run_script scripts/gen_traffic.tcl 1 $pairs $folder/bad.vec] code output
+        expect {$code != 0} "a pair count of $pairs was accepted"
+    }
 }
 
 test "a table that reads twice in a row is found" {

@@ -171,7 +171,7 @@ sch::newrow
 # sense enable for reads
 sch::inv MSI T6 T6_B 1 0.5 0.15 {one gate input} {}
 sch::nand MSN {T2 READ T6_B} SAE_B 3 4.5 {three in series, drives 15 um of output gate} {}
-sch::inv MSO SAE_B SAE 10 5 0.15 {16 sense amplifiers, about 130 um of gate and the row wire} {}
+sch::inv MSO SAE_B SAE 10 5 0.15 {16 sense amplifiers, about 130 um of gate and the row wire; no wider, since SAE_B switches in every read} {}
 sch::newrow
 
 # write phase for the sense amplifiers
