@@ -73,8 +73,9 @@ generated: $(GENERATED)
 spice/bogsel.spice spice/bogsel_metered.spice: scripts/gen_macro.tcl
 	tclsh $< spice/bogsel.spice spice/bogsel_metered.spice
 
-# The power bench's random traffic: seed 1, sixteen write-read pairs
-benches/power.vec: scripts/gen_traffic.tcl
+# The power bench's random traffic: seed 1, sixteen write-read pairs. The
+# Makefile is a prerequisite, so that a new seed or count retypes the table.
+benches/power.vec: scripts/gen_traffic.tcl Makefile
 	tclsh $< 1 16 $@
 
 benches/%_stimulus.spice: benches/%.vec scripts/gen_stimulus.tcl scripts/vectors.tcl

@@ -606,7 +606,8 @@ last column come from the clean-clone CI run of 54c40d2.
      - moderate
      - Random traffic took 508.0 uW at tt; the fixed sequence changed fewer
        output-latch bits.
-     - Weaker output-latch keepers, WPH_B pull-up and SAE driver.
+     - Weaker output-latch keepers, set and reset pull-ups, WPH_B pull-up
+       and SAE driver.
      - ``average_power`` on random traffic.
    * - Q1
      - minor

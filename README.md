@@ -66,8 +66,8 @@ holds its request until READY is high. CLK should be held low in power-down.
 
 The figures below come from the `signoff run signoff/bogsel.toml` step of one
 `.ci/run` in a clean clone of commit ac8d876, read from that run's
-values.csv. Later commits change only documents and the pending list's
-text. The model's default parameters are that run's tt figures (the model
+values.csv. Later commits change only documents, the pending list's text,
+a comment of the timing chain and the script tests. The model's default parameters are that run's tt figures (the model
 bench passes every parameter itself; the logic bench and the script tests,
 which use the defaults, pass with them).
 That run ended SIGNOFF OPEN: every row of the specification and of our
