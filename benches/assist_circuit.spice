@@ -191,8 +191,10 @@ cwire_wl15 WL15 0 12f
 .ic v(xrow_driver12.wlb)={vdd} v(xrow_driver13.wlb)={vdd} v(xrow_driver14.wlb)={vdd} v(xrow_driver15.wlb)={vdd}
 
 * Every cell on WL0 and in the measured column starts with the complement of
-* the data. So the cells on the driven bitline (BLB for data 1, BL for data 0)
-* hold their high node where the dip reaches them. The sense amplifiers'
+* the data, unless a deck sets start_row0 (cell 0 of the measured column) or
+* start_rows (its other 15 cells) to a level of Q. So by default the cells on
+* the driven bitline (BLB for data 1, BL for data 0) hold their high node
+* where the dip reaches them. The sense amplifiers'
 * output latches start cleared, the bitlines precharged, the plates high and
 * the select gates off.
 .ic v(xcolumn.bl)={vdd} v(xcolumn.blb)={vdd} v(xcolumn.xwrite_driver_plate)={vdd}
@@ -200,22 +202,23 @@ cwire_wl15 WL15 0 12f
 .ic v(xcolumn.xsense_amp_sl)={vdd} v(xcolumn.xsense_amp_slb)={vdd} v(xcolumn.xsense_amp_wph_b)={vdd}
 .ic v(xcolumn.xsense_amp_q_sa_n)={vdd}
 .ic v(xcolumn.sa_out)=0 v(xcolumn.sa_outb)={vdd}
-.ic v(xcolumn.q0)={vdd*(1-data)} v(xcolumn.qb0)={vdd*data}
-.ic v(xcolumn.q1)={vdd*(1-data)} v(xcolumn.qb1)={vdd*data}
-.ic v(xcolumn.q2)={vdd*(1-data)} v(xcolumn.qb2)={vdd*data}
-.ic v(xcolumn.q3)={vdd*(1-data)} v(xcolumn.qb3)={vdd*data}
-.ic v(xcolumn.q4)={vdd*(1-data)} v(xcolumn.qb4)={vdd*data}
-.ic v(xcolumn.q5)={vdd*(1-data)} v(xcolumn.qb5)={vdd*data}
-.ic v(xcolumn.q6)={vdd*(1-data)} v(xcolumn.qb6)={vdd*data}
-.ic v(xcolumn.q7)={vdd*(1-data)} v(xcolumn.qb7)={vdd*data}
-.ic v(xcolumn.q8)={vdd*(1-data)} v(xcolumn.qb8)={vdd*data}
-.ic v(xcolumn.q9)={vdd*(1-data)} v(xcolumn.qb9)={vdd*data}
-.ic v(xcolumn.q10)={vdd*(1-data)} v(xcolumn.qb10)={vdd*data}
-.ic v(xcolumn.q11)={vdd*(1-data)} v(xcolumn.qb11)={vdd*data}
-.ic v(xcolumn.q12)={vdd*(1-data)} v(xcolumn.qb12)={vdd*data}
-.ic v(xcolumn.q13)={vdd*(1-data)} v(xcolumn.qb13)={vdd*data}
-.ic v(xcolumn.q14)={vdd*(1-data)} v(xcolumn.qb14)={vdd*data}
-.ic v(xcolumn.q15)={vdd*(1-data)} v(xcolumn.qb15)={vdd*data}
+.param start_row0={1-data} start_rows={1-data}
+.ic v(xcolumn.q0)={vdd*start_row0} v(xcolumn.qb0)={vdd*(1-start_row0)}
+.ic v(xcolumn.q1)={vdd*start_rows} v(xcolumn.qb1)={vdd*(1-start_rows)}
+.ic v(xcolumn.q2)={vdd*start_rows} v(xcolumn.qb2)={vdd*(1-start_rows)}
+.ic v(xcolumn.q3)={vdd*start_rows} v(xcolumn.qb3)={vdd*(1-start_rows)}
+.ic v(xcolumn.q4)={vdd*start_rows} v(xcolumn.qb4)={vdd*(1-start_rows)}
+.ic v(xcolumn.q5)={vdd*start_rows} v(xcolumn.qb5)={vdd*(1-start_rows)}
+.ic v(xcolumn.q6)={vdd*start_rows} v(xcolumn.qb6)={vdd*(1-start_rows)}
+.ic v(xcolumn.q7)={vdd*start_rows} v(xcolumn.qb7)={vdd*(1-start_rows)}
+.ic v(xcolumn.q8)={vdd*start_rows} v(xcolumn.qb8)={vdd*(1-start_rows)}
+.ic v(xcolumn.q9)={vdd*start_rows} v(xcolumn.qb9)={vdd*(1-start_rows)}
+.ic v(xcolumn.q10)={vdd*start_rows} v(xcolumn.qb10)={vdd*(1-start_rows)}
+.ic v(xcolumn.q11)={vdd*start_rows} v(xcolumn.qb11)={vdd*(1-start_rows)}
+.ic v(xcolumn.q12)={vdd*start_rows} v(xcolumn.qb12)={vdd*(1-start_rows)}
+.ic v(xcolumn.q13)={vdd*start_rows} v(xcolumn.qb13)={vdd*(1-start_rows)}
+.ic v(xcolumn.q14)={vdd*start_rows} v(xcolumn.qb14)={vdd*(1-start_rows)}
+.ic v(xcolumn.q15)={vdd*start_rows} v(xcolumn.qb15)={vdd*(1-start_rows)}
 .ic v(xload1.q)={vdd*(1-data)} v(xload1.qb)={vdd*data}
 .ic v(xload2.q)={vdd*(1-data)} v(xload2.qb)={vdd*data}
 .ic v(xload3.q)={vdd*(1-data)} v(xload3.qb)={vdd*data}
