@@ -361,6 +361,42 @@ Dip near the top of the window
    A 1.2 um square Cboost gave 116 to 223 mV across the corners. A 1.15 um
    square centres the window, with 109 mV at fs_cold and 212 mV at sf_hot.
 
+Whole kick in writes that flip nothing
+   The dip rows were met on writes that flip the selected cell, whose high
+   node gives the driven bitline 30 to 100 mV of charge as the word line
+   rises. In a write of the word that the row already holds the cell's low
+   node sits there instead, and with the other rows holding the same word
+   nothing charges the bitline, so the whole kick shows. With the 2.0 um
+   Cboost alone the rewrite bench dipped 285.9 mV at sf_hot and 291.0 mV at
+   ss with 1.98 V and -40 C (single ``signoff sim`` runs of commit 9f8ce12).
+
+   Most of the spread is the MIM's own corner. A 2.0 um square is 7.52 fF at
+   the low corner and 11.24 fF at the high one, while the other 60 fF or so
+   of the node that floats with the footer off does not follow it. A smaller
+   Cboost traded the worst write that flips nothing (ss, 1.98 V, -40 C)
+   against the bitline's depth at the flipping cell's trip at ff (assist
+   bench): 1.85 um gave 264 mV and 17.9 mV, 1.80 um 256 and 3.7 mV, 1.75 um
+   247 mV and 10.3 mV above ground, 1.70 um 238 mV and 24.1 mV above ground,
+   and with 1.70 um one of the 8 samples of assist_gain did not write. A
+   weaker plate pre-driver lands the kick on a higher word line, where the
+   held cell's pull-down takes part of it, and moved that trade by about
+   20 mV: MB1P of 0.42/0.18 um with a 1.80 um Cboost gave 240.7 and 6.9 mV,
+   and 0.42/0.22 um let the cell at ff trip before the kick.
+
+   A second MIM from VNEG to VSS (CVNEG) makes the dip a ratio of two MIMs,
+   which the MIM corner moves together, and the larger floating node also
+   slows the rise that the flipping cell gives the bitline. With Cboost kept
+   at 2.0 um, a 2.6 um CVNEG gave 241.4 mV and 56.1 mV below ground at the
+   trip at ff, 2.8 um gave 234.8 mV and 53.4 mV, and 3.2 um 221.4 mV and
+   47.8 mV, each with 8 of 8 samples of assist_gain (single runs on the
+   extracted column). With fast transistors and the high MIM at 1.98 V and
+   -40 C, a pairing that no corner of the project makes, 2.8 um left
+   249.9 mV and 3.2 um 233.7 mV, so 3.2 um was kept. The least dip of that
+   kind of crossing, ss with the low MIM at 1.62 V and -40 C, is 94.4 mV in
+   a write that flips. The two MIMs side by side need 1.2 um from the first
+   one's bottom plate to the next island (capm.2b) and 1.34 um from its
+   capm (capm.11), and the column is 3.1 um wider.
+
 Power over random traffic
    The power bench first ran one fixed sequence, reads of rows 0 to 3 in
    order and writes of four words to rows 5 to 8, and gave 498.3 uW at tt.

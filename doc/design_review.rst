@@ -615,3 +615,78 @@ last column come from the clean-clone CI run of 54c40d2.
        output latches kept a 1 through the power-on reset.
      - Q is documented as not defined until the first read after a wake-up.
      - README and datasheet pin tables, ``doc/model.rst``.
+   * - P7
+     - serious
+     - Writing the word that a row already holds dipped the driven bitline
+       291 mV at ss, 1.98 V and -40 C.
+     - CVNEG, a 3.2 um MIM from VNEG to VSS.
+     - rewrite bench (``rewrite_dip_*``).
+
+Review of the divider capacitor on VNEG
+---------------------------------------
+
+Before CVNEG was built into the column, the plan of the change (a second
+cap_mim_m3_1 from VNEG to VSS beside Cboost in each write driver, with the
+rewrite bench's figures before and after) was reviewed by reading the
+specification and that plan alone and working cases by hand and in small
+decks of a stand-in column drawn from the kit's models (rows V1 to V6). The
+plan then proposed a 2.6 um CVNEG.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 30 20
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - serious
+     - Typical or fast transistors with the high MIM, a pairing that no
+       corner of the project makes, at 1.98 V and -40 C: the write that
+       flips nothing, estimated at 252 to 261 mV with 2.6 um. A 2.8 um
+       CVNEG measured 249.9 mV there with fast transistors.
+     - CVNEG is a 3.2 um square: 233.7 mV there, 221.4 mV at ss with
+       1.98 V and -40 C, and 94.4 mV least at ss with the low MIM, 1.62 V
+       and -40 C, in a write that flips.
+     - ``rewrite_dip_*`` at the project's corners; the two crossings as
+       single ``signoff sim`` runs (design notes, Whole kick in writes that
+       flip nothing).
+   * - V2
+     - moderate
+     - The capm.10 lines of the kit's KLayout deck, off by default there,
+       mark metal1 under a MIM, and Magic's rules have no capm.10.
+     - None in this change. The lines mark the same 11 metal1 edges under
+       Cboost in the column before and after CVNEG, and none under CVNEG.
+     - listed in ``signoff/pending`` (``column_capm_straddle``).
+   * - V3
+     - lesser
+     - Two MIMs side by side must keep 1.34 um from capm to unrelated metal3
+       and 1.2 um from a bottom plate to other metal3, also across the edge
+       to the next column.
+     - The layout script keeps both inside the column. CVNEG's bottom plate
+       now sets the column's right edge, so a tiled array needs 1.2 um more
+       pitch; no array is drawn.
+     - Magic and KLayout DRC of the column (``signoff/column.toml``).
+   * - V4
+     - lesser
+     - The plan quoted the MIM corners from the older model (7.35 to
+       11.72 fF for 2.0 um).
+     - The combined model that the benches use gives 7.52 to 11.24 fF,
+       quoted in the design notes.
+     - none (documentation).
+   * - V5
+     - lesser
+     - The wider column lengthens every line across the periphery, about
+       1.2 to 2.4 uW at 50 MHz by estimate, against a few uW of margin.
+     - None needed: the extracted column carries its own wiring.
+     - ``average_power`` on the extracted column.
+   * - V6
+     - lesser
+     - No bench writes a held word with the other rows holding the
+       complement, where the deepest dip meets high nodes on the driven
+       bitline. In the stand-in column, 15 such cells drooped less than
+       1 mV at a 312 mV dip.
+     - None.
+     - none in the project (the stand-in deck).

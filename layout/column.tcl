@@ -10,15 +10,15 @@
 # that meet on the same net share their diffusion column.
 set order(precharge) {MPBL MPEQ MPBLB/m ntap:VDDP}
 
-# The MIM is metal3 and metal4 only, so it sits over the rows, just right of
-# the VDD strap, where its VNEG and PLATE taps are short.
+# The MIMs are metal3 and metal4 only, so they sit over the rows, just right
+# of the VDD strap, where their VNEG, PLATE and VSS taps are short.
 set order(write_driver) {
     ptap MSN3/m MSBN3 MSN1/m MSN2/m to:n:5.28 MDN MSBN1/m MSBN2/m ptap
     ntap:VDDP MSP3/m MSBP3 MSP1/m MSP2 MDP MSBP1/m MSBP2
     |
     ptap MNBL/m MNBLB MNFOOT/m MB1N MB2N/m
     ntap:VDDP to:p:3.82 MB1P MB2P/m
-    to:mim:2.8 CBOOST
+    to:mim:2.8 CBOOST CVNEG
 }
 
 set order(sense_amp) {
@@ -251,10 +251,12 @@ proc place {items left} {
     }
     set last [expr {max($last_column(n), $last_column(p)) + 0.6}]
     if {[info exists mim_at]} {set last $mim_at}
+    # The next MIM's top-plate island keeps 1.2 um from the bottom-plate
+    # metal3 before it (capm.2b) and 1.34 um from its capm (capm.11)
     foreach item $mims {
         dict set item x $last
         lappend placed $item
-        set last [lindex [mim_taps $item] 1]
+        set last [expr {[lindex [mim_taps $item] 1] + 1.5}]
     }
     return $placed
 }
