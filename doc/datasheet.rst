@@ -125,7 +125,7 @@ Characteristics
 ---------------
 
 Every figure below comes from the ``signoff run signoff/bogsel.toml`` step of
-one ``.ci/run`` in a clean clone of commit ac8d876, from its values.csv and
+one ``.ci/run`` in a clean clone of commit 55bc563, from its values.csv and
 bench logs. "Extracted column" means the drawn column, extracted with
 capacitance only, with the controller's standard cells as their layouts in
 the kit extract (junction areas and the cells' wiring) and the decoder,
@@ -140,7 +140,9 @@ Pattern, 16 words written and read      0 bit errors          0           0 at e
 Access time, CLK to valid Q             at most 5 ns          2.19 ns     3.58 ns (ss)                 extracted column
 Access time, stretch                    at most 3 ns          2.19 ns     3.58 ns (ss), missed         extracted column
 Read SNM at 1.62 V, 40 seeds a corner   at least 120 mV       338 mV      263.7 mV (sf_hot)            bitcell schematic
-Tran-NBL dip of the driven bitline      80 to 250 mV          195.4 mV    171.9 (ff) to 195.4 mV (tt)  extracted column
+Tran-NBL dip of the driven bitline,     80 to 250 mV          138.5 to    124.4 (ff) to 221.4 mV       extracted column
+writes that flip the cell and writes                          191.7 mV    (ss, 1.98 V, -40 C)
+that flip nothing, also at 1.98 V
 Assisted write, 1.5 ns pulse, 40 seeds  every sample written              80 of 80 (ss, fs_cold)       extracted column
 Write disturb, 40 seeds                 0 cells flipped                   0 in 80 (ff, sf_hot)         extracted column
 Assisted write at 1.5 V (stretch)       every sample written              80 of 80 (ss, fs_cold)       extracted column
@@ -149,7 +151,7 @@ Power-down leakage, 1.98 V, 85 C        at most 5 uA                      2.93 u
 Average power, 50 MHz, writes and       at most 500 uW        494.4 uW    494.4 uW (tt)                extracted column
 reads alternating, mean over random
 traffic
-Model access time against transistors   within 15 %           0.46 %      1.87 % (ss)                  model against
+Model access time against transistors   within 15 %           0.46 %      1.89 % (ss)                  model against
                                                                                                        extracted column
 Controller bench, failed checks         0                     0                                        RTL and model
 Controller outputs unknown after reset  0                     0                                        RTL and model
@@ -159,13 +161,22 @@ Controller routing DRC and antenna      0                     0                 
 Bitline split at SAE                    at least 100 mV       445 mV      353 mV (fs_cold)             extracted column
 Sense-amplifier offset, 40 seeds        sigma at most 15 mV   10.33 mV    10.33 mV (tt)                sense amplifier
                                                                                                        schematic
-Write word-line pulse                   at least 1.5 ns                   1.547 ns (fs_cold)           extracted column
+Write word-line pulse                   at least 1.5 ns                   1.546 ns (fs_cold)           extracted column
 Core read, 40 seeds at fs_cold          0 bit errors                      0 in 40                      extracted column
 ======================================  ====================  ==========  ===========================  ====================
 
-The stretch access row is missed at ss only (3.39 ns in the read bench,
-3.46 ns in the pattern); the other corners read in 2.59 ns (fs_cold) or
-less. The power bench's five reads all return the right word.
+The stretch access row is missed at ss only (3.58 ns in the read bench,
+3.66 ns in the pattern); the other corners read in 2.72 ns (fs_cold) or
+less. The power bench's 17 reads all return the right word.
+
+The dip row covers two benches. The assist bench writes a cell that flips,
+whose high node gives the driven bitline some charge as the word line
+rises (124.4 to 140.7 mV over the corners). The rewrite bench also writes
+the word that row 0 already holds, with the other 15 rows of the column
+holding it too, so that nothing charges the bitline and the whole kick
+shows. It runs at the five corners and at 1.98 V with -40 and 85 C for tt
+and ss, and its writes dip 127.1 to 221.4 mV, the deepest at ss with 1.98 V
+and -40 C.
 
 The controller rows come from Icarus and from the kit's stock OpenROAD flow
 at its slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners
@@ -194,14 +205,17 @@ The read butterfly of mismatch sample 1 at tt and 1.62 V, from the snm bench:
 
 .. image:: butterfly_tt.png
 
-The drawn column (19.4 um by 90.4 um), from ``layout/column.tcl``:
+The drawn column (22.5 um by 90.4 um), from ``layout/column.tcl``:
 
 .. image:: column_layout.png
 
 ``make plots`` draws the first four from the run folders of the last
 ``make signoff`` (``scripts/plots.tcl``, gnuplot) and the layout with KLayout.
-The pictures here were drawn by that script from the run folders of the
-clean-clone CI run of 54c40d2.
+The curves here were drawn by that script from the run folders of the
+clean-clone CI run of 54c40d2 (gnuplot is not installed on the machine of
+the later runs), and the layout from commit 55bc563. The dip curve is
+therefore that of the circuit before CVNEG, whose dips were deeper than
+today's.
 
 Energy of an access
 -------------------
@@ -216,7 +230,8 @@ together, so its share is parted by a second run (energy_split) with the
 column's leaves on their own supplies on the schematic column, with the
 drawn column's bitline wire. Figures in pJ, from single runs of the two
 benches of ``make energy`` (``energy`` and ``energy_split`` at tt) on commit
-ac8d876, with the controller's cells as their layouts extract.
+ac8d876, before CVNEG was added, with the controller's cells as their
+layouts extract.
 
 ===================================  ======  =======  ======
 Block                                Read    Write    Idle
@@ -240,8 +255,8 @@ stages on VDD. The energy bench's fixed sequence at 50 MHz then takes
 random data change more bits of Q a read, and each changed bit flips that
 column's output latch: the average power, the mean over the power bench's
 sixteen random write-read pairs, is 494.4 uW (clean-clone CI run of
-ac8d876), inside the 500 uW of the specification, and seeds 2 and 3 of the
-same generator gave 494.2 and 497.0 uW. The controller takes 2.17 pJ in a
+55bc563), inside the 500 uW of the specification, and seeds 2 and 3 of the
+same generator gave 494.2 and 497.0 uW on the circuit of ac8d876. The controller takes 2.17 pJ in a
 write against 1.00 pJ in a read, because the sixteen data registers are
 clocked on writes only. WPH
 keeps the sense amplifiers' set and reset inverters off their rails through
@@ -256,20 +271,23 @@ WEN rises at T3 of the timing chain, three pairs before the write word line,
 so the driven bitline is at ground well before the boost. BOOST_B falls with
 the write word line's NAND gate; in each column it turns the footer off
 directly and pulls the 2.0 um Cboost plate down through two inverters, so
-the plate falls as the word line rises. The kick then holds the driven
-bitline below ground while the selected cell flips and pours its high node
-into it. On the extracted column, in every write of columns 0 and 15 of the
-pattern bench at every corner (clean-clone CI run of ac8d876; WEN's head
+the plate falls as the word line rises. Cboost kicks VNEG against a 3.2 um
+CVNEG from VNEG to VSS, so the kick is a ratio of two MIMs and moves little
+with the MIM corner. The kick then holds the driven bitline below ground
+while the selected cell flips and pours its high node into it. A write of
+the word that the row already holds has no such charge, so its dip is the
+whole kick and the deepest of all. On the extracted column, in every write of columns 0 and 15 of the
+pattern bench at every corner (clean-clone CI run of 55bc563; WEN's head
 start from the assist bench of that run):
 
 =============================================  ==================  ============
 Figure                                         Over the corners    Row
 =============================================  ==================  ============
-Peak dip of the driven bitline                 148 to 248 mV       80 to 250 mV
-Driven bitline when the footer turns off       -15 to 7 mV         at most 30
-Footer off before the plate has fallen 5%      57 to 240 ps        at least 20
-Plate down before the selected cell trips      105 to 156 ps       at least 0
-SEL and SELB when PCH_B falls                  at most 12.7 mV     at most 100
+Peak dip of the driven bitline                 117 to 163 mV       80 to 250 mV
+Driven bitline when the footer turns off       -17 to 5 mV         at most 30
+Footer off before the plate has fallen 5%      54 to 238 ps        at least 20
+Plate down before the selected cell trips      114 to 162 ps       at least 0
+SEL and SELB when PCH_B falls                  at most 9.1 mV      at most 100
 WEN in any read, share of the supply           at most 0.2%        at most 10
 WEN's head start over the write word line      0.68 (ff) to 1.42   none
                                                ns (ss)
@@ -287,11 +305,13 @@ Figure                                 With boost  Without boost
 Samples written at 1.2 V, 1.5 ns       40 of 40    40 of 40
 Samples written at 1.15 V, 1.5 ns      40 of 40    39 of 40
 Samples written at 1.1 V, 1.5 ns       40 of 40    37 of 40
-Samples written at 1.05 V (8 seeds)    8 of 8      4 of 8
+Samples written at 1.05 V (8 seeds)    8 of 8      1 of 8
 =====================================  ==========  =============
 
 So the boost lowers the write Vmin at fs_cold from 1.2 V to 1.1 V or below.
-The 1.05 V line is the assist_gain row of the clean-clone CI run of ac8d876.
+The 1.05 V line is the assist_gain row of the clean-clone CI run of 55bc563.
+CVNEG's model draws one mismatch number, so these 8 samples are not those
+of the earlier runs, in which the plain driver wrote 4 of 8.
 The lines at 1.2 to 1.1 V come from commit 1504537, on the circuit of that
 time (the chain's T1 one pair after its start latch, a 2.1 um Cboost, the
 controller on the kit's plain cell netlists), and were not run again. The
@@ -301,11 +321,12 @@ macro's timing (``doc/assist_margin.rst``).
 Over-stress
 -----------
 
-At the 1.98 V corners the driven bitline goes up to 248 mV below ground (the
-pattern bench at sf_hot, clean-clone CI run of ac8d876), so the write driver
-(SEL to VNEG) and the precharge (PCH_B to the bitline) see up to about
-2.23 V, some 0.25 V over the supply. In that run's assist bench the bitline
-stays below -80 mV for 77 ps (ff) to 326 ps (ss) of each write. On the
+At 1.98 V the driven bitline goes up to 221 mV below ground in a write
+that flips nothing (the rewrite bench at ss and -40 C, clean-clone CI run of
+55bc563), so the write driver (SEL to VNEG) and the precharge (PCH_B to
+the bitline) see up to about 2.20 V, some 0.22 V over the supply. In that
+run's assist bench the bitline stays below -80 mV for 62 ps (ff) to 291 ps
+(ss) of each write. On the
 earlier circuit of the clean-clone CI run of 8a15692 (2.1 um Cboost), the
 selected access device saw up to 2.12 V at sf_hot, above 1.98 V for about
 0.45 ns (``doc/assist_margin.rst``, Over-stress); that was not measured

@@ -17,8 +17,9 @@ Floorplan
 ---------
 
 From the bottom up come the sense amplifier, the write driver, the precharge
-and bitcells 0 to 15. The column is 19.4 um wide and 90.4 um tall, and the
-periphery itself is about 11 um wide. It grew from 17.9 by 83.7 um when the
+and bitcells 0 to 15. The column is 22.5 um wide and 90.4 um tall, and the
+periphery's devices take about 11 um of that width. It grew from 19.4 um wide
+when the write driver gained CVNEG beside Cboost, and from 17.9 by 83.7 um when the
 write driver gained its boost inverters and wider select devices and the
 sense amplifier its wider set path and WEN foot, and shrank from 97.4 um
 tall when the footer inverter went and the select devices narrowed. It grew
@@ -40,7 +41,7 @@ amplifier are one n strip of 15 columns.
 Leaf          Lower group                                     Upper group
 ============  ==============================================  =======================================
 sense amp     set and reset paths, output latch, Q_SA buffer  latch, isolation pair, tail, inverters
-write driver  SEL and SELB gates, D_R inverter                bitline pull-downs, foot, boost, Cboost
+write driver  SEL and SELB gates, D_R inverter                bitline pull-downs, foot, boost, MIMs
 precharge     all three devices
 ============  ==============================================  =======================================
 
@@ -55,9 +56,13 @@ nearly line up get a short metal1 bridge on their track.
 A net used in both groups of a leaf (RESET, SET, SAE, SEL, SELB) is joined by
 a vertical metal3 strap near the mean x of its columns, at least 0.7 um from
 the next strap. The straps keep clear of the supply and bitline straps and of
-Cboost. Cboost is metal3 and metal4 only, so it sits over the write driver's
-upper rows just right of the VDD strap, where the VNEG and PLATE tracks reach
-it in about 2 um. The pMOS sit in one n-well per supply, so the Q_SA buffer
+the MIMs. Cboost (PLATE to VNEG) and CVNEG (VNEG to VSS) are metal3 and
+metal4 only, so they sit side by side over the write driver's upper rows,
+right of the VDD strap, where the VNEG, PLATE and VSS tracks reach them in
+about 2 um. CVNEG's top-plate island keeps 1.2 um from Cboost's bottom plate
+(capm.2b) and 1.34 um from its capm (capm.11). CVNEG's bottom plate now sets
+the column's right edge, so an array of abutted columns would need 1.2 um
+more pitch for capm.2b; no array is drawn. The pMOS sit in one n-well per supply, so the Q_SA buffer
 on VDD has its own well 1.27 um from the VDDP one.
 
 BL and BLB are metal3 straps straight over the bitcells' bitline contacts,
@@ -131,14 +136,15 @@ Figure                          Value
 ==============================  ===========
 BL wiring                       17.6 fF
 BLB wiring                      17.0 fF
-VNEG wiring                     4.0 fF
-PLATE wiring                    3.4 fF
-all wiring                      170.5 fF
+VNEG wiring                     7.1 fF
+PLATE wiring                    3.7 fF
+all wiring                      173.3 fF
 ==============================  ===========
 
-These are the sums of the wiring capacitors of each net in the extracted
-netlist that ``signoff extract`` gives for the layout of commit ac8d876
-(Cboost a 2.0 um square; a script not kept summed them). The periphery table below
+These are the sums of the wiring capacitors of each net in the column's
+extracted netlist as ``signoff sim`` ran it for the layout of commit 55bc563
+(Cboost a 2.0 um square, CVNEG a 3.2 um one; a script not kept summed them,
+and gave 17.6, 17.0, 4.0, 3.4 and 170.5 fF on the layout of ac8d876). The periphery table below
 is from the column as first compacted (17.9 by 83.7 um) and was not measured
 again.
 
@@ -166,27 +172,32 @@ WEN        6.9      3.9
 BOOST_B    5.3      2.2
 =========  =======  =======
 
-The dip below comes from ``benches/assist.sp`` run on the extracted column
-with ``signoff sim``, and from the schematic column, which no longer carries
-the 8 fF wire estimates. Cboost was then a 1.58 um square (now 1.72 um), sized on the extracted
-column (see the design notes).
+The dips below come from the clean-clone CI run of commit 55bc563 on the
+extracted column, with Cboost a 2.0 um square and CVNEG a 3.2 um one. The
+assist bench writes a cell that flips (``nbl_dip``, the side nearer a
+bound). The rewrite bench writes data 1 and 0 into row 0 once onto the
+complement and once onto the data itself, with the other 15 rows holding
+the data, and gives the least and the most of its four writes.
 
-=========  ==============  ==================
-Corner     Extracted (mV)  Schematic (mV)
-=========  ==============  ==================
-tt         172.0           281.3
-ss         161.5           269.6
-ff         155.5           279.3
-fs_cold    124.1           207.8
-sf_hot     224.5           359.0
-=========  ==============  ==================
+======================  ===========  ==============  =============
+Condition               Assist (mV)  Rewrite, least  Rewrite, most
+======================  ===========  ==============  =============
+tt                      138.5        138.7           191.7
+ss                      131.8        131.4           178.1
+ff                      124.4        127.1           159.9
+fs_cold                 140.7        142.9           166.2
+sf_hot                  127.1        129.2           211.7
+tt, 1.98 V, -40 C                    137.8           206.3
+tt, 1.98 V, 85 C                     127.7           178.9
+ss, 1.98 V, -40 C                    150.4           221.4
+ss, 1.98 V, 85 C                     141.4           208.6
+======================  ===========  ==============  =============
 
-The extracted dip sits 44.1 mV above the lower limit at fs_cold and 25.5 mV
-below the upper one at sf_hot. The shorter periphery wiring took about 1 fF
-off each bitline and off VNEG, which raised the dip by 4 to 13 mV. Without its wiring the column would exceed
-250 mV, so the ``nbl_dip`` row of ``signoff/bogsel.toml`` fails at four
-corners while it still simulates the schematic column. It must move to the
-extracted column, as ``signoff/column.toml`` already does for its own row.
+The deepest write, one that flips nothing at ss with 1.98 V and -40 C, sits
+28.6 mV below the upper limit, and the shallowest, a write that flips at
+ff, 44.4 mV above the lower one. Without CVNEG the same column dipped
+291.0 mV at ss with 1.98 V and -40 C (design notes, Whole kick in writes
+that flip nothing).
 
 The write bench (``benches/write.sp``) on the extracted column writes the
 selected cell and flips no other cell at fs_cold, ff and sf_hot, one nominal
@@ -195,6 +206,6 @@ run each.
 The row of ``signoff/column.toml`` runs ``benches/column_alone.sp``: the
 column alone writes a 1 into row 15 with the boost, reads row 15 back and
 then reads row 0, which holds 0. ``bit_errors`` counts a failed write or a
-wrong read and must be 0. The bench also prints the dip (126.5 to 225.3 mV
-over the corners) and the split at SAE 0.25 ns after the word line (588 mV at
-fs_cold, 1224 mV at ff).
+wrong read and must be 0. The bench also prints the dip (142.2 to 210.6 mV
+over the corners) and the split at SAE 0.25 ns after the word line (512 mV at
+fs_cold, 1064 mV at ff), in the clean-clone CI run of 55bc563.

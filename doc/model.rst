@@ -62,7 +62,7 @@ Parameters
 
 The model bench writes every parameter of a corner into ``model_params.txt``
 of its run folder and passes them to Icarus. The defaults in the model are
-the tt values of the clean-clone CI run of ac8d876, given below, with the
+the tt values of the clean-clone CI run of 55bc563, given below, with the
 controller's cells as their layouts extract.
 
 ===================  =================================  ===============  ==========
@@ -72,13 +72,13 @@ T_GCLK_NS            CLK to GCLK                        chain            0.223 n
 T_WL_NS              GCLK to read word line             chain            1.071 ns
 T_SAE_NS             GCLK to SAE                        chain            1.232 ns
 T_WL_WRITE_START_NS  GCLK to write word line            chain            2.258 ns
-T_WL_WRITE_NS        write word-line pulse              chain            1.324 ns
+T_WL_WRITE_NS        write word-line pulse              chain            1.323 ns
 T_ACCESS_END_NS      GCLK to the end of SAE or write    chain            3.582 ns
 T_Q_SA_NS            SAE to Q_SA, slower edge           column           0.537 ns
 I_CELL_UA            read current (split, C_BL)         column           82.2 uA
-T_FLIP_NS            write word line to cell trip       column           0.099 ns
+T_FLIP_NS            write word line to cell trip       column           0.098 ns
 T_Q_NS               Q_SA to Q, slower edge             output           0.149 ns
-NBL_DIP_MV           Tran-NBL dip                       assist           195.4 mV
+NBL_DIP_MV           Tran-NBL dip                       assist           138.5 mV
 TAU_ON_NS            VDDP rise, 10 to 90% over ln 9     wake             0.115 ns
 VDDP_OK_V            rail-good threshold (see below)    wake             1.796 V
 T_DETECT_NS          detector trip to VDDP_OK           wake             0.107 ns
@@ -152,7 +152,7 @@ either the model or the transistors makes the bench exit non-zero.
 Results
 -------
 
-The model bench's runs in the clean-clone CI run of ac8d876, with the
+The model bench's runs in the clean-clone CI run of 55bc563, with the
 extracted column, the controller's cells as their layouts extract and the
 other blocks on their schematics (the CPU time from the times each run
 folder was written):
@@ -160,11 +160,11 @@ folder was written):
 =========  ==========  ============  =========  ========  =========  ======
 Corner     Model (ns)  ngspice (ns)  Error (%)  Dip (mV)  Wake (ns)  CPU s
 =========  ==========  ============  =========  ========  =========  ======
-tt         2.141       2.131         0.46       195.4     12.64      284
-ss         3.561       3.496         1.87       176.0     14.06      273
-ff         1.566       1.581         0.97       171.9     12.07      279
-fs_cold    2.642       2.641         0.03       187.7     13.14      305
-sf_hot     1.862       1.846         0.86       186.2     12.36      290
+tt         2.141       2.131         0.46       138.5     12.64      385
+ss         3.562       3.496         1.89       131.8     14.06      364
+ff         1.566       1.581         0.97       124.4     12.07      320
+fs_cold    2.642       2.641         0.03       140.7     13.14      398
+sf_hot     1.862       1.846         0.86       127.1     12.36      375
 =========  ==========  ============  =========  ========  =========  ======
 
 About half of each run is the short whole-macro read, and most of the rest
@@ -181,6 +181,6 @@ The dip equals ``nbl_dip_mv`` of the assist bench at each corner, as the
 same deck and measure are used. The model's wake-up time is 12.1 to 14.1 ns
 against 16.8 to 18.9 ns for the transistors in the wake bench. VDDP barely
 decays in the model's 1 us of power-down (the decay time constant is 2.4 us
-at ff, 38 us at sf_hot and 219 to 938 us at the other corners), so the
+at ff, 38 us at sf_hot and 219 to 944 us at the other corners), so the
 model's wake-up is set mostly by the clock edges. It is printed for
 reference and has no row.

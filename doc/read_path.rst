@@ -102,7 +102,7 @@ systematic offset (below). The two add up to at most 66 mV against the
 100 mV of the read_split row.
 
 We place T2 so that the least split is several times that budget (353 mV
-at fs_cold, over five times 66 mV, in the clean-clone CI run of ac8d876). A
+at fs_cold, over five times 66 mV, in the clean-clone CI run of 55bc563). A
 redrawn core with more bitline capacitance, or a chain that tracks the cell
 a little worse at a skewed corner, then still leaves well over 100 mV. The
 chain tracks the cell worst at fs_cold, which is the corner of least split

@@ -14,8 +14,8 @@ module bogsel_core_model #(
     // supply and rail
     parameter real VDD          = 1.80,    // V
     parameter real VDDP_OK_V    = 1.7961,  // rail-good threshold for the rise below, V
-    parameter real TAU_ON_NS    = 0.1145,  // header on: VDDP rise time constant
-    parameter real TAU_OFF_US   = 219.1,   // header off: VDDP decay time constant
+    parameter real TAU_ON_NS    = 0.1148,  // header on: VDDP rise time constant
+    parameter real TAU_OFF_US   = 219.4,   // header off: VDDP decay time constant
     parameter real T_DETECT_NS  = 0.1074,  // detector delay once VDDP crosses its threshold
 
     // read, from GCLK rising
@@ -28,12 +28,12 @@ module bogsel_core_model #(
 
     // write, from GCLK rising
     parameter real T_WL_WRITE_START_NS = 2.2584,  // write word line at half supply
-    parameter real T_WL_WRITE_NS = 1.3239,  // write word-line pulse
-    parameter real T_FLIP_NS     = 0.0988, // word line high until the cell trips
-    parameter real NBL_DIP_MV    = 195.38, // Tran-NBL dip of the driven bitline
+    parameter real T_WL_WRITE_NS = 1.3233,  // write word-line pulse
+    parameter real T_FLIP_NS     = 0.0984, // word line high until the cell trips
+    parameter real NBL_DIP_MV    = 138.54, // Tran-NBL dip of the driven bitline
 
     // an access needs VDDP up from GCLK rising to here
-    parameter real T_ACCESS_END_NS = 3.5823
+    parameter real T_ACCESS_END_NS = 3.5819
 ) (
     input  logic        GCLK,
     input  logic [3:0]  A_R,

@@ -13,8 +13,8 @@ module bogsel_model #(
     // core, as in bogsel_core_model
     parameter real VDD                 = 1.80,
     parameter real VDDP_OK_V           = 1.7961,
-    parameter real TAU_ON_NS           = 0.1145,
-    parameter real TAU_OFF_US          = 219.1,
+    parameter real TAU_ON_NS           = 0.1148,
+    parameter real TAU_OFF_US          = 219.4,
     parameter real T_DETECT_NS         = 0.1074,
     parameter real T_WL_NS             = 1.0715,
     parameter real T_SAE_NS            = 1.2316,
@@ -23,10 +23,10 @@ module bogsel_model #(
     parameter real C_BL_FF             = 27.6,
     parameter real SPLIT_MIN_MV        = 60.0,
     parameter real T_WL_WRITE_START_NS = 2.2584,
-    parameter real T_WL_WRITE_NS       = 1.3239,
-    parameter real T_FLIP_NS           = 0.0988,
-    parameter real NBL_DIP_MV          = 195.38,
-    parameter real T_ACCESS_END_NS     = 3.5823
+    parameter real T_WL_WRITE_NS       = 1.3233,
+    parameter real T_FLIP_NS           = 0.0984,
+    parameter real NBL_DIP_MV          = 138.54,
+    parameter real T_ACCESS_END_NS     = 3.5819
 ) (
     input  logic        CLK,
     input  logic        CE,

@@ -65,16 +65,17 @@ holds its request until READY is high. CLK should be held low in power-down.
 ## Results
 
 The figures below come from the `signoff run signoff/bogsel.toml` step of one
-`.ci/run` in a clean clone of commit ac8d876, read from that run's
-values.csv. Later commits change only documents, the pending list's text,
-a comment of the timing chain and the script tests. The model's default parameters are that run's tt figures (the model
-bench passes every parameter itself; the logic bench and the script tests,
-which use the defaults, pass with them).
+`.ci/run` in a clean clone of commit 55bc563, read from that run's
+values.csv. Later commits change only documents, the pending list's text
+and the model's default parameters, which are that run's tt figures (the
+model bench passes every parameter itself; the logic bench and the script
+tests, which use the defaults, pass with them).
 That run ended SIGNOFF OPEN: every row of the specification and of our
 own that gates is met, and the open items are those of `signoff/pending`
 (the assist's Vmin at fs_cold, the read bench against the slowest read of
 the pattern, the rail-good detector's current with VDDP parked, the stretch
-access row at ss, and a planted fault that no row catches). The column is
+access row at ss, a planted fault that no row catches, and metal1 under
+Cboost that the kit's capm.10 lines mark). The column is
 drawn and extracted (capacitance only) and stands in every bench that uses
 the macro or its column. The controller's standard cells are simulated as
 their own layouts in the kit extract, with junction areas and the cells'
@@ -93,18 +94,21 @@ sixteen columns.
 | access_time, CLK to valid Q | at most 5 ns | 2.19 ns | 3.58 ns (ss) | met |
 | access_time_stretch | at most 3 ns (stretch) | 2.19 ns | 3.58 ns (ss) | missed at ss |
 | read_snm, 40 seeds a corner, 1.62 V | at least 120 mV | 338.0 mV | 263.7 mV (sf_hot) | met |
-| nbl_dip, the side nearer a bound | 80 to 250 mV | 195.4 mV | 171.9 (ff) to 195.4 mV (tt) | met |
-| nbl_trip (own), below ground at the trip | at least 0 mV | 167.0 mV | 61.3 mV (ff) | met |
+| nbl_dip, the side nearer a bound | 80 to 250 mV | 138.5 mV | 124.4 (ff) to 140.7 mV (fs_cold) | met |
+| nbl_trip (own), below ground at the trip | at least 0 mV | 122.7 mV | 47.8 mV (ff) | met |
 | nbl_rise (own), above ground before the trip | at most 5 mV | 0 mV | 0 mV | met |
 | assisted_write, 40 seeds at ss and fs_cold | every sample written | | 80 of 80 | met |
 | write_disturb, 40 seeds at ff and sf_hot | 0 cells | | 0 in 80 | met |
 | assisted_write_1v5, 40 seeds at 1.5 V | every sample written (stretch) | | 80 of 80 | met |
-| assist_gain (own), 8 seeds, fs_cold, 1.05 V | every sample written | | 8 of 8 (4 of 8 plain) | met |
-| macro_dip_least, macro_dip_most (own), pattern | 80 to 250 mV | 165.3 to 226.7 mV | 147.8 (fs_cold) to 247.6 mV (sf_hot) | met |
-| footer_off_level (own), pattern | at most 30 mV | -11.8 mV | 6.8 mV (ff) | met |
-| footer_lead (own), pattern | at least 20 ps | 112.6 ps | 56.6 ps (ff) | met |
-| plate_before_trip (own), pattern | at least 0 ps | 125.7 ps | 104.9 ps (sf_hot) | met |
-| select_off (own), pattern | at most 100 mV | 12.7 mV | 12.7 mV (tt) | met |
+| assist_gain (own), 8 seeds, fs_cold, 1.05 V | every sample written | | 8 of 8 (1 of 8 plain) | met |
+| rewrite_dip_least, rewrite_dip_most (own), writes that flip and that flip nothing | 80 to 250 mV | 138.7 to 191.7 mV | 127.1 (ff) to 211.7 mV (sf_hot) | met |
+| the same at 1.98 V, -40 and 85 C, tt and ss (own) | 80 to 250 mV | | 127.7 (tt, 85 C) to 221.4 mV (ss, -40 C) | met |
+| rewrite_cells (own), cells left wrong | 0 cells | 0 | 0 | met |
+| macro_dip_least, macro_dip_most (own), pattern | 80 to 250 mV | 130.6 to 156.0 mV | 117.3 (ss) to 163.3 mV (fs_cold) | met |
+| footer_off_level (own), pattern | at most 30 mV | -11.4 mV | 5.1 mV (ff) | met |
+| footer_lead (own), pattern | at least 20 ps | 118.5 ps | 53.7 ps (ff) | met |
+| plate_before_trip (own), pattern | at least 0 ps | 135.8 ps | 113.8 ps (sf_hot) | met |
+| select_off (own), pattern | at most 100 mV | 9.1 mV | 9.1 mV (tt) | met |
 | wen_in_pattern_reads, wen_in_reads (own) | at most 10% | 0.10, 0.13% | 0.14% (ff), 0.18% (ff) | met |
 | wake_up, PD falling to first correct read | at most 20 ns | 17.15 ns | 18.86 ns (ss) | met |
 | wake_bits, wake_ready (own) | 0 | 0 | 0 at every corner | met |
@@ -112,7 +116,7 @@ sixteen columns.
 | wake_droop (own) | at most 50 mV | 36.5 mV | 42.9 mV (sf_hot) | met |
 | pd_leakage, ff, 1.98 V, 85 C | at most 5 uA | | 2.93 uA (ff) | met |
 | average_power, 50 MHz, tt, mean over random traffic | at most 500 uW | 494.4 uW | 494.4 uW | met |
-| model_access, model against transistors | at most 15% | 0.46% | 1.87% (ss) | met |
+| model_access, model against transistors | at most 15% | 0.46% | 1.89% (ss) | met |
 | logic_bench, logic_reset | 0 | 0 | | met |
 | flow_setup, flow_hold, slow and fast | at least 0 ns | 2.31, 0.161 ns | | met |
 | flow_violations | 0 | 0 | | met |
@@ -120,15 +124,16 @@ sixteen columns.
 | read_bits, power_bits (own) | 0 bits | 0 | 0 | met |
 | sense_offset (own), 40 seeds a corner | sigma at most 15 mV | 10.33 mV | 10.33 mV (tt) | met |
 | sense_offset_drawn (own), drawn amplifier | at most 20 mV | 2.5 mV | 3.5 mV (ss, fs_cold) | met |
-| write_pulse (own), at ss and fs_cold | at least 1.5 ns | | 1.547 ns (fs_cold) | met |
+| write_pulse (own), at ss and fs_cold | at least 1.5 ns | | 1.546 ns (fs_cold) | met |
 | column_read (own), 40 seeds at fs_cold | 0 bits | | 0 in 40 | met |
 
 The power bench runs sixteen write-read pairs of random traffic (rows, data
 and the array's contents drawn by `scripts/gen_traffic.tcl`, seed 1), its
 reads all return the right word (power_bits), and its figure includes
 driving Q. Seeds 2 and 3 gave 494.2 and 497.0 uW (single `signoff sim`
-runs). The pattern at ss reads its slowest word in 3.66 ns, 78 ps after the
-read bench's worst read (`read_worst` in `signoff/pending`).
+runs on the circuit of ac8d876, before CVNEG). The pattern at ss reads its
+slowest word in 3.66 ns, 81 ps after the read bench's worst read
+(`read_worst` in `signoff/pending`).
 
 The datasheet is `doc/datasheet.rst`. `doc/model.rst` gives the model and
 its equations, `doc/controller.rst` the controller and its bench, and
@@ -147,15 +152,17 @@ passive ranges in `doc/crossings.rst`.
 deck and Magic's full rules, an LVS match, and one row on the extracted
 column (`benches/column_alone.sp`, an assisted write and two reads, 0 bit
 errors at all five corners). `doc/layout.rst` describes the layout and gives
-its extracted figures. With a 2.0 um Cboost sized on the extracted column
-on the macro's own timing, the dip there is 171.9 mV at ff and 195.4 mV at
-tt (assist bench, clean-clone CI run of ac8d876).
+its extracted figures. With a 2.0 um Cboost and a 3.2 um CVNEG from VNEG to
+VSS, on the macro's own timing, writes that flip the cell dip the driven
+bitline 124.4 mV (ff) to 140.7 mV (fs_cold) in the assist bench, and writes
+of the word that the row already holds go no deeper than 221.4 mV (ss at
+1.98 V and -40 C) in the rewrite bench (clean-clone CI run of 55bc563).
 
 | Figure | Value |
 |---|---|
-| size | 19.4 um by 90.4 um (the GDS bounding box) |
+| size | 22.5 um by 90.4 um (the GDS bounding box) |
 | BL, BLB wiring | 17.6 fF, 17.0 fF |
-| all wiring | 170.5 fF |
+| all wiring | 173.3 fF |
 
 ## Building and testing
 
@@ -218,37 +225,39 @@ last line is the verdict, and only `SIGNOFF PASS` means signed off.
 ## Run time
 
 The table gives the wall time of each bench's runs in the clean-clone CI
-run of commit ac8d876, from the times its run folders were written.
+run of commit 55bc563, from the times its run folders were written.
 Every ngspice run takes one core, so this is close to its CPU time, with
 eight runs side by side. The command benches (wake, model, flow, logic,
 assist_gain) keep such folders too.
 
 | Bench | Runs in CI | Seconds of one run | CPU minutes in CI, about |
 |---|---|---|---|
-| write, data 1 and data 0 on the chain's timing | 240 | 27.6 | 110 |
-| pattern (40 cycles at 100 MHz, reads right after writes, PD after a write) | 5 corners | 696 | 58 |
-| wake (t_R deck, collapsed-rail wake with 16 reads, four 1 us events) | 5 corners | 727 | 61 |
-| read (with reads right after writes) | 5 corners | 354 | 30 |
-| model (block decks, a 6-cycle whole-macro read, Icarus) | 5 corners | 286 | 24 |
-| column_read | 40 samples at fs_cold | 32 | 22 |
-| assist_gain (two write decks a seed at 1.05 V) | 8 samples | 195 | 26 |
-| power (50 MHz, 16 random write-read pairs) | tt | 1076 | 18 |
-| offset, offset_column | 200 and 5 | 1.9 and 7.8 | 6.8 |
-| leakage (100 us) | ff | 247 | 4.1 |
-| snm, assist | 200 and 5 | 0.6 and 27 | 4.1 |
-| flow (stock OpenROAD flow on the controller, one thread) | once | 87 | 1.5 |
-| logic (Icarus, two runs of the controller bench) | once, no corners | 1 | 0.0 |
+| write, data 1 and data 0 on the chain's timing | 240 | 35.0 | 140 |
+| wake (t_R deck, collapsed-rail wake with 16 reads, four 1 us events) | 5 corners | 842 | 70 |
+| pattern (40 cycles at 100 MHz, reads right after writes, PD after a write) | 5 corners | 833 | 69 |
+| read (with reads right after writes) | 5 corners | 429 | 36 |
+| assist_gain (two write decks a seed at 1.05 V) | 8 samples | 259 | 35 |
+| column_read | 40 samples at fs_cold | 51 | 34 |
+| model (block decks, a 6-cycle whole-macro read, Icarus) | 5 corners | 368 | 31 |
+| power (50 MHz, 16 random write-read pairs) | tt | 1314 | 22 |
+| offset, offset_column | 200 and 5 | 3.6 and 16.9 | 13.5 |
+| rewrite (four writes, flipping and not) | 5 corners and 4 at 1.98 V | 63 | 9.4 |
+| snm, assist | 200 and 5 | 0.8 and 31.5 | 5.3 |
+| leakage (100 us) | ff | 274 | 4.6 |
+| flow (stock OpenROAD flow on the controller, one thread) | once | 193 | 3.2 |
+| logic (Icarus, two runs of the controller bench) | once, no corners | 3 | 0.1 |
 
 The whole `.ci/run` of that commit, with the build, the script tests, the
 bogsel sign-off and its four faults, and the column configuration, took
-21,742 s of user and 550 s of system CPU time (372 CPU minutes) and
-2,981 s (50 minutes) on the 8-core machine. That is well over the 165 CPU
-minutes that CI may take, and on two cores it would take over three hours:
-the run-time budget is not met by this design. The run of 54c40d2 took
-262 CPU minutes. Every bench's runs took 1.1 to 1.9 times as long as there,
-also those of benches that later commits did not change (write, wake,
-leakage), so most of the difference is the machine; the power bench now
-simulates 790 ns of random traffic where it simulated 390 ns. Most of a write run is ngspice's set-up of the kit's devices (the
+27,251 s of user and 659 s of system CPU time (465 CPU minutes) and
+3,719 s (62 minutes) on the 8-core machine. That is well over the 165 CPU
+minutes that CI may take, and on two cores it would take about four hours:
+the run-time budget is not met by this design. The run of ac8d876 took 372
+CPU minutes. Every bench's runs took 1.2 to 1.6 times as long as there (the
+flow 2.2 times), also those of benches that the later commits did not
+change (wake, leakage, offset, flow), so most of the difference is the
+machine; the rewrite bench adds 9.4 minutes. The run of 54c40d2 took 262
+CPU minutes. Most of a write run is ngspice's set-up of the kit's devices (the
 expansion of its netlist), which grows faster than their number; in a
 development profile of one write deck (not kept), the kit cells' 777
 extracted wiring capacitors took about a third of that expansion.
