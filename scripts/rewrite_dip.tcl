@@ -43,9 +43,10 @@ proc write_figures {path data} {
 set least ""
 set most ""
 set cells_wrong 0
+set index 0
 foreach {write data} $writes {
-    set index [expr {[lsearch [dict keys $writes] $write]}]
     set path [vectors::wave_path [lindex $argv $index] rewrite_$write.txt]
+    incr index
     lassign [write_figures $path $data] depth wrong
     puts [format "dip_%s_mv = %.2f" $write $depth]
     foreach cell $wrong { puts "write $write left row $cell wrong" }

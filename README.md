@@ -83,9 +83,9 @@ wiring (capacitance only). The decoder, timing chain and power gate are
 schematics with estimated wire loads, and the snm and offset benches
 simulate the bitcell and the sense amplifier schematics alone. Each Q and
 READY drives one sky130_fd_sc_hd__inv_1, and the inputs come through 500 ohm
-with 0.1 ns edges. The assist, write and assist_gain benches time each write
-as the macro does, from GCLK through the registers and the timing chain into
-sixteen columns.
+with 0.1 ns edges. The assist, rewrite, write and assist_gain benches time
+each write as the macro does, from GCLK through the registers and the timing
+chain into sixteen columns.
 
 | Row | Limit | tt | Worst over its corners | Status |
 |---|---|---|---|---|
