@@ -45,7 +45,8 @@ foreach data 1 0
     reset
     save $nodes
 
-    * to WL0's fall, then 0.5 ns for the cells to settle
+    * To WL0's fall, then 0.5 ns for the cells to settle. The kick peaks
+    * within about 50 ps of WL0's rise, so the step is held to 10 ps.
     stop when v(wl0) > $&half
     tran 10p 100n 0 10p
     delete all

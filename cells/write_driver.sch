@@ -178,12 +178,10 @@ C {lab_pin.sym} 820 200 0 1 {name=l84 lab=VSS}
 T {Cboost, top plate on VNEG, and CVNEG from VNEG to VSS. The dip is VDD times
 Cboost over the whole node that floats with the footer off, so with a MIM on
 both sides of the divider the MIM corner moves it far less than Cboost alone.
-A write of the word that the row already holds shows the whole kick: a 3.2 um
-CVNEG holds it to 221 mV at ss, 1.98 V, -40 C and to 234 mV with fast
-transistors and the high MIM there (rewrite bench), and the bitline is still
-48 mV below ground at the flipping cell's trip at ff. Cboost stays 2.0 um for
-the write at fs_cold and 1.05 V. A smaller Cboost alone could not hold both:
-1.75 um gave 247 mV and 10 mV above ground at the trip.} 940 40 0 0 0.2 0.2 {}
+Cboost stays 2.0 um for the write at fs_cold and 1.05 V. CVNEG is sized for a
+write of the word that the row already holds, which shows the whole kick:
+3.2 um keeps it under 250 mV with the high MIM at 1.98 V and -40 C and leaves
+the bitline below ground at the flipping cell's trip at ff.} 940 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 980 150 0 0 {name=CBOOST W=2.0 L=2.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 980 120 0 0 {name=l85 lab=VNEG}
 C {lab_pin.sym} 980 180 0 0 {name=l86 lab=PLATE}

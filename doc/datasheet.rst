@@ -274,9 +274,7 @@ directly and pulls the 2.0 um Cboost plate down through two inverters, so
 the plate falls as the word line rises. Cboost kicks VNEG against a 3.2 um
 CVNEG from VNEG to VSS, so the kick is a ratio of two MIMs and moves little
 with the MIM corner. The kick then holds the driven bitline below ground
-while the selected cell flips and pours its high node into it. A write of
-the word that the row already holds has no such charge, so its dip is the
-whole kick and the deepest of all. On the extracted column, in every write of columns 0 and 15 of the
+while the selected cell flips and pours its high node into it. On the extracted column, in every write of columns 0 and 15 of the
 pattern bench at every corner (clean-clone CI run of 55bc563; WEN's head
 start from the assist bench of that run):
 

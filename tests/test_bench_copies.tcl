@@ -4,13 +4,6 @@
 # against the sense amplifier. A leaf resized without its copy fails here.
 source [file join [file dirname [info script]] testing.tcl]
 
-proc read_text {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # W and L of a device of an xschem leaf, by its name
 proc leaf_size {cell name} {
     set text [read_text [file join $::root cells $cell.sch]]

@@ -4,13 +4,6 @@ set cases [file join $root tests cases]
 set cells [file join $cases ctrl_cells.spice]
 set folder [scratch]
 
-proc read_text {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 test "hand-made netlist gives the known subcircuit" {
     set out $folder/small.spice
     lassign [run_script scripts/gate_to_spice.tcl $cases/ctrl_small.v $cells $out] code output

@@ -1,19 +1,5 @@
 source [file join [file dirname [info script]] testing.tcl]
 
-# Piecewise-linear value of a list of time and value pairs at t
-proc pwl {points t} {
-    set previous ""
-    foreach {at value} $points {
-        if {$t <= $at} {
-            if {$previous eq ""} { return $value }
-            lassign $previous t0 v0
-            return [expr {$v0 + ($value - $v0) * ($t - $t0) / ($at - $t0)}]
-        }
-        set previous [list $at $value]
-    }
-    return [lindex $points end]
-}
-
 # One write at 1.8 V on a 10 ps grid. WL0 crosses 0.9 V at 1.70 ns rising and
 # 3.20 ns falling. The cell's nodes cross at trip (ns, or "" for no trip). The
 # driven line follows the pairs given in mV, the other stays at 1.8 V but for

@@ -1,27 +1,16 @@
 source [file join [file dirname [info script]] testing.tcl]
 
-# Piecewise-linear value of a list of time and value pairs at t
-proc pwl {points t} {
-    set previous ""
-    foreach {at value} $points {
-        if {$t <= $at} {
-            if {$previous eq ""} { return $value }
-            lassign $previous t0 v0
-            return [expr {$v0 + ($value - $v0) * ($t - $t0) / ($at - $t0)}]
-        }
-        set previous [list $at $value]
-    }
-    return [lindex $points end]
-}
-
 # One write of data at 1.8 V on a 10 ps grid, WL0 high from 1.70 to 3.20 ns.
 # The driven line falls to ground at 1.6 ns, dips to -dip_mv at 1.80 ns and
-# is back at ground at 2.0 ns. The other line dips to -400 mV at 2.2 ns and
-# both lines reach -500 mV at 1.0 ns, before WL0 rises. Row 0 starts at
-# start0 and ends at the data; the rows in wrong end at the complement.
-proc waves {path data dip_mv start0 {wrong {}}} {
-    set wl {0 0 1.65 0 1.75 1.8 3.15 1.8 3.25 0}
-    set driven [list 0 1.8 0.9 1.8 1.0 -0.5 1.1 1.8 1.5 1.8 1.6 0 1.8 [expr {-$dip_mv / 1000.0}] 2.0 0 3.6 1.8]
+# is back at ground at 2.0 ns; after WL0 falls it dips again to -after_mv at
+# 3.4 ns. The other line dips to -400 mV at 2.2 ns and both lines reach
+# -500 mV at 1.0 ns, before WL0 rises. Row 0 starts at start0 and ends at the
+# data, the other rows hold the data; the rows in wrong end at the complement
+# and those in bad_start start there. With falls 0, WL0 stays high.
+proc waves {path data dip_mv start0 {wrong {}} {after_mv 0} {bad_start {}} {falls 1}} {
+    set wl [expr {$falls ? {0 0 1.65 0 1.75 1.8 3.15 1.8 3.25 0} : {0 0 1.65 0 1.75 1.8}}]
+    set driven [list 0 1.8 0.9 1.8 1.0 -0.5 1.1 1.8 1.5 1.8 1.6 0 1.8 [expr {-$dip_mv / 1000.0}] 2.0 0 \
+        3.3 0 3.4 [expr {-$after_mv / 1000.0}] 3.5 0 3.6 1.8]
     set other {0 1.8 0.9 1.8 1.0 -0.5 1.1 1.8 2.1 1.8 2.2 -0.4 2.3 1.8}
     set handle [open $path w]
     set header "time v(vdd) v(wl0) v(xcolumn.bl) v(xcolumn.blb)"
@@ -36,6 +25,7 @@ proc waves {path data dip_mv start0 {wrong {}}} {
         for {set row 0} {$row < 16} {incr row} {
             set q [expr {$data ? 1.8 : 0.0}]
             if {$row == 0 && $t < 2.0} { set q [expr {1.8 * $start0}] }
+            if {$row in $bad_start && $t < 2.0} { set q [expr {1.8 - $q}] }
             if {$row in $wrong && $t > 3.0} { set q [expr {1.8 - $q}] }
             append text [format " %.6e %.6e" $q [expr {1.8 - $q}]]
         }
@@ -60,7 +50,7 @@ waves $folder/one_held.txt 1 260 1
 waves $folder/zero_flip.txt 0 95 1
 waves $folder/zero_held.txt 0 200 0
 
-test "dip of each write on its driven line, after WL0 rises" {
+test "dip of each write on its driven line, while WL0 is high" {
     lassign [run one_flip.txt one_held.txt zero_flip.txt zero_held.txt] code output
     expect {$code == 0} "exit $code: $output"
     near $output dip_one_flip_mv 120.0
@@ -109,10 +99,7 @@ test "a missing file fails" {
 }
 
 test "a garbled line fails" {
-    set handle [open $folder/one_flip.txt r]
-    set text [read $handle]
-    close $handle
-    set lines [split $text "\n"]
+    set lines [split [read_text $folder/one_flip.txt] "\n"]
     lset lines 100 "garbled"
     write_file $folder/garbled.txt [join $lines "\n"]
     lassign [run garbled.txt one_held.txt zero_flip.txt zero_held.txt] code output
@@ -120,23 +107,46 @@ test "a garbled line fails" {
 }
 
 test "a file without a column of row 15 fails" {
-    set handle [open $folder/one_flip.txt r]
-    set text [read $handle]
-    close $handle
-    write_file $folder/short.txt [regsub -all { \S+ \S+\n} $text "\n"]
+    write_file $folder/short.txt [regsub -all { \S+ \S+\n} [read_text $folder/one_flip.txt] "\n"]
     lassign [run short.txt one_held.txt zero_flip.txt zero_held.txt] code output
     expect {$code != 0} "exit 0: $output"
 }
 
 test "a word line that never rises fails" {
-    set handle [open $folder/one_flip.txt r]
-    set lines [split [string trimright [read $handle] "\n"] "\n"]
-    close $handle
+    set lines [split [string trimright [read_text $folder/one_flip.txt] "\n"] "\n"]
     set flat [list [lindex $lines 0]]
     foreach line [lrange $lines 1 end] { lappend flat [lreplace $line 2 2 0] }
     write_file $folder/no_rise.txt "[join $flat "\n"]\n"
     lassign [run no_rise.txt one_held.txt zero_flip.txt zero_held.txt] code output
     expect {$code != 0} "exit 0: $output"
+}
+
+test "a word line that never falls fails" {
+    waves $folder/no_fall.txt 1 120 0 {} 0 {} 0
+    lassign [run no_fall.txt one_held.txt zero_flip.txt zero_held.txt] code output
+    expect {$code != 0} "exit 0: $output"
+}
+
+test "a dip after WL0 falls counts for the most only" {
+    waves $folder/zero_flip_late.txt 0 60 1 {} 150
+    waves $folder/one_held_late.txt 1 260 1 {} 300
+    lassign [run one_flip.txt one_held_late.txt zero_flip_late.txt zero_held.txt] code output
+    expect {$code == 0} "exit $code: $output"
+    near $output dip_zero_flip_mv 60.0
+    near $output dip_zero_flip_after_rise_mv 150.0
+    near $output dip_one_held_after_rise_mv 300.0
+    near $output dip_least_mv 60.0
+    near $output dip_most_mv 300.0
+}
+
+test "a file whose cells do not start as its write names fails" {
+    waves $folder/row5_flipped.txt 1 120 0 {} 0 {5}
+    lassign [run row5_flipped.txt one_held.txt zero_flip.txt zero_held.txt] code output
+    expect {$code != 0} "row 5 starting at the complement passed: $output"
+    lassign [run one_held.txt one_held.txt zero_flip.txt zero_held.txt] code output
+    expect {$code != 0} "a held write given as the flipping one passed: $output"
+    lassign [run one_flip.txt one_flip.txt zero_flip.txt zero_held.txt] code output
+    expect {$code != 0} "a flipping write given as the held one passed: $output"
 }
 
 test "three files are a usage error" {

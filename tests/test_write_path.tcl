@@ -21,13 +21,6 @@ set answers {
     plate_trip_lead_ps 240.0 sel_at_precharge_mv 40.0 wen_read_pct 5.0
 }
 
-proc read_text {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # A copy of the cases with each file's text passed through a string map
 proc variant {folder {write_map {}} {wen_map {}}} {
     file mkdir $folder

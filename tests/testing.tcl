@@ -41,6 +41,27 @@ proc scratch {} {
     return $folder
 }
 
+proc read_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Piecewise-linear value of a list of time and value pairs at t
+proc pwl {points t} {
+    set previous ""
+    foreach {at value} $points {
+        if {$t <= $at} {
+            if {$previous eq ""} { return $value }
+            lassign $previous t0 v0
+            return [expr {$v0 + ($value - $v0) * ($t - $t0) / ($at - $t0)}]
+        }
+        set previous [list $at $value]
+    }
+    return [lindex $points end]
+}
+
 proc write_file {path text} {
     set handle [open $path w]
     puts -nonewline $handle $text
