@@ -9,7 +9,8 @@ cwire_boost_b BOOST_B 0 16f
 * the complement (the cell flips) and once onto the data itself (nothing
 * flips). The other 15 cells hold the data in every write, so their low nodes
 * sit on the driven bitline and none of them gives it charge. PA0 and PB0 stay
-* high, so WL0 follows the chain's WLEN as in the macro.
+* high, so WL0 follows the chain's WLEN as in the macro. The cells of the 15
+* load columns on WL0 start at the complement and flip in every write.
 .control
 set num_threads=1
 set wr_singlescale

@@ -38,6 +38,10 @@ at that time at every corner.
 
 A write loads the cell :math:`T_{WL,write} + T_{flip}` after GCLK, and records
 the Tran-NBL dip of the driven bitline, scaled by :math:`V_{DDP}/V_{DD}`.
+That dip is the assist bench's, a write that flips the cell. A write of the
+word that the row already holds dips deeper (the rewrite bench, up to
+191.7 mV at tt in the clean-clone CI run of 55bc563); the model records the
+same dip for both.
 
 VDDP rises through the header and decays without it as first-order
 exponentials:

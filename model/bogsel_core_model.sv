@@ -30,7 +30,7 @@ module bogsel_core_model #(
     parameter real T_WL_WRITE_START_NS = 2.2584,  // write word line at half supply
     parameter real T_WL_WRITE_NS = 1.3233,  // write word-line pulse
     parameter real T_FLIP_NS     = 0.0984, // word line high until the cell trips
-    parameter real NBL_DIP_MV    = 138.54, // Tran-NBL dip of the driven bitline
+    parameter real NBL_DIP_MV    = 138.54, // Tran-NBL dip of the driven bitline, write that flips the cell
 
     // an access needs VDDP up from GCLK rising to here
     parameter real T_ACCESS_END_NS = 3.5819

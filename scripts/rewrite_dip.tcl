@@ -5,7 +5,8 @@
 #   time, v(vdd), v(wl0), v(xcolumn.bl), v(xcolumn.blb), and v(xcolumn.qR)
 #   with v(xcolumn.qbR) for rows 0 to 15. Row 0 must start at the complement
 #   (flip) or at the data (held), rows 1 to 15 at the data, and WL0 must rise
-#   and fall, or the file is refused. Every cell must end holding the data.
+#   and fall and the file run on at least 0.45 ns after that (the deck runs
+#   0.5 ns on), or the file is refused. Every cell must end holding the data.
 #
 # The least dip is taken while WL0 is high, so that the select's turn-off
 # after WL0 falls, which also pulls the driven line below ground, cannot
@@ -44,6 +45,7 @@ proc write_figures {path data flip} {
         if {$edge eq "fall" && $rise ne "" && $fall eq ""} { set fall $at }
     }
     if {$rise eq "" || $fall eq ""} { vectors::fail "$path: WL0 has no rise and fall" }
+    if {[lindex $rows end 0] - $fall < 0.45} { vectors::fail "$path: ends less than 0.45 ns after WL0 falls" }
 
     set in_pulse ""
     set after_rise ""

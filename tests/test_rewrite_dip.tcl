@@ -40,6 +40,11 @@ proc near {output name expected {tolerance 0.05}} {
     if {abs($value - $expected) > $tolerance} { error "$name = $value, not $expected" }
 }
 
+# Each figure of a name-value list near its value
+proc all_near {output figures} {
+    foreach {name expected} $figures { near $output $name $expected }
+}
+
 set folder [scratch]
 proc run {args} {
     run_script scripts/rewrite_dip.tcl {*}[lmap name $args { file join $::folder $name }]
@@ -53,12 +58,8 @@ waves $folder/zero_held.txt 0 200 0
 test "dip of each write on its driven line, while WL0 is high" {
     lassign [run one_flip.txt one_held.txt zero_flip.txt zero_held.txt] code output
     expect {$code == 0} "exit $code: $output"
-    near $output dip_one_flip_mv 120.0
-    near $output dip_one_held_mv 260.0
-    near $output dip_zero_flip_mv 95.0
-    near $output dip_zero_held_mv 200.0
-    near $output dip_least_mv 95.0
-    near $output dip_most_mv 260.0
+    all_near $output {dip_one_flip_mv 120.0 dip_one_held_mv 260.0 dip_zero_flip_mv 95.0
+        dip_zero_held_mv 200.0 dip_least_mv 95.0 dip_most_mv 260.0}
     near $output cells_wrong 0 0
 }
 
@@ -69,10 +70,7 @@ test "least and most, the other order" {
     waves $folder/zero_flip_b.txt 0 120 1
     lassign [run one_flip_b.txt one_held_b.txt zero_flip_b.txt zero_held_b.txt] code output
     expect {$code == 0} "exit $code: $output"
-    near $output dip_least_mv 95.0
-    near $output dip_most_mv 260.0
-    near $output dip_one_flip_mv 95.0
-    near $output dip_zero_held_mv 260.0
+    all_near $output {dip_least_mv 95.0 dip_most_mv 260.0 dip_one_flip_mv 95.0 dip_zero_held_mv 260.0}
 }
 
 test "a line that goes no lower than ground after WL0 rises gives 0" {
@@ -132,11 +130,18 @@ test "a dip after WL0 falls counts for the most only" {
     waves $folder/one_held_late.txt 1 260 1 {} 300
     lassign [run one_flip.txt one_held_late.txt zero_flip_late.txt zero_held.txt] code output
     expect {$code == 0} "exit $code: $output"
-    near $output dip_zero_flip_mv 60.0
-    near $output dip_zero_flip_after_rise_mv 150.0
-    near $output dip_one_held_after_rise_mv 300.0
-    near $output dip_least_mv 60.0
-    near $output dip_most_mv 300.0
+    all_near $output {dip_zero_flip_mv 60.0 dip_zero_flip_after_rise_mv 150.0
+        dip_one_held_after_rise_mv 300.0 dip_least_mv 60.0 dip_most_mv 300.0}
+}
+
+test "a file that ends too soon after WL0 falls fails" {
+    set lines [split [string trimright [read_text $folder/one_flip.txt] "\n"] "\n"]
+    write_file $folder/cut.txt "[join [lrange $lines 0 360] "\n"]\n"
+    lassign [run cut.txt one_held.txt zero_flip.txt zero_held.txt] code output
+    expect {$code != 0 && [string match "*ends less than 0.45 ns*" $output]} "a file ending 0.39 ns after WL0 falls: $output"
+    write_file $folder/long_enough.txt "[join [lrange $lines 0 370] "\n"]\n"
+    lassign [run long_enough.txt one_held.txt zero_flip.txt zero_held.txt] code output
+    expect {$code == 0} "a file ending 0.49 ns after WL0 falls failed: $output"
 }
 
 test "a file whose cells do not start as its write names fails" {

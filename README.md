@@ -66,11 +66,14 @@ holds its request until READY is high. CLK should be held low in power-down.
 
 The figures below come from the `signoff run signoff/bogsel.toml` step of one
 `.ci/run` in a clean clone of commit 55bc563, read from that run's
-values.csv. Later commits change only documents, the pending list's text
-and the model's default parameters, which are that run's tt figures (the
-model bench passes every parameter itself; the logic bench and the script
-tests, which use the defaults, pass with them).
-That run ended SIGNOFF OPEN: every row of the specification and of our
+values.csv. Later commits change documents, the pending list's text,
+comments, and the rewrite bench's measure and its tests, and set the
+model's default parameters to that run's tt figures (the model bench passes
+every parameter itself; the logic bench and the script tests, which use the
+defaults, pass with them). The clean-clone CI run of c91a76d, with the
+changed measure, gave the same rewrite, assist, pattern, access, wake, power
+and model figures.
+The run of 55bc563 ended SIGNOFF OPEN: every row of the specification and of our
 own that gates is met, and the open items are those of `signoff/pending`
 (the assist's Vmin at fs_cold, the read bench against the slowest read of
 the pattern, the rail-good detector's current with VDDP parked, the stretch
